@@ -1,0 +1,52 @@
+# NAKIVA build and checks
+
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = nakiva_stage nakiva_att nakiva_buf nakiva_ls nakiva_bias
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all build netlists tables gains test unit signoff
+
+# the chain at tt, with its gain table
+all: gains
+
+build: netlists tables
+
+gains: build
+	signoff sim signoff/nakiva.toml ac --corner tt
+
+netlists: $(NETLISTS)
+
+tables: build/ctl_table.inc build/rtl/nakiva_dec.vvp
+
+build/rtl/nakiva_dec.vvp: rtl/nakiva_dec.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# decoder table for the chain benches, taken from the RTL itself
+build/ctl_table.inc: rtl/nakiva_dec.sv tb/ctl_table.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctl_table.vvp $^
+	vvp -n build/rtl/ctl_table.vvp | grep -E '^(\*|\.param)' > $@.tmp
+	@test $$(grep -c '^.param ctlmask' $@.tmp) -eq 20 || { echo "decoder table incomplete"; exit 1; }
+	@mv $@.tmp $@
+
+# xschem wants a writable HOME with a .xschem folder, and runs that start
+# together need the in-memory undo buffer
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+test: build unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+# every configuration in signoff/, whole; then the open items and each bench run's time
+signoff: build
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config; done
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@echo "== bench run times"; $(PYTHON) benches/run_times.py build/signoff

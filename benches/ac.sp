@@ -1,0 +1,25 @@
+* NAKIVA chain AC at every code
+.include $ROOT/spice/nakiva_chain.spice
+.include $ROOT/build/ctl_table.inc
+.include $ROOT/benches/chain_fixture.inc
+.include $ROOT/benches/ctl_levels.inc
+.param code=27
+
+* differential source, 500 Ohm a side
+vip SIP 0 dc 1.65 ac 0.5
+vin SIN 0 dc 1.65 ac 0.5 180
+rsp SIP INP 500
+rsn SIN INN 500
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+  alter vcodev dc = $c
+  ac dec 40 1k 100meg
+  let gain = db(v(outp)-v(outn))
+  wrdata ac_{$c}.txt gain
+  destroy all
+end
+.endc

@@ -1,0 +1,34 @@
+* NAKIVA chain common mode at every code
+.include $ROOT/spice/nakiva_chain.spice
+.include $ROOT/build/ctl_table.inc
+.include $ROOT/benches/chain_fixture.inc
+.include $ROOT/benches/ctl_levels.inc
+.param code=27
+
+* the input held at its common mode through 500 Ohm a side
+vcm SI 0 1.65
+rsp SI INP 500
+rsn SI INN 500
+
+.option method=gear reltol=1e-4
+
+.control
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+  alter vcodev dc = $c
+  op
+  let s1 = (v(xdut.s1p) + v(xdut.s1n)) / 2
+  let s2 = (v(xdut.s2p) + v(xdut.s2n)) / 2
+  let s3 = (v(xdut.s3p) + v(xdut.s3n)) / 2
+  let out = (v(outp) + v(outn)) / 2
+  echo "cmrow $c $&s1 $&s2 $&s3 $&out $&v(vdd)"
+  echo "lsrow $c $&v(xdut.c0) $&v(xdut.c0b) $&v(xdut.c1) $&v(xdut.c1b) $&v(xdut.c2) $&v(xdut.c2b) $&v(xdut.c3) $&v(xdut.c3b) $&v(xdut.c4) $&v(xdut.c4b) $&v(xdut.c5) $&v(xdut.c5b) $&v(xdut.c6) $&v(xdut.c6b) $&v(xdut.c7) $&v(xdut.c7b) $&v(xdut.c8) $&v(xdut.c8b) $&v(xdut.c9) $&v(xdut.c9b) $&v(xdut.c10) $&v(xdut.c10b) $&v(xdut.c11) $&v(xdut.c11b) $&v(xdut.c12) $&v(xdut.c12b) $&v(xdut.c13) $&v(xdut.c13b) $&v(xdut.c14) $&v(xdut.c14b) $&v(xdut.c15) $&v(xdut.c15b) $&v(xdut.c16) $&v(xdut.c16b) $&v(xdut.c17) $&v(xdut.c17b) $&v(xdut.c18) $&v(xdut.c18b) $&v(xdut.c19) $&v(xdut.c19b)"
+  destroy all
+end
+
+* resistor current of each stage at r = 3 (code 27), from the cascode and group currents
+op
+let ir1 = @n.xdut.xs1.xmc2.nsg13_hv_nmos[ids] - @n.xdut.xs1.xmg1p.nsg13_hv_pmos[ids] - @n.xdut.xs1.xmg2p.nsg13_hv_pmos[ids] - @n.xdut.xs1.xmg3p.nsg13_hv_pmos[ids]
+let ir2 = @n.xdut.xs2.xmc2.nsg13_hv_nmos[ids] - @n.xdut.xs2.xmg1p.nsg13_hv_pmos[ids] - @n.xdut.xs2.xmg2p.nsg13_hv_pmos[ids] - @n.xdut.xs2.xmg3p.nsg13_hv_pmos[ids]
+let ir3 = @n.xdut.xs3.xmc2.nsg13_hv_nmos[ids] - @n.xdut.xs3.xmg1p.nsg13_hv_pmos[ids] - @n.xdut.xs3.xmg2p.nsg13_hv_pmos[ids] - @n.xdut.xs3.xmg3p.nsg13_hv_pmos[ids]
+print 1e6*abs(ir1) 1e6*abs(ir2) 1e6*abs(ir3)
+.endc

@@ -1,0 +1,167 @@
+"""Measurements on the data that the NAKIVA benches write with wrdata."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+IF_HZ = 500e3
+STEP_DB = 3.0
+LOWEST_DB = -6.0
+CODES = 28
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """The scale and the value columns of a wrdata file written with wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != 1 + columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} numbers, expected {1 + columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return data[:, 0], [data[:, 1 + k] for k in range(columns)]
+
+
+def gain_at(freq, gain_db, target=IF_HZ):
+    """Gain at one frequency, interpolated on a log axis."""
+    freq, gain_db = np.asarray(freq, float), np.asarray(gain_db, float)
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(math.log10(target), np.log10(freq), gain_db))
+
+
+def band_edges(freq, gain_db, centre=IF_HZ):
+    """Lower and upper -3 dB frequencies around the centre. A sweep that misses an edge fails."""
+    freq, gain_db = np.asarray(freq, float), np.asarray(gain_db, float)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequencies do not rise")
+    level = gain_at(freq, gain_db, centre) - 3.0
+    logf = np.log10(freq)
+    middle = int(np.searchsorted(freq, centre))
+
+    def crossing(a, b):
+        # interpolate between a point above the level and one below it
+        fraction = (gain_db[a] - level) / (gain_db[a] - gain_db[b])
+        return 10 ** (logf[a] + fraction * (logf[b] - logf[a]))
+
+    low = next((crossing(i, i - 1) for i in range(middle - 1, 0, -1) if gain_db[i] > level >= gain_db[i - 1]), None)
+    high = next((crossing(i, i + 1) for i in range(middle, len(freq) - 1) if gain_db[i] > level >= gain_db[i + 1]), None)
+    if low is None or high is None:
+        raise MeasureError(f"the sweep does not reach 3 dB below the centre on the {'low' if low is None else 'high'} side")
+    return low, high
+
+
+def line_error(gains, step=STEP_DB):
+    """Largest distance from a line of the given slope over the codes, its offset fitted by least squares."""
+    gains = np.asarray(gains, float)
+    if gains.size < 2:
+        raise MeasureError("a line needs two codes or more")
+    codes = np.arange(gains.size)
+    offset = float(np.mean(gains - step * codes))
+    return float(np.max(np.abs(gains - (offset + step * codes)))), offset
+
+
+def absolute_error(gains, lowest=LOWEST_DB, step=STEP_DB):
+    """Largest distance of the gain from lowest + step x code."""
+    gains = np.asarray(gains, float)
+    return float(np.max(np.abs(gains - (lowest + step * np.arange(gains.size)))))
+
+
+def spread(values):
+    values = np.asarray(values, float)
+    if values.size < 2:
+        raise MeasureError("a spread needs two values or more")
+    return float(np.max(values) - np.min(values))
+
+
+def resample(time, signal, step):
+    """The record on an even grid, since ngspice's steps are uneven."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the times do not rise")
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, signal)
+
+
+def tone(time, signal, freq, start, periods, trend=False):
+    """Amplitude and phase (degrees, of a cosine from start) of one frequency over whole periods.
+
+    With trend, a straight line is fitted together with the tone, so that an offset still
+    decaying through a coupling capacitor does not leak into it.
+    """
+    stop = start + periods / freq
+    time = np.asarray(time, float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    points = 256 * periods
+    grid = start + np.arange(points) * (stop - start) / points
+    values = np.interp(grid, time, np.asarray(signal, float))
+    angle = 2 * math.pi * freq * (grid - start)
+    columns = [np.cos(angle), np.sin(angle), np.ones(points)]
+    if trend:
+        columns.append((grid - start) / (stop - start) - 0.5)
+    (cosine, sine, *_), *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return math.hypot(cosine, sine), math.degrees(math.atan2(-sine, cosine))
+
+
+def harmonic_dbc(time, signal, freq, start, periods, order=3):
+    """The harmonic of the given order relative to the fundamental, in dBc."""
+    fundamental, _ = tone(time, signal, freq, start, periods)
+    harmonic, _ = tone(time, signal, order * freq, start, order * periods)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the window")
+    return 20 * math.log10(max(harmonic, 1e-30) / fundamental)
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of a signal between start and stop."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the record")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def glitch(time, signal, edge, before, after):
+    """Largest excursion of a signal within after seconds of an edge, from its mean over before seconds ahead of it."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    base = window_mean(time, signal, edge - before, edge)
+    inside = (time >= edge) & (time <= edge + after)
+    if not np.any(inside):
+        raise MeasureError(f"no samples within {after:g} s after {edge:g} s")
+    return float(np.max(np.abs(signal[inside] - base)))
+
+
+def settle_time(time, signal, freq, edge, start, periods, tolerance=0.1):
+    """Time after an edge from which the signal stays within a tolerance (of its amplitude) of the
+    steady tone and level that it holds over the window from start."""
+    amplitude, phase = tone(time, signal, freq, start, periods)
+    stop = start + periods / freq
+    level = window_mean(time, signal, start, stop)
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    inside = (time >= edge) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples between {edge:g} and {stop:g} s")
+    steady = level + amplitude * np.cos(2 * math.pi * freq * (time[inside] - start) + math.radians(phase))
+    away = np.nonzero(np.abs(signal[inside] - steady) > tolerance * amplitude)[0]
+    if away.size and time[inside][away[-1]] >= start:
+        raise MeasureError(f"the signal is not steady within its own window from {start:g} s")
+    return 0.0 if away.size == 0 else float(time[inside][away[-1]] - edge)

@@ -1,0 +1,26 @@
+* NAKIVA chain input-referred noise at code 27
+.include $ROOT/spice/nakiva_chain.spice
+.include $ROOT/build/ctl_table.inc
+.include $ROOT/benches/chain_fixture.inc
+.include $ROOT/benches/ctl_levels.inc
+.param code=27
+
+* differential source, 500 Ohm a side, noiseless as the specification asks
+vip SIP 0 dc 1.65 ac 0.5
+vin SIN 0 dc 1.65 ac 0.5 180
+rsp SIP INP 500 noisy=0
+rsn SIN INN 500 noisy=0
+
+.control
+set wr_singlescale
+ac lin 1 500k 500k
+let gain = mag(v(outp)-v(outn))
+wrdata noise_gain.txt gain
+
+* a 20 kHz band around the IF gives each device's density at 500 kHz
+noise v(outp,outn) vip lin 5 490k 510k 1
+setplot noise1
+wrdata noise_out.txt onoise_spectrum
+setplot noise2
+print all > noise_parts.txt
+.endc

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Figures of the code ramp: each code's gain, the line, supply current, settling and the common-mode glitch."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import CODES, IF_HZ, MeasureError, glitch, line_error, read_table, settle_time, tone, window_mean
+
+# must match benches/ramp.sp: the code moves at each dwell, and CTL follows on the second
+# rising clock edge after it; the record's length is checked against the dwell
+DWELL_S = 6e-6
+SWITCH_S = 1.5e-6
+WINDOW_START_S = 3.5e-6
+WINDOW_PERIODS = 1
+GLITCH_BEFORE_S = 1e-6
+GLITCH_AFTER_S = 2e-6
+WATCHED = (6, 27)
+
+
+def main(folder):
+    time, (vout, vin, common, supply) = read_table(folder / "ramp_wave.txt", 4)
+    if abs(time[-1] - CODES * DWELL_S) > 1e-9:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, not after {CODES} dwells of {DWELL_S:g} s")
+
+    gains, currents, settles, glitches = [], [], {}, {}
+    for code in range(CODES):
+        edge = code * DWELL_S
+        start = edge + WINDOW_START_S
+        amplitude, _ = tone(time, vout, IF_HZ, start, WINDOW_PERIODS, trend=True)
+        drive, _ = tone(time, vin, IF_HZ, start, WINDOW_PERIODS, trend=True)
+        gains.append(20 * math.log10(amplitude / drive))
+        currents.append(window_mean(time, supply, start, start + WINDOW_PERIODS / IF_HZ))
+        if code:
+            settles[code] = settle_time(time, vout, IF_HZ, edge + SWITCH_S, start, WINDOW_PERIODS)
+            glitches[code] = glitch(time, common, edge, GLITCH_BEFORE_S, GLITCH_AFTER_S)
+
+    for code, gain in enumerate(gains):
+        print(f"ramp_gain_code{code:02d}_db = {gain:.3f}")
+    error, offset = line_error(gains)
+    print(f"line_err_db = {error:.4f}")
+    print(f"line_offset_db = {offset:.3f}")
+    print(f"idd_ma = {max(currents) * 1e3:.4f}")
+    print(f"idd_min_ma = {min(currents) * 1e3:.4f}")
+    print(f"settle_us = {max(settles.values()) * 1e6:.3f}")
+    print(f"glitch_mv = {max(glitches.values()) * 1e3:.2f}")
+    for code in WATCHED:
+        print(f"settle_code{code:02d}_us = {settles[code] * 1e6:.3f}")
+        print(f"glitch_code{code:02d}_mv = {glitches[code] * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
+    except (MeasureError, IndexError, ValueError) as error:
+        sys.exit(f"ramp_post: {error}")

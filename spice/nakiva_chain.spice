@@ -1,0 +1,97 @@
+* NAKIVA chain: S1, A1, S2, A2, S3 and the buffer, with bias and control-line shifters
+
+.subckt nakiva_chain VDD VDDL VSS INP INN OUTP OUTN IREF
++ CTL0 CTL1 CTL2 CTL3 CTL4 CTL5 CTL6 CTL7 CTL8 CTL9
++ CTL10 CTL11 CTL12 CTL13 CTL14 CTL15 CTL16 CTL17 CTL18 CTL19
+
+* bias
+xbias VDD VSS IREF IB_S1 IB_S2 IB_S3 IB_A1 IB_A2 IB_BUF nakiva_bias
+
+* control lines to 3.3 V
+xls0 VDD VDDL VSS CTL0 C0 C0B nakiva_ls
+xls1 VDD VDDL VSS CTL1 C1 C1B nakiva_ls
+xls2 VDD VDDL VSS CTL2 C2 C2B nakiva_ls
+xls3 VDD VDDL VSS CTL3 C3 C3B nakiva_ls
+xls4 VDD VDDL VSS CTL4 C4 C4B nakiva_ls
+xls5 VDD VDDL VSS CTL5 C5 C5B nakiva_ls
+xls6 VDD VDDL VSS CTL6 C6 C6B nakiva_ls
+xls7 VDD VDDL VSS CTL7 C7 C7B nakiva_ls
+xls8 VDD VDDL VSS CTL8 C8 C8B nakiva_ls
+xls9 VDD VDDL VSS CTL9 C9 C9B nakiva_ls
+xls10 VDD VDDL VSS CTL10 C10 C10B nakiva_ls
+xls11 VDD VDDL VSS CTL11 C11 C11B nakiva_ls
+xls12 VDD VDDL VSS CTL12 C12 C12B nakiva_ls
+xls13 VDD VDDL VSS CTL13 C13 C13B nakiva_ls
+xls14 VDD VDDL VSS CTL14 C14 C14B nakiva_ls
+xls15 VDD VDDL VSS CTL15 C15 C15B nakiva_ls
+xls16 VDD VDDL VSS CTL16 C16 C16B nakiva_ls
+xls17 VDD VDDL VSS CTL17 C17 C17B nakiva_ls
+xls18 VDD VDDL VSS CTL18 C18 C18B nakiva_ls
+xls19 VDD VDDL VSS CTL19 C19 C19B nakiva_ls
+
+* signal path
+xs1 VDD VSS INP INN S1P S1N IB_S1 C0 C0B C1 C1B C2 C2B C3 C3B nakiva_stage
+xa1 VDD VSS S1P S1N A1P A1N IB_A1 C12 C12B C13 C13B C14 C14B C15 C15B nakiva_att
+xs2 VDD VSS A1P A1N S2P S2N IB_S2 C4 C4B C5 C5B C6 C6B C7 C7B nakiva_stage
+xa2 VDD VSS S2P S2N A2P A2N IB_A2 C16 C16B C17 C17B C18 C18B C19 C19B nakiva_att
+xs3 VDD VSS A2P A2N S3P S3N IB_S3 C8 C8B C9 C9B C10 C10B C11 C11B nakiva_stage
+xbuf VDD VSS S3P S3N OUTP OUTN IB_BUF nakiva_buf
+
+* estimated wire loads between blocks, about 200 um each
+xw1 S1P VSS cparasitic c=20f
+xw2 S1N VSS cparasitic c=20f
+xw3 A1P VSS cparasitic c=20f
+xw4 A1N VSS cparasitic c=20f
+xw5 S2P VSS cparasitic c=20f
+xw6 S2N VSS cparasitic c=20f
+xw7 A2P VSS cparasitic c=20f
+xw8 A2N VSS cparasitic c=20f
+xw9 S3P VSS cparasitic c=20f
+xw10 S3N VSS cparasitic c=20f
+xw11 OUTP VSS cparasitic c=20f
+xw12 OUTN VSS cparasitic c=20f
+xw13 IREF VSS cparasitic c=20f
+
+* control routes, about 150 um each
+xwc0 C0 VSS cparasitic c=15f
+xwc1 C1 VSS cparasitic c=15f
+xwc2 C2 VSS cparasitic c=15f
+xwc3 C3 VSS cparasitic c=15f
+xwc4 C4 VSS cparasitic c=15f
+xwc5 C5 VSS cparasitic c=15f
+xwc6 C6 VSS cparasitic c=15f
+xwc7 C7 VSS cparasitic c=15f
+xwc8 C8 VSS cparasitic c=15f
+xwc9 C9 VSS cparasitic c=15f
+xwc10 C10 VSS cparasitic c=15f
+xwc11 C11 VSS cparasitic c=15f
+xwc12 C12 VSS cparasitic c=15f
+xwc13 C13 VSS cparasitic c=15f
+xwc14 C14 VSS cparasitic c=15f
+xwc15 C15 VSS cparasitic c=15f
+xwc16 C16 VSS cparasitic c=15f
+xwc17 C17 VSS cparasitic c=15f
+xwc18 C18 VSS cparasitic c=15f
+xwc19 C19 VSS cparasitic c=15f
+xwb0 C0B VSS cparasitic c=15f
+xwb1 C1B VSS cparasitic c=15f
+xwb2 C2B VSS cparasitic c=15f
+xwb3 C3B VSS cparasitic c=15f
+xwb4 C4B VSS cparasitic c=15f
+xwb5 C5B VSS cparasitic c=15f
+xwb6 C6B VSS cparasitic c=15f
+xwb7 C7B VSS cparasitic c=15f
+xwb8 C8B VSS cparasitic c=15f
+xwb9 C9B VSS cparasitic c=15f
+xwb10 C10B VSS cparasitic c=15f
+xwb11 C11B VSS cparasitic c=15f
+xwb12 C12B VSS cparasitic c=15f
+xwb13 C13B VSS cparasitic c=15f
+xwb14 C14B VSS cparasitic c=15f
+xwb15 C15B VSS cparasitic c=15f
+xwb16 C16B VSS cparasitic c=15f
+xwb17 C17B VSS cparasitic c=15f
+xwb18 C18B VSS cparasitic c=15f
+xwb19 C19B VSS cparasitic c=15f
+
+.ends nakiva_chain

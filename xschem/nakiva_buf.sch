@@ -1,0 +1,175 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -1000 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -960 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -920 0 0 {name=p3 lab=INP}
+C {ipin.sym} -300 -880 0 0 {name=p4 lab=INN}
+C {opin.sym} -300 -840 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -300 -800 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} -300 -760 0 0 {name=p7 lab=IB}
+T {side P} 0 -1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -700 0 0 {name=MUPP1 l=0.45u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=4.4p ad=3.8p ps=28.4u pd=23.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -730 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 20 -670 0 1 {name=l3 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -450 0 0 {name=MDOWNP1 l=0.4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=22p ad=19p ps=124.4u pd=103.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 -480 0 1 {name=l5 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} -20 -450 0 0 {name=l6 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 20 -420 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=OUTP}
+T {pull-up follower, 20/0.45 in ten fingers, 5.6 uA and gm/ID 14 a finger at tt
+kept narrow because the body effect leaves them little of the gain, and their gate overlap to VDD loads the 0.1 pF input
+L below 0.6 um is allowed here because no gate sees more than 3.0 V to any terminal (ff_cold, peak)} 0 -850 0 0 0.25 0.25 {}
+T {pull-down follower, 100/0.4 in ten fingers, n-well on OUT so there is no body effect
+they carry most of the gain, so they get the width left in the input budget (gm/ID 13)} 0 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CCOUPLEP model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -730 3 0 {name=l81 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1500 -670 1 0 {name=l82 sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/cap_cpara.sym} 1640 -700 0 0 {name=CPLATEP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1640 -730 3 0 {name=l83 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1640 -670 1 0 {name=l84 sig_type=std_logic lab=VSS}
+T {5.95 pF, 63 x 63 um, top plate on the input
+bottom plate estimate 20 fF} 1500 -850 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1500 -450 0 0 {name=RBIASP1 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -480 3 0 {name=l85 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1500 -420 1 0 {name=l86 sig_type=std_logic lab=bias_p1}
+C {sg13g2_pr/rhigh.sym} 1640 -450 0 0 {name=RBIASP2 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 -480 3 0 {name=l87 sig_type=std_logic lab=bias_p1}
+C {lab_pin.sym} 1640 -420 1 0 {name=l88 sig_type=std_logic lab=bias_p2}
+C {sg13g2_pr/rhigh.sym} 1780 -450 0 0 {name=RBIASP3 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1780 -480 3 0 {name=l89 sig_type=std_logic lab=bias_p2}
+C {lab_pin.sym} 1780 -420 1 0 {name=l90 sig_type=std_logic lab=bias_p3}
+C {sg13g2_pr/rhigh.sym} 1920 -450 0 0 {name=RBIASP4 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 -480 3 0 {name=l91 sig_type=std_logic lab=bias_p3}
+C {lab_pin.sym} 1920 -420 1 0 {name=l92 sig_type=std_logic lab=replica_gate}
+T {4 x 175/0.5 rhigh, 2.1 MOhm at tt, gate corner 11.5 kHz (tt) to 19.5 kHz (ff_hot)
+split in four so the resistor's substrate capacitance is spread along it as on silicon} 1500 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 -700 0 0 {name=CWIREINP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 -730 3 0 {name=l93 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1800 -670 1 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1940 -700 0 0 {name=CWIREGATEP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1940 -730 3 0 {name=l95 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1940 -670 1 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2080 -700 0 0 {name=CWIREOUTP model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2080 -730 3 0 {name=l97 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2080 -670 1 0 {name=l98 sig_type=std_logic lab=VSS}
+T {wire estimates: input 30 um, gate 20 um,
+output 50 fF with the PMOS n-well} 1800 -850 0 0 0.25 0.25 {}
+T {side N} 2500 -1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=MUPN1 l=0.45u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=4.4p ad=3.8p ps=28.4u pd=23.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2520 -730 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2480 -700 0 0 {name=l100 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 2520 -670 0 1 {name=l101 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2520 -700 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -450 0 0 {name=MDOWNN1 l=0.4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X as=22p ad=19p ps=124.4u pd=103.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2520 -480 0 1 {name=l103 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2480 -450 0 0 {name=l104 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 2520 -420 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 -450 0 1 {name=l106 sig_type=std_logic lab=OUTN}
+T {pull-up follower, 20/0.45 in ten fingers, 5.6 uA and gm/ID 14 a finger at tt
+kept narrow because the body effect leaves them little of the gain, and their gate overlap to VDD loads the 0.1 pF input
+L below 0.6 um is allowed here because no gate sees more than 3.0 V to any terminal (ff_cold, peak)} 2500 -850 0 0 0.25 0.25 {}
+T {pull-down follower, 100/0.4 in ten fingers, n-well on OUT so there is no body effect
+they carry most of the gain, so they get the width left in the input budget (gm/ID 13)} 2500 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -700 0 0 {name=CCOUPLEN model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -730 3 0 {name=l179 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 4000 -670 1 0 {name=l180 sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/cap_cpara.sym} 4140 -700 0 0 {name=CPLATEN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 4140 -730 3 0 {name=l181 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 4140 -670 1 0 {name=l182 sig_type=std_logic lab=VSS}
+T {5.95 pF, 63 x 63 um, top plate on the input
+bottom plate estimate 20 fF} 4000 -850 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 4000 -450 0 0 {name=RBIASN1 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 -480 3 0 {name=l183 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 4000 -420 1 0 {name=l184 sig_type=std_logic lab=bias_n1}
+C {sg13g2_pr/rhigh.sym} 4140 -450 0 0 {name=RBIASN2 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4140 -480 3 0 {name=l185 sig_type=std_logic lab=bias_n1}
+C {lab_pin.sym} 4140 -420 1 0 {name=l186 sig_type=std_logic lab=bias_n2}
+C {sg13g2_pr/rhigh.sym} 4280 -450 0 0 {name=RBIASN3 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4280 -480 3 0 {name=l187 sig_type=std_logic lab=bias_n2}
+C {lab_pin.sym} 4280 -420 1 0 {name=l188 sig_type=std_logic lab=bias_n3}
+C {sg13g2_pr/rhigh.sym} 4420 -450 0 0 {name=RBIASN4 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4420 -480 3 0 {name=l189 sig_type=std_logic lab=bias_n3}
+C {lab_pin.sym} 4420 -420 1 0 {name=l190 sig_type=std_logic lab=replica_gate}
+T {4 x 175/0.5 rhigh, 2.1 MOhm at tt, gate corner 11.5 kHz (tt) to 19.5 kHz (ff_hot)
+split in four so the resistor's substrate capacitance is spread along it as on silicon} 4000 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4300 -700 0 0 {name=CWIREINN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4300 -730 3 0 {name=l191 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 4300 -670 1 0 {name=l192 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4440 -700 0 0 {name=CWIREGATEN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4440 -730 3 0 {name=l193 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 4440 -670 1 0 {name=l194 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4580 -700 0 0 {name=CWIREOUTN model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 4580 -730 3 0 {name=l195 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 4580 -670 1 0 {name=l196 sig_type=std_logic lab=VSS}
+T {wire estimates: input 30 um, gate 20 um,
+output 50 fF with the PMOS n-well} 4300 -850 0 0 0.25 0.25 {}
+T {replica and bias} 5000 -1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -700 0 0 {name=MUPR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -730 0 1 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4980 -700 0 0 {name=l198 sig_type=std_logic lab=replica_in}
+C {lab_pin.sym} 5020 -670 0 1 {name=l199 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 5020 -700 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -450 0 0 {name=MDOWNR1 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -480 0 1 {name=l201 sig_type=std_logic lab=replica_out}
+C {lab_pin.sym} 4980 -450 0 0 {name=l202 sig_type=std_logic lab=replica_gate}
+C {lab_pin.sym} 5020 -420 0 1 {name=l203 sig_type=std_logic lab=replica_gate}
+C {lab_pin.sym} 5020 -450 0 1 {name=l204 sig_type=std_logic lab=replica_out}
+T {one unit of each follower at 5 uA
+sets the 10:1 quiescent ratio} 4980 -850 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 5200 -450 0 0 {name=CWIREREPLICA model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 5200 -480 3 0 {name=l205 sig_type=std_logic lab=replica_gate}
+C {lab_pin.sym} 5200 -420 1 0 {name=l206 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MREF1 l=20u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=54.4p ad=30.4p ps=321.36u pd=160.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5020 -230 0 1 {name=l207 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 4980 -200 0 0 {name=l208 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 5020 -170 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5020 -200 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5340 -200 0 0 {name=MDROP1 l=20u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=54.4p ad=30.4p ps=321.36u pd=160.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5360 -230 0 1 {name=l215 sig_type=std_logic lab=replica_in}
+C {lab_pin.sym} 5320 -200 0 0 {name=l216 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 5360 -170 0 1 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5360 -200 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5680 -200 0 0 {name=MGATE1 l=20u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=27.2p ad=27.2p ps=160.68u pd=160.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5700 -230 0 1 {name=l223 sig_type=std_logic lab=replica_gate}
+C {lab_pin.sym} 5660 -200 0 0 {name=l224 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 5700 -170 0 1 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5700 -200 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {IB diode of two 80/20 units, 80/20 units at 5 uA each
+L = 20 holds the load-drop copy within 1 % up to a 2.9 V drain,
+and the low VDSAT keeps MGATE1 saturated at 0.33 V (ss_cold)} 4980 -110 0 0 0.25 0.25 {}
+T {load-drop replica} 0 0 0 0 0.5 0.5 {}
+T {the stage's load at r = 3, 1.5 times longer with 1.5 times the ends, at 10 uA against its 15 uA,
+so replica_in follows the stage's output common mode over resistor corner and temperature} 0 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=RLOAD1 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 170 3 0 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 230 1 0 {name=l228 sig_type=std_logic lab=replica_mid1}
+C {sg13g2_pr/rppd.sym} 160 200 0 0 {name=RLOAD2 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 170 3 0 {name=l229 sig_type=std_logic lab=replica_mid1}
+C {lab_pin.sym} 160 230 1 0 {name=l230 sig_type=std_logic lab=replica_mid2}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RLOAD3 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 170 3 0 {name=l231 sig_type=std_logic lab=replica_mid2}
+C {lab_pin.sym} 300 230 1 0 {name=l232 sig_type=std_logic lab=replica_mid3}
+C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=RLOAD4 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 170 3 0 {name=l233 sig_type=std_logic lab=replica_mid3}
+C {lab_pin.sym} 440 230 1 0 {name=l234 sig_type=std_logic lab=replica_mid4}
+C {sg13g2_pr/rppd.sym} 580 200 0 0 {name=RLOAD5 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 580 170 3 0 {name=l235 sig_type=std_logic lab=replica_mid4}
+C {lab_pin.sym} 580 230 1 0 {name=l236 sig_type=std_logic lab=replica_mid5}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RLOAD6 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 170 3 0 {name=l237 sig_type=std_logic lab=replica_mid5}
+C {lab_pin.sym} 720 230 1 0 {name=l238 sig_type=std_logic lab=replica_in}
