@@ -46,7 +46,8 @@ unit:
 
 # every configuration in signoff/, whole; then the open items and each bench run's time
 signoff: build
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config; done
-	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@echo "== bench run times"; $(PYTHON) benches/run_times.py build/signoff
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	echo "== bench run times"; $(PYTHON) benches/run_times.py build/signoff || status=1; \
+	exit $$status

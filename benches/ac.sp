@@ -11,7 +11,8 @@ vin SIN 0 dc 1.65 ac 0.5 180
 rsp SIP INP 500
 rsn SIN INN 500
 
-.option method=gear reltol=1e-4
+* KLU, since the default sparse solver pivots slowly at -40 C
+.option method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -11,7 +11,8 @@ vin SIN 0 dc 1.65 ac 0.5 180 sin(1.65 {-amp/2} 500k)
 rsp SIP INP 500
 rsn SIN INN 500
 
-.option method=gear reltol=1e-4
+* KLU, since the default sparse solver pivots slowly at -40 C
+.option method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale
@@ -21,8 +22,8 @@ echo "input_peak_v = $&peak"
 alterparam amp = $&peak
 reset
 
-* 20 us for the coupling transients, then 10 periods
-tran 2n 40u 0 2n
+* 15 us for the coupling transients, then 5 periods
+tran 4n 25u 0 4n
 let out = v(outp) - v(outn)
 let s1 = v(xdut.s1p) - v(xdut.s1n)
 let a1 = v(xdut.a1p) - v(xdut.a1n)

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import IF_HZ, MeasureError, harmonic_dbc, read_table, tone
 
 NODES = ("out", "s1", "a1", "s2", "a2", "s3")
-START_S = 20e-6
-PERIODS = 10
+START_S = 15e-6
+PERIODS = 5
 
 
 def main(folder):

@@ -1,11 +1,11 @@
 * NAKIVA code ramp through all 28 codes with the decoder acting
 .include $ROOT/spice/nakiva_chain.spice
 .include $ROOT/benches/chain_fixture.inc
-.param dwell=6u
+.param dwell=5u
 
 * clock, reset and code at 1.2 V, 1 ns edges; the code counts up once a dwell, and CTL
-* follows on the second rising clock edge, 1.5 us later
-vclk CLK 0 pulse(0 {vddl} 500n 1n 1n 499n 1u)
+* follows on the second rising clock edge, 0.75 us later
+vclk CLK 0 pulse(0 {vddl} 250n 1n 1n 249n 500n)
 vrst RSTN 0 pwl(0 0 300n 0 301n {vddl})
 vcode0 CODE0 0 pulse(0 {vddl} {dwell} 1n 1n {dwell-1n} {2*dwell})
 vcode1 CODE1 0 pulse(0 {vddl} {2*dwell} 1n 1n {2*dwell-1n} {4*dwell})
@@ -36,7 +36,8 @@ rsn SIN INN 500
 * attenuator tap is on; hold the stage inputs at their level until the transient starts.
 .ic v(xdut.a1p)=1.65 v(xdut.a1n)=1.65 v(xdut.a2p)=1.65 v(xdut.a2n)=1.65
 
-.option method=gear reltol=1e-4
+* KLU, since the default sparse solver pivots slowly at -40 C
+.option method=gear reltol=1e-3 klu
 .tran 5n {28*dwell} 0 20n
 
 .control

@@ -11,12 +11,12 @@ from measure import CODES, IF_HZ, MeasureError, glitch, line_error, read_table, 
 
 # must match benches/ramp.sp: the code moves at each dwell, and CTL follows on the second
 # rising clock edge after it; the record's length is checked against the dwell
-DWELL_S = 6e-6
-SWITCH_S = 1.5e-6
-WINDOW_START_S = 3.5e-6
+DWELL_S = 5e-6
+SWITCH_S = 0.75e-6
+WINDOW_START_S = 2.75e-6
 WINDOW_PERIODS = 1
 GLITCH_BEFORE_S = 1e-6
-GLITCH_AFTER_S = 2e-6
+GLITCH_AFTER_S = 1.5e-6
 WATCHED = (6, 27)
 
 
