@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the ac bench from its per-code sweeps."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CODES, MeasureError, absolute_error, band_edges, gain_at, line_error, read_table
+from measure import CODES, absolute_error, band_edges, gain_at, line_error, read_table, run
 
 
 def main(folder):
@@ -33,7 +32,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
-    except (MeasureError, IndexError) as error:
-        sys.exit(f"ac_post: {error}")
+    run(main, "ac_post")

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the cm bench from the rows that its deck echoes, and the shifters' rail check."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CODES, MeasureError, spread
+from measure import CODES, MeasureError, run, spread
 
 NODES = ("s1", "s2", "s3", "out")
 RAIL_MV = 50
@@ -57,7 +56,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
-    except (MeasureError, IndexError) as error:
-        sys.exit(f"cm_post: {error}")
+    run(main, "cm_post")

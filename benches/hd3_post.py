@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """HD3 of the chain and of each block's output, from the hd3 bench's transient."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import IF_HZ, MeasureError, harmonic_dbc, read_table, tone
+from measure import IF_HZ, harmonic_dbc, read_table, run, tone
 
 NODES = ("out", "s1", "a1", "s2", "a2", "s3")
 START_S = 15e-6
@@ -27,7 +26,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
-    except (MeasureError, IndexError) as error:
-        sys.exit(f"hd3_post: {error}")
+    run(main, "hd3_post")

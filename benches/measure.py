@@ -1,6 +1,8 @@
 """Measurements on the data that the NAKIVA benches write with wrdata."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,14 @@ CODES = 28
 
 class MeasureError(Exception):
     pass
+
+
+def run(main, name):
+    """Call a bench script's main on its run folder ($SIGNOFF_DIR, else the first argument)."""
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
+    except (MeasureError, IndexError, ValueError) as error:
+        sys.exit(f"{name}: {error}")
 
 
 def read_table(path, columns):

@@ -2,13 +2,12 @@
 """Input-referred noise of the noise bench, and its largest contributions."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import IF_HZ, MeasureError, read_table
+from measure import IF_HZ, MeasureError, read_table, run
 
 BAND_HZ = 20e3
 SHOWN = 12
@@ -69,7 +68,4 @@ def read_gain(path):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
-    except (MeasureError, IndexError) as error:
-        sys.exit(f"noise_post: {error}")
+    run(main, "noise_post")

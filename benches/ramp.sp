@@ -36,8 +36,9 @@ rsn SIN INN 500
 * attenuator tap is on; hold the stage inputs at their level until the transient starts.
 .ic v(xdut.a1p)=1.65 v(xdut.a1n)=1.65 v(xdut.a2p)=1.65 v(xdut.a2n)=1.65
 
-* KLU, since the default sparse solver pivots slowly at -40 C
-.option method=gear reltol=1e-3 klu
+* KLU, since the default sparse solver pivots slowly at -40 C, and a 1 TOhm shunt on every
+* node, since KLU can find the degeneration midpoint singular while an operating point is sought
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .tran 5n {28*dwell} 0 20n
 
 .control

@@ -2,12 +2,11 @@
 """Figures of the code ramp: each code's gain, the line, supply current, settling and the common-mode glitch."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CODES, IF_HZ, MeasureError, glitch, line_error, read_table, settle_time, tone, window_mean
+from measure import CODES, IF_HZ, MeasureError, glitch, line_error, read_table, run, settle_time, tone, window_mean
 
 # must match benches/ramp.sp: the code moves at each dwell, and CTL follows on the second
 # rising clock edge after it; the record's length is checked against the dwell
@@ -52,7 +51,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
-    except (MeasureError, IndexError, ValueError) as error:
-        sys.exit(f"ramp_post: {error}")
+    run(main, "ramp_post")

@@ -77,9 +77,11 @@ xschem netlists with estimated wire loads; no block is drawn yet.
      - CI time: 30 transient cm samples and five ramps overrun 30 minutes.
      - moderate
      - cm is a DC bench, 28 operating points with the code moved by one source; the ramp
-       uses a 6 us dwell and a 1 MHz clock.
-     - Each bench's time is printed by CI (``make test``). A cm sample takes about 60 s and a
-       ramp about 5 minutes at tt, above the plan's 30 s and within its 5 minutes.
+       uses a 5 us dwell and a 2 MHz clock; the chain benches use KLU, which the default
+       solver's pivoting at -40 C made necessary.
+     - Each bench's time is printed by CI (``make test``). With eight runs at a time, a cm
+       sample took 40 to 81 s, over the plan's 30 s, and a ramp 164 to 171 s a corner,
+       within its 5 minutes. The whole CI run took 10 minutes.
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.

@@ -1,0 +1,69 @@
+# Chain benches
+
+The sign-off runs five decks on the whole chain, each at the five corners, and the cm deck
+also in 30 fixed-seed mismatch samples at tt. Every deck includes `spice/nakiva_chain.spice`
+and `benches/chain_fixture.inc`, which holds the supplies, IREF (10 uA from VDD in parallel
+with 10 MOhm), the twenty kit buffers `sg13g2_buf_1` at VDDL that drive CTL0 to CTL19, the
+chain itself, and the load of 2 pF in parallel with 10 kOhm between OUTP and OUTN. The input
+comes from sources at 1.65 V through 500 Ohm a side. Each deck writes its data with
+`wrdata`, and a Python script (`benches/*_post.py`, on the functions of
+`benches/measure.py`) turns that data into the figures.
+
+The benches that hold a code, ac, cm, noise and hd3, set the buffers' inputs with
+`benches/ctl_levels.inc`. It reads the decoder's table from `build/ctl_table.inc`, which
+`tb/ctl_table.sv` writes by running `rtl/nakiva_dec.sv` through every code, so the benches
+and the decoder cannot disagree. The code is the DC value of one source, `vcodev`, so a
+deck moves through the codes with `alter` and no new parse.
+
+| bench | what it runs | figures |
+|---|---|---|
+| ac | AC from 1 kHz to 100 MHz at each code | gain_line_err_db, gain_abs_err_db, f_high_mhz, f_low_khz, step_5_6_db, and each code's gain and band edges |
+| cm | an operating point at each code | cm_shift_mv, the spread and level of each stage output and OUT, the resistor current of each stage at r = 3, shifter_rail_miss_mv |
+| noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
+| hd3 | AC at 500 kHz, then a transient with the input set for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output |
+| ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
+
+Some definitions, so that the figures can be checked:
+- A gain line error is the largest distance of the 28 gains from a line of 3 dB a code whose
+  offset is fitted by least squares.
+- Band edges are the -3 dB points from the 500 kHz gain, interpolated on a log axis. A sweep
+  that does not reach them fails.
+- cm fails when any shifter output sits more than 50 mV from its rail.
+- The noise contributions come from ngspice's rms noise of each device over a 20 kHz band
+  around 500 kHz. A negative contribution fails the run.
+- HD3 is the third harmonic over the fundamental, from a fit of whole periods (5 periods
+  after 15 us) on an evenly resampled record.
+- In the ramp, CODE moves at every 5 us, CTL follows 0.75 us later on the second rising
+  edge of the 2 MHz clock, and each code's gain is read over one period from 2.75 us after
+  the code's edge, a fit of the tone with a straight line beside it. idd_ma is the largest
+  mean supply current over those windows. settle_us is the longest time after CTL moves
+  until the output stays within 10 % of its amplitude of the steady tone that it holds in
+  the window. glitch_mv is the largest excursion of the output common mode within 1.5 us
+  of a code's edge, from its mean over the microsecond before.
+
+`tests/test_measure.py` and `tests/test_posts.py` hold each of these to signals with known
+answers and to missing or garbled input.
+
+## Failures met on the benches
+
+- **Floating taps at the operating point.** d_cosim gives all its outputs low at the
+  operating point, before the decoder's reset has acted, so no attenuator tap was on, the
+  next stages' gates floated and the operating point failed. The ramp holds the stage
+  inputs at 1.65 V with `.ic` until the transient starts. Note that the chain has no
+  defined input level on S2 and S3 while no tap is selected.
+- **Timestep too small at a clock edge.** With a 10 MHz clock and 0.1 ns bridge edges the
+  ramp stopped at 16 us with ngspice's timestep too small at a shifter's latch. The bridge
+  edges are now 0.5 ns.
+- **Ramp too slow.** The first ramp with a 10 MHz clock and 8 us dwell took 13 minutes at
+  tt, because every clock edge cuts the time step. The clock is now 2 MHz and the dwell
+  5 us. Then at ss_cold the ramp still ran out of its 15 minutes in CI: ngspice's default
+  sparse solver spent 60 of 97 s factoring in a 24 us part of the ramp at -40 C, against
+  3.5 s at tt, while the device evaluations took about the same time. KLU factored the
+  same part in 1.4 s, with the same figures, so the ac, cm, hd3 and ramp decks use KLU.
+- **Singular matrix with KLU.** In one of the 30 mismatch samples the cm deck's operating
+  point failed with the node between RB1 and RB2 singular, and three more needed the
+  transient fallback. A 1 TOhm shunt on every node (`rshunt`) let all of them converge,
+  and left the ac figures at tt unchanged to four digits.
+- **A failed measure keeps its value.** Every figure is computed in Python from the data
+  that the deck writes, so a measure that finds nothing fails the script instead of
+  printing an old value.
