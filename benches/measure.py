@@ -102,15 +102,6 @@ def spread(values):
     return float(np.max(values) - np.min(values))
 
 
-def resample(time, signal, step):
-    """The record on an even grid, since ngspice's steps are uneven."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the times do not rise")
-    grid = np.arange(time[0], time[-1], step)
-    return grid, np.interp(grid, time, signal)
-
-
 def tone(time, signal, freq, start, periods, trend=False):
     """Amplitude and phase (degrees, of a cosine from start) of one frequency over whole periods.
 

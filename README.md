@@ -35,7 +35,31 @@ IREF is a 10 uA current sunk by the IP. The input common mode is 1.65 V (1.5 to 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with estimated wire loads; no
+block is drawn yet), from one run of `signoff run signoff/nakiva.toml` in CI, through
+`make test` on a clean clone. Each figure is the worst over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) unless the row says otherwise, and the range is the least and
+greatest value that the run saw.
+
+| row | limit | worst | at | range | status |
+|---|---|---|---|---|---|
+| gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.687 dB | ss_cold | 0.247 to 0.687 | met |
+| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.2 mV | ss_cold | 2.74 to 6.2 | met |
+| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 9.15 mV | sample 2 | 2.87 to 9.15 | met |
+| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 5.09 MHz | ss_hot | 5.09 to 6.71 | met, on the schematic stage |
+| bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 99.5 kHz | ff_hot | 38.0 to 99.5 | met |
+| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.7 nV/rtHz | ss_hot | 9.56 to 13.7 | met |
+| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -46.9 dBc | ff_hot, code 0 | -78.3 to -46.9 | met |
+| idd: supply current, tt only (ramp) | at most 1.2 mA | 0.961 mA | tt | | met |
+| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.199 dB | tt | | met |
+| function: code ramp line error (ramp) | at most 1.5 dB | 0.678 dB | ss_cold | 0.199 to 0.678 | met |
+| model_gain, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built yet, listed in `signoff/pending` |
+| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 0.647 dB | tt | | met |
+| noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.7 nV/rtHz | tt | | met |
+
+The planted fault (a stage's third current group drawn with 6 units instead of 5) fails
+the row cm_shift, as it must. The verdict of that run was SIGNOFF OPEN: everything that
+failed stands in `signoff/pending`, so the IP is not signed off.
 
 ## Building and testing
 

@@ -56,12 +56,12 @@ modulation alone made the groups 0.9 % too large, which is 12 mV of common-mode 
 The common mode at r = 3 rests on the ratio of the groups to the tail, and any error in it
 is multiplied by 22/12. That ratio is (MNL/MT) x (MG/MPL), so MR's own mismatch cancels,
 and MNL and MPL are each as large as one side's tail. In the mismatch run the worst spread
-of 30 samples was 9.15 mV against the limit of 40 mV (`signoff sim signoff/nakiva.toml cm
---corner tt`, schematic).
+of 30 samples was 9.15 mV against the limit of 40 mV (row cm_shift_mismatch of `signoff run
+signoff/nakiva.toml`, schematic).
 
 The segment switches are sized by the current that each carries (42, 30 and 21 uA at the r
-where it is on), so each drops about 4 mV. The common mode then moves by 3.5 mV over the 28
-codes at tt.
+where it is on), so each drops about 4 mV. The common mode then moves by 3.53 mV over the 28
+codes at tt (cm bench at tt in `signoff run signoff/nakiva.toml`, schematic).
 
 ## Cascode and its bias
 
@@ -97,8 +97,12 @@ load drop therefore falls first in both directions, and the common mode moves to
 
 | transition, tt | common-mode excursion at the stage output |
 |---|---|
-| r 0 to 1 | +87 mV |
-| r 1 to 0 | +58 mV |
+| r 0 to 1 | +83 mV |
+| r 1 to 0 | +54 mV |
+
+These come from the schematic, in a stage deck outside CI (`python3 benches/run_deck.py`
+on a deck that steps R1 and R1B with 1 ns edges, 150 fF on each output). In the chain the
+ramp bench prints the excursion at OUT for every code change.
 
 ## Design failures
 
@@ -106,7 +110,7 @@ load drop therefore falls first in both directions, and the common mode moves to
   the group's drain rose to VDD and its 8 um channel filled with charge in triode, and
   steering it back dumped that charge into the output. The common mode jumped 476 mV for
   about 20 ns at r 0 to 1. Steering the current into MX instead keeps the group in
-  saturation, and the jump is now 87 mV.
+  saturation, and the jump is now 83 mV.
 - **Order delay too long.** A 23 ns lag between the group and its segment gave a 259 mV
   excursion, because for that long the output sees the lower resistor current through the
   old resistance. The lag is now about 1 ns, just enough to fix the order.
