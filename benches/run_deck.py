@@ -76,7 +76,8 @@ def main():
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     sys.stdout.write(done.stdout)
-    bad = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line]
     if done.returncode or bad:
         sys.stderr.write(f"ngspice failed in {folder}: {bad[:2] or done.returncode}\n")
         return 1
