@@ -14,7 +14,7 @@ C {opin.sym} -400 -880 0 0 {name=p7 lab=IB_A1}
 C {opin.sym} -400 -860 0 0 {name=p8 lab=IB_A2}
 C {opin.sym} -400 -840 0 0 {name=p9 lab=IB_BUF}
 T {NAKIVA bias: IREF in, 10 uA into each block} -400 -1080 0 0 0.4 0.4 {}
-T {reference and turn-around, gm/ID near 8} 0 -480 0 0 0.3 0.3 {}
+T {reference and turn-around, gm/ID near 6} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MN0 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
