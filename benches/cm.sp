@@ -10,9 +10,8 @@ vcm SI 0 1.65
 rsp SI INP 500
 rsn SI INN 500
 
-* KLU, since the default sparse solver pivots slowly at -40 C, and a 1 TOhm shunt on every
-* node, since KLU can find the degeneration midpoint singular while an operating point is sought
-.option method=gear reltol=1e-4 klu rshunt=1e12
+.include $ROOT/benches/solver.inc
+.option method=gear reltol=1e-4
 
 .control
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27

@@ -11,9 +11,8 @@ vin SIN 0 dc 1.65 ac 0.5 180 sin(1.65 {-amp/2} 500k)
 rsp SIP INP 500
 rsn SIN INN 500
 
-* KLU, since the default sparse solver pivots slowly at -40 C, and a 1 TOhm shunt on every
-* node, since KLU can find the degeneration midpoint singular while an operating point is sought
-.option method=gear reltol=1e-4 klu rshunt=1e12
+.include $ROOT/benches/solver.inc
+.option method=gear reltol=1e-4
 
 .control
 set wr_singlescale

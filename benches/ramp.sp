@@ -1,11 +1,11 @@
 * NAKIVA code ramp through all 28 codes with the decoder acting
 .include $ROOT/spice/nakiva_chain.spice
 .include $ROOT/benches/chain_fixture.inc
-.param dwell=5u
+.param dwell=5u clock=500n
 
-* clock, reset and code at 1.2 V, 1 ns edges; the code counts up once a dwell, and CTL
-* follows on the second rising clock edge, 0.75 us later
-vclk CLK 0 pulse(0 {vddl} 250n 1n 1n 249n 500n)
+* clock, reset and code at 1.2 V, 1 ns edges; the code counts up once a dwell, on a falling
+* clock edge, and CTL follows on the second rising edge, 1.5 clock periods later
+vclk CLK 0 pulse(0 {vddl} {clock/2} 1n 1n {clock/2-1n} {clock})
 vrst RSTN 0 pwl(0 0 300n 0 301n {vddl})
 vcode0 CODE0 0 pulse(0 {vddl} {dwell} 1n 1n {dwell-1n} {2*dwell})
 vcode1 CODE1 0 pulse(0 {vddl} {2*dwell} 1n 1n {2*dwell-1n} {4*dwell})
@@ -36,13 +36,17 @@ rsn SIN INN 500
 * attenuator tap is on; hold the stage inputs at their level until the transient starts.
 .ic v(xdut.a1p)=1.65 v(xdut.a1n)=1.65 v(xdut.a2p)=1.65 v(xdut.a2n)=1.65
 
-* KLU, since the default sparse solver pivots slowly at -40 C, and a 1 TOhm shunt on every
-* node, since KLU can find the degeneration midpoint singular while an operating point is sought
-.option method=gear reltol=1e-3 klu rshunt=1e12
+.include $ROOT/benches/solver.inc
+.option method=gear reltol=1e-3
 .tran 5n {28*dwell} 0 20n
+
+* the timing that ramp_post.py reads from the log
+.csparam ramp_dwell={dwell}
+.csparam ramp_switch={1.5*clock}
 
 .control
 set wr_singlescale
+echo "ramp_timing $&ramp_dwell $&ramp_switch"
 save v(outp) v(outn) v(sip) v(sin) i(vdd)
 run
 let vout = v(outp) - v(outn)

@@ -8,33 +8,49 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import CODES, IF_HZ, MeasureError, glitch, line_error, read_table, run, settle_time, tone, window_mean
 
-# must match benches/ramp.sp: the code moves at each dwell, and CTL follows on the second
-# rising clock edge after it; the record's length is checked against the dwell
-DWELL_S = 5e-6
-SWITCH_S = 0.75e-6
-WINDOW_START_S = 2.75e-6
+# each code's gain is read from 2 us after CTL moves
+READ_AFTER_S = 2e-6
 WINDOW_PERIODS = 1
 GLITCH_BEFORE_S = 1e-6
-GLITCH_AFTER_S = 1.5e-6
+GLITCH_AFTER_S = 0.75e-6
 WATCHED = (6, 27)
 
 
+def timing(folder):
+    """The dwell and the delay from a code's edge to CTL, as the deck echoes them."""
+    log = folder / "run.log"
+    lines = [line.split() for line in log.read_text(errors="replace").splitlines()] if log.exists() else []
+    found = [words[1:] for words in lines if words and words[0] == "ramp_timing"]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise MeasureError(f"{log} holds no single ramp_timing line")
+    try:
+        dwell, switch = (float(word) for word in found[0])
+    except ValueError:
+        raise MeasureError(f"garbled ramp_timing line in {log}") from None
+    if not 0 < switch < dwell:
+        raise MeasureError(f"ramp_timing gives a dwell of {dwell:g} s and a switch delay of {switch:g} s")
+    return dwell, switch
+
+
 def main(folder):
+    dwell, switch = timing(folder)
     time, (vout, vin, common, supply) = read_table(folder / "ramp_wave.txt", 4)
-    if abs(time[-1] - CODES * DWELL_S) > 1e-9:
-        raise MeasureError(f"the record ends at {time[-1]:g} s, not after {CODES} dwells of {DWELL_S:g} s")
+    if abs(time[-1] - CODES * dwell) > 1e-9:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, not after {CODES} dwells of {dwell:g} s")
+    if switch + READ_AFTER_S + WINDOW_PERIODS / IF_HZ > dwell:
+        raise MeasureError(f"a dwell of {dwell:g} s leaves no whole window {READ_AFTER_S:g} s after CTL moves")
 
     gains, currents, settles, glitches = [], [], {}, {}
     for code in range(CODES):
-        edge = code * DWELL_S
-        start = edge + WINDOW_START_S
+        edge = code * dwell
+        start = edge + switch + READ_AFTER_S
         amplitude, _ = tone(time, vout, IF_HZ, start, WINDOW_PERIODS, trend=True)
         drive, _ = tone(time, vin, IF_HZ, start, WINDOW_PERIODS, trend=True)
         gains.append(20 * math.log10(amplitude / drive))
         currents.append(window_mean(time, supply, start, start + WINDOW_PERIODS / IF_HZ))
         if code:
-            settles[code] = settle_time(time, vout, IF_HZ, edge + SWITCH_S, start, WINDOW_PERIODS)
-            glitches[code] = glitch(time, common, edge, GLITCH_BEFORE_S, GLITCH_AFTER_S)
+            settles[code] = settle_time(time, vout, IF_HZ, edge + switch, start, WINDOW_PERIODS)
+            glitches[code] = glitch(time, common, edge, GLITCH_BEFORE_S, switch + GLITCH_AFTER_S)
 
     for code, gain in enumerate(gains):
         print(f"ramp_gain_code{code:02d}_db = {gain:.3f}")

@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cm_post  # noqa: E402
 import noise_post  # noqa: E402
+import ramp_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -72,3 +73,20 @@ class NoiseTests(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RampTimingTests(unittest.TestCase):
+    def timing(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            if text is not None:
+                (Path(folder) / "run.log").write_text(text)
+            return ramp_post.timing(Path(folder))
+
+    def test_reads_the_echoed_timing(self):
+        self.assertEqual(self.timing("Circuit: ramp\nramp_timing 5E-06 7.5E-07\n"), (5e-6, 7.5e-7))
+
+    def test_missing_or_garbled_timing_fails(self):
+        for text in (None, "no timing here\n", "ramp_timing 5E-06\n", "ramp_timing 5E-06 7.5x-07\n",
+                     "ramp_timing 5E-06 7.5E-07\nramp_timing 5E-06 7.5E-07\n", "ramp_timing 1E-06 2E-06\n"):
+            with self.subTest(text=text), self.assertRaises(MeasureError):
+                self.timing(text)

@@ -35,7 +35,8 @@ Some definitions, so that the figures can be checked:
   after 15 us) on an evenly resampled record.
 - In the ramp, CODE moves at every 5 us, CTL follows 0.75 us later on the second rising
   edge of the 2 MHz clock, and each code's gain is read over one period from 2.75 us after
-  the code's edge, a fit of the tone with a straight line beside it. idd_ma is the largest
+  the code's edge, a fit of the tone with a straight line beside it. The deck echoes its
+  dwell and the delay to CTL, and `ramp_post.py` takes both from the log. idd_ma is the largest
   mean supply current over those windows. settle_us is the longest time after CTL moves
   until the output stays within 10 % of its amplitude of the steady tone that it holds in
   the window. glitch_mv is the largest excursion of the output common mode within 1.5 us
@@ -59,7 +60,8 @@ answers and to missing or garbled input.
   5 us. Then at ss_cold the ramp still ran out of its 15 minutes in CI: ngspice's default
   sparse solver spent 60 of 97 s factoring in a 24 us part of the ramp at -40 C, against
   3.5 s at tt, while the device evaluations took about the same time. KLU factored the
-  same part in 1.4 s, with the same figures, so the ac, cm, hd3 and ramp decks use KLU.
+  same part in 1.4 s, with the same figures, so the ac, cm, hd3 and ramp decks use KLU
+  (`benches/solver.inc`).
 - **Singular matrix with KLU.** In one of the 30 mismatch samples the cm deck's operating
   point failed with the node between RB1 and RB2 singular, and three more needed the
   transient fallback. A 1 TOhm shunt on every node (`rshunt`) let all of them converge,
