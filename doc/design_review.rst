@@ -80,9 +80,9 @@ xschem netlists with estimated wire loads; no block is drawn yet.
        uses a 5 us dwell and a 2 MHz clock; the chain benches use KLU, which the default
        solver's pivoting at -40 C made necessary.
      - Each bench's time is printed by CI (``make test``). In the CI run of the README's
-       results, with eight runs at a time, a cm sample took 38 to 62 s, over the plan's
-       30 s, and a ramp 180 to 186 s a corner, within its 5 minutes. The whole run took
-       9 minutes 40 seconds.
+       results, with eight runs at a time, a cm sample took 33 to 59 s, over the plan's
+       30 s, and a ramp 142 to 150 s a corner, within its 5 minutes. The whole run took
+       about 8 and a half minutes.
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.
