@@ -58,8 +58,10 @@ answers and to missing or garbled input.
 - **Ramp too slow.** The first ramp with a 10 MHz clock and 8 us dwell took 13 minutes at
   tt, because every clock edge cuts the time step. The clock is now 2 MHz and the dwell
   5 us. Then at ss_cold the ramp still ran out of its 15 minutes in CI: ngspice's default
-  sparse solver spent 60 of 97 s factoring in a 24 us part of the ramp at -40 C, against
-  3.5 s at tt, while the device evaluations took about the same time. KLU factored the
+  sparse solver spent 60 of 97 s factoring in the first 24 us of the ramp at ss_cold,
+  against 3.5 s at tt, while the device evaluations took about the same time
+  (`python3 benches/run_deck.py` on a copy of ramp.sp cut at 24 us, with ngspice's
+  `rusage`, schematic). KLU factored the
   same part in 1.4 s, with the same figures, so the ac, cm, hd3 and ramp decks use KLU
   (`benches/solver.inc`).
 - **Singular matrix with KLU.** In one of the 30 mismatch samples the cm deck's operating
