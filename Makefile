@@ -2,15 +2,15 @@
 
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = nakiva_stage nakiva_att nakiva_buf nakiva_ls nakiva_bias
+CELLS = nakiva_stage nakiva_order nakiva_att nakiva_buf nakiva_ls nakiva_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists tables gains test unit signoff
+.PHONY: all build netlists tables layout pictures gains test unit signoff
 
 # the chain at tt, with its gain table
 all: gains
 
-build: netlists tables
+build: netlists tables layout
 
 gains: build
 	signoff sim signoff/nakiva.toml ac --corner tt
@@ -22,6 +22,23 @@ tables: build/ctl_table.inc build/rtl/nakiva_dec.vvp
 build/rtl/nakiva_dec.vvp: rtl/nakiva_dec.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# the drawn stage: Magic writes the GDS, and the rppd bodies get the EXTBlock that Magic leaves out
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/nakiva_stage.gds
+
+build/layout/nakiva_stage.gds: layout/nakiva_stage.tcl layout/extblock.py
+	@mkdir -p build/layout/magic
+	LAYOUT_OUT=build/layout/magic magic -dnull -noconsole -rcfile $(MAGICRC) layout/nakiva_stage.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@! grep -i 'error' build/layout/magic.log || { echo "magic failed, see build/layout/magic.log"; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/magic/nakiva_stage.gds $@
+
+# the stage's picture in its design note, from the built GDS
+pictures: doc/nakiva_stage_layout.png
+
+doc/nakiva_stage_layout.png: build/layout/nakiva_stage.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@ 1000 700
 
 # decoder table for the chain benches, taken from the RTL itself
 build/ctl_table.inc: rtl/nakiva_dec.sv tb/ctl_table.sv

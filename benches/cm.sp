@@ -10,6 +10,11 @@ vcm SI 0 1.65
 rsp SI INP 500
 rsn SI INN 500
 
+* resistor current of each stage at r = 3 (code 27): the drop across its 34 load units over
+* the resistance of 34 units, from one unit of the same shape with 24 mV across it in the bench
+vunit UNIT 0 24m
+xunit UNIT 0 0 rppd w=2e-6 l=12.1e-6 m=1 b=0
+
 .include $ROOT/benches/solver.inc
 .option method=gear reltol=1e-4
 
@@ -26,10 +31,13 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   destroy all
 end
 
-* resistor current of each stage at r = 3 (code 27), from the cascode and group currents
+alter vcodev dc = 27
 op
-let ir1 = @n.xdut.xs1.xmc2.nsg13_hv_nmos[ids] - @n.xdut.xs1.xmg1p.nsg13_hv_pmos[ids] - @n.xdut.xs1.xmg2p.nsg13_hv_pmos[ids] - @n.xdut.xs1.xmg3p.nsg13_hv_pmos[ids]
-let ir2 = @n.xdut.xs2.xmc2.nsg13_hv_nmos[ids] - @n.xdut.xs2.xmg1p.nsg13_hv_pmos[ids] - @n.xdut.xs2.xmg2p.nsg13_hv_pmos[ids] - @n.xdut.xs2.xmg3p.nsg13_hv_pmos[ids]
-let ir3 = @n.xdut.xs3.xmc2.nsg13_hv_nmos[ids] - @n.xdut.xs3.xmg1p.nsg13_hv_pmos[ids] - @n.xdut.xs3.xmg2p.nsg13_hv_pmos[ids] - @n.xdut.xs3.xmg3p.nsg13_hv_pmos[ids]
-print 1e6*abs(ir1) 1e6*abs(ir2) 1e6*abs(ir3)
+let runits = 34 * 24m / abs(i(vunit))
+let ir1 = 1e6 * (v(vdd) - (v(xdut.s1p) + v(xdut.s1n)) / 2) / runits
+let ir2 = 1e6 * (v(vdd) - (v(xdut.s2p) + v(xdut.s2n)) / 2) / runits
+let ir3 = 1e6 * (v(vdd) - (v(xdut.s3p) + v(xdut.s3n)) / 2) / runits
+echo "ir_s1_ua = $&ir1"
+echo "ir_s2_ua = $&ir2"
+echo "ir_s3_ua = $&ir3"
 .endc

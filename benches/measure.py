@@ -166,3 +166,18 @@ def settle_time(time, signal, freq, edge, start, periods, tolerance=0.1):
     if away.size and time[inside][away[-1]] >= start:
         raise MeasureError(f"the signal is not steady within its own window from {start:g} s")
     return 0.0 if away.size == 0 else float(time[inside][away[-1]] - edge)
+
+
+def upper_edge(freq, gain_db):
+    """Upper -3 dB frequency of a low-pass response, 3 dB below the largest gain of the sweep."""
+    freq, gain_db = np.asarray(freq, float), np.asarray(gain_db, float)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequencies do not rise")
+    peak = int(np.argmax(gain_db))
+    level = gain_db[peak] - 3.0
+    logf = np.log10(freq)
+    for i in range(peak, len(freq) - 1):
+        if gain_db[i] > level >= gain_db[i + 1]:
+            fraction = (gain_db[i] - level) / (gain_db[i] - gain_db[i + 1])
+            return float(10 ** (logf[i] + fraction * (logf[i + 1] - logf[i])))
+    raise MeasureError("the sweep does not reach 3 dB below its largest gain on the high side")

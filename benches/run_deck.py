@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-CELLS = ["nakiva_stage", "nakiva_att", "nakiva_buf", "nakiva_ls", "nakiva_bias"]
+CELLS = ["nakiva_stage", "nakiva_order", "nakiva_att", "nakiva_buf", "nakiva_ls", "nakiva_bias"]
 
 
 def deck_text(path, seen=()):

@@ -29,12 +29,15 @@ xls17 VDD VDDL VSS CTL17 C17 C17B nakiva_ls
 xls18 VDD VDDL VSS CTL18 C18 C18B nakiva_ls
 xls19 VDD VDDL VSS CTL19 C19 C19B nakiva_ls
 
-* signal path
-xs1 VDD VSS INP INN S1P S1N IB_S1 C0 C0B C1 C1B C2 C2B C3 C3B nakiva_stage
+* signal path; each stage has its switch order cell beside it
+xo1 VDD VSS C0 C0B C1 C1B C2 C2B O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 O1_SG1 O1_SG2 O1_SG3 nakiva_order
+xs1 VDD VSS INP INN S1P S1N IB_S1 C3 O1_SG1 O1_SG2 O1_SG3 O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 nakiva_stage
 xa1 VDD VSS S1P S1N A1P A1N IB_A1 C12 C12B C13 C13B C14 C14B C15 C15B nakiva_att
-xs2 VDD VSS A1P A1N S2P S2N IB_S2 C4 C4B C5 C5B C6 C6B C7 C7B nakiva_stage
+xo2 VDD VSS C4 C4B C5 C5B C6 C6B O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 O2_SG1 O2_SG2 O2_SG3 nakiva_order
+xs2 VDD VSS A1P A1N S2P S2N IB_S2 C7 O2_SG1 O2_SG2 O2_SG3 O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 nakiva_stage
 xa2 VDD VSS S2P S2N A2P A2N IB_A2 C16 C16B C17 C17B C18 C18B C19 C19B nakiva_att
-xs3 VDD VSS A2P A2N S3P S3N IB_S3 C8 C8B C9 C9B C10 C10B C11 C11B nakiva_stage
+xo3 VDD VSS C8 C8B C9 C9B C10 C10B O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 O3_SG1 O3_SG2 O3_SG3 nakiva_order
+xs3 VDD VSS A2P A2N S3P S3N IB_S3 C11 O3_SG1 O3_SG2 O3_SG3 O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 nakiva_stage
 xbuf VDD VSS S3P S3N OUTP OUTN IB_BUF nakiva_buf
 
 * estimated wire loads between blocks, about 200 um each

@@ -1,0 +1,54 @@
+* NAKIVA stage alone at its top gain (h = 1, r = 3), loaded by an attenuator
+.include $ROOT/build/xschem/nakiva_order.spice
+.include $ROOT/build/xschem/nakiva_ls.spice
+.include $ROOT/build/xschem/nakiva_att.spice
+
+vdd VDD 0 {vdd}
+vddl VDDL 0 {vddl}
+
+* each IB as the bias cell's mirrors give it, 10 uA with 10 MOhm beside it
+ist VDD IBS 10u
+rst VDD IBS 10meg
+iat VDD IBA 10u
+rat VDD IBA 10meg
+
+* control lines through the kit's buffers and the shifters: R1 to R3 and H high, tap 0 on
+vhigh HIGH 0 {vddl}
+xb0 L0 HIGH VDDL 0 sg13g2_buf_1
+xb1 L1 HIGH VDDL 0 sg13g2_buf_1
+xb2 L2 HIGH VDDL 0 sg13g2_buf_1
+xb3 L3 HIGH VDDL 0 sg13g2_buf_1
+xb4 L4 HIGH VDDL 0 sg13g2_buf_1
+xb5 L5 0 VDDL 0 sg13g2_buf_1
+xls0 VDD VDDL 0 L0 R1 R1B nakiva_ls
+xls1 VDD VDDL 0 L1 R2 R2B nakiva_ls
+xls2 VDD VDDL 0 L2 R3 R3B nakiva_ls
+xls3 VDD VDDL 0 L3 H HB nakiva_ls
+xls4 VDD VDDL 0 L4 T0 T0B nakiva_ls
+xls5 VDD VDDL 0 L5 TOFF TON nakiva_ls
+xorder VDD 0 R1 R1B R2 R2B R3 R3B GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
+
+* the chain's input: 500 Ohm a side from 1.65 V
+vip SIP 0 dc 1.65 ac 0.5
+vin SIN 0 dc 1.65 ac 0.5 180
+rsp SIP INP 500
+rsn SIN INN 500
+
+xdut VDD 0 INP INN OUTP OUTN IBS H SG1 SG2 SG3 GS1 GS2 GS3 GB1 GB2 GB3 nakiva_stage
+
+* next block: the attenuator at tap 0, its outputs loaded with 1 pF as the next stage's gates
+xatt VDD 0 OUTP OUTN ATTP ATTN IBA T0 T0B TOFF TON TOFF TON TOFF TON nakiva_att
+catp ATTP 0 1p
+catn ATTN 0 1p
+
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+op
+let out_cm = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm"
+ac dec 40 10k 200meg
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata stage_ac.txt gain
+.endc

@@ -1,0 +1,725 @@
+# NAKIVA stage layout, drawn with the kit's device generators
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#   layout/nakiva_stage.tcl            (writes $env(LAYOUT_OUT)/nakiva_stage.gds)
+
+drc off
+snap internal
+random seed 1
+cellname rename (UNNAMED) nakiva_stage
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+
+# ---------------------------------------------------------------- drawing helpers
+
+proc rect {layer x1 y1 x2 y2} {
+  box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+  paint $layer
+}
+
+# a square landing of both metals around one cut, centred at x y
+set viacut {via1 via2 via3 via4}
+set viametal {{m1 m2} {m2 m3} {m3 m4} {m4 m5}}
+proc via {level x y} {
+  global viacut viametal
+  set n [expr {$level - 1}]
+  foreach metal [lindex $viametal $n] {
+    rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  }
+  rect [lindex $viacut $n] [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# stacked cuts from metal `from` up to metal `to`
+proc stack {from to x y} {
+  for {set level $from} {$level < $to} {incr level} { via $level $x $y }
+}
+
+# wires of a given width between two points on one axis
+proc hwire {layer x1 x2 y {width 0.3}} {
+  rect $layer [expr {min($x1, $x2) - $width / 2}] [expr {$y - $width / 2}] [expr {max($x1, $x2) + $width / 2}] [expr {$y + $width / 2}]
+}
+proc vwire {layer x y1 y2 {width 0.3}} {
+  rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2) - $width / 2}] [expr {$x + $width / 2}] [expr {max($y1, $y2) + $width / 2}]
+}
+
+# one device from the kit's generator, its bounding box's lower left corner at x y
+proc device {type name x y args} {
+  set params [sg13g2::${type}_defaults]
+  foreach {key value} $args { dict set params $key $value }
+  box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+  magic::gencell sg13g2::$type $name {*}[dict get $params]
+  select clear
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+  rect $layer $x1 $y1 $x2 $y2
+  box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+  label $name c $layer
+  port make
+}
+
+# Generator geometry, measured from the bounding box's lower left corner. A MOS of nf fingers
+# has nf + 1 source and drain strips (0.26 um of Metal1, from strip_y to w + strip_y - 0.14)
+# at a pitch of l + 0.38, and a Metal1 gate strip over each finger at its top. The PMOS box
+# carries 0.62 um of n-well on each side and 0.44 um more at the bottom.
+proc strip_x {kind l k} {
+  set edge [expr {$kind eq "p" ? 0.64 : 0.02}]
+  return [expr {$edge + 0.13 + $k * ($l + 0.38)}]
+}
+proc strip_y {kind} { return [expr {$kind eq "p" ? 0.69 : 0.25}] }
+proc gate_y {kind w} { return [expr {$w + ($kind eq "p" ? 0.84 : 0.40)}] }
+proc box_w {kind l nf} { return [expr {$nf * ($l + 0.38) + 0.3 + ($kind eq "p" ? 1.24 : 0)}] }
+
+
+# ---------------------------------------------------------------- resistor rows
+# A row of equal rppd units standing side by side. Units are joined at their heads: a pad
+# of level 1 reaches a Metal1 strap 1.2 um out, a pad of level 2 drops a cut and reaches a
+# Metal2 strap 1.9 um out, so that interleaved strings can cross on one side of the row.
+
+proc rrow {name x0 y0 pitch w l count} {
+  global rows
+  dict set rows $name [dict create x0 $x0 y0 $y0 pitch $pitch w $w l $l]
+  for {set p 0} {$p < $count} {incr p} {
+    device rppd ${name}_$p [expr {$x0 + $p * $pitch}] $y0 w $w l $l bar 0 guard 0 vias 0
+  }
+}
+proc rx {name p} {
+  global rows
+  set row [dict get $rows $name]
+  return [expr {[dict get $row x0] + $p * [dict get $row pitch] + [dict get $row w] / 2.0}]
+}
+# outer edge of a head's pad (side 1 is the top, -1 the bottom)
+proc redge {name side} {
+  global rows
+  set row [dict get $rows $name]
+  set y0 [dict get $row y0]
+  return [expr {$side > 0 ? $y0 + [dict get $row l] + 0.79 : $y0 + 0.07}]
+}
+proc rlevel_y {name side level} {
+  return [expr {[redge $name $side] + $side * ($level == 1 ? 1.2 : 1.9)}]
+}
+proc rextension {name p side} {
+  global rows
+  set half [expr {[dict get [dict get $rows $name] w] / 2.0 - 0.02}]
+  set edge [redge $name $side]
+  set x [rx $name $p]
+  rect m1 [expr {$x - $half}] [expr {min($edge, $edge + $side * 0.5)}] [expr {$x + $half}] [expr {max($edge, $edge + $side * 0.5)}]
+}
+proc rlink {name side level positions} {
+  set edge [redge $name $side]
+  set strap [rlevel_y $name $side $level]
+  foreach p $positions {
+    set x [rx $name $p]
+    if {$level == 1} {
+      vwire m1 $x [expr {$edge - $side * 0.1}] $strap
+    } else {
+      rextension $name $p $side
+      via 1 $x [expr {$edge + $side * 0.3}]
+      vwire m2 $x [expr {$edge + $side * 0.3}] $strap
+    }
+  }
+  set xs [lmap p $positions {rx $name $p}]
+  hwire [expr {$level == 1 ? "m1" : "m2"}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $strap
+}
+# a head brought up to Metal3; returns the landing
+proc rexit {name p side} {
+  rextension $name $p $side
+  set x [rx $name $p]
+  set y [expr {[redge $name $side] + $side * 0.3}]
+  stack 1 3 $x $y
+  return [list $x $y]
+}
+# a dummy: both heads on one Metal1 line over the body
+proc rdummy {name p} {
+  set x [rx $name $p]
+  vwire m1 $x [expr {[redge $name -1] + 0.1}] [expr {[redge $name 1] - 0.1}]
+}
+
+# ---------------------------------------------------------------- common-centroid order
+
+# Spreads the units of each device over half an array, always taking the device that lags
+# its share the most; the other half is the point mirror of the first.
+proc centroid_order {counts} {
+  set total 0
+  foreach {name count} $counts { incr total $count }
+  set placed [dict create]
+  foreach {name count} $counts { dict set placed $name 0 }
+  set order {}
+  for {set k 1} {$k <= $total} {incr k} {
+    set best ""; set lag -1e9
+    foreach {name count} $counts {
+      set behind [expr {double($count) * $k / $total - [dict get $placed $name]}]
+      if {$behind > $lag + 1e-9} { set lag $behind; set best $name }
+    }
+    dict incr placed $best
+    lappend order $best
+  }
+  return [concat $order [lreverse $order]]
+}
+
+
+# tap rails, from ring to ring
+proc tap_rail {diff contact x1 x2 y} {
+  rect $diff $x1 $y $x2 [expr {$y + 0.6}]
+  rect $contact [expr {$x1 + 0.2}] [expr {$y + 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.45}]
+  rect m1 $x1 $y $x2 [expr {$y + 0.6}]
+}
+proc ring {diff contact x1 y1 x2 y2} {
+  foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1.0}]  $x1 [expr {$y2 - 1.0}] $x2 $y2 \
+                          $x1 $y1 [expr {$x1 + 1.0}] $y2  [expr {$x2 - 1.0}] $y1 $x2 $y2] {
+    rect $diff $a $b $c $d
+    rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    rect m1 $a $b $c $d
+  }
+}
+
+# ---------------------------------------------------------------- NMOS array
+# Tails MT1 and MT2, the reference MR, the leg MNL and the cascode bias MCB, in units of
+# 3/11 um that share gate (VNB) and source (VSS). Each row has its substrate tap below,
+# one Metal2 track per drain net and its gate rail above; a dummy unit ends every row.
+
+set XA 30.0
+set YN 4.0
+set PN 12.4
+set RN 8.8
+set ncols 21
+set nrows 6
+set ntracks {SP SN NL VC VNB}
+set ndrain {MT1 SP MT2 SN MNL NL MR VNB MCB VC}
+set norder [centroid_order {MT1 17 MT2 17 MNL 17 MR 4 MCB 2}]
+proc ntrack_y {yb net} {
+  global ntracks
+  return [expr {$yb + 1.1 + 0.6 * [lsearch $ntracks $net]}]
+}
+proc ncolumn_x {net} {
+  global XA ntracks
+  return [expr {$XA - 1.5 - 0.8 * [lsearch $ntracks $net]}]
+}
+set nright [expr {$XA + $ncols * $PN}]
+proc substrate_rail {y} {
+  global XA nright
+  tap_rail psd psc [expr {$XA - 10.0}] [expr {$nright + 2.0}] $y
+}
+
+set unit 0
+for {set row 0} {$row < $nrows} {incr row} {
+  set yb [expr {$YN + $row * $RN}]
+  substrate_rail $yb
+  foreach net $ntracks {
+    hwire m2 [expr {[ncolumn_x VNB] - 0.3}] [expr {$nright - 0.5}] [ntrack_y $yb $net]
+    via 2 [ncolumn_x $net] [ntrack_y $yb $net]
+  }
+  hwire m1 [ncolumn_x VNB] [expr {$nright - 1.0}] [expr {$yb + 8.25}]
+  stack 1 3 [ncolumn_x VNB] [expr {$yb + 8.25}]
+
+  for {set col 0} {$col < $ncols} {incr col} {
+    set x [expr {$XA + $col * $PN}]
+    set y [expr {$yb + 4.2}]
+    device sg13_hv_nmos N${row}_$col $x $y w 3.0 l 11.0 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    set drain [expr {$x + [strip_x n 11.0 0]}]
+    set source [expr {$x + [strip_x n 11.0 1]}]
+    vwire m1 $source [expr {$yb + 0.3}] [expr {$y + 0.4}] 0.26
+    if {$col == 0 || $col == $ncols - 1} {
+      # dummy: every terminal on VSS
+      vwire m1 $drain [expr {$yb + 0.3}] [expr {$y + 0.4}] 0.26
+      rect m1 [expr {$x + 10.9}] [expr {$y + 2.9}] [expr {$x + 11.66}] [expr {$y + 3.48}]
+      continue
+    }
+    set net [dict get $ndrain [lindex $norder $unit]]
+    incr unit
+    vwire m1 $drain [ntrack_y $yb $net] [expr {$y + 0.4}] 0.26
+    via 1 $drain [ntrack_y $yb $net]
+    vwire m1 [expr {$x + 0.34 + 5.5}] [expr {$y + 3.4}] [expr {$yb + 8.25}]
+  }
+}
+foreach net $ntracks {
+  vwire m3 [ncolumn_x $net] [ntrack_y $YN $net] [ntrack_y [expr {$YN + ($nrows - 1) * $RN}] $net]
+}
+vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] [expr {$YN + ($nrows - 1) * $RN + 8.25}]
+set ntop [expr {$YN + $nrows * $RN}]
+
+
+# PMOS array parameters, needed by the rows below it. Side P's groups sit in the left half
+# and side N's in the right half, each the point mirror of the other, so the groups of both
+# sides together share their centroid with the leg; each group stays in a compact block
+# because its drain node carries the output's signal when the group is steered in.
+set YP 117.0
+set PP 10.0
+set pcols 28
+set prows 6
+set RP 7.4
+set pdrain {MPL PB MG1P D1P MG2P D2P MG3P D3P MG1N D1N MG2N D2N MG3N D3N}
+proc prow_units {row} {
+  if {$row == 0 || $row == 5} { return [lrepeat 26 MPL] }
+  if {$row <= 2} {
+    set left [concat {MPL MPL MG3P} [lrepeat 10 MG1P]]
+  } else {
+    set left [concat {MPL MPL} [lrepeat 4 MG3P] [lrepeat 7 MG2P]]
+  }
+  if {5 - $row <= 2} {
+    set other [concat {MPL MPL MG3P} [lrepeat 10 MG1P]]
+  } else {
+    set other [concat {MPL MPL} [lrepeat 4 MG3P] [lrepeat 7 MG2P]]
+  }
+  set right {}
+  foreach unit [lreverse $other] {
+    lappend right [expr {$unit eq "MPL" ? $unit : "[string range $unit 0 end-1]N"}]
+  }
+  return [concat $left $right]
+}
+# track slot of each drain net in a row: PB runs the whole row, the groups share two slots
+proc pslot {net} {
+  return [dict get {PB 0 D1P 1 D2P 1 D1N 1 D2N 1 D3P 2 D3N 2} $net]
+}
+proc ptrack_y {yb net} { return [expr {$yb + 1.1 + 0.6 * [pslot $net]}] }
+proc pcolumn_x {net} {
+  global XA
+  return [expr {$XA - 1.5 - 0.8 * 6}]
+}
+# each group's drain drops to the steering row on Metal3 between two units of its block
+set pdrop {D3P 2 D1P 7 D2P 9 D2N 16 D1N 18 D3N 22}
+proc pdrop_x {net} {
+  global XA PP pdrop
+  return [expr {$XA + ([dict get $pdrop $net] + 1) * $PP + 9.96}]
+}
+set pright [expr {$XA + $pcols * $PP}]
+proc well_rail {y} {
+  global XA pright
+  tap_rail nsd nsc [expr {$XA - 10.5}] [expr {$pright + 2.5}] $y
+}
+
+# ---------------------------------------------------------------- core
+# The pair, the cascodes, the degeneration and MH, and the bias devices MD and MC, above
+# the NMOS array. Below them runs one band of Metal2 tracks on a substrate tap.
+
+set YC 58.0
+set ctracks {SN SP CP CN OUTP OUTN}
+proc ctrack_y {net} {
+  global YC ctracks
+  return [expr {$YC + 1.1 + 0.6 * [lsearch $ctracks $net]}]
+}
+# the outputs rise on Metal3 at the load row's two ends, OUTP on the left and OUTN on the right
+set XOUTP 64.0
+set XOUTN 262.0
+set XP 100.0
+set XMC2 92.5
+set XMC1 250.0
+substrate_rail $YC
+foreach net {SN SP} {
+  hwire m2 [expr {[ncolumn_x $net] - 0.3}] [expr {$XP + 40.0}] [ctrack_y $net]
+  via 2 [ncolumn_x $net] [ctrack_y $net]
+}
+hwire m2 $XMC2 [expr {$XP + 40.0}] [ctrack_y CP]
+hwire m2 $XP [expr {$XMC1 + 4.3}] [ctrack_y CN]
+hwire m2 [expr {$XOUTP - 0.3}] [expr {$XMC2 + 4.0}] [ctrack_y OUTP]
+hwire m2 $XMC1 [expr {$XOUTN + 0.3}] [ctrack_y OUTN]
+via 2 $XOUTP [ctrack_y OUTP]
+via 2 $XOUTN [ctrack_y OUTN]
+
+# input pair: units of two 30/1 um fingers with the drain in the middle, D A B B A A B B A D
+set ycore [expr {$YC + 4.4}]
+set pairgate {INP INN}
+set pairside {A {CN INP SP} B {CP INN SN}}
+foreach {u kind} {0 D 1 A 2 B 3 B 4 A 5 A 6 B 7 B 8 A 9 D} {
+  set x [expr {$XP + 4.0 * $u}]
+  device sg13_hv_nmos PAIR$u $x $ycore w 30.0 l 1.0 nf 2 botc 0 viasrc 0 viadrn 0 viagate 0
+  rect m1 [expr {$x + 0.36}] [expr {$ycore + 30.32}] [expr {$x + 2.70}] [expr {$ycore + 30.9}]
+  if {$kind eq "D"} {
+    foreach k {0 1 2} { vwire m1 [expr {$x + [strip_x n 1.0 $k]}] [expr {$YC + 0.3}] [expr {$ycore + 0.4}] 0.26 }
+    rect m1 [expr {$x + 0.02}] [expr {$ycore + 29.8}] [expr {$x + 0.6}] [expr {$ycore + 30.9}]
+    continue
+  }
+  lassign [dict get $pairside $kind] drain gate source
+  foreach k {0 2} {
+    set xs [expr {$x + [strip_x n 1.0 $k]}]
+    vwire m1 $xs [ctrack_y $source] [expr {$ycore + 0.4}] 0.26
+    via 1 $xs [ctrack_y $source]
+  }
+  set xd [expr {$x + [strip_x n 1.0 1]}]
+  vwire m1 $xd [ctrack_y $drain] [expr {$ycore + 0.4}] 0.26
+  via 1 $xd [ctrack_y $drain]
+  set yg [expr {$ycore + 31.5 + 0.6 * [lsearch $pairgate $gate]}]
+  vwire m1 $xd [expr {$ycore + 30.6}] $yg
+  via 1 $xd $yg
+}
+foreach gate $pairgate {
+  hwire m2 0.0 [expr {$XP + 36.0}] [expr {$ycore + 31.5 + 0.6 * [lsearch $pairgate $gate]}]
+}
+
+# cascodes: four 15/0.6 um fingers, sources on the even strips, drains on the odd ones
+set yvc [expr {$ycore + 16.5}]
+foreach {name x drain source} [list MC1 $XMC1 OUTN CN MC2 $XMC2 OUTP CP] {
+  device sg13_hv_nmos $name $x $ycore w 15.0 l 0.6 nf 4 botc 0 viasrc 0 viadrn 0 viagate 0
+  rect m1 [expr {$x + 0.36}] [expr {$ycore + 15.32}] [expr {$x + 3.86}] [expr {$ycore + 15.9}]
+  for {set k 0} {$k <= 4} {incr k} {
+    set net [expr {$k % 2 ? $drain : $source}]
+    set xs [expr {$x + [strip_x n 0.6 $k]}]
+    vwire m1 $xs [ctrack_y $net] [expr {$ycore + 0.4}] 0.26
+    via 1 $xs [ctrack_y $net]
+  }
+  vwire m1 [expr {$x + 2.11}] [expr {$ycore + 15.6}] $yvc
+  via 1 [expr {$x + 2.11}] $yvc
+}
+hwire m2 [expr {[ncolumn_x VC] - 0.3}] [expr {$XMC1 + 2.4}] $yvc
+via 2 [ncolumn_x VC] $yvc
+
+# degeneration rows: RS_big halves interdigitated (A = RB1, B = RB2), then RS_small (C = RS1,
+# D = RS2) and MH
+set yres 65.0
+rrow RB 36.0 $yres 2.0 1.0 8.5 16
+rdummy RB 0
+rdummy RB 15
+rlink RB 1 1 {3 5}
+rlink RB 1 1 {7 9}
+rlink RB 1 1 {11 13}
+rlink RB 1 2 {4 6}
+rlink RB 1 2 {8 10}
+rlink RB 1 2 {12 14}
+rlink RB -1 1 {1 3}
+rlink RB -1 1 {5 7}
+rlink RB -1 1 {9 11}
+rlink RB -1 1 {13 14}
+rlink RB -1 2 {2 4}
+rlink RB -1 2 {6 8}
+rlink RB -1 2 {10 12}
+rrow RSS 72.0 $yres 2.0 1.0 8.5 6
+rdummy RSS 0
+rdummy RSS 5
+rlink RSS 1 2 {1 4}
+rlink RSS 1 1 {2 3}
+rlink RSS -1 2 {1 4}
+rlink RSS -1 1 {2 3}
+foreach {name p} {RB 0 RB 15 RSS 0} {
+  vwire m1 [rx $name $p] [expr {$YC + 0.3}] [redge $name -1]
+}
+# the last dummy sits over the X1 and X2 straps, so it reaches VSS on Metal3
+lassign [rexit RSS 5 -1] x y
+vwire m3 $x [expr {$YC + 0.3}] $y
+stack 1 3 $x [expr {$YC + 0.3}]
+
+# SP and SN buses over the rows
+set ysp [expr {[redge RB 1] + 2.6}]
+set ysn [expr {[redge RB 1] + 3.2}]
+hwire m2 [expr {[ncolumn_x SP] - 0.3}] [rx RSS 1] $ysp
+hwire m2 [expr {[ncolumn_x SN] - 0.3}] [rx RSS 2] $ysn
+via 2 [ncolumn_x SP] $ysp
+via 2 [ncolumn_x SN] $ysn
+rextension RB 1 1
+via 1 [rx RB 1] [expr {[redge RB 1] + 0.3}]
+vwire m2 [rx RB 1] [expr {[redge RB 1] + 0.3}] $ysp
+lassign [rexit RB 2 1] x y
+vwire m3 $x $y $ysn
+via 2 $x $ysn
+vwire m2 [rx RSS 1] [rlevel_y RSS 1 2] $ysp
+stack 1 3 [rx RSS 2] [rlevel_y RSS 1 1]
+vwire m3 [rx RSS 2] [rlevel_y RSS 1 1] $ysn
+via 2 [rx RSS 2] $ysn
+
+# MH between X1 (even strips) and X2 (odd strips), at the AC ground of RS_small
+set XMH 85.0
+device sg13_hv_nmos MH $XMH $yres w 10.0 l 0.6 nf 4 botc 0 viasrc 0 viadrn 0 viagate 0
+rect m1 [expr {$XMH + 0.36}] [expr {$yres + 10.32}] [expr {$XMH + 3.86}] [expr {$yres + 10.9}]
+set yx1 [rlevel_y RSS -1 2]
+set yx2 [rlevel_y RSS -1 1]
+hwire m2 [rx RSS 4] [expr {$XMH + [strip_x n 0.6 4]}] $yx1
+hwire m1 [rx RSS 3] [expr {$XMH + [strip_x n 0.6 3]}] $yx2
+for {set k 0} {$k <= 4} {incr k} {
+  set xs [expr {$XMH + [strip_x n 0.6 $k]}]
+  if {$k % 2} {
+    vwire m1 $xs $yx2 [expr {$yres + 0.4}] 0.26
+  } else {
+    vwire m1 $xs [expr {$yres - 0.3}] [expr {$yres + 0.4}] 0.26
+    via 1 $xs [expr {$yres - 0.3}]
+    vwire m2 $xs [expr {$yres - 0.3}] $yx1
+  }
+}
+set yh [expr {$yres + 11.6}]
+vwire m1 [expr {$XMH + 2.11}] [expr {$yres + 10.6}] $yh
+stack 1 3 [expr {$XMH + 2.11}] $yh
+set yhport [expr {$yvc + 0.9}]
+vwire m3 [expr {$XMH + 2.11}] $yh $yhport
+via 2 [expr {$XMH + 2.11}] $yhport
+hwire m2 0.0 [expr {$XMH + 2.11}] $yhport
+
+# bias: MD lifts IB by one VGS above VNB, MC cascodes the leg MNL into PB
+set ybias 84.0
+set yvnb 82.3
+set ynl 82.9
+set ypb 83.5
+set yib 95.1
+device sg13_hv_nmos MD 34.0 $ybias w 4.0 l 2.0 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+rect m1 34.02 [expr {$ybias + 3.9}] 34.6 [expr {$ybias + 4.48}]
+vwire m1 [expr {34.0 + [strip_x n 2.0 1]}] $yvnb [expr {$ybias + 0.4}] 0.26
+via 1 [expr {34.0 + [strip_x n 2.0 1]}] $yvnb
+hwire m2 [expr {[ncolumn_x VNB] - 0.3}] [expr {34.0 + [strip_x n 2.0 1]}] $yvnb
+via 2 [ncolumn_x VNB] $yvnb
+vwire m1 35.34 [expr {$ybias + 4.4}] $yib
+via 1 35.34 $yib
+
+device sg13_hv_nmos MC 40.0 $ybias w 8.5 l 2.0 nf 2 botc 0 viasrc 0 viadrn 0 viagate 0
+rect m1 40.36 [expr {$ybias + 8.82}] 44.70 [expr {$ybias + 9.4}]
+foreach k {0 2} {
+  set xs [expr {40.0 + [strip_x n 2.0 $k]}]
+  vwire m1 $xs $ynl [expr {$ybias + 0.4}] 0.26
+  via 1 $xs $ynl
+}
+set xs [expr {40.0 + [strip_x n 2.0 1]}]
+vwire m1 $xs $ypb [expr {$ybias + 0.4}] 0.26
+via 1 $xs $ypb
+hwire m2 [expr {[ncolumn_x NL] - 0.3}] [expr {40.0 + [strip_x n 2.0 2]}] $ynl
+via 2 [ncolumn_x NL] $ynl
+vwire m1 42.53 [expr {$ybias + 9.1}] $yib
+via 1 42.53 $yib
+hwire m2 0.0 42.53 $yib
+
+# NMOS columns up to their last connection
+vwire m3 [ncolumn_x SP] [ntrack_y $YN SP] $ysp
+vwire m3 [ncolumn_x SN] [ntrack_y $YN SN] $ysn
+vwire m3 [ncolumn_x VC] [ntrack_y $YN VC] $yvc
+vwire m3 [ncolumn_x NL] [ntrack_y $YN NL] $ynl
+vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] $yvnb
+
+# substrate ring around the NMOS array and the core
+set ring_top 97.0
+ring psd psc [expr {$XA - 11.0}] -1.0 [expr {$nright + 3.0}] $ring_top
+
+# ---------------------------------------------------------------- steering row
+# MW steers group k to the output, MX dumps it into VSS; both sit at the foot of the n-well.
+
+set YS 101.5
+set stracks {VSS OUTN OUTP D1P D2P D3P D1N D2N D3N}
+set sgates {GS1 GS2 GS3 GB1 GB2 GB3}
+proc strack_y {net} {
+  global YS stracks
+  return [expr {$YS + 0.5 + 0.6 * [lsearch $stracks $net]}]
+}
+set ysteer [expr {$YS + 5.8}]
+proc sgate_y {net} {
+  global ysteer sgates
+  return [expr {$ysteer + 4.0 + 0.6 * [lsearch $sgates $net]}]
+}
+proc steer_device {name x w l drain gate source} {
+  global ysteer sreach
+  device sg13_hv_pmos $name $x $ysteer w $w l $l nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+  foreach k {0 1} net [list $drain $source] {
+    set xs [expr {$x + [strip_x p $l $k]}]
+    vwire m1 $xs [strack_y $net] [expr {$ysteer + 0.84}] 0.26
+    via 1 $xs [strack_y $net]
+    dict lappend sreach $net $xs
+  }
+  set xg [expr {$x + 0.62 + 0.34 + $l / 2.0}]
+  vwire m1 $xg [expr {$ysteer + $w + 0.84}] [sgate_y $gate]
+  via 1 $xg [sgate_y $gate]
+}
+# each side's switches sit under its own half of the PMOS array
+set sreach [dict create]
+foreach side {P N} x0 {68.0 200.0} {
+  set x $x0
+  foreach k {1 2 3} w {1.0 0.7 0.5} {
+    steer_device MW$k$side $x 2.0 0.5 OUT$side GS$k D$k$side
+    steer_device MX$k$side [expr {$x + 3.2}] $w 2.5 VSS GB$k D$k$side
+    set x [expr {$x + 8.5}]
+  }
+  # dump current to the substrate ring on Metal3
+  set xvss [expr {$x + 1.0}]
+  dict lappend sreach VSS $xvss
+  via 2 $xvss [strack_y VSS]
+  vwire m3 $xvss [expr {$ring_top - 0.5}] [strack_y VSS]
+  stack 1 3 $xvss [expr {$ring_top - 0.5}]
+  hwire m2 [expr {$x0 + 0.5}] $xvss [strack_y VSS]
+}
+set xsteer_end [expr {200.0 + 3 * 8.5}]
+foreach net {D1P D2P D3P D1N D2N D3N} {
+  set xs [concat [dict get $sreach $net] [pdrop_x $net]]
+  hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [strack_y $net]
+  via 2 [pdrop_x $net] [strack_y $net]
+}
+foreach net {OUTP OUTN} x [list $XOUTP $XOUTN] {
+  set xs [concat [dict get $sreach $net] $x]
+  hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [strack_y $net]
+  via 2 $x [strack_y $net]
+}
+foreach net $sgates { hwire m2 0.0 $xsteer_end [sgate_y $net] }
+
+# ---------------------------------------------------------------- PMOS array
+# The leg MPL and the groups of both sides, in units of 3/8 um that share gate (PB) and
+# source (VDD), inside the n-well. Each row has its well tap below, its drain tracks and its
+# gate rail above; a dummy unit ends every row.
+
+for {set row 0} {$row < $prows} {incr row} {
+  set yb [expr {$YP + $row * $RP}]
+  well_rail $yb
+  set units [prow_units $row]
+  set reach [dict create]
+  for {set col 0} {$col < $pcols} {incr col} {
+    set x [expr {$XA + $col * $PP}]
+    set y [expr {$yb + 2.6}]
+    device sg13_hv_pmos P${row}_$col $x $y w 3.0 l 8.0 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    set drain [expr {$x + [strip_x p 8.0 0]}]
+    set source [expr {$x + [strip_x p 8.0 1]}]
+    vwire m1 $source [expr {$yb + 0.3}] [expr {$y + 0.84}] 0.26
+    if {$col == 0 || $col == $pcols - 1} {
+      vwire m1 $drain [expr {$yb + 0.3}] [expr {$y + 0.84}] 0.26
+      rect m1 [expr {$x + 8.5}] [expr {$y + 3.3}] [expr {$x + 9.28}] [expr {$y + 3.92}]
+      continue
+    }
+    set net [dict get $pdrain [lindex $units [expr {$col - 1}]]]
+    dict lappend reach $net $drain
+    vwire m1 $drain [ptrack_y $yb $net] [expr {$y + 0.84}] 0.26
+    via 1 $drain [ptrack_y $yb $net]
+    vwire m1 [expr {$x + 4.96}] [expr {$y + 3.84}] [expr {$yb + 6.95}]
+  }
+  dict for {net xs} $reach {
+    if {$net eq "PB"} {
+      hwire m2 [expr {[pcolumn_x PB] - 0.3}] [expr {$pright - 0.5}] [ptrack_y $yb PB]
+      via 2 [pcolumn_x PB] [ptrack_y $yb PB]
+    } else {
+      lappend xs [pdrop_x $net]
+      hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [ptrack_y $yb $net]
+      via 2 [pdrop_x $net] [ptrack_y $yb $net]
+      dict set ptop_row $net $yb
+    }
+  }
+  hwire m1 [pcolumn_x PB] [expr {$pright - 1.0}] [expr {$yb + 6.95}]
+  stack 1 3 [pcolumn_x PB] [expr {$yb + 6.95}]
+}
+set ptop [expr {$YP + $prows * $RP}]
+foreach net {D1P D2P D3P D1N D2N D3N} {
+  vwire m3 [pdrop_x $net] [strack_y $net] [ptrack_y [dict get $ptop_row $net] $net]
+}
+vwire m3 [pcolumn_x PB] $ypb [expr {$YP + ($prows - 1) * $RP + 6.95}]
+hwire m2 [expr {[pcolumn_x PB] - 0.3}] [expr {40.0 + [strip_x n 2.0 1]}] $ypb
+via 2 [pcolumn_x PB] $ypb
+
+# ---------------------------------------------------------------- segment switches
+# PMOS switches of 10/0.5 um fingers short the upper load segments; sources on the even
+# strips, drains on the odd ones, which drop to one track per load tap.
+
+set YM [expr {$ptop + 0.8}]
+well_rail $YM
+set mtracks {N1P N1N N2P N2N N3P N3N}
+proc mtrack_y {net} {
+  global YM mtracks
+  return [expr {$YM + 1.1 + 0.6 * [lsearch $mtracks $net]}]
+}
+set yms [expr {$YM + 4.4}]
+set ysg [expr {$yms + 11.9}]
+set mgates {SG1 SG2 SG3}
+foreach {name x nf gate drain} {
+  MS3N 108.0 4 SG3 N3N  MS1P 122.0 8 SG1 N1P
+  MS2P 145.0 6 SG2 N2P  MS2N 152.5 6 SG2 N2N
+  MS1N 176.0 8 SG1 N1N  MS3P 196.0 4 SG3 N3P
+} {
+  device sg13_hv_pmos $name $x $yms w 10.0 l 0.5 nf $nf botc 0 viasrc 0 viadrn 0 viagate 0
+  rect m1 [expr {$x + 0.98}] [expr {$yms + 10.76}] [expr {$x + 0.98 + ($nf - 1) * 0.88 + 0.46}] [expr {$yms + 11.3}]
+  set xs {}
+  for {set k 0} {$k <= $nf} {incr k} {
+    set xk [expr {$x + [strip_x p 0.5 $k]}]
+    if {$k % 2} {
+      vwire m1 $xk [mtrack_y $drain] [expr {$yms + 0.84}] 0.26
+      via 1 $xk [mtrack_y $drain]
+      lappend xs $xk
+    } else {
+      vwire m1 $xk [expr {$YM + 0.3}] [expr {$yms + 0.84}] 0.26
+    }
+  }
+  dict set mspan $drain $xs
+  set yg [expr {$ysg + 0.6 * [lsearch $mgates $gate]}]
+  set xg [expr {$x + [strip_x p 0.5 1]}]
+  vwire m1 $xg [expr {$yms + 11.0}] $yg
+  via 1 $xg $yg
+}
+foreach net $mgates { hwire m2 0.0 202.0 [expr {$ysg + 0.6 * [lsearch $mgates $net]}] }
+
+# n-well and its ring
+set well_top [expr {$ysg + 2.6}]
+rect nwell [expr {$XA - 12.0}] [expr {$ring_top + 1.5}] [expr {$pright + 4.0}] [expr {$well_top + 0.5}]
+ring nsd nsc [expr {$XA - 11.5}] [expr {$ring_top + 2.0}] [expr {$pright + 3.5}] $well_top
+
+# ---------------------------------------------------------------- loads
+# 34 units a side, ABBA interdigitated with a dummy at each end. With j = 0 at the left
+# (unit q = j + 1 of the row), the A string takes j = 0, 3, 4, 7, 8, ... from OUTP at the
+# left end to VDD at j = 67, and the B string j = 66, 65, 62, 61, ... from OUTN at the right
+# end to VDD at j = 1. Both are tapped 12, 17 and 24 units from their output.
+
+set YL [expr {$well_top + 3.0}]
+rrow L 60.0 $YL 3.0 2.0 12.1 70
+proc lq {j} { return [expr {$j + 1}] }
+proc lstring {first second i} {
+  return [expr {4 * ($i / 2) + ($i % 2 ? $second : $first)}]
+}
+for {set i 0} {$i < 33} {incr i} {
+  set a0 [lq [lstring 0 3 $i]]; set a1 [lq [lstring 0 3 [expr {$i + 1}]]]
+  set b0 [lq [lstring 1 2 $i]]; set b1 [lq [lstring 1 2 [expr {$i + 1}]]]
+  if {$i % 2 == 0} {
+    rlink L 1 2 [list $a0 $a1]
+    rlink L 1 1 [list $b0 $b1]
+  } else {
+    rlink L -1 1 [list $a0 $a1]
+    rlink L -1 2 [list $b0 $b1]
+  }
+}
+rdummy L 0
+rdummy L 69
+foreach q [list 0 69 [lq 1] [lq 67]] {
+  vwire m1 [rx L $q] [expr {$well_top - 0.5}] [expr {[redge L -1] + 0.1}]
+}
+
+# load taps to the switches, and the outputs
+proc tap_down {x ytop net} {
+  vwire m3 $x [mtrack_y $net] $ytop
+  via 2 $x [mtrack_y $net]
+  global mspan
+  set xs [concat [dict get $mspan $net] $x]
+  hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [mtrack_y $net]
+}
+foreach {net j0 j1 side level} {N1P 23 24 -1 1  N3P 47 48 -1 1  N2N 33 34 1 1} {
+  set x [expr {([rx L [lq $j0]] + [rx L [lq $j1]]) / 2.0}]
+  set y [rlevel_y L $side $level]
+  stack 1 3 $x $y
+  tap_down $x $y $net
+}
+foreach {net j side} {N1N 42 -1  N3N 18 -1  N2P 32 1} {
+  set x [rx L [lq $j]]
+  set y [rlevel_y L $side 2]
+  via 2 $x $y
+  tap_down $x $y $net
+}
+foreach {net j x} [list OUTP 0 $XOUTP OUTN 66 $XOUTN] {
+  lassign [rexit L [lq $j] -1] xe ye
+  vwire m3 $x [ctrack_y $net] $ye
+}
+
+# ---------------------------------------------------------------- RC
+# the cascode gate sits one RC drop below VDD, so it follows the supply like the outputs
+
+set XRC 12.0
+set yrc [expr {$well_top - 1.5 - 180.79}]
+device rppd RC $XRC $yrc w 0.5 l 180.0 bar 0 guard 0 vias 0
+set xrc [expr {$XRC + 0.25}]
+set ybottom [expr {$yrc - 0.3}]
+rect m1 [expr {$xrc - 0.23}] [expr {$ybottom - 0.2}] [expr {$xrc + 0.23}] [expr {$yrc + 0.23}]
+via 1 $xrc $ybottom
+hwire m2 $xrc [ncolumn_x VC] $ybottom
+via 2 [ncolumn_x VC] $ybottom
+vwire m3 [ncolumn_x VC] $ybottom [ntrack_y $YN VC]
+set ytop [expr {$yrc + 180.63}]
+rect m1 [expr {$xrc - 0.23}] $ytop [expr {$xrc + 0.23}] [expr {$ytop + 0.9}]
+hwire m1 $xrc [expr {$XA - 11.0}] [expr {$ytop + 0.7}] 0.4
+
+# ---------------------------------------------------------------- ports
+
+pin VSS m1 [expr {$XA - 11.0}] -1.0 [expr {$XA - 10.0}] 0.0
+pin VDD m1 [expr {$XA - 11.5}] [expr {$well_top - 1.0}] [expr {$XA - 10.5}] $well_top
+foreach {name y} [list INP [expr {$ycore + 31.5}] INN [expr {$ycore + 32.1}] IB $yib H $yhport] {
+  pin $name m2 0.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+}
+foreach name $sgates { pin $name m2 0.0 [expr {[sgate_y $name] - 0.15}] 1.0 [expr {[sgate_y $name] + 0.15}] }
+foreach name $mgates {
+  set y [expr {$ysg + 0.6 * [lsearch $mgates $name]}]
+  pin $name m2 0.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+}
+pin OUTP m3 [expr {$XOUTP - 0.15}] [expr {[ctrack_y OUTP] - 0.15}] [expr {$XOUTP + 0.15}] [expr {[ctrack_y OUTP] + 0.85}]
+pin OUTN m3 [expr {$XOUTN - 0.15}] [expr {[ctrack_y OUTN] - 0.15}] [expr {$XOUTN + 0.15}] [expr {[ctrack_y OUTN] + 0.85}]
+
+gds write [file join $out nakiva_stage.gds]
+quit -noprompt
