@@ -153,23 +153,158 @@ T {IB diode of two 80/20 units, 80/20 units at 5 uA each
 L = 20 holds the load-drop copy within 1 % up to a 2.9 V drain,
 and the low VDSAT keeps MGATE1 saturated at 0.33 V (ss_cold)} 4980 -110 0 0 0.25 0.25 {}
 T {load-drop replica} 0 0 0 0 0.5 0.5 {}
-T {the stage's load at r = 3, 1.5 times longer with 1.5 times the ends, at 10 uA against its 15 uA,
-so replica_in follows the stage's output common mode over resistor corner and temperature} 0 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=RLOAD1 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {51 of the stage's load units (rppd 2/12.1 um, one instance each) at 8 current units (10 uA)
+make the stage's 408 units of drop at every r, heads included, so replica_in follows its output common mode} 0 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=RLOAD1 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 170 3 0 {name=l227 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 230 1 0 {name=l228 sig_type=std_logic lab=replica_mid1}
-C {sg13g2_pr/rppd.sym} 160 200 0 0 {name=RLOAD2 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 200 0 0 {name=RLOAD2 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 170 3 0 {name=l229 sig_type=std_logic lab=replica_mid1}
 C {lab_pin.sym} 160 230 1 0 {name=l230 sig_type=std_logic lab=replica_mid2}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RLOAD3 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RLOAD3 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 3 0 {name=l231 sig_type=std_logic lab=replica_mid2}
 C {lab_pin.sym} 300 230 1 0 {name=l232 sig_type=std_logic lab=replica_mid3}
-C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=RLOAD4 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=RLOAD4 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 170 3 0 {name=l233 sig_type=std_logic lab=replica_mid3}
 C {lab_pin.sym} 440 230 1 0 {name=l234 sig_type=std_logic lab=replica_mid4}
-C {sg13g2_pr/rppd.sym} 580 200 0 0 {name=RLOAD5 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 200 0 0 {name=RLOAD5 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 170 3 0 {name=l235 sig_type=std_logic lab=replica_mid4}
 C {lab_pin.sym} 580 230 1 0 {name=l236 sig_type=std_logic lab=replica_mid5}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RLOAD6 w=2e-6 l=102.85e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RLOAD6 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 170 3 0 {name=l237 sig_type=std_logic lab=replica_mid5}
-C {lab_pin.sym} 720 230 1 0 {name=l238 sig_type=std_logic lab=replica_in}
+C {lab_pin.sym} 720 230 1 0 {name=l238 sig_type=std_logic lab=replica_mid6}
+C {sg13g2_pr/rppd.sym} 860 200 0 0 {name=RLOAD7 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 170 3 0 {name=l239 sig_type=std_logic lab=replica_mid6}
+C {lab_pin.sym} 860 230 1 0 {name=l240 sig_type=std_logic lab=replica_mid7}
+C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=RLOAD8 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 170 3 0 {name=l241 sig_type=std_logic lab=replica_mid7}
+C {lab_pin.sym} 1000 230 1 0 {name=l242 sig_type=std_logic lab=replica_mid8}
+C {sg13g2_pr/rppd.sym} 1140 200 0 0 {name=RLOAD9 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 170 3 0 {name=l243 sig_type=std_logic lab=replica_mid8}
+C {lab_pin.sym} 1140 230 1 0 {name=l244 sig_type=std_logic lab=replica_mid9}
+C {sg13g2_pr/rppd.sym} 1280 200 0 0 {name=RLOAD10 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 170 3 0 {name=l245 sig_type=std_logic lab=replica_mid9}
+C {lab_pin.sym} 1280 230 1 0 {name=l246 sig_type=std_logic lab=replica_mid10}
+C {sg13g2_pr/rppd.sym} 1420 200 0 0 {name=RLOAD11 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 170 3 0 {name=l247 sig_type=std_logic lab=replica_mid10}
+C {lab_pin.sym} 1420 230 1 0 {name=l248 sig_type=std_logic lab=replica_mid11}
+C {sg13g2_pr/rppd.sym} 1560 200 0 0 {name=RLOAD12 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 170 3 0 {name=l249 sig_type=std_logic lab=replica_mid11}
+C {lab_pin.sym} 1560 230 1 0 {name=l250 sig_type=std_logic lab=replica_mid12}
+C {sg13g2_pr/rppd.sym} 1700 200 0 0 {name=RLOAD13 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 170 3 0 {name=l251 sig_type=std_logic lab=replica_mid12}
+C {lab_pin.sym} 1700 230 1 0 {name=l252 sig_type=std_logic lab=replica_mid13}
+C {sg13g2_pr/rppd.sym} 1840 200 0 0 {name=RLOAD14 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 170 3 0 {name=l253 sig_type=std_logic lab=replica_mid13}
+C {lab_pin.sym} 1840 230 1 0 {name=l254 sig_type=std_logic lab=replica_mid14}
+C {sg13g2_pr/rppd.sym} 1980 200 0 0 {name=RLOAD15 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1980 170 3 0 {name=l255 sig_type=std_logic lab=replica_mid14}
+C {lab_pin.sym} 1980 230 1 0 {name=l256 sig_type=std_logic lab=replica_mid15}
+C {sg13g2_pr/rppd.sym} 2120 200 0 0 {name=RLOAD16 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 170 3 0 {name=l257 sig_type=std_logic lab=replica_mid15}
+C {lab_pin.sym} 2120 230 1 0 {name=l258 sig_type=std_logic lab=replica_mid16}
+C {sg13g2_pr/rppd.sym} 2260 200 0 0 {name=RLOAD17 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 170 3 0 {name=l259 sig_type=std_logic lab=replica_mid16}
+C {lab_pin.sym} 2260 230 1 0 {name=l260 sig_type=std_logic lab=replica_mid17}
+C {sg13g2_pr/rppd.sym} 20 400 0 0 {name=RLOAD18 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 370 3 0 {name=l261 sig_type=std_logic lab=replica_mid17}
+C {lab_pin.sym} 20 430 1 0 {name=l262 sig_type=std_logic lab=replica_mid18}
+C {sg13g2_pr/rppd.sym} 160 400 0 0 {name=RLOAD19 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 370 3 0 {name=l263 sig_type=std_logic lab=replica_mid18}
+C {lab_pin.sym} 160 430 1 0 {name=l264 sig_type=std_logic lab=replica_mid19}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RLOAD20 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 370 3 0 {name=l265 sig_type=std_logic lab=replica_mid19}
+C {lab_pin.sym} 300 430 1 0 {name=l266 sig_type=std_logic lab=replica_mid20}
+C {sg13g2_pr/rppd.sym} 440 400 0 0 {name=RLOAD21 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 370 3 0 {name=l267 sig_type=std_logic lab=replica_mid20}
+C {lab_pin.sym} 440 430 1 0 {name=l268 sig_type=std_logic lab=replica_mid21}
+C {sg13g2_pr/rppd.sym} 580 400 0 0 {name=RLOAD22 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 580 370 3 0 {name=l269 sig_type=std_logic lab=replica_mid21}
+C {lab_pin.sym} 580 430 1 0 {name=l270 sig_type=std_logic lab=replica_mid22}
+C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=RLOAD23 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 370 3 0 {name=l271 sig_type=std_logic lab=replica_mid22}
+C {lab_pin.sym} 720 430 1 0 {name=l272 sig_type=std_logic lab=replica_mid23}
+C {sg13g2_pr/rppd.sym} 860 400 0 0 {name=RLOAD24 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 370 3 0 {name=l273 sig_type=std_logic lab=replica_mid23}
+C {lab_pin.sym} 860 430 1 0 {name=l274 sig_type=std_logic lab=replica_mid24}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RLOAD25 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 370 3 0 {name=l275 sig_type=std_logic lab=replica_mid24}
+C {lab_pin.sym} 1000 430 1 0 {name=l276 sig_type=std_logic lab=replica_mid25}
+C {sg13g2_pr/rppd.sym} 1140 400 0 0 {name=RLOAD26 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 370 3 0 {name=l277 sig_type=std_logic lab=replica_mid25}
+C {lab_pin.sym} 1140 430 1 0 {name=l278 sig_type=std_logic lab=replica_mid26}
+C {sg13g2_pr/rppd.sym} 1280 400 0 0 {name=RLOAD27 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 370 3 0 {name=l279 sig_type=std_logic lab=replica_mid26}
+C {lab_pin.sym} 1280 430 1 0 {name=l280 sig_type=std_logic lab=replica_mid27}
+C {sg13g2_pr/rppd.sym} 1420 400 0 0 {name=RLOAD28 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 370 3 0 {name=l281 sig_type=std_logic lab=replica_mid27}
+C {lab_pin.sym} 1420 430 1 0 {name=l282 sig_type=std_logic lab=replica_mid28}
+C {sg13g2_pr/rppd.sym} 1560 400 0 0 {name=RLOAD29 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 370 3 0 {name=l283 sig_type=std_logic lab=replica_mid28}
+C {lab_pin.sym} 1560 430 1 0 {name=l284 sig_type=std_logic lab=replica_mid29}
+C {sg13g2_pr/rppd.sym} 1700 400 0 0 {name=RLOAD30 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 370 3 0 {name=l285 sig_type=std_logic lab=replica_mid29}
+C {lab_pin.sym} 1700 430 1 0 {name=l286 sig_type=std_logic lab=replica_mid30}
+C {sg13g2_pr/rppd.sym} 1840 400 0 0 {name=RLOAD31 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 370 3 0 {name=l287 sig_type=std_logic lab=replica_mid30}
+C {lab_pin.sym} 1840 430 1 0 {name=l288 sig_type=std_logic lab=replica_mid31}
+C {sg13g2_pr/rppd.sym} 1980 400 0 0 {name=RLOAD32 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1980 370 3 0 {name=l289 sig_type=std_logic lab=replica_mid31}
+C {lab_pin.sym} 1980 430 1 0 {name=l290 sig_type=std_logic lab=replica_mid32}
+C {sg13g2_pr/rppd.sym} 2120 400 0 0 {name=RLOAD33 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 370 3 0 {name=l291 sig_type=std_logic lab=replica_mid32}
+C {lab_pin.sym} 2120 430 1 0 {name=l292 sig_type=std_logic lab=replica_mid33}
+C {sg13g2_pr/rppd.sym} 2260 400 0 0 {name=RLOAD34 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 370 3 0 {name=l293 sig_type=std_logic lab=replica_mid33}
+C {lab_pin.sym} 2260 430 1 0 {name=l294 sig_type=std_logic lab=replica_mid34}
+C {sg13g2_pr/rppd.sym} 20 600 0 0 {name=RLOAD35 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 570 3 0 {name=l295 sig_type=std_logic lab=replica_mid34}
+C {lab_pin.sym} 20 630 1 0 {name=l296 sig_type=std_logic lab=replica_mid35}
+C {sg13g2_pr/rppd.sym} 160 600 0 0 {name=RLOAD36 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 570 3 0 {name=l297 sig_type=std_logic lab=replica_mid35}
+C {lab_pin.sym} 160 630 1 0 {name=l298 sig_type=std_logic lab=replica_mid36}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RLOAD37 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 570 3 0 {name=l299 sig_type=std_logic lab=replica_mid36}
+C {lab_pin.sym} 300 630 1 0 {name=l300 sig_type=std_logic lab=replica_mid37}
+C {sg13g2_pr/rppd.sym} 440 600 0 0 {name=RLOAD38 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 570 3 0 {name=l301 sig_type=std_logic lab=replica_mid37}
+C {lab_pin.sym} 440 630 1 0 {name=l302 sig_type=std_logic lab=replica_mid38}
+C {sg13g2_pr/rppd.sym} 580 600 0 0 {name=RLOAD39 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 580 570 3 0 {name=l303 sig_type=std_logic lab=replica_mid38}
+C {lab_pin.sym} 580 630 1 0 {name=l304 sig_type=std_logic lab=replica_mid39}
+C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=RLOAD40 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 570 3 0 {name=l305 sig_type=std_logic lab=replica_mid39}
+C {lab_pin.sym} 720 630 1 0 {name=l306 sig_type=std_logic lab=replica_mid40}
+C {sg13g2_pr/rppd.sym} 860 600 0 0 {name=RLOAD41 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 570 3 0 {name=l307 sig_type=std_logic lab=replica_mid40}
+C {lab_pin.sym} 860 630 1 0 {name=l308 sig_type=std_logic lab=replica_mid41}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RLOAD42 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 570 3 0 {name=l309 sig_type=std_logic lab=replica_mid41}
+C {lab_pin.sym} 1000 630 1 0 {name=l310 sig_type=std_logic lab=replica_mid42}
+C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=RLOAD43 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 570 3 0 {name=l311 sig_type=std_logic lab=replica_mid42}
+C {lab_pin.sym} 1140 630 1 0 {name=l312 sig_type=std_logic lab=replica_mid43}
+C {sg13g2_pr/rppd.sym} 1280 600 0 0 {name=RLOAD44 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 570 3 0 {name=l313 sig_type=std_logic lab=replica_mid43}
+C {lab_pin.sym} 1280 630 1 0 {name=l314 sig_type=std_logic lab=replica_mid44}
+C {sg13g2_pr/rppd.sym} 1420 600 0 0 {name=RLOAD45 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 570 3 0 {name=l315 sig_type=std_logic lab=replica_mid44}
+C {lab_pin.sym} 1420 630 1 0 {name=l316 sig_type=std_logic lab=replica_mid45}
+C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=RLOAD46 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 570 3 0 {name=l317 sig_type=std_logic lab=replica_mid45}
+C {lab_pin.sym} 1560 630 1 0 {name=l318 sig_type=std_logic lab=replica_mid46}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=RLOAD47 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 570 3 0 {name=l319 sig_type=std_logic lab=replica_mid46}
+C {lab_pin.sym} 1700 630 1 0 {name=l320 sig_type=std_logic lab=replica_mid47}
+C {sg13g2_pr/rppd.sym} 1840 600 0 0 {name=RLOAD48 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1840 570 3 0 {name=l321 sig_type=std_logic lab=replica_mid47}
+C {lab_pin.sym} 1840 630 1 0 {name=l322 sig_type=std_logic lab=replica_mid48}
+C {sg13g2_pr/rppd.sym} 1980 600 0 0 {name=RLOAD49 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1980 570 3 0 {name=l323 sig_type=std_logic lab=replica_mid48}
+C {lab_pin.sym} 1980 630 1 0 {name=l324 sig_type=std_logic lab=replica_mid49}
+C {sg13g2_pr/rppd.sym} 2120 600 0 0 {name=RLOAD50 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 570 3 0 {name=l325 sig_type=std_logic lab=replica_mid49}
+C {lab_pin.sym} 2120 630 1 0 {name=l326 sig_type=std_logic lab=replica_mid50}
+C {sg13g2_pr/rppd.sym} 2260 600 0 0 {name=RLOAD51 w=2e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2260 570 3 0 {name=l327 sig_type=std_logic lab=replica_mid50}
+C {lab_pin.sym} 2260 630 1 0 {name=l328 sig_type=std_logic lab=replica_in}

@@ -15,14 +15,47 @@ ibias vdd ib 10u
 rbias vdd ib 10meg
 
 * third stage stand-in
-* One sixth of the load-drop replica, scaled by 6, gives the stage's load drop, so the
-* input common mode follows the resistor corner and temperature as the stage's does.
-* Its current copies IB with the 10 MOhm share, since the stage is fed that way.
+* The stage's load at r = 3, 34 of its rppd units carrying 12 current units (15 uA),
+* so the input common mode follows the resistor corner and temperature as the stage's
+* does. The current copies IB with the 10 MOhm share, since the stage is fed that way.
 vstage stage 0 {vdd}
-xunit stage unit vss rppd w=2e-6 l=102.85e-6 m=1 b=0
-iunit unit 0 10u
-gunit unit 0 vdd ib 0.1u
-ecm cm stage unit stage 6
+xload1 stage load1 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload2 load1 load2 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload3 load2 load3 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload4 load3 load4 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload5 load4 load5 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload6 load5 load6 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload7 load6 load7 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload8 load7 load8 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload9 load8 load9 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload10 load9 load10 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload11 load10 load11 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload12 load11 load12 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload13 load12 load13 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload14 load13 load14 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload15 load14 load15 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload16 load15 load16 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload17 load16 load17 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload18 load17 load18 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload19 load18 load19 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload20 load19 load20 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload21 load20 load21 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload22 load21 load22 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload23 load22 load23 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload24 load23 load24 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload25 load24 load25 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload26 load25 load26 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload27 load26 load27 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload28 load27 load28 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload29 load28 load29 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload30 load29 load30 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload31 load30 load31 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload32 load31 load32 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload33 load32 load33 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xload34 load33 unit vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+iunit unit 0 15u
+gunit unit 0 vdd ib 0.15u
+ecm cm 0 unit 0 1
 vinp sp cm dc {cm_offset} ac 0.5 sin({cm_offset} {ampl} 500k 5u)
 vinn sn cm dc {cm_offset} ac 0.5 180 sin({cm_offset} {-ampl} 500k 5u)
 rsp sp inp {rsource}
