@@ -12,7 +12,7 @@ C {opin.sym} -300 -840 0 0 {name=p5 lab=OUTP}
 C {opin.sym} -300 -800 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -300 -760 0 0 {name=p7 lab=IB}
 T {side P} 0 -1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -700 0 0 {name=MUPP1 l=0.45u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=4.4p ad=3.8p ps=28.4u pd=23.8u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -700 0 0 {name=MUPP1 l=0.45u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X as=5.16p ad=4.56p ps=33.16u pd=28.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=INP}
@@ -24,8 +24,8 @@ C {lab_pin.sym} 20 -480 0 1 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 -450 0 0 {name=l6 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 -420 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=OUTP}
-T {pull-up follower, 20/0.45 in ten fingers, 5.6 uA and gm/ID 14 a finger at tt
-kept narrow because the body effect leaves them little of the gain, and their gate overlap to VDD loads the 0.1 pF input
+T {pull-up follower, 24/0.45 in twelve fingers, 5.0 uA and gm/ID 14.6 a finger at tt
+two fingers more than the PMOS: NMOS width buys the most gain per fF of input, and keeps the gain above -2 dB at ss_hot
 L below 0.6 um is allowed here because no gate sees more than 3.0 V to any terminal (ff_cold, peak)} 0 -850 0 0 0.25 0.25 {}
 T {pull-down follower, 100/0.4 in ten fingers, n-well on OUT so there is no body effect
 they carry most of the gain, so they get the width left in the input budget (gm/ID 13)} 0 -370 0 0 0.25 0.25 {}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 2080 -670 1 0 {name=l98 sig_type=std_logic lab=VSS}
 T {wire estimates: input 30 um, gate 20 um,
 output 50 fF with the PMOS n-well} 1800 -850 0 0 0.25 0.25 {}
 T {side N} 2500 -1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=MUPN1 l=0.45u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=4.4p ad=3.8p ps=28.4u pd=23.8u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=MUPN1 l=0.45u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X as=5.16p ad=4.56p ps=33.16u pd=28.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2520 -730 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 -700 0 0 {name=l100 sig_type=std_logic lab=INN}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 2520 -480 0 1 {name=l103 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2480 -450 0 0 {name=l104 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 2520 -420 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 -450 0 1 {name=l106 sig_type=std_logic lab=OUTN}
-T {pull-up follower, 20/0.45 in ten fingers, 5.6 uA and gm/ID 14 a finger at tt
-kept narrow because the body effect leaves them little of the gain, and their gate overlap to VDD loads the 0.1 pF input
+T {pull-up follower, 24/0.45 in twelve fingers, 5.0 uA and gm/ID 14.6 a finger at tt
+two fingers more than the PMOS: NMOS width buys the most gain per fF of input, and keeps the gain above -2 dB at ss_hot
 L below 0.6 um is allowed here because no gate sees more than 3.0 V to any terminal (ff_cold, peak)} 2500 -850 0 0 0.25 0.25 {}
 T {pull-down follower, 100/0.4 in ten fingers, n-well on OUT so there is no body effect
 they carry most of the gain, so they get the width left in the input budget (gm/ID 13)} 2500 -370 0 0 0.25 0.25 {}
@@ -126,8 +126,8 @@ C {lab_pin.sym} 5020 -480 0 1 {name=l201 sig_type=std_logic lab=replica_out}
 C {lab_pin.sym} 4980 -450 0 0 {name=l202 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 5020 -420 0 1 {name=l203 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 5020 -450 0 1 {name=l204 sig_type=std_logic lab=replica_out}
-T {one unit of each follower at 5 uA
-sets the 10:1 quiescent ratio} 4980 -850 0 0 0.25 0.25 {}
+T {one finger of each follower at 5 uA
+sets the quiescent current against 12 NMOS and 10 PMOS fingers a side} 4980 -850 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 5200 -450 0 0 {name=CWIREREPLICA model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 5200 -480 3 0 {name=l205 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 5200 -420 1 0 {name=l206 sig_type=std_logic lab=VSS}

@@ -3,8 +3,7 @@ NAKIVA output buffer block testbench
 .option method=gear reltol=1e-4
 .param ampl=0.15
 
-* Side runs edit these two in a copy, because the runner's --param lines come
-* before this one and lose to it.
+* source and common-mode offset, moved by --param in side runs
 .param rsource=54.4k cm_offset=0
 
 * supplies and bias

@@ -8,7 +8,8 @@ output stage of "Low-Power Variable Gain Amplifier Free of Common-Mode Feedback 
 NMOS follower puts OUT near 1.1 V and the PMOS gate then has to sit a few hundred mV
 above VSS. Nothing active may sit on that node (design review of the plan, DR1).
 
-The figures in this note come from the runs listed under Results and Side runs.
+The figures in this note come from the runs listed under Results, Crossings, Design
+failures and Side runs.
 
 ## Ports
 
@@ -16,7 +17,7 @@ The figures in this note come from the runs listed under Results and Side runs.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground and substrate |
-| INP, INN | in | third stage's output, common mode VDD - 0.816 V nominal |
+| INP, INN | in | third stage's output, common mode VDD - 0.82 V nominal |
 | OUTP, OUTN | out | chain output, common mode 1.1 to 1.9 V over the corners |
 | IB | bias | 10 uA sourced into the pin by nakiva_bias |
 
@@ -32,48 +33,53 @@ replica_gate through four 175 um rhigh segments in series (2.1 MOhm at tt). The 
 corner is 11.5 kHz at tt and stays below 20 kHz at every corner.
 
 The DC level of the PMOS gates comes from a replica, so the quiescent current is a device
-ratio. Six rppd resistors of w 2 um and l 102.85 um hang from VDD and carry a 10 uA copy of
-IB. The stage's load at r = 3 is four rppd segments, 411.4 um of w 2 um in all, carrying
-15 uA, so the replica is that load made 1.5 times longer with 1.5 times as many resistor
-ends, at two thirds of the current. Its drop is the stage's, contact resistance included,
-so replica_in sits where the stage's output common mode sits and follows it over the
-resistor corner and temperature. Below replica_in, one NMOS unit and one diode-connected
-PMOS unit at 5 uA put replica_gate exactly where the main PMOS gates must sit for 5 uA a
-unit. Each side's followers are ten units wide, drawn as ten fingers, so a side draws
-50 uA by design. In simulation it draws about 56 uA at tt, for two reasons. The main PMOS
-sees about 0.85 V more drain voltage than its diode-connected replica, and the long-L copy
-that loads the rppd string carries about 0.7 % more than IB at its 2.5 V drain, which puts
-replica_in 7 mV below the stage's common mode.
+ratio. The replica load is 51 rppd units in series from VDD, each a separate instance of
+the stage's own load unit (w 2 um, l 12.1 um), and it carries a 10 uA copy of IB. In
+units of the stage, that is 51 resistor units at 8 current units of 1.25 uA, which is the
+408 units of drop that the stage's load has at every r (34 units at 12 current units at
+r = 3, for example). The heads are counted the same way on both sides, so replica_in sits
+where the stage's output common mode sits and follows it over the resistor corner and
+temperature. Below replica_in, one NMOS finger and one diode-connected PMOS finger at
+5 uA set replica_gate, and the main followers repeat that finger 12 times (NMOS) and
+10 times (PMOS) a side. With both in series, a side carries between 50 and 60 uA by
+design. In simulation it carries 60.5 uA at tt, because the main PMOS sees about 0.85 V
+more drain voltage than its diode-connected replica. The long-L copy that loads the rppd
+string carries about 0.7 % more than IB at its 2.5 V drain, which puts replica_in 7 mV
+below the stage's common mode.
 
-As an example, at ss_cold the input sits at 2.11 V, OUT at 1.14 V and the PMOS gates at
-0.34 V. The gates dip to 0.19 V at the negative peak of a 0.5 Vpp output, and only gate
+As an example, at ss_cold the input sits at 2.09 V, OUT at 1.13 V and the PMOS gates at
+0.33 V. The gates dip to 0.175 V at the negative peak of a 0.5 Vpp output, and only gate
 oxide, an rhigh end and a capacitor plate see that node. The only transistor whose drain
 sits that low is MGATE1, the replica's 5 uA sink, and its node carries no signal. It is
-long and wide enough to stay in saturation there with 0.18 V to spare.
+long and wide enough to stay in saturation there with 0.16 V to spare.
 
 The output common mode is the input's less one NMOS gate-source voltage, so it runs from
-1.14 V at ss_hot to 1.94 V at ff_cold. The differential load does not care.
+1.13 V at ss_hot to 1.93 V at ff_cold. The differential load does not care.
 
 ## Sizing
 
 The gain is the followers' transconductance against the 5 kOhm that each side sees of the
 differential load. The NMOS follower sits on the substrate, so its body effect keeps its
-own gain near 0.88, and its width buys little gain. It also puts its full gate-drain
-overlap on the stage's output. We therefore kept it narrow (20/0.45 in ten fingers a side) and
-gave the width to the PMOS (100/0.4 in ten fingers), whose n-well is on its source. The input capacitance
-sets the limit, since the stage's pole at r = 3 needs each buffer input at or below about
-0.1 pF. The bias network is a large part of it, because the rhigh's end capacitance and
-the cap_cmim bottom plate both sit on the PMOS gate. We split the rhigh into four
-segments so that its capacitance to the substrate is spread along the line as on silicon,
-rather than lumped at the gate end by the model.
+own gain near 0.88, and its gate-drain overlap sits on the stage's output. The PMOS
+(100/0.4 in ten fingers) has its n-well on its source. The input capacitance sets the
+limit, since the stage's pole at r = 3 needs each buffer input at or below about 0.1 pF.
+Two extra NMOS fingers cost less input capacitance per dB of gain than PMOS width does,
+because the added NMOS current flows through the PMOS too and raises both
+transconductances. In side runs at tt, one NMOS finger a side gave 0.042 dB per fF of
+input capacitance, one PMOS finger 0.019 dB per fF. The NMOS followers are therefore
+24/0.45 in twelve fingers, two more than the PMOS, which keeps the gain inside its target
+at ss_hot (see Design failures). The bias network is a large part of the input
+capacitance, because the rhigh's end capacitance and the cap_cmim bottom plate both sit on
+the PMOS gate. We split the rhigh into four segments so that its capacitance to the
+substrate is spread along the line as on silicon, rather than lumped at the gate end by
+the model.
 
 The followers use L below the 0.6 um (NMOS) and 0.5 um (PMOS) that the architecture
 (section Blocks) asks of gates seeing the full supply. No follower gate sees more than
 3.0 V to any terminal, and that peak is the NMOS gate to the substrate at ff_cold. The
 mirror uses 80/20 units (an IB diode of two units, 160/20 in two fingers, and two units
 for the 10 uA copy) so that the rppd copy stays within 1 % up to a 2.9 V drain and MGATE1
-keeps a low VDSAT. The schematic carries
-the reason for each size beside the device.
+keeps a low VDSAT. The schematic carries the reason for each size beside the device.
 
 Wire loads are estimates (cap_cpara to VSS): 3 fF on each input, 2 fF on each PMOS gate,
 50 fF on each output for the wire and the PMOS n-well, 10 fF on replica_gate, and the
@@ -82,9 +88,12 @@ cap_cmim bottom plate at 20 fF.
 ## Testbench
 
 benches/blocks/buf_tb.sp feeds each input from an ideal common-mode source through
-54.4 kOhm, which stands for the third stage at its top gain. The common mode is one of the
-replica's six rppd resistors carrying a copy of the bench's IB, scaled by 6, so it is the
-replica-equivalent level at every corner. IB is 10 uA in parallel with 10 MOhm, and the load is 2 pF in
+54.4 kOhm, which stands for the third stage at its top gain. The common mode is the
+stage's load at r = 3 rebuilt in the bench, 34 separate rppd units of w 2 um and
+l 12.1 um carrying 15 uA (12 current units), and copied once by a unity-gain source. The
+15 uA follows the bench's IB with its 10 MOhm share, as the stage's current does. The
+input thus sits at the level the stage gives at every corner, independently of the
+buffer's own replica. IB is 10 uA in parallel with 10 MOhm, and the load is 2 pF in
 parallel with 10 kOhm between OUTP and OUTN.
 
 An AC run gives the gain and the upper -3 dB frequency from the source. The input
@@ -98,8 +107,10 @@ is its least VDS - VDSAT over the same record, from the PSP operating-point
 variables vds and vdss. A missing device or a failed measure prints a line starting with
 "error", which makes the runner fail.
 
-The runner's --param lines come before the deck's own .param line and lose to it, so the
-side runs below edit rsource, cm_offset or the time step in a copy of the deck.
+The runner writes its --param lines after the deck's own, so they win, and rsource and
+cm_offset can be moved without a copy of the deck. For example, `--param cm_offset=0.01`
+at tt lifts the input by 10 mV and idd_q_ua to 154.5 uA (run in
+`/tmp/nakiva-cross/param_check`). The side runs below were made with copies of the deck.
 benches/blocks/buf_measure_tb.sp checks the harmonic and windowed-minimum lines on
 signals with known answers.
 
@@ -124,7 +135,7 @@ signals with known answers.
 
 Every figure below is a schematic figure. The runs were made from the repository root
 after `make build/xschem/nakiva_buf.spice`, with `python3 benches/run_deck.py
-benches/blocks/buf_tb.sp --folder FOLDER` and these corner options.
+benches/blocks/buf_tb.sp --folder /tmp/nakiva-cross/buf_tb/RUN` and these corner options.
 
 | run | options |
 |---|---|
@@ -136,38 +147,140 @@ benches/blocks/buf_tb.sp --folder FOLDER` and these corner options.
 
 | figure | target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain_500k_db | -1.5 within 0.5 | -1.78 | -1.72 | -2.01 | -1.56 | -1.83 |
-| gain_step_150k_db | within 0.3 | -0.017 | -0.006 | -0.012 | -0.026 | -0.049 |
-| source_gain_500k_db | | -1.98 | -1.86 | -2.20 | -1.78 | -2.14 |
-| f_high_mhz | at least 10 | 32.7 | 33.9 | 30.1 | 36.1 | 31.8 |
+| gain_500k_db | -1.5 within 0.5 | -1.72 | -1.68 | -1.94 | -1.51 | -1.76 |
+| gain_step_150k_db | within 0.3 | -0.016 | -0.006 | -0.012 | -0.025 | -0.047 |
+| source_gain_500k_db | | -1.92 | -1.81 | -2.12 | -1.74 | -2.06 |
+| f_high_mhz | at least 10 | 33.2 | 34.2 | 30.6 | 36.4 | 32.3 |
 | gate_corner_khz | below 20 | 11.5 | 7.2 | 9.6 | 14.6 | 19.5 |
-| cin_ff | about 100 or less | 96.7 | 97.5 | 100.1 | 93.7 | 96.9 |
-| idd_pin_ua | | 127.3 | 123.4 | 122.4 | 135.7 | 131.2 |
-| idd_q_ua | about 130, at most 150 at tt | 137.5 | 133.6 | 132.6 | 146.0 | 141.5 |
-| idd_signal_ua | | 138.8 | 135.1 | 134.0 | 147.2 | 142.7 |
-| in_cm_v | | 2.480 | 2.110 | 2.091 | 2.866 | 2.851 |
-| replica_in_v | | 2.473 | 2.104 | 2.086 | 2.856 | 2.842 |
-| out_cm_v | stated | 1.532 | 1.141 | 1.136 | 1.938 | 1.931 |
-| replica_gate_v | | 0.857 | 0.340 | 0.454 | 1.275 | 1.384 |
-| gate_low_v | | 0.705 | 0.189 | 0.297 | 1.127 | 1.232 |
-| hd3_dbc | at most -65 | -85.0 | -84.8 | -82.8 | -87.2 | -84.4 |
-| hd2_dbc | | -99.1 | -96.1 | -96.4 | -103.5 | -107.0 |
+| cin_ff | about 100 or less | 98.4 | 99.3 | 101.8 | 95.5 | 98.5 |
+| idd_pin_ua | | 136.5 | 131.7 | 131.5 | 144.9 | 141.1 |
+| idd_q_ua | about 130, at most 150 at tt | 146.7 | 141.9 | 141.7 | 155.2 | 151.4 |
+| idd_signal_ua | | 148.0 | 143.3 | 143.0 | 156.4 | 152.6 |
+| in_cm_v | | 2.464 | 2.093 | 2.076 | 2.849 | 2.835 |
+| replica_in_v | | 2.457 | 2.087 | 2.071 | 2.839 | 2.826 |
+| out_cm_v | stated | 1.524 | 1.132 | 1.130 | 1.929 | 1.925 |
+| replica_gate_v | | 0.843 | 0.325 | 0.441 | 1.260 | 1.371 |
+| gate_low_v | | 0.692 | 0.175 | 0.286 | 1.113 | 1.220 |
+| hd3_dbc | at most -65 | -87.8 | -87.3 | -85.5 | -89.5 | -86.7 |
+| hd2_dbc | | -100.7 | -97.5 | -98.0 | -104.9 | -108.6 |
 | vout_vpp | 0.5 | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 |
+
+Every target is met at the five corners, two of them closely. The quiescent current at
+tt is 146.7 uA, above the 130 uA aimed at and 3.3 uA inside the 150 uA limit. The input
+capacitance is 101.8 fF at ss_hot, 2 % above the 100 fF aimed at. It reaches the chain
+through the stage's pole at r = 3, and the last chain run (5.09 MHz at ss_hot against the
+specification's 1.2 MHz, with the previous buffer) leaves ample room for it.
 
 The headroom rows give the least VDS - VDSAT in volts. At ss_cold this is the DR1 check,
 and every transistor stays in saturation over the whole record.
 
 | device | role | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| MUPP1 | pull-up, side P | 1.619 | 1.741 | 1.688 | 1.542 | 1.492 |
-| MUPN1 | pull-up, side N | 1.615 | 1.737 | 1.684 | 1.539 | 1.489 |
-| MDOWNP1 | pull-down, side P | 1.392 | 1.021 | 0.978 | 1.819 | 1.775 |
-| MDOWNN1 | pull-down, side N | 1.394 | 1.024 | 0.980 | 1.818 | 1.774 |
-| MUPR1 | replica pull-up | 1.620 | 1.742 | 1.689 | 1.546 | 1.494 |
+| MUPP1 | pull-up, side P | 1.630 | 1.753 | 1.698 | 1.555 | 1.502 |
+| MUPN1 | pull-up, side N | 1.626 | 1.749 | 1.693 | 1.551 | 1.499 |
+| MDOWNP1 | pull-down, side P | 1.382 | 1.009 | 0.970 | 1.807 | 1.766 |
+| MDOWNN1 | pull-down, side N | 1.384 | 1.012 | 0.972 | 1.806 | 1.765 |
+| MUPR1 | replica pull-up | 1.634 | 1.757 | 1.702 | 1.561 | 1.507 |
 | MDOWNR1 | replica pull-down, diode | 0.537 | 0.682 | 0.526 | 0.546 | 0.392 |
 | MREF1 | IB diode | 0.541 | 0.653 | 0.522 | 0.557 | 0.427 |
-| MDROP1 | rppd string copy | 2.293 | 1.942 | 1.883 | 2.698 | 2.643 |
-| MGATE1 | replica sink | 0.677 | 0.178 | 0.251 | 1.117 | 1.186 |
+| MDROP1 | rppd string copy | 2.277 | 1.925 | 1.868 | 2.681 | 2.628 |
+| MGATE1 | replica sink | 0.663 | 0.164 | 0.238 | 1.102 | 1.173 |
+
+## Crossings
+
+The same bench was run once at the crossings that the specification's ranges allow, with
+the same command and run folder pattern as above. VDDL does not reach the buffer, so it is
+left at 1.08 V in the sf and fs runs. Every figure is a schematic figure.
+
+| run | options |
+|---|---|
+| x_ss_cold_hv | `--process ss --temp -40 --vdd 3.6 --vddl 1.08 --res wcs --cap wcs` |
+| x_ff_hot_lv | `--process ff --temp 85 --vdd 3.0 --vddl 1.32 --res bcs --cap bcs` |
+| x_ss_cold_bcs | `--process ss --temp -40 --vdd 3.0 --vddl 1.08 --res bcs --cap bcs` |
+| x_ss_hot_bcs | `--process ss --temp 85 --vdd 3.0 --vddl 1.08 --res bcs --cap bcs` |
+| x_ff_cold_wcs | `--process ff --temp -40 --vdd 3.6 --vddl 1.32 --res wcs --cap wcs` |
+| x_ff_hot_wcs | `--process ff --temp 85 --vdd 3.6 --vddl 1.32 --res wcs --cap wcs` |
+| x_sf_cold, x_fs_cold | `--process sf` (or `fs`) `--temp -40 --vdd 3.0 --vddl 1.08 --res typ --cap typ` |
+| x_sf_hot, x_fs_hot | `--process sf` (or `fs`) `--temp 85 --vdd 3.0 --vddl 1.08 --res typ --cap typ` |
+| x_sf_cold_hv, x_fs_cold_hv | as x_sf_cold and x_fs_cold with `--vdd 3.6` |
+| x_sf_hot_hv, x_fs_hot_hv | as x_sf_hot and x_fs_hot with `--vdd 3.6` |
+
+For sf and fs we ran both ends of VDD. The input common mode is VDD - 0.82 V, so every
+node of the buffer moves up and down with VDD while the gate-source voltages do not. Low
+VDD therefore gives the least headroom (MGATE1 0.37 V at x_sf_cold against 0.89 V at
+x_sf_cold_hv) and also the lowest gain, and it is the hard end at sf and fs as it is at
+ss. High VDD gives the highest quiescent current and the highest NMOS gate-to-substrate voltage. The "others"
+column is the least headroom of the eight other transistors.
+
+| run | gain (dB) | f_high (MHz) | gate corner (kHz) | cin (fF) | idd_q (uA) | in_cm (V) | out_cm (V) | gate_low (V) | hd3 (dBc) | MGATE1 (V) | others (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -1.72 | 33.2 | 11.5 | 98.4 | 146.7 | 2.464 | 1.524 | 0.692 | -87.8 | 0.663 | 0.537 |
+| ss_cold | -1.68 | 34.2 | 7.2 | 99.3 | 141.9 | 2.093 | 1.132 | 0.175 | -87.3 | 0.164 | 0.653 |
+| ss_hot | -1.94 | 30.6 | 9.6 | 101.8 | 141.7 | 2.076 | 1.130 | 0.286 | -85.5 | 0.238 | 0.522 |
+| ff_cold | -1.51 | 36.4 | 14.6 | 95.5 | 155.2 | 2.849 | 1.929 | 1.113 | -89.5 | 1.102 | 0.546 |
+| ff_hot | -1.76 | 32.3 | 19.5 | 98.5 | 151.4 | 2.835 | 1.925 | 1.220 | -86.7 | 1.173 | 0.392 |
+| x_ss_cold_hv | -1.59 | 35.0 | 7.2 | 98.0 | 150.2 | 2.688 | 1.654 | 0.697 | -89.5 | 0.684 | 0.653 |
+| x_ff_hot_lv | -1.84 | 31.7 | 19.5 | 99.8 | 144.9 | 2.240 | 1.399 | 0.693 | -85.1 | 0.648 | 0.392 |
+| x_ss_cold_bcs | -1.67 | 35.6 | 14.6 | 94.9 | 142.7 | 2.254 | 1.270 | 0.314 | -86.8 | 0.302 | 0.653 |
+| x_ss_hot_bcs | -1.93 | 31.6 | 19.5 | 97.9 | 142.3 | 2.240 | 1.270 | 0.427 | -84.1 | 0.378 | 0.522 |
+| x_ff_cold_wcs | -1.51 | 35.0 | 7.2 | 99.8 | 154.3 | 2.687 | 1.788 | 0.971 | -90.8 | 0.960 | 0.546 |
+| x_ff_hot_wcs | -1.76 | 31.3 | 9.6 | 102.3 | 150.6 | 2.669 | 1.782 | 1.076 | -89.3 | 1.029 | 0.392 |
+| x_sf_cold | -1.63 | 34.7 | 9.9 | 98.4 | 144.0 | 2.173 | 1.232 | 0.381 | -86.5 | 0.369 | 0.579 |
+| x_sf_hot | -1.89 | 31.0 | 13.2 | 101.0 | 143.3 | 2.158 | 1.232 | 0.490 | -84.6 | 0.443 | 0.425 |
+| x_fs_cold | -1.62 | 35.1 | 9.9 | 97.3 | 144.2 | 2.173 | 1.298 | 0.376 | -90.0 | 0.367 | 0.581 |
+| x_fs_hot | -1.88 | 31.3 | 13.2 | 100.0 | 143.4 | 2.157 | 1.296 | 0.487 | -87.6 | 0.442 | 0.451 |
+| x_sf_cold_hv | -1.55 | 35.6 | 9.9 | 97.1 | 152.5 | 2.768 | 1.757 | 0.905 | -88.4 | 0.893 | 0.580 |
+| x_sf_hot_hv | -1.81 | 31.7 | 13.2 | 99.7 | 149.4 | 2.753 | 1.753 | 1.013 | -86.5 | 0.963 | 0.426 |
+| x_fs_cold_hv | -1.54 | 35.9 | 9.9 | 96.0 | 152.8 | 2.768 | 1.825 | 0.903 | -91.8 | 0.892 | 0.581 |
+| x_fs_hot_hv | -1.80 | 31.9 | 13.2 | 98.7 | 149.6 | 2.752 | 1.820 | 1.012 | -89.6 | 0.964 | 0.452 |
+
+No crossing stops the buffer or misses a target. The lowest gain of the crossings is
+-1.93 dB at x_ss_hot_bcs, within 0.01 dB of ss_hot, because the gain follows the process
+and the temperature and hardly the passives. The input capacitance reaches 102.3 fF at
+x_ff_hot_wcs, and the gate corner 19.5 kHz at x_ss_hot_bcs, where the low-resistance rhigh
+is hot. That corner depends only on the passives and the temperature, so ff_hot shows the
+same figure. MGATE1 keeps its least headroom at the ss_cold corner (0.16 V). In gain and headroom the
+sf and fs runs sit between the ss and ff corners. HD3 is worst at x_ss_hot_bcs
+(-84.1 dBc), far inside its target.
+
+## Design failures
+
+**Replica of bars against a stage of units.** The replica used to be six rppd bars of
+102.85 um, matched to the stage's old load of bars. The stage is now drawn from separate
+12.1 um units, and twelve units read 2 % above one bar of the same length because of the
+heads, so its common mode sits about 16 mV lower than a bar replica expects. With the old
+replica and the unit-built stand-in, replica_in sat 9 mV above the input instead of 7 mV
+below, and the quiescent current fell from 137.5 to 126.6 uA at tt (and the gain at
+ss_hot to -2.08 dB). This was run with the previous schematic netlisted into a copy of the
+bench, `/tmp/nakiva-cross/var/oldbars.sp`, in `/tmp/nakiva-cross/var_oldbars/tt` and
+`/tmp/nakiva-cross/var_oldbars/ss_hot`. The fix is the 51-unit replica described under How
+it works.
+
+**Gain below target at ss_hot and at x_ss_hot_bcs.** With the unit replica and the old
+followers (20/0.45 in ten fingers), the gain was -2.015 dB at ss_hot, -2.010 dB at
+x_ss_hot_bcs and -1.970 dB at x_sf_hot, against a target of -2.0 dB at the lowest (runs
+in `/tmp/nakiva-cross/buf_tb_replica/RUN` with the options above, on that schematic).
+More current raises the follower transconductance against the 5 kOhm load, and the cheapest
+place to buy it in input capacitance is the NMOS follower. Side runs at tt and ss_hot on
+copies of the netlist with the finger counts edited gave these figures. Each deck is a
+copy of buf_tb.sp that includes its edited netlist (`/tmp/nakiva-cross/var/NAME.sp` with
+NAME p11, n11, ng11, n12 or n14, run in `/tmp/nakiva-cross/var_NAME/tt` and
+`/tmp/nakiva-cross/var_NAME/ss_hot`), and the junction areas stay those of ten fingers.
+The chosen row agrees with the schematic run, which has the areas of twelve.
+
+| followers a side | gain, tt (dB) | gain, ss_hot (dB) | cin, tt (fF) | cin, ss_hot (fF) | idd_q, tt (uA) |
+|---|---|---|---|---|---|
+| NMOS 10, PMOS 10 (before) | -1.78 | -2.02 | 96.7 | 100.1 | 137.5 |
+| NMOS 10, PMOS 11 | -1.73 | -1.96 | 99.5 | 102.8 | 143.5 |
+| NMOS 11, PMOS 10 | -1.75 | -1.97 | 97.6 | 100.9 | 142.3 |
+| NMOS 11, PMOS 11 | -1.70 | -1.92 | 100.3 | 103.6 | 148.7 |
+| NMOS 12, PMOS 10 (chosen) | -1.72 | -1.94 | 98.4 | 101.8 | 146.7 |
+| NMOS 14, PMOS 10 | -1.67 | -1.88 | 100.3 | 103.6 | 154.9 |
+
+Twelve NMOS fingers give 0.06 dB of margin at ss_hot for 1.7 fF of input capacitance and
+9 uA, and keep the quiescent current at tt inside 150 uA. The PMOS and the replica are
+unchanged. All five corners and every crossing were rerun on the new schematic (the tables
+above).
 
 ## Side runs
 
@@ -206,14 +319,14 @@ dip inside it).
 
 ## Open points
 
-- The gain is -2.01 dB at ss_hot, just past its target, and the input capacitance is
-  100.1 fF there. At tt both are inside. More pull-down width buys gain and costs input
-  capacitance at about the same rate, so the next step is a lower-capacitance bias for
-  the PMOS gate (a bootstrapped rhigh, for one).
-- The main pairs run about 9 % above the 10:1 ratio at tt. About half of that comes from
-  the lower drain voltage of the diode-connected replica PMOS and half from the 0.7 % that
-  MDROP carries above IB, so both need a fix if the ratio has to hold closer.
-- Not run yet: noise, mismatch, the crossing corners, power-up (the PMOS gates charge
-  through 2.1 MOhm and 6 pF, about 12 us a time constant at tt), the response to a
-  code-change glitch, and the chain benches. The 50 fF on each output for the n-well is
-  an estimate, not an extraction.
+- The quiescent current at tt is 146.7 uA against the 150 uA limit, and the input
+  capacitance is just above 100 fF at ss_hot and x_ff_hot_wcs. The next gain step should
+  come from a lower-capacitance bias for the PMOS gate (a bootstrapped rhigh, for one)
+  rather than from more current.
+- The main followers carry 60.5 uA a side at tt, just above the 50 to 60 uA that the finger
+  counts give. The diode-connected replica PMOS sees about 0.85 V less drain voltage
+  than the main one, so a replica with matched drain voltage would hold the current closer.
+- Not run yet: noise, mismatch, power-up (the PMOS gates charge through 2.1 MOhm and 6 pF,
+  about 12 us a time constant at tt), the response to a code-change glitch, and the chain
+  benches with this schematic. The 50 fF on each output for the n-well is an estimate, not
+  an extraction.
