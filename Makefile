@@ -51,3 +51,15 @@ signoff: build
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench run times"; $(PYTHON) benches/run_times.py build/signoff || status=1; \
 	exit $$status
+
+# HD3 at both ends and the middle codes, at every sign-off corner, outside CI: about
+# 20 minutes on two cores. The table is written even when a run fails, and then so is the target.
+HD3_CODES = 0,6,7,8,9,27
+
+.PHONY: hd3-codes
+hd3-codes: build
+	@status=0; signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES) -j 2 --out build/hd3-codes || status=1; \
+	{ echo "# HD3 at codes $(HD3_CODES), 0.5 Vpp out, schematic"; echo; \
+	  echo "From \`signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES)\` at every sign-off corner, runs in build/hd3-codes."; \
+	  echo; $(PYTHON) benches/hd3_post.py --table build/hd3-codes || status=1; } > build/hd3_codes.md; \
+	cat build/hd3_codes.md; exit $$status

@@ -14,12 +14,40 @@ rsn SIN INN 500
 .include $ROOT/benches/solver.inc
 .option method=gear reltol=1e-4
 
+* The trim transient only has to hold the output's fundamental, so it runs on a coarser
+* step and stops two periods after the couplings have settled.
+.param trim_step=20n trim_start=8u trim_periods=2
+.csparam trim_step={trim_step}
+.csparam trim_start={trim_start}
+.csparam trim_stop={trim_start + trim_periods / 500k}
+
 .control
 set wr_singlescale
+save outp outn xdut.s1p xdut.s1n xdut.a1p xdut.a1n xdut.s2p xdut.s2n xdut.a2p xdut.a2n xdut.s3p xdut.s3n
+
+* first guess from the small-signal gain
 ac lin 1 500k 500k
-let peak = 0.25 / mag(v(outp)-v(outn))
-echo "input_peak_v = $&peak"
-alterparam amp = $&peak
+let guess = 0.25 / mag(v(outp) - v(outn))
+set amp_guess = "$&guess"
+echo "input_guess_v = $amp_guess"
+alterparam amp = $amp_guess
+reset
+
+* Trim: the fundamental at the output over whole periods of an evenly resampled record,
+* and the input scaled once to 0.25 V peak out. An empty window divides by zero, which
+* stops the run instead of leaving an old value.
+tran $&trim_step $&trim_stop 0 $&trim_step
+let trim_out = v(outp) - v(outn)
+linearize trim_out
+let window = (time gt trim_start - trim_step / 2) and (time lt trim_stop - trim_step / 2)
+let in_phase = 2 * mean(window * trim_out * cos(2 * pi * 500k * time)) / mean(window)
+let quadrature = 2 * mean(window * trim_out * sin(2 * pi * 500k * time)) / mean(window)
+let trim_peak = sqrt(in_phase * in_phase + quadrature * quadrature)
+let trim_vpp = 2 * trim_peak
+let amp_trimmed = $amp_guess * 0.25 / trim_peak
+echo "trim_vout_vpp = $&trim_vpp"
+echo "input_peak_v = $&amp_trimmed"
+alterparam amp = $&amp_trimmed
 reset
 
 * 15 us for the coupling transients, then 5 periods

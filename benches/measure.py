@@ -59,23 +59,28 @@ def gain_at(freq, gain_db, target=IF_HZ):
 
 
 def band_edges(freq, gain_db, centre=IF_HZ):
-    """Lower and upper -3 dB frequencies around the centre. A sweep that misses an edge fails."""
+    """Lower and upper frequencies where the gain falls 3 dB below the largest gain of the sweep,
+    searched outward from that maximum. A sweep that misses an edge, or whose band leaves out
+    the centre, fails."""
     freq, gain_db = np.asarray(freq, float), np.asarray(gain_db, float)
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("the frequencies do not rise")
-    level = gain_at(freq, gain_db, centre) - 3.0
+    peak = int(np.argmax(gain_db))
+    level = gain_db[peak] - 3.0
     logf = np.log10(freq)
-    middle = int(np.searchsorted(freq, centre))
 
     def crossing(a, b):
         # interpolate between a point above the level and one below it
         fraction = (gain_db[a] - level) / (gain_db[a] - gain_db[b])
         return 10 ** (logf[a] + fraction * (logf[b] - logf[a]))
 
-    low = next((crossing(i, i - 1) for i in range(middle - 1, 0, -1) if gain_db[i] > level >= gain_db[i - 1]), None)
-    high = next((crossing(i, i + 1) for i in range(middle, len(freq) - 1) if gain_db[i] > level >= gain_db[i + 1]), None)
+    low = next((crossing(i, i - 1) for i in range(peak, 0, -1) if gain_db[i] > level >= gain_db[i - 1]), None)
+    high = next((crossing(i, i + 1) for i in range(peak, len(freq) - 1) if gain_db[i] > level >= gain_db[i + 1]), None)
     if low is None or high is None:
-        raise MeasureError(f"the sweep does not reach 3 dB below the centre on the {'low' if low is None else 'high'} side")
+        side = "low" if low is None else "high"
+        raise MeasureError(f"the sweep does not reach 3 dB below its maximum on the {side} side")
+    if not low < centre < high:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz leaves out {centre:g} Hz")
     return low, high
 
 

@@ -1,6 +1,8 @@
 // Gain-code decoder of the NAKIVA VGA.
 // CODE is registered on the rising edge of CLK, codes 28 to 31 are clamped to 27, and the
 // code is mapped to the blocks' settings, taking gain out of the back of the chain first.
+// Below code 9, S1 drops its degeneration step while it still sits at r = 3, and A1 and S2
+// take the next steps, so S1 never carries the full swing at h = 1 and r = 0.
 // CTL is registered again, so every switch line moves on the same clock edge.
 // RST_N is asynchronous and selects code 0.
 
@@ -57,19 +59,19 @@ module nakiva_dec (
       a1 = half_capped(s);
       r2 = 2'd3 - 2'(s - {2'b00, a1, 1'b0});
 
-    // codes 8 to 0: S1 load, then S1 degeneration with S2 load
+    // codes 8 to 0: S1 degeneration, then A1 and S2, then S1 load
     end else begin
+      h1 = 1'b0;
       a1 = 2'd3;
       a2 = 2'd3;
       r3 = 2'd0;
       r2 = 2'd0;
       if (code >= 5'd6) begin
-        r1 = 2'(code - 5'd6);
+        a1 = 2'd2;
+        r2 = 2'(code - 5'd5);
       end else if (code >= 5'd3) begin
-        h1 = 1'b0;
         r2 = 2'(code - 5'd3);
       end else begin
-        h1 = 1'b0;
         r1 = code[1:0];
       end
     end

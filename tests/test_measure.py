@@ -23,8 +23,9 @@ def bandpass_db(freq, low, high, gain_db=0.0):
 
 
 def exact_edges(low, high):
-    """The -3 dB points from the 500 kHz gain, by bisection on the response itself."""
-    level = float(bandpass_db([500e3], low, high)[0]) - 3
+    """The -3 dB points from the largest gain, by bisection on the response itself. A high-pass
+    times a low-pass of first order peaks at the geometric mean of its poles."""
+    level = float(bandpass_db([math.sqrt(low * high)], low, high)[0]) - 3
 
     def solve(a, b):
         for _ in range(200):
@@ -33,7 +34,13 @@ def exact_edges(low, high):
             a, b = (middle, b) if above == (float(bandpass_db([a], low, high)[0]) > level) else (a, middle)
         return math.sqrt(a * b)
 
-    return solve(1e3, 500e3), solve(500e3, 1e8)
+    return solve(1e3, math.sqrt(low * high)), solve(math.sqrt(low * high), 1e8)
+
+
+def hump_db(freq, peak, width=10.0, gain_db=20.0):
+    """A gain that falls as the square of the decades from its peak, so its -3 dB points lie
+    sqrt(3 / width) decades either side of the peak."""
+    return gain_db - width * np.log10(np.asarray(freq) / peak) ** 2
 
 
 class BandTests(unittest.TestCase):
@@ -59,10 +66,52 @@ class BandTests(unittest.TestCase):
         expected = float(bandpass_db([500e3], 40e3, 6e6, 20)[0])
         self.assertAlmostEqual(gain, expected, places=2)
 
+    def test_edges_from_a_peak_above_the_centre(self):
+        low, high = measure.band_edges(self.freq, hump_db(self.freq, 1.5e6))
+        # 0.5477 decades either side of 1.5 MHz; from the 500 kHz gain they would be 281.6 kHz
+        # and 7.99 MHz
+        self.assertAlmostEqual(low / 425.0e3, 1, delta=0.003)
+        self.assertAlmostEqual(high / 5.295e6, 1, delta=0.003)
+
+    def test_edges_from_a_peak_below_the_centre(self):
+        low, high = measure.band_edges(self.freq, hump_db(self.freq, 170e3))
+        self.assertAlmostEqual(low / 48.17e3, 1, delta=0.003)
+        self.assertAlmostEqual(high / 600.0e3, 1, delta=0.003)
+
+    def test_edges_of_a_resonant_lowpass(self):
+        # 2.7 dB of peaking near 3 MHz; the reference crossings come from a fine grid at the
+        # level that the sweep itself sets
+        def gain_db(freq):
+            s = 1j * freq
+            return 20 * np.log10(np.abs((s / 40e3) / (1 + s / 40e3) / (1 + s / (1.25 * 3e6) + (s / 3e6) ** 2)))
+
+        gain = gain_db(self.freq)
+        fine = np.logspace(3, 8, 200001)
+        above = fine[gain_db(fine) > gain.max() - 3]
+        low, high = measure.band_edges(self.freq, gain)
+        self.assertAlmostEqual(low / above[0], 1, delta=0.003)
+        self.assertAlmostEqual(high / above[-1], 1, delta=0.003)
+        # from the 500 kHz gain the edges would sit near 41 kHz and 4.1 MHz
+        self.assertGreater(low, 120e3)
+        self.assertLess(high, 3.7e6)
+
     def test_missing_edge_fails(self):
         flat = np.full(self.freq.size, 10.0)
         with self.assertRaises(MeasureError):
             measure.band_edges(self.freq, flat)
+        rising = 10 * np.log10(self.freq)
+        with self.assertRaises(MeasureError):
+            measure.band_edges(self.freq, rising)
+
+    def test_band_that_leaves_out_the_centre_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.band_edges(self.freq, hump_db(self.freq, 10e6))
+
+    def test_nan_gain_fails(self):
+        gain = bandpass_db(self.freq, 40e3, 6e6)
+        gain[60] = np.nan
+        with self.assertRaises(MeasureError):
+            measure.band_edges(self.freq, gain)
 
     def test_falling_frequencies_fail(self):
         with self.assertRaises(MeasureError):

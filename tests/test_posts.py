@@ -1,7 +1,8 @@
-"""Tests of the bench scripts' own reading and checking, on hand-made logs."""
+"""Tests of the bench scripts' own reading and checking, on hand-made logs and records."""
 
 import io
 import math
+import re
 import shutil
 import sys
 import tempfile
@@ -9,8 +10,12 @@ import unittest
 from contextlib import redirect_stdout
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ac_post  # noqa: E402
 import cm_post  # noqa: E402
+import hd3_post  # noqa: E402
 import noise_post  # noqa: E402
 import ramp_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -71,10 +76,6 @@ class NoiseTests(unittest.TestCase):
             noise_post.contributions(CASES / "no_such_parts.txt")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class RampTimingTests(unittest.TestCase):
     def timing(self, text):
         with tempfile.TemporaryDirectory() as folder:
@@ -90,3 +91,171 @@ class RampTimingTests(unittest.TestCase):
                      "ramp_timing 5E-06 7.5E-07\nramp_timing 5E-06 7.5E-07\n", "ramp_timing 1E-06 2E-06\n"):
             with self.subTest(text=text), self.assertRaises(MeasureError):
                 self.timing(text)
+
+
+def printed_figures(call, *args):
+    printed = io.StringIO()
+    with redirect_stdout(printed):
+        call(*args)
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed.getvalue(), re.MULTILINE)}
+
+
+def write_hd3_wave(folder, vout_vpp=0.5, third_dbc=-50.0, stop=25e-6):
+    """An hd3 record: the output with a known third harmonic and a decaying offset, and the
+    block outputs at known levels, on the uneven steps that ngspice writes."""
+    time = np.linspace(0, stop, int(stop / 4e-9) + 1)
+    time[1:-1] += 1e-9 * np.sin(np.arange(1, time.size - 1))
+    angle = 2 * math.pi * 500e3 * time
+
+    def node(vpp, dbc):
+        return 0.5 * vpp * (np.sin(angle) + 10 ** (dbc / 20) * np.sin(3 * angle + 0.4)) + 0.02 * np.exp(-time / 3e-6)
+
+    columns = [node(vout_vpp, third_dbc), node(1.0, -60), node(0.1, -65), node(0.8, -55), node(0.08, -56), node(0.6, -51)]
+    np.savetxt(Path(folder) / "hd3_wave.txt", np.column_stack([time, *columns]), fmt="%.9e")
+
+
+class Hd3Tests(unittest.TestCase):
+    def run_hd3(self, **wave):
+        with tempfile.TemporaryDirectory() as folder:
+            write_hd3_wave(folder, **wave)
+            return printed_figures(hd3_post.main, Path(folder))
+
+    def test_known_harmonic_and_level(self):
+        figures = self.run_hd3(third_dbc=-50.0)
+        self.assertAlmostEqual(figures["hd3_dbc"], -50.0, delta=0.05)
+        self.assertAlmostEqual(figures["vout_vpp"], 0.5, delta=0.0005)
+        self.assertAlmostEqual(figures["hd3_s1_dbc"], -60.0, delta=0.05)
+        self.assertAlmostEqual(figures["vpp_s1_v"], 1.0, delta=0.001)
+        self.assertAlmostEqual(figures["hd3_s3_dbc"], -51.0, delta=0.05)
+        self.assertAlmostEqual(figures["vpp_s2_v"], 0.8, delta=0.001)
+
+    def test_a_stronger_harmonic_reads_higher(self):
+        self.assertAlmostEqual(self.run_hd3(third_dbc=-44.0)["hd3_dbc"], -44.0, delta=0.05)
+
+    def test_level_within_one_percent_passes(self):
+        for vpp in (0.496, 0.504):
+            with self.subTest(vpp=vpp):
+                self.assertAlmostEqual(self.run_hd3(vout_vpp=vpp)["vout_vpp"], vpp, delta=0.0005)
+
+    def test_level_off_by_two_percent_fails(self):
+        for vpp in (0.49, 0.51, 0.25, 1.0):
+            with self.subTest(vpp=vpp), self.assertRaises(MeasureError):
+                self.run_hd3(vout_vpp=vpp)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_hd3(stop=20e-6)
+
+    def test_missing_or_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            hd3_post.main(Path(folder))
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            shutil.copy(CASES / "hd3_wave_garbled.txt", Path(folder) / "hd3_wave.txt")
+            hd3_post.main(Path(folder))
+
+
+class Hd3TableTests(unittest.TestCase):
+    def table(self, runs):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, log in runs.items():
+                run = Path(folder) / "spec/hd3" / name
+                run.mkdir(parents=True)
+                if log:
+                    shutil.copy(CASES / log, run / "post.log")
+            printed = io.StringIO()
+            with redirect_stdout(printed):
+                try:
+                    hd3_post.table(folder)
+                finally:
+                    rows = [line for line in printed.getvalue().splitlines() if re.match(r"\| \w+ \| \d", line)]
+            return rows
+
+    def test_rows_in_corner_and_code_order(self):
+        rows = self.table({"tt_code_27.0": "hd3_post_good.log", "tt_code_6.0": "hd3_post_good.log",
+                           "ff_hot_code_0.0": "hd3_post_good.log"})
+        self.assertEqual([row.split(" | ")[:2] for row in rows], [["| ff_hot", "0"], ["| tt", "6"], ["| tt", "27"]])
+        self.assertIn("| -51.69 | 0.4997 |", rows[0])
+
+    def test_off_level_run_fails(self):
+        with self.assertRaises(MeasureError):
+            self.table({"tt_code_6.0": "hd3_post_good.log", "ff_hot_code_6.0": "hd3_post_low.log"})
+
+    def test_run_without_figures_fails(self):
+        for log in (None, "hd3_post_short.log"):
+            with self.subTest(log=log), self.assertRaises(MeasureError):
+                self.table({"tt_code_6.0": "hd3_post_good.log", "ss_cold_code_6.0": log})
+
+    def test_no_runs_fail(self):
+        with self.assertRaises(MeasureError):
+            self.table({})
+
+
+def write_ac_sweeps(folder, gains, lows, highs):
+    freq = np.logspace(3, 8, 201)
+    for code, (gain, low, high) in enumerate(zip(gains, lows, highs)):
+        s = 1j * freq
+        response = gain + 20 * np.log10(np.abs((s / low) / (1 + s / low) / (1 + s / high)))
+        np.savetxt(Path(folder) / f"ac_{code}.txt", np.column_stack([freq, response]), fmt="%.9e")
+
+
+def band_of(low, high):
+    """The -3 dB points of a first-order band, from its peak, on a fine grid."""
+    freq = np.logspace(3, 8, 500001)
+    s = 1j * freq
+    gain = 20 * np.log10(np.abs((s / low) / (1 + s / low) / (1 + s / high)))
+    inside = freq[gain > gain.max() - 3]
+    return inside[0], inside[-1]
+
+
+class AcTests(unittest.TestCase):
+    def run_ac(self, gains, lows, highs, table="ctl_table.inc"):
+        with tempfile.TemporaryDirectory() as folder:
+            write_ac_sweeps(folder, gains, lows, highs)
+            return printed_figures(ac_post.main, Path(folder), CASES / table)
+
+    def setUp(self):
+        self.gains = -6 + 3 * np.arange(28.0)
+        self.gains[9:] += 0.4
+        self.lows = np.full(28, 50e3)
+        self.highs = np.full(28, 8e6)
+
+    def test_degeneration_step_and_line(self):
+        figures = self.run_ac(self.gains, self.lows, self.highs)
+        self.assertAlmostEqual(figures["step_8_9_db"], 3.4, delta=0.002)
+        # 19 of 28 codes sit 0.4 dB up, so the fitted line leaves 0.4 x 19/28 at the low codes
+        self.assertAlmostEqual(figures["gain_line_err_db"], 0.4 * 19 / 28, delta=0.002)
+        self.assertNotIn("step_5_6_db", figures)
+
+    def test_step_follows_the_table(self):
+        figures = self.run_ac(self.gains, self.lows, self.highs, "ctl_table_first_cut.inc")
+        self.assertAlmostEqual(figures["step_5_6_db"], 3.0, delta=0.002)
+
+    def test_worst_edges_in_both_orders(self):
+        for worst in (4, 23):
+            lows, highs = self.lows.copy(), self.highs.copy()
+            lows[worst], highs[27 - worst] = 90e3, 2e6
+            lows[27 - worst], highs[worst] = 70e3, 4e6
+            with self.subTest(worst=worst):
+                figures = self.run_ac(self.gains, lows, highs)
+                low, _ = band_of(90e3, 4e6)
+                _, high = band_of(70e3, 2e6)
+                self.assertAlmostEqual(figures["f_low_khz"] / (low / 1e3), 1, delta=0.003)
+                self.assertAlmostEqual(figures["f_high_mhz"] / (high / 1e6), 1, delta=0.003)
+                self.assertAlmostEqual(figures["f_low_khz"], figures[f"f_low_code{worst:02d}_khz"], delta=0.01)
+                self.assertAlmostEqual(figures["f_high_mhz"], figures[f"f_high_code{27 - worst:02d}_mhz"], delta=0.001)
+
+    def test_table_that_steps_twice_fails(self):
+        with self.assertRaises(MeasureError):
+            ac_post.degeneration_code(CASES / "ctl_table_h_twice.inc")
+
+    def test_missing_table_or_sweep_fails(self):
+        with self.assertRaises(MeasureError):
+            ac_post.degeneration_code(CASES / "no_such_table.inc")
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            write_ac_sweeps(folder, self.gains, self.lows, self.highs)
+            (Path(folder) / "ac_17.txt").unlink()
+            ac_post.main(Path(folder), CASES / "ctl_table.inc")
+
+
+if __name__ == "__main__":
+    unittest.main()

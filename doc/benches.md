@@ -17,22 +17,44 @@ deck moves through the codes with `alter` and no new parse.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ac | AC from 1 kHz to 100 MHz at each code | gain_line_err_db, gain_abs_err_db, f_high_mhz, f_low_khz, step_5_6_db, and each code's gain and band edges |
+| ac | AC from 1 kHz to 100 MHz at each code | gain_line_err_db, gain_abs_err_db, f_high_mhz, f_low_khz, step_8_9_db, and each code's gain and band edges |
 | cm | an operating point at each code | cm_shift_mv, the spread and level of each stage output and OUT, the resistor current of each stage at r = 3, shifter_rail_miss_mv |
 | noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
-| hd3 | AC at 500 kHz, then a transient with the input set for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output |
+| hd3 | AC at 500 kHz for a first input level, a short trim transient, then the real transient with the input trimmed for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output, and the echoed input_guess_v, trim_vout_vpp and input_peak_v |
 | ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
 
 Some definitions, so that the figures can be checked:
 - A gain line error is the largest distance of the 28 gains from a line of 3 dB a code whose
   offset is fitted by least squares.
-- Band edges are the -3 dB points from the 500 kHz gain, interpolated on a log axis. A sweep
-  that does not reach them fails.
+- Band edges are the frequencies where the gain has fallen 3 dB below the largest gain of the
+  sweep, searched outward from that maximum and interpolated on a log axis. A sweep that does
+  not reach them fails, and so does a band that leaves out 500 kHz. step_8_9_db is the gain
+  step across S1's degeneration switch, and its name follows the decoder's table (the codes
+  on either side of the first code with S1 at h = 1).
 - cm fails when any shifter output sits more than 50 mV from its rail.
 - The noise contributions come from ngspice's rms noise of each device over a 20 kHz band
   around 500 kHz. A negative contribution fails the run.
 - HD3 is the third harmonic over the fundamental, from a fit of whole periods (5 periods
-  after 15 us) on an evenly resampled record.
+  after 15 us) on an evenly resampled record. The output must be within 1 % of 0.5 Vpp, or
+  `hd3_post.py` fails. Because the chain compresses, an input set from the small-signal gain
+  alone leaves the output low, so the deck trims its input in the same run. A first transient
+  of 12 us on a 20 ns step gives the output's fundamental over the two periods from 8 us, the
+  input is scaled once, and the circuit is reset for the real transient. The trim uses vector
+  sums on a linearized record instead of `meas`, because a failed `meas` keeps an old value,
+  while an empty window here stops the run with a division by zero.
+
+  | deck at ff_hot, code 0 | vout_vpp | hd3_dbc | CPU time |
+  |---|---|---|---|
+  | input from the small-signal gain only | 0.4931 | -46.85 | 57 s |
+  | short trim (the deck as it is) | 0.4995 | -46.61 | 62 s |
+  | trim on the full record and step | 0.4998 | -46.60 | 112 s |
+
+  These come from the schematic with `python3 benches/run_deck.py benches/hd3.sp --process ff
+  --temp 85 --vdd 3.6 --vddl 1.32 --res bcs --cap bcs --param code=0` (folders
+  /tmp/nakiva-hd3/time_old_ffhot_c0, time_new_ffhot_c0 and full_ffhot_c0), all on the
+  decoder table of this revision. The first row ran the previous deck, which set its input
+  from the AC gain, and the last added `--param trim_step=4n --param trim_start=15u --param
+  trim_periods=5`.
 - In the ramp, CODE moves at every 5 us, CTL follows 0.75 us later on the second rising
   edge of the 2 MHz clock, and each code's gain is read over one period from 2.75 us after
   the code's edge, a fit of the tone with a straight line beside it. The deck echoes its
