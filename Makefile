@@ -53,7 +53,7 @@ signoff: build
 	exit $$status
 
 # HD3 at both ends and the middle codes, at every sign-off corner, outside CI: about
-# 20 minutes on two cores. The table is written even when a run fails, and then so is the target.
+# 13 minutes on two cores. The table is written even when a run fails, and then so is the target.
 HD3_CODES = 0,6,7,8,9,27
 
 .PHONY: hd3-codes
