@@ -25,7 +25,7 @@ def deck_text(path, seen=()):
     return text
 
 
-def header(args, used):
+def header(args, used, included):
     lines = [
         f".lib {MODELS}/models/cornerMOShv.lib mos_{args.process}",
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{args.process}",
@@ -36,11 +36,12 @@ def header(args, used):
     ]
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines.append(f".include {stdcells}")
+    netlists = dict(pair.split("=", 1) for pair in args.netlist)
     for cell in CELLS:
         if cell not in used:
             continue
-        netlist = ROOT / "build/xschem" / f"{cell}.spice"
-        if netlist.exists():
+        netlist = Path(netlists.get(cell, ROOT / "build/xschem" / f"{cell}.spice")).resolve()
+        if netlist.exists() and str(netlist) not in included:
             lines.append(f".include {netlist}")
     return "\n".join(lines)
 
@@ -55,6 +56,8 @@ def main():
     parser.add_argument("--res", default="typ", choices=["typ", "bcs", "wcs"])
     parser.add_argument("--cap", default="typ", choices=["typ", "bcs", "wcs"])
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="CELL=PATH, a netlist in place of the cell's schematic, such as an extraction")
     parser.add_argument("--folder", required=True, help="run folder, one per worker")
     args = parser.parse_args()
 
@@ -63,10 +66,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().splitlines()
     body = "\n".join(line.replace("$ROOT", str(ROOT)) for line in lines[1:])
-    used = {cell for cell in CELLS if cell in deck_text(deck).lower()}
+    text = deck_text(deck)
+    used = {cell for cell in CELLS if cell in text.lower()}
+    included = {str(Path(words[1].strip("'\"").replace("$ROOT", str(ROOT))).resolve())
+                for words in (line.split() for line in text.splitlines())
+                if len(words) > 1 and words[0].lower().startswith(".inc")}
     # the last .param wins, as in the sign-off, so the options come after the deck's defaults
     extra = "".join(f".param {pair}\n" for pair in args.param)
-    (folder / "run.sp").write_text(f"{lines[0]}\n{header(args, used)}\n{body}\n{extra}.end\n")
+    (folder / "run.sp").write_text(f"{lines[0]}\n{header(args, used, included)}\n{body}\n{extra}.end\n")
 
     # kit device models and one thread a run
     init = ["set num_threads=1", "set ng_nomodcheck"]

@@ -47,7 +47,13 @@ catn ATTN 0 1p
 set wr_singlescale
 op
 let out_cm = (v(outp) + v(outn)) / 2
+let source = (v(xdut.sp) + v(xdut.sn)) / 2
+let cascode = (v(xdut.cp) + v(xdut.cn)) / 2
 echo "out_cm_v = $&out_cm"
+echo "tail_drain_v = $&source"
+echo "cascode_source_v = $&cascode"
+echo "vc_v = $&v(xdut.vc)"
+echo "pb_v = $&v(xdut.pb)"
 ac dec 40 10k 200meg
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata stage_ac.txt gain
