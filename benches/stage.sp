@@ -1,4 +1,4 @@
-* NAKIVA stage alone at its top gain (h = 1, r = 3), loaded by an attenuator
+* NAKIVA stage alone at one setting (top gain by default), loaded by an attenuator
 .include $ROOT/build/xschem/nakiva_order.spice
 .include $ROOT/build/xschem/nakiva_ls.spice
 .include $ROOT/build/xschem/nakiva_att.spice
@@ -12,13 +12,17 @@ rst VDD IBS 10meg
 iat VDD IBA 10u
 rat VDD IBA 10meg
 
-* control lines through the kit's buffers and the shifters: R1 to R3 and H high, tap 0 on
-vhigh HIGH 0 {vddl}
-xb0 L0 HIGH VDDL 0 sg13g2_buf_1
-xb1 L1 HIGH VDDL 0 sg13g2_buf_1
-xb2 L2 HIGH VDDL 0 sg13g2_buf_1
-xb3 L3 HIGH VDDL 0 sg13g2_buf_1
-xb4 L4 HIGH VDDL 0 sg13g2_buf_1
+* control lines through the kit's buffers and the shifters: the thermometer code of r, h, tap 0
+.param r=3 h=1
+vr1 D0 0 {r >= 1 ? vddl : 0}
+vr2 D1 0 {r >= 2 ? vddl : 0}
+vr3 D2 0 {r >= 3 ? vddl : 0}
+vh D3 0 {h ? vddl : 0}
+xb0 L0 D0 VDDL 0 sg13g2_buf_1
+xb1 L1 D1 VDDL 0 sg13g2_buf_1
+xb2 L2 D2 VDDL 0 sg13g2_buf_1
+xb3 L3 D3 VDDL 0 sg13g2_buf_1
+xb4 L4 VDDL VDDL 0 sg13g2_buf_1
 xb5 L5 0 VDDL 0 sg13g2_buf_1
 xls0 VDD VDDL 0 L0 R1 R1B nakiva_ls
 xls1 VDD VDDL 0 L1 R2 R2B nakiva_ls
@@ -54,7 +58,7 @@ echo "tail_drain_v = $&source"
 echo "cascode_source_v = $&cascode"
 echo "vc_v = $&v(xdut.vc)"
 echo "pb_v = $&v(xdut.pb)"
-ac dec 40 10k 200meg
+ac dec 40 10k 1g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata stage_ac.txt gain
 .endc

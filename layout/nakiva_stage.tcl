@@ -174,8 +174,12 @@ proc ring {diff contact x1 y1 x2 y2} {
 
 # ---------------------------------------------------------------- NMOS array
 # Tails MT1 and MT2, the reference MR, the leg MNL and the cascode bias MCB, in units of
-# 3/11 um that share gate (VNB) and source (VSS). Each row has its substrate tap below,
-# one Metal2 track per drain net and its gate rail above; a dummy unit ends every row.
+# 3/11 um that share gate (VNB) and source (VSS). The tails fill the four middle rows, MT1
+# on the left and MT2 as its point mirror on the right, so that together they share their
+# centroid with the leg in the outer rows. Each tail stays compact, because its drain is a
+# source node of the pair and its wiring would otherwise bypass RS at high frequency. Each
+# row has its substrate tap below, its drain tracks and its gate rail above; a dummy unit
+# ends every row.
 
 set XA 30.0
 set YN 4.0
@@ -183,16 +187,26 @@ set PN 12.4
 set RN 8.8
 set ncols 21
 set nrows 6
-set ntracks {SP SN NL VC VNB}
 set ndrain {MT1 SP MT2 SN MNL NL MR VNB MCB VC}
-set norder [centroid_order {MT1 17 MT2 17 MNL 17 MR 4 MCB 2}]
-proc ntrack_y {yb net} {
-  global ntracks
-  return [expr {$yb + 1.1 + 0.6 * [lsearch $ntracks $net]}]
+proc nrow_units {row} {
+  if {$row == 0 || $row == 5} {
+    return [concat [lrepeat 4 MNL] MCB [lrepeat 9 MNL] MCB [lrepeat 4 MNL]]
+  }
+  set end [expr {$row == 1 || $row == 4 ? "MR" : ""}]
+  return [concat [expr {$end eq "" ? "MT1" : "MR"}] [lrepeat 8 MT1] MR [lrepeat 8 MT2] [expr {$end eq "" ? "MT2" : "MR"}]]
 }
+proc ntrack_y {yb net} {
+  return [expr {$yb + 1.2 + 1.2 * [dict get {SP 0 SN 0 NL 0 VNB 1 VC 1} $net]}]
+}
+# columns left of the array; SN rises on the drain of the first MT2 unit of each row
 proc ncolumn_x {net} {
-  global XA ntracks
-  return [expr {$XA - 1.5 - 0.8 * [lsearch $ntracks $net]}]
+  global XA
+  return [expr {$XA - 1.5 - 0.8 * [lsearch {SP SN NL VC VNB} $net]}]
+}
+set XSN [expr {$XA + 11 * $PN + [strip_x n 11.0 0]}]
+proc nriser_x {net} {
+  global XSN
+  return [expr {$net eq "SN" ? $XSN : [ncolumn_x $net]}]
 }
 set nright [expr {$XA + $ncols * $PN}]
 proc substrate_rail {y} {
@@ -200,17 +214,13 @@ proc substrate_rail {y} {
   tap_rail psd psc [expr {$XA - 10.0}] [expr {$nright + 2.0}] $y
 }
 
-set unit 0
 for {set row 0} {$row < $nrows} {incr row} {
   set yb [expr {$YN + $row * $RN}]
   substrate_rail $yb
-  foreach net $ntracks {
-    hwire m2 [expr {[ncolumn_x VNB] - 0.3}] [expr {$nright - 0.5}] [ntrack_y $yb $net]
-    via 2 [ncolumn_x $net] [ntrack_y $yb $net]
-  }
   hwire m1 [ncolumn_x VNB] [expr {$nright - 1.0}] [expr {$yb + 8.25}]
   stack 1 3 [ncolumn_x VNB] [expr {$yb + 8.25}]
-
+  set units [nrow_units $row]
+  set reach [dict create]
   for {set col 0} {$col < $ncols} {incr col} {
     set x [expr {$XA + $col * $PN}]
     set y [expr {$yb + 4.2}]
@@ -224,19 +234,25 @@ for {set row 0} {$row < $nrows} {incr row} {
       rect m1 [expr {$x + 10.9}] [expr {$y + 2.9}] [expr {$x + 11.66}] [expr {$y + 3.48}]
       continue
     }
-    set net [dict get $ndrain [lindex $norder $unit]]
-    incr unit
+    set net [dict get $ndrain [lindex $units [expr {$col - 1}]]]
+    dict lappend reach $net $drain
     vwire m1 $drain [ntrack_y $yb $net] [expr {$y + 0.4}] 0.26
     via 1 $drain [ntrack_y $yb $net]
     vwire m1 [expr {$x + 0.34 + 5.5}] [expr {$y + 3.4}] [expr {$yb + 8.25}]
   }
+  dict for {net xs} $reach {
+    lappend xs [nriser_x $net]
+    hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [ntrack_y $yb $net]
+    via 2 [nriser_x $net] [ntrack_y $yb $net]
+    dict lappend nrows_of $net $yb
+  }
 }
-foreach net $ntracks {
-  vwire m3 [ncolumn_x $net] [ntrack_y $YN $net] [ntrack_y [expr {$YN + ($nrows - 1) * $RN}] $net]
+set ntop [expr {$YN + $nrows * $RN}]
+proc nlowest {net} {
+  global nrows_of
+  return [ntrack_y [tcl::mathfunc::min {*}[dict get $nrows_of $net]] $net]
 }
 vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] [expr {$YN + ($nrows - 1) * $RN + 8.25}]
-set ntop [expr {$YN + $nrows * $RN}]
-
 
 # PMOS array parameters, needed by the rows below it. Side P's groups sit in the left half
 # and side N's in the right half, each the point mirror of the other, so the groups of both
@@ -292,7 +308,7 @@ proc well_rail {y} {
 # the NMOS array. Below them runs one band of Metal2 tracks on a substrate tap.
 
 set YC 58.0
-set ctracks {SN SP CP CN OUTP OUTN}
+set ctracks {SP CP OUTP OUTN CN SN}
 proc ctrack_y {net} {
   global YC ctracks
   return [expr {$YC + 1.1 + 0.6 * [lsearch $ctracks $net]}]
@@ -304,10 +320,9 @@ set XP 100.0
 set XMC2 92.5
 set XMC1 250.0
 substrate_rail $YC
-foreach net {SN SP} {
-  hwire m2 [expr {[ncolumn_x $net] - 0.3}] [expr {$XP + 40.0}] [ctrack_y $net]
-  via 2 [ncolumn_x $net] [ctrack_y $net]
-}
+hwire m2 [expr {[ncolumn_x SP] - 0.3}] [expr {$XP + 40.0}] [ctrack_y SP]
+via 2 [ncolumn_x SP] [ctrack_y SP]
+hwire m2 [expr {[ncolumn_x SN] - 0.3}] [expr {$XSN + 0.3}] [ctrack_y SN]
 hwire m2 $XMC2 [expr {$XP + 40.0}] [ctrack_y CP]
 hwire m2 $XP [expr {$XMC1 + 4.3}] [ctrack_y CN]
 hwire m2 [expr {$XOUTP - 0.3}] [expr {$XMC2 + 4.0}] [ctrack_y OUTP]
@@ -472,10 +487,13 @@ via 1 42.53 $yib
 hwire m2 0.0 42.53 $yib
 
 # NMOS columns up to their last connection
-vwire m3 [ncolumn_x SP] [ntrack_y $YN SP] $ysp
-vwire m3 [ncolumn_x SN] [ntrack_y $YN SN] $ysn
-vwire m3 [ncolumn_x VC] [ntrack_y $YN VC] $yvc
-vwire m3 [ncolumn_x NL] [ntrack_y $YN NL] $ynl
+vwire m3 [ncolumn_x SP] [nlowest SP] $ysp
+vwire m3 [ncolumn_x SN] [ctrack_y SN] $ysn
+via 2 [ncolumn_x SN] [ctrack_y SN]
+vwire m3 $XSN [nlowest SN] [ctrack_y SN]
+via 2 $XSN [ctrack_y SN]
+vwire m3 [ncolumn_x VC] [nlowest VC] $yvc
+vwire m3 [ncolumn_x NL] [nlowest NL] $ynl
 vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] $yvnb
 
 # substrate ring around the NMOS array and the core
