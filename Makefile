@@ -76,7 +76,7 @@ HD3_CODES = 0,6,7,8,9,27
 .PHONY: hd3-codes
 hd3-codes: build
 	@status=0; signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES) -j 2 --out build/hd3-codes || status=1; \
-	{ echo "# HD3 at codes $(HD3_CODES), 0.5 Vpp out, schematic"; echo; \
+	{ echo "# HD3 at codes $(HD3_CODES), 0.5 Vpp out, extracted stage, other cells schematic"; echo; \
 	  echo "From \`signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES)\` at every sign-off corner, runs in build/hd3-codes."; \
 	  echo; $(PYTHON) benches/hd3_post.py --table build/hd3-codes || status=1; } > build/hd3_codes.md; \
 	cat build/hd3_codes.md; exit $$status

@@ -6,6 +6,12 @@ feedback. When the code raises a load's resistance, the same code steers a mirro
 current into the output, so the current through the resistors falls in proportion and the
 drop across them, which sets the output common mode, stays where it was.
 
+The stage is drawn in Magic (`layout/nakiva_stage.tcl`), and every chain bench simulates its
+extraction. The gates that order its switches are a leaf cell of their own beside it,
+`nakiva_order` (see its note), so the drawn cell holds the pair, the loads, the segment
+switches, the current groups and their steering, the degeneration, the tails and the
+mirrors.
+
 ## Circuit
 
 The input pair M1 and M2 has a tail sink on each source (MT1, MT2) and its degeneration
@@ -14,13 +20,19 @@ between the sources. RS_big (RB1 and RB2 in series) is always in. H switches RS_
 for the differential signal, so its channel never moves with the signal. The degeneration
 carries no DC, so H changes no bias point.
 
-Each load is 34 rppd units of w 2 um and l 12.1 um (1.6 kOhm), in segments of 12, 5, 7 and
-10 units from the output up. PMOS switches at the VDD end (MS1 to MS3) short the upper
-segments, so the load is 12, 17, 24 or 34 units for r = 0 to 3. The tail is 34 current
-units of 1.25 uA. Current groups of 10, 7 and 5 units (MG1 to MG3) are steered into the
-output together with segments 1, 2 and 3, so the load resistance times the resistor current
-is 12 x 34 = 17 x 24 = 24 x 17 = 34 x 12 = 408 units at every r. That is a drop of 0.816 V
-at tt, and the output common mode is VDD - 0.816 V.
+Each load is 34 separate rppd units of w 2 um and l 12.1 um (1.6 kOhm), tapped at 12, 17 and
+24 units from the output. PMOS switches at the VDD end (MS1 to MS3, fingers of 10/0.5 um)
+short the upper segments, so the load is 12, 17, 24 or 34 units for r = 0 to 3. The tail is
+34 current units of 1.25 uA. Current groups of 20, 14 and 10 PMOS units of 3/8 um (10, 7 and
+5 current units, MG1 to MG3) are steered into the output together with segments 1, 2 and 3,
+so the load resistance times the resistor current is 12 x 34 = 17 x 24 = 24 x 17 = 34 x 12 =
+408 units at every r. That is a drop of 0.82 V at tt, and the output common mode is
+VDD - 0.82 V.
+
+The degeneration is built from one rppd unit of w 1 um and l 8.5 um. Each half of RS_big is
+7 units in series and each half of RS_small 2 units in parallel. Every MOS array is drawn as
+the unit fingers in the schematic: tails, reference, leg and cascode bias of 3/11 um, the
+PMOS leg and groups of 3/8 um, and the pair as four units of two 30/1 um fingers a side.
 
 | port | direction | function |
 |---|---|---|
@@ -28,81 +40,177 @@ at tt, and the output common mode is VDD - 0.816 V.
 | INP, INN | input | common mode 1.65 V (1.5 to 1.8 V) |
 | OUTP, OUTN | output | OUTP - OUTN has the sign of INP - INN |
 | IB | input | 10 uA sourced into the cell |
-| R1, R2, R3 and their complements | input | thermometer code of r, 3.3 V levels |
-| H | input | 1 selects RS_small, the high-gain setting |
-| HB | input | not used inside |
+| H | input | 1 selects RS_small, the high-gain setting, 3.3 V levels |
+| SG1 to SG3 | input | segment switch gates from nakiva_order, low shorts the segment |
+| GS1 to GS3 | input | steering gates, low steers group k to the output |
+| GB1 to GB3 | input | dump gates, low dumps group k into VSS |
 
-| setting | gain at 500 kHz, tt | plan |
-|---|---|---|
-| h = 1, r = 0, 1, 2, 3 | 17.66, 20.68, 23.65, 26.60 dB | 17.5 + 3r |
-| h = 0, r = 0, 1, 2, 3 | -0.45, 2.57, 5.55, 8.51 dB | -0.5 + 3r |
+## Gain at each setting
 
-These come from the schematic with 150 fF on each output, in a stage bench outside CI
-(`python3 benches/run_deck.py` on a deck that drives the stage alone from ideal 1.65 V
-inputs). The upper band edge at r = 3 is 9.5 MHz there. RS_big is
-sized for an 18 dB degeneration step on the stage alone (18.09 dB at r = 3 in this bench),
-which gives a step of 3.43 dB from code 5 to code 6 in the chain at tt. The step is larger
-than 3 dB on purpose, see Design failures.
+`benches/stage.sp` drives the stage through 500 Ohm a side from 1.65 V, sets r and h through
+the kit's buffers, level shifters and an order cell, and loads the outputs with an
+attenuator on tap 0. `benches/stage_post.py` prints the gain at 500 kHz and the upper -3 dB
+frequency, taken 3 dB below the largest gain of the sweep. The row stage_f_high of
+`signoff/nakiva_stage.toml` holds the upper edge at h = 1, r = 3 to at least 6 MHz, the stage
+pole that the plan's bandwidth budget rests on.
+
+| setting | gain, schematic (dB) | gain, extracted (dB) | upper -3 dB, schematic (MHz) | upper -3 dB, extracted (MHz) |
+|---|---|---|---|---|
+| h = 1, r = 0 | 17.830 | 17.830 | 67.5 | 59.3 |
+| h = 1, r = 1 | 20.814 | 20.813 | 39.5 | 28.2 |
+| h = 1, r = 2 | 23.755 | 23.752 | 23.8 | 15.5 |
+| h = 1, r = 3 | 26.666 | 26.659 | 14.0 | 8.97 |
+| h = 0, r = 0 | -0.548 | -0.548 | 95.6 | 349 |
+| h = 0, r = 1 | 2.440 | 2.439 | 43.3 | 39.5 |
+| h = 0, r = 2 | 5.386 | 5.384 | 24.5 | 17.1 |
+| h = 0, r = 3 | 8.305 | 8.298 | 14.2 | 9.27 |
+
+All at tt, from `python3 benches/run_deck.py benches/stage.sp --param h=H --param r=R
+--folder F`, with `--netlist nakiva_stage=build/extracted/nakiva_stage.spice` for the
+extracted column (made by `signoff extract signoff/nakiva_stage.toml`). The schematic column
+is the drawn stage's schematic, which carries no wire loads. At h = 0, r = 0 the extracted
+response rises by 1.1 dB near 40 MHz before it falls, because the wiring of the pair's
+sources bypasses RS_big there; that is why its edge lies so far out.
 
 ## Bias and matching
 
 IB enters through MD into the reference MR (8 units). MR's gate VNB biases both tails, the
-NMOS leg MNL and MCB. MNL (34 units) pulls its current out of the PMOS leg MPL (34 PMOS units
-of w 6 um and l 8 um), and MPL's gate PB biases every group. MD lifts the IB pin by one VGS,
-and the cascode MC, with its gate on the IB pin, holds MNL's drain near VNB. Without MC,
-MNL's drain sat at PB (2.3 V) while the tails' drains sit at 0.8 V, and channel-length
-modulation alone made the groups 0.9 % too large, which is 12 mV of common-mode shift.
+NMOS leg MNL (34 units) and MCB (4 units). MNL pulls its current out of the PMOS leg MPL (68
+units), and MPL's gate PB biases every group. MD lifts the IB pin by one VGS, and the
+cascode MC, with its gate on the IB pin, holds MNL's drain near VNB. Without MC, MNL's drain
+sat at PB (2.3 V) while the tails' drains sit at 0.8 V, and channel-length modulation alone
+made the groups 0.9 % too large, which is 12 mV of common-mode shift.
 
 The common mode at r = 3 rests on the ratio of the groups to the tail, and any error in it
 is multiplied by 22/12. That ratio is (MNL/MT) x (MG/MPL), so MR's own mismatch cancels,
-and MNL and MPL are each as large as one side's tail. In the mismatch run the worst spread
-of 30 samples was 9.15 mV against the limit of 40 mV (row cm_shift_mismatch of `signoff run
-signoff/nakiva.toml`, schematic).
-
-The segment switches are sized by the current that each carries (42, 30 and 21 uA at the r
-where it is on), so each drops about 4 mV. The common mode then moves by 3.53 mV over the 28
-codes at tt (cm bench at tt in `signoff run signoff/nakiva.toml`, schematic).
-
-## Cascode and its bias
+and MNL and MPL are each as large as one side's tail. The segment switches are sized by the
+current that each carries (42, 30 and 21 uA at the r where it is on), so each drops about
+4 mV.
 
 MC1 and MC2 cascode the pair. Without them the pair's output resistance, about 330 kOhm with
 RS_small in, sat in parallel with the load and cut the r = 3 step to 2.6 dB. The cascode gate
-VC comes from RC, a rppd resistor from VDD that carries the current of 4 units through MCB,
-so VC sits 0.46 V below VDD and follows the supply and the resistor corner as the outputs
-do. At r = 3 and h = 1 with no signal, the operating points are:
+VC comes from RC, a rppd bar from VDD that carries the current of 4 units through MCB, so VC
+sits 0.46 V below VDD and follows the supply and the resistor corner as the outputs do.
 
-| corner | pair VDS (VDSAT) | cascode VDS (VDSAT) | tail VDS (VDSAT) |
-|---|---|---|---|
-| tt | 1.01 V (0.12 V) | 0.67 V (0.13 V) | 0.81 V (0.28 V) |
-| ss_cold | 0.71 V (0.10 V) | 0.69 V (0.11 V) | 0.74 V (0.26 V) |
-| ff_hot | 1.32 V (0.14 V) | 0.66 V (0.15 V) | 0.89 V (0.30 V) |
+## Layout
 
-These are from `python3 benches/run_deck.py` on a stage deck with ideal 1.65 V inputs, at
-each corner's process, supply, temperature and resistor corner (schematic). The largest
-stage output swing, 0.235 V a side, comes off the cascode's margin.
+![nakiva_stage layout](nakiva_stage_layout.png)
 
-## Steering and switch order
+The cell is 314 um by 201 um (0.063 mm2). `make layout` runs the Magic script, which places
+every device with the kit's generators and writes every wire, and `layout/extblock.py` then
+adds the EXTBlock layer over the rppd bodies, which Magic leaves out of its GDS. The picture
+is made by `make pictures` (`layout/picture.py`, KLayout) from the built GDS. From the
+bottom up the cell holds:
 
-The groups are never switched off. Each group's drain D goes either through MW to the
-output or through MX, a long PMOS whose drain is at VSS, into the substrate. MX is sized so
-that D sits near the output level when the group is dumped, so D hardly moves when the
-group is steered back.
+- the NMOS array, 6 rows of 19 units of 3/11 um with a dummy at each row end, inside the
+  substrate ring;
+- the core: the degeneration rows, MH, the cascodes, the interdigitated pair, MD and MC;
+- the n-well with its ring: the steering switches MW and MX, the PMOS array (6 rows of 26
+  units of 3/8 um with a dummy at each row end) and the segment switches;
+- the load row, 68 units and a dummy at each end, with RC along the left edge.
 
-Each line has its own order logic, built from HV gates with L of 0.6 um (NMOS) and 0.5 um
-(PMOS) because every gate there swings the full supply. A starved inverter and a restoring
-inverter give a copy RD of R that lags by about 1 ns. GS = R nor RD steers the group to the
-output as soon as R rises and takes it back only after RD falls. SG = R and RD, made as RB
-nor RDB, opens the segment only after RD has risen and shorts it as soon as R falls. The
-load drop therefore falls first in both directions, and the common mode moves toward VDD.
+The matching scheme is this:
 
-| transition, tt | common-mode excursion at the stage output |
+| devices | arrangement |
 |---|---|
-| r 0 to 1 | +83 mV |
-| r 1 to 0 | +54 mV |
+| RL, both sides | one row, A B B A repeated, so both strings share their centroid, dummies at the ends |
+| RB1, RB2 | one row, A B A B ..., dummies at the ends |
+| RS1, RS2 | one row, C D D C, dummies at the ends |
+| M1, M2 | units D A B B A A B B A D (D a dummy) |
+| MT1, MT2 against MNL | MNL in the outer rows, the tails in the four middle rows, MT1 in the left half and MT2 its point mirror; MR in the middle column and at the row ends, MCB in the outer rows, both point-symmetric |
+| MG of both sides against MPL | MPL in the outer rows and at the row ends, side P's groups in the left half and side N's as their point mirror |
 
-These come from the schematic, in a stage deck outside CI (`python3 benches/run_deck.py`
-on a deck that steps R1 and R1B with 1 ns edges, 150 fF on each output). In the chain the
-ramp bench prints the excursion at OUT for every code change.
+The tails and the groups are point mirrors of the other side rather than spread over the
+whole array, so that the groups of both sides together (and the tails together) share the
+centroid of the leg, which is what the common mode depends on, while each keeps a compact
+block. The blocks keep the wiring of the pair's sources and of the group drains short, and
+both carry signal (Design failures). A gradient across the array then moves side P against
+side N, which is a differential offset that the next coupling capacitor blocks.
+
+`signoff run signoff/nakiva_stage.toml` holds the drawn cell to zero DRC errors in the kit's
+KLayout deck and to an LVS match against `xschem/nakiva_stage.sch`, and it runs the stage
+bench on the extraction at tt, ss_cold and ff_hot. The extraction is capacitance only. These
+are the wiring capacitances that matter most, from `build/extracted/nakiva_stage.spice`:
+
+| net | wiring (fF) | what it does |
+|---|---|---|
+| OUTP, OUTN | 25, 26 | output pole |
+| SP, SN | 136, 122 | bypasses RS_big at high frequency; 13 fF of it lies between them |
+| D1P, D2P, D3P (N alike) | 61, 47, 20 | sits on the output through MW when the group is steered in |
+
+## Schematic against extraction in the chain
+
+The same benches on the chain with the stage's schematic (`--schematic`) and with its
+extraction, from `signoff sim signoff/nakiva.toml ac cm --corner tt,ss_hot,ss_cold
+--samples 0` (other cells schematic in both). ss_hot is where bw_high is lowest and ss_cold
+where the gain line error and the common-mode shift are largest.
+
+| figure | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted | ss_cold, schematic | ss_cold, extracted |
+|---|---|---|---|---|---|---|
+| gain at code 0 (dB) | -5.179 | -5.179 | -6.185 | -6.185 | -3.116 | -3.116 |
+| gain at code 6 (dB) | 12.675 | 12.666 | 11.653 | 11.642 | 14.766 | 14.755 |
+| gain at code 18 (dB) | 49.007 | 48.991 | 47.765 | 47.744 | 51.765 | 51.745 |
+| gain at code 27 (dB) | 75.894 | 75.868 | 74.638 | 74.607 | 78.680 | 78.649 |
+| gain line error (dB) | 0.357 | 0.359 | 0.224 | 0.226 | 0.799 | 0.802 |
+| bw_high (MHz) | 5.68 | 4.06 | 5.02 | 3.62 | 5.18 | 3.69 |
+| cm_shift (mV) | 3.70 | 3.70 | 5.81 | 5.81 | 7.03 | 7.03 |
+
+cm is a DC bench, so the extraction's capacitance leaves it unchanged. The extraction takes
+28 % off the upper band edge, which still leaves 3 times the 1.2 MHz that the specification
+asks at its worst corner. The lowest edge at ss_hot is at code 25.
+
+## Units against bars
+
+The first cut drew each load segment as one rppd bar. The unit schematic adds the heads of
+every unit. Both runs are `signoff sim signoff/nakiva.toml ac --corner tt` and `cm --corner
+tt` with the first cut's decoder table and buffer, on the schematic:
+
+| figure | bars | units |
+|---|---|---|
+| gain at code 0 (dB) | -5.573 | -5.308 |
+| gain at code 6 (dB) | 12.647 | 13.147 |
+| gain at code 18 (dB) | 48.394 | 48.879 |
+| gain at code 27 (dB) | 75.287 | 75.767 |
+| gain line error (dB) | 0.259 | 0.356 |
+| step from code 5 to 6 (dB) | 3.429 | 3.680 |
+| bw_high (MHz) | 5.81 | 5.69 |
+| cm_shift (mV) | 3.53 | 3.70 |
+| S1 output common mode (V) | 2.4659 | 2.4496 |
+| resistor current at r = 3 (uA) | 15.65 | 15.65 |
+
+Each stage gains 0.16 dB and its output sits 16 mV lower, as the heads predict (2 % more
+resistance). RS_big grew 2.6 %, because 7 units of 8.5 um have more heads than the 59.5 um
+bar, and the degeneration step grew with it. The buffer's replica was rebuilt from the same
+unit afterwards (its note), and the decoder table changed (HD3 at the middle codes), so the
+chain figures above under Schematic against extraction are the present ones.
+
+## Crossings
+
+The stage bench on the extraction at the five corners and at the crossings that the
+specification's ranges allow, from `python3 benches/run_deck.py benches/stage.sp --netlist
+nakiva_stage=build/extracted/nakiva_stage.spice --folder F` with each run's process,
+temperature, supplies and passives:
+
+| run | process, temp, VDD, passives | gain (dB) | upper -3 dB (MHz) | output common mode (V) | cascode VDS (V) | pair VDS (V) | tail VDS (V) | VC (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, 27 C, 3.3 V, typ | 26.66 | 8.97 | 2.476 | 0.69 | 0.97 | 0.81 | 2.83 |
+| ss_cold | ss, -40 C, 3.0 V, wcs | 27.45 | 8.39 | 2.111 | 0.69 | 0.68 | 0.73 | 2.49 |
+| ss_hot | ss, 85 C, 3.0 V, wcs | 26.33 | 8.06 | 2.090 | 0.64 | 0.65 | 0.80 | 2.48 |
+| ff_cold | ff, -40 C, 3.6 V, bcs | 27.00 | 10.13 | 2.858 | 0.73 | 1.30 | 0.83 | 3.18 |
+| ff_hot | ff, 85 C, 3.6 V, bcs | 25.78 | 9.70 | 2.843 | 0.69 | 1.26 | 0.89 | 3.17 |
+| x_ss_cold_hv | ss, -40 C, 3.6 V, wcs | 27.55 | 8.29 | 2.705 | 0.77 | 1.19 | 0.74 | 3.09 |
+| x_ff_hot_lv | ff, 85 C, 3.0 V, bcs | 25.67 | 9.75 | 2.247 | 0.61 | 0.75 | 0.89 | 2.57 |
+| x_ss_cold_bcs | ss, -40 C, 3.0 V, bcs | 26.66 | 9.95 | 2.268 | 0.77 | 0.76 | 0.74 | 2.58 |
+| x_ss_hot_bcs | ss, 85 C, 3.0 V, bcs | 25.41 | 9.52 | 2.252 | 0.72 | 0.73 | 0.80 | 2.58 |
+| x_ff_cold_wcs | ff, -40 C, 3.6 V, wcs | 27.78 | 8.48 | 2.699 | 0.66 | 1.22 | 0.83 | 3.08 |
+| x_ff_hot_wcs | ff, 85 C, 3.6 V, wcs | 26.68 | 8.14 | 2.679 | 0.61 | 1.18 | 0.89 | 3.07 |
+
+Every run works, and the upper edge stays above 6 MHz. The tightest margin is the cascode's
+VDS, which the largest stage swing of 0.24 V a side comes off.
+
+## HD3 at the middle codes
+
+HD3
 
 ## Design failures
 
@@ -110,20 +218,26 @@ ramp bench prints the excursion at OUT for every code change.
   the group's drain rose to VDD and its 8 um channel filled with charge in triode, and
   steering it back dumped that charge into the output. The common mode jumped 476 mV for
   about 20 ns at r 0 to 1. Steering the current into MX instead keeps the group in
-  saturation, and the jump is now 83 mV.
+  saturation, and the jump fell to 83 mV.
 - **Order delay too long.** A 23 ns lag between the group and its segment gave a 259 mV
   excursion, because for that long the output sees the lower resistor current through the
   old resistance. The lag is now about 1 ns, just enough to fix the order.
 - **Step compression.** Without cascodes the r steps at h = 1 were 2.80, 2.71 and 2.61 dB.
-  The cascodes bring them to 3.02, 2.97 and 2.95 dB.
-- **Trim of RS_big against the line.** With RS_big shortened to 2 x 55.5 um the chain
-  stepped 3.06 dB from code 5 to code 6 at tt, but the ramp's line error grew from 0.34 dB
-  to 0.59 dB at tt and reached 1.25 dB at ff_hot. Each step of r was about 0.1 dB short,
-  from the groups' output resistance and from the next block's bias resistor across the
-  load, so the low codes already sat above the fitted line and the trim lifted them
-  further. RS_big is back at 2 x 59.5 um, and the attenuator's bias resistor was doubled
-  (with half the coupling capacitance) to cut the short steps. The AC line error is then
-  0.26 dB at tt, 0.70 dB at ss_cold and 0.66 dB at ff_hot (`python3 benches/run_deck.py
-  benches/ac.sp` at those corners, schematic).
+  The cascodes bring them to 2.98, 2.94 and 2.91 dB (table above).
 - **Body effect.** The pair's sources sit 0.8 V above the substrate, so gmb/gm is about 0.24
   and the degeneration acts as RS x 1.24. RS_big and RS_small were sized with that in.
+- **Bars do not predict the drawn stage.** See Units against bars.
+- **Group drains spread over the PMOS array.** The first drawing spread every group's units
+  evenly over all six rows, so each group drain ran six 280 um tracks and carried about
+  600 fF. Through MW that capacitance sits on the output, and the stage's upper edge at
+  h = 1, r = 3 fell to 2.4 MHz against 14 MHz on the schematic. With each side's groups in
+  compact blocks the drains carry 20 to 61 fF and the edge is 9.0 MHz.
+- **SP beside SN.** In the first drawing the tails were spread over the whole NMOS array and
+  the SP and SN tracks ran side by side in every row, with 279 fF between them, which is a
+  capacitor across RS. At h = 0, r = 0 the stage's response rose 10 dB above its 500 kHz
+  gain near 100 MHz, and the chain's ac bench stopped because its largest gain lay outside
+  the band. The tracks were first moved apart (+5.8 dB left), then the tails were gathered
+  into the middle rows, which took SP and SN from 442 and 610 fF to 136 and 122 fF and the
+  rise to 1.1 dB.
+- **Dummy on a strap.** The last RS_small dummy first reached VSS on Metal1 straight down,
+  through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
