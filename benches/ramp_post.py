@@ -13,7 +13,7 @@ READ_AFTER_S = 2e-6
 WINDOW_PERIODS = 1
 GLITCH_BEFORE_S = 1e-6
 GLITCH_AFTER_S = 0.75e-6
-WATCHED = (6, 27)
+WATCHED = (6, 9, 27)
 
 
 def timing(folder):

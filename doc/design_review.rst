@@ -5,7 +5,8 @@ The plan was reviewed once before any design work, by reviewers who had only the
 specification, the locked limits and the plan, and who worked by reading and hand
 calculation. The plan was fixed before design started. The table keeps each finding, what
 was done about it, and the run that covers it now. "Schematic" means the run simulated the
-xschem netlists with estimated wire loads; no block is drawn yet.
+xschem netlists with estimated wire loads; "extracted" means the drawn stage's extraction
+stood in for its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,8 @@ xschem netlists with estimated wire loads; no block is drawn yet.
        from a DC replica, corner below 20 kHz. No active device sits on a node that swings
        near VSS.
      - ``benches/blocks/buf_tb.sp`` at ss_cold (schematic) prints the least VDS - VDSAT of
-       every transistor over the signal record: 1.02 V in the signal path and 0.18 V in the
-       bias (MGATE1, a DC node). Recorded in the buffer's design note. The hd3 row at
+       every transistor over the signal record: 1.009 V in the signal path and 0.164 V in
+       the bias (MGATE1, a DC node), with the replica built from the stage's units. Recorded in the buffer's design note. The hd3 row at
        ss_cold runs in CI.
    * - DR2
      - Level shifter at ss, -40 C, VDD 3.6 V, VDDL 1.08 V (and sf): the pull-down's drive is
@@ -55,24 +56,28 @@ xschem netlists with estimated wire loads; no block is drawn yet.
      - Gain line at ss_cold and ff_hot: the degeneration step holds 1/gm and moves by about
        1 dB.
      - moderate
-     - RS_big trimmed at tt so that the chain's step from code 5 to 6 is 3.06 dB; the rest of
-       the line is resistor ratios.
-     - Row gain_line at every corner in CI; the ac bench prints step_5_6_db.
+     - RS_big sized so that the degeneration step is somewhat larger than 3 dB, because
+       every r step is about 0.1 dB short; the rest of the line is resistor ratios. The step
+       now lies between codes 8 and 9 (finding R1) and reads STEP89 at tt in the CI run of
+       the README's results.
+     - Row gain_line at every corner in CI; the ac bench prints step_8_9_db.
    * - DR6
-     - Code change 27 to 26 and 5 to 6: the wrong order of a group and its segment drops the
-       stage output by 333 mV.
+     - Code change 27 to 26 and 5 to 6 (S1's degeneration step, now between codes 8 and 9):
+       the wrong order of a group and its segment drops the stage output by 333 mV.
      - moderate
-     - Each stage orders its own switches: a group is steered to the output before its
-       segment opens, and a segment is shorted before its group leaves. Groups are steered,
-       never switched off.
-     - The ramp bench prints glitch_mv and glitch at codes 6 and 27. Corner runs of the
+     - Each stage orders its own switches (the cell nakiva_order beside it): a group is
+       steered to the output before its segment opens, and a segment is shorted before its
+       group leaves. Groups are steered, never switched off.
+     - The ramp bench prints glitch_mv and glitch at codes 6, 9 and 27; the order cell's
+       bench prints each line's lead at the corners and crossings (its note). Corner runs of the
        ramp are in CI (row function).
    * - DR7
      - Settling after a code change: offset steps decay through the coupling (4 to 6.4 us).
      - moderate
      - Settling is quoted as measured. The ramp reads each code's gain in a window that
        starts 2 us after CTL moves, with a straight line fitted beside the tone.
-     - The ramp bench prints settle_us, and settle at codes 6 and 27.
+     - The ramp bench prints settle_us, and settle at codes 6, 9 and 27. Finding R3 shows
+       that settle_us reads near zero by construction.
    * - DR8
      - CI time: 30 transient cm samples and five ramps overrun 30 minutes.
      - moderate
@@ -109,3 +114,76 @@ xschem netlists with estimated wire loads; no block is drawn yet.
      - minor
      - Supply budget and noise split recomputed in the plan.
      - Rows idd (ramp) and noise in CI.
+
+Review of the first cut
+=======================
+
+The first whole chain was reviewed once more after it met every row with a bench on the
+schematic at the five corners. The review read the netlists, benches and measurement
+scripts, ran short decks of its own, reran every row at five crossing corners, and compared
+the ac bench with a plain transient Fourier measurement (within 0.005 dB at 15 points). No
+serious fault was shown, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - HD3 at ff_hot is worst at code 6, -41.8 dBc, where S1 runs at h = 1, r = 0 with a
+       1.15 Vpp output. The hd3 bench set its input from the small-signal gain, so the output
+       came out at 0.488 Vpp.
+     - moderate
+     - The hd3 bench trims its input in the same run so that the output is 0.5 Vpp within
+       1 %, and its script fails outside that. The decoder keeps S1 at r = 3 whenever h = 1:
+       codes 6 to 8 take A1 tap 2 and S2 r = 1 to 3, and S1's degeneration step moves to
+       between codes 8 and 9.
+     - Row hd3 at codes 0 and 27 in CI. ``make hd3-codes`` (codes 0, 6, 7, 8, 9 and 27 at
+       the five corners, outside CI), results in the stage's note. ``tb/ctl_table.sv`` stops
+       the build if a code's planned gain is wrong or S1 runs at h = 1 below r = 3.
+   * - R2
+     - Each load segment was one rppd bar; twelve 12.1 um units read 2.05 % more than one bar
+       of the same length, so the drawn stage would sit 17 mV lower and 0.17 dB higher, and
+       the buffer replica off it. RS_big and RS_small shared no unit.
+     - moderate
+     - The stage schematic is built from the units that the layout draws (34 load units a
+       side, RS_big and RS_small from one unit, dummies, MOS arrays as unit fingers), the
+       buffer replica from 51 load units, and the stage is drawn and extracted.
+     - ac and cm at tt before and after, in the stage's note (+0.16 dB and -16 mV a stage).
+       LVS and the extracted stage in every chain bench (``signoff/nakiva_stage.toml``,
+       ``signoff/nakiva.toml``).
+   * - R3
+     - settle_us reads 0.02 to 0.03 us by construction; the largest common-mode excursion is
+       147.6 mV at ss_hot, code 18 to 19, against the plan's 50 mV; the ramp only counts up.
+     - moderate
+     - Not fixed yet: the code-step bench (up and down across the stage boundaries, long
+       final window, every stage's common mode) is not built.
+     - Listed in ``signoff/pending`` (codestep).
+   * - R4
+     - With every T line low (power-up, or VDDL not yet up) no attenuator tap is on and the
+       next stage's gates float; the ramp needed .ic.
+     - moderate
+     - R4FIX
+     - R4TEST
+   * - R5
+     - Band edges were taken 3 dB below the 500 kHz gain, not below the passband maximum.
+     - minor
+     - Both edges are referenced to the largest gain of the sweep; the ac script fails if
+       the band so found leaves out 500 kHz.
+     - ``tests/test_measure.py``: responses peaking off 500 kHz, above and below it.
+   * - R6
+     - Absolute gain moves with the corner (code 27: 78.09 dB at ss_cold, 72.07 dB at
+       ff_hot), because 1/gm follows mobility and temperature at a fixed IREF.
+     - minor
+     - No row is affected. The datasheet is to give the absolute gain at every corner.
+     - Listed in ``signoff/pending`` (datasheet).
+   * - R7
+     - This table's DR5 row quoted a 3.06 dB step where the stage's note gave 3.43 dB;
+       supply current moves from 0.79 to 0.96 mA over the codes.
+     - minor
+     - DR5 corrected above. The datasheet is to state idd over the codes.
+     - Reading at the next review; ``signoff/pending`` (datasheet).
