@@ -70,6 +70,35 @@ proc gate_y {kind w} { return [expr {$w + ($kind eq "p" ? 0.84 : 0.40)}] }
 proc box_w {kind l nf} { return [expr {$nf * ($l + 0.38) + 0.3 + ($kind eq "p" ? 1.24 : 0)}] }
 
 
+# One row of 3 um units with a shared gate: sources drop to the tap rail at yb, each drain
+# to its net's track, each gate to the rail at ygate; the end units are dummies on the rail.
+# Returns the drain positions of each net.
+proc unit_row {kind yb y pitch cols l units drains track ygate} {
+  global XA
+  set reach [dict create]
+  set top [expr {[strip_y $kind] + 0.15}]
+  set edge [expr {$kind eq "p" ? 0.62 : 0.0}]
+  for {set col 0} {$col < $cols} {incr col} {
+    set x [expr {$XA + $col * $pitch}]
+    device sg13_hv_${kind}mos [string toupper $kind]${yb}_$col $x $y w 3.0 l $l nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    set drain [expr {$x + [strip_x $kind $l 0]}]
+    set source [expr {$x + [strip_x $kind $l 1]}]
+    set gate [expr {$y + [gate_y $kind 3.0]}]
+    vwire m1 $source [expr {$yb + 0.3}] [expr {$y + $top}] 0.26
+    if {$col == 0 || $col == $cols - 1} {
+      vwire m1 $drain [expr {$yb + 0.3}] [expr {$y + $top}] 0.26
+      rect m1 [expr {$source - 0.63}] [expr {$gate - 0.5}] [expr {$source + 0.13}] [expr {$gate + 0.08}]
+      continue
+    }
+    set net [dict get $drains [lindex $units [expr {$col - 1}]]]
+    dict lappend reach $net $drain
+    vwire m1 $drain [$track $yb $net] [expr {$y + $top}] 0.26
+    via 1 $drain [$track $yb $net]
+    vwire m1 [expr {$x + $edge + 0.34 + $l / 2.0}] $gate $ygate
+  }
+  return $reach
+}
+
 # ---------------------------------------------------------------- resistor rows
 # A row of equal rppd units standing side by side. Units are joined at their heads: a pad
 # of level 1 reaches a Metal1 strap 1.2 um out, a pad of level 2 drops a cut and reaches a
@@ -219,27 +248,7 @@ for {set row 0} {$row < $nrows} {incr row} {
   substrate_rail $yb
   hwire m1 [ncolumn_x VNB] [expr {$nright - 1.0}] [expr {$yb + 8.25}]
   stack 1 3 [ncolumn_x VNB] [expr {$yb + 8.25}]
-  set units [nrow_units $row]
-  set reach [dict create]
-  for {set col 0} {$col < $ncols} {incr col} {
-    set x [expr {$XA + $col * $PN}]
-    set y [expr {$yb + 4.2}]
-    device sg13_hv_nmos N${row}_$col $x $y w 3.0 l 11.0 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
-    set drain [expr {$x + [strip_x n 11.0 0]}]
-    set source [expr {$x + [strip_x n 11.0 1]}]
-    vwire m1 $source [expr {$yb + 0.3}] [expr {$y + 0.4}] 0.26
-    if {$col == 0 || $col == $ncols - 1} {
-      # dummy: every terminal on VSS
-      vwire m1 $drain [expr {$yb + 0.3}] [expr {$y + 0.4}] 0.26
-      rect m1 [expr {$x + 10.9}] [expr {$y + 2.9}] [expr {$x + 11.66}] [expr {$y + 3.48}]
-      continue
-    }
-    set net [dict get $ndrain [lindex $units [expr {$col - 1}]]]
-    dict lappend reach $net $drain
-    vwire m1 $drain [ntrack_y $yb $net] [expr {$y + 0.4}] 0.26
-    via 1 $drain [ntrack_y $yb $net]
-    vwire m1 [expr {$x + 0.34 + 5.5}] [expr {$y + 3.4}] [expr {$yb + 8.25}]
-  }
+  set reach [unit_row n $yb [expr {$yb + 4.2}] $PN $ncols 11.0 [nrow_units $row] $ndrain ntrack_y [expr {$yb + 8.25}]]
   dict for {net xs} $reach {
     lappend xs [nriser_x $net]
     hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [ntrack_y $yb $net]
@@ -566,26 +575,7 @@ foreach net $sgates { hwire m2 0.0 $xsteer_end [sgate_y $net] }
 for {set row 0} {$row < $prows} {incr row} {
   set yb [expr {$YP + $row * $RP}]
   well_rail $yb
-  set units [prow_units $row]
-  set reach [dict create]
-  for {set col 0} {$col < $pcols} {incr col} {
-    set x [expr {$XA + $col * $PP}]
-    set y [expr {$yb + 2.6}]
-    device sg13_hv_pmos P${row}_$col $x $y w 3.0 l 8.0 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
-    set drain [expr {$x + [strip_x p 8.0 0]}]
-    set source [expr {$x + [strip_x p 8.0 1]}]
-    vwire m1 $source [expr {$yb + 0.3}] [expr {$y + 0.84}] 0.26
-    if {$col == 0 || $col == $pcols - 1} {
-      vwire m1 $drain [expr {$yb + 0.3}] [expr {$y + 0.84}] 0.26
-      rect m1 [expr {$x + 8.5}] [expr {$y + 3.3}] [expr {$x + 9.28}] [expr {$y + 3.92}]
-      continue
-    }
-    set net [dict get $pdrain [lindex $units [expr {$col - 1}]]]
-    dict lappend reach $net $drain
-    vwire m1 $drain [ptrack_y $yb $net] [expr {$y + 0.84}] 0.26
-    via 1 $drain [ptrack_y $yb $net]
-    vwire m1 [expr {$x + 4.96}] [expr {$y + 3.84}] [expr {$yb + 6.95}]
-  }
+  set reach [unit_row p $yb [expr {$yb + 2.6}] $PP $pcols 8.0 [prow_units $row] $pdrain ptrack_y [expr {$yb + 6.95}]]
   dict for {net xs} $reach {
     if {$net eq "PB"} {
       hwire m2 [expr {[pcolumn_x PB] - 0.3}] [expr {$pright - 0.5}] [ptrack_y $yb PB]
