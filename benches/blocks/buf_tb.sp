@@ -1,10 +1,9 @@
 NAKIVA output buffer block testbench
 
 .option method=gear reltol=1e-4
-.param ampl=0.15
-
-* source and common-mode offset, moved by --param in side runs
-.param rsource=54.4k cm_offset=0
+* iac gives about 0.5 V a side at tt, unloaded; the run sets iamp for 0.5 Vpp out
+.param iac=9.19u iamp=2.8u
+.csparam iac={iac}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -13,52 +12,86 @@ vidd vdd vddbuf 0
 ibias vdd ib 10u
 rbias vdd ib 10meg
 
-* third stage stand-in
-* The stage's load at r = 3, 34 of its rppd units carrying 12 current units (15 uA),
-* so the input common mode follows the resistor corner and temperature as the stage's
-* does. The current copies IB with the 10 MOhm share, since the stage is fed that way.
-vstage stage 0 {vdd}
-xload1 stage load1 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload2 load1 load2 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload3 load2 load3 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload4 load3 load4 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload5 load4 load5 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload6 load5 load6 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload7 load6 load7 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload8 load7 load8 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload9 load8 load9 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload10 load9 load10 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload11 load10 load11 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload12 load11 load12 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload13 load12 load13 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload14 load13 load14 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload15 load14 load15 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload16 load15 load16 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload17 load16 load17 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload18 load17 load18 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload19 load18 load19 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload20 load19 load20 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload21 load20 load21 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload22 load21 load22 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload23 load22 load23 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload24 load23 load24 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload25 load24 load25 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload26 load25 load26 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload27 load26 load27 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload28 load27 load28 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload29 load28 load29 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload30 load29 load30 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload31 load30 load31 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload32 load31 load32 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload33 load32 load33 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-xload34 load33 unit vss rppd w=2e-6 l=12.1e-6 m=1 b=0
-iunit unit 0 15u
-gunit unit 0 vdd ib 0.15u
-ecm cm 0 unit 0 1
-vinp sp cm dc {cm_offset} ac 0.5 sin({cm_offset} {ampl} 500k 5u)
-vinn sn cm dc {cm_offset} ac 0.5 180 sin({cm_offset} {-ampl} 500k 5u)
-rsp sp inp {rsource}
-rsn sn inn {rsource}
+* third stage stand-in, one a side
+* Each is the stage's load at r = 3, 34 of its rppd units from VDD, carrying the 12 current
+* units (15 uA) with the signal current on top, so the input level and the source impedance
+* follow the resistor corner and temperature as the stage's do. The current follows IB with
+* its 10 MOhm share, since the stage is fed that way. The 0 V sources measure the current
+* into each input.
+xloadp1 vdd loadp1 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp2 loadp1 loadp2 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp3 loadp2 loadp3 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp4 loadp3 loadp4 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp5 loadp4 loadp5 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp6 loadp5 loadp6 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp7 loadp6 loadp7 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp8 loadp7 loadp8 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp9 loadp8 loadp9 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp10 loadp9 loadp10 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp11 loadp10 loadp11 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp12 loadp11 loadp12 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp13 loadp12 loadp13 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp14 loadp13 loadp14 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp15 loadp14 loadp15 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp16 loadp15 loadp16 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp17 loadp16 loadp17 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp18 loadp17 loadp18 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp19 loadp18 loadp19 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp20 loadp19 loadp20 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp21 loadp20 loadp21 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp22 loadp21 loadp22 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp23 loadp22 loadp23 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp24 loadp23 loadp24 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp25 loadp24 loadp25 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp26 loadp25 loadp26 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp27 loadp26 loadp27 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp28 loadp27 loadp28 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp29 loadp28 loadp29 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp30 loadp29 loadp30 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp31 loadp30 loadp31 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp32 loadp31 loadp32 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp33 loadp32 loadp33 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadp34 loadp33 sp vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn1 vdd loadn1 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn2 loadn1 loadn2 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn3 loadn2 loadn3 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn4 loadn3 loadn4 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn5 loadn4 loadn5 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn6 loadn5 loadn6 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn7 loadn6 loadn7 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn8 loadn7 loadn8 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn9 loadn8 loadn9 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn10 loadn9 loadn10 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn11 loadn10 loadn11 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn12 loadn11 loadn12 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn13 loadn12 loadn13 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn14 loadn13 loadn14 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn15 loadn14 loadn15 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn16 loadn15 loadn16 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn17 loadn16 loadn17 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn18 loadn17 loadn18 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn19 loadn18 loadn19 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn20 loadn19 loadn20 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn21 loadn20 loadn21 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn22 loadn21 loadn22 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn23 loadn22 loadn23 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn24 loadn23 loadn24 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn25 loadn24 loadn25 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn26 loadn25 loadn26 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn27 loadn26 loadn27 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn28 loadn27 loadn28 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn29 loadn28 loadn29 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn30 loadn29 loadn30 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn31 loadn30 loadn31 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn32 loadn31 loadn32 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn33 loadn32 loadn33 vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+xloadn34 loadn33 sn vss rppd w=2e-6 l=12.1e-6 m=1 b=0
+iunitp sp 0 dc 15u ac {iac} sin(15u {iamp} 500k 5u)
+iunitn sn 0 dc 15u ac {iac} 180 sin(15u {-iamp} 500k 5u)
+gunitp sp 0 vdd ib 0.15u
+gunitn sn 0 vdd ib 0.15u
+vcinp sp inp 0
+vcinn sn inn 0
 
 xbuf vddbuf vss inp inn outp outn ib nakiva_buf
 
@@ -69,7 +102,7 @@ rload outp outn 10k
 .control
 set nmos = ( upp1 upn1 upr1 ref1 drop1 gate1 )
 set pmos = ( downp1 downn1 downr1 )
-save v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(ib) v(vdd) i(vidd)
+save v(sp) v(sn) v(inp) v(inn) v(outp) v(outn) v(ib) v(vdd) i(vidd) i(vcinp) i(vcinn)
 save v(xbuf.gate_p) v(xbuf.replica_in) v(xbuf.replica_gate)
 foreach dev $nmos
   save @n.xbuf.xm{$dev}.nsg13_hv_nmos[vds] @n.xbuf.xm{$dev}.nsg13_hv_nmos[vdss]
@@ -81,24 +114,30 @@ end
 * small signal
 ac dec 40 1k 200meg
 let gain = db(v(outp,outn)/v(inp,inn))
-let source_gain = db(v(outp,outn)/v(sp,sn))
+* The source voltage is the stand-in's own, unloaded, found from the current that each
+* input takes: the string alone would carry the source current, not that less the input's.
+let open_p = v(sp)*iac/(iac + i(vcinp))
+let open_n = v(sn)*iac/(iac - i(vcinn))
+let source_gain = db(v(outp,outn)/(open_p - open_n))
+let open_mag = mag(open_p)
 let coupling = db(v(xbuf.gate_p)/v(inp))
-let cin = imag((v(sp) - v(inp))/@rsp[resistance]/v(inp))/(2*pi*frequency)
+let cin = imag(i(vcinp)/v(inp))/(2*pi*frequency)
 * A failed meas keeps the value its name held, so every name starts at a
 * marker that is reported as an error if it survives.
-foreach name g500 g150 s500 c500 cin1m fhigh fgate
+foreach name g500 g150 s500 o500 c500 cin1m fhigh fgate
   let $name = -1e9
 end
 meas ac g500 find gain at=500e3
 meas ac g150 find gain at=150e3
 meas ac s500 find source_gain at=500e3
+meas ac o500 find open_mag at=500e3
 meas ac c500 find coupling at=500e3
 meas ac cin1m find cin at=1e6
 let edge = s500 - 3
 meas ac fhigh when source_gain=$&edge fall=last
 let edge = c500 - 3
 meas ac fgate when coupling=$&edge rise=1
-foreach name g500 g150 s500 c500 cin1m fhigh fgate
+foreach name g500 g150 s500 o500 c500 cin1m fhigh fgate
   let probe = $name
   if probe = -1e9
     echo "error: measure $name failed"
@@ -113,8 +152,8 @@ let cin_ff = cin1m*1e15
 print gain_500k_db gain_step_150k_db source_gain_500k_db f_high_mhz gate_corner_khz cin_ff
 
 * large signal, sized for 0.5 Vpp differential out
-let amplitude = 0.125/10^(s500/20)
-alterparam ampl = $&amplitude
+let amplitude = iac*0.125/10^(s500/20)/o500
+alterparam iamp = $&amplitude
 reset
 tran 2n 45u 0 2n
 

@@ -87,30 +87,33 @@ cap_cmim bottom plate at 20 fF.
 
 ## Testbench
 
-benches/blocks/buf_tb.sp feeds each input from an ideal common-mode source through
-54.4 kOhm, which stands for the third stage at its top gain. The common mode is the
-stage's load at r = 3 rebuilt in the bench, 34 separate rppd units of w 2 um and
-l 12.1 um carrying 15 uA (12 current units), and copied once by a unity-gain source. The
-15 uA follows the bench's IB with its 10 MOhm share, as the stage's current does. The
-input thus sits at the level the stage gives at every corner, independently of the
-buffer's own replica. IB is 10 uA in parallel with 10 MOhm, and the load is 2 pF in
-parallel with 10 kOhm between OUTP and OUTN.
+benches/blocks/buf_tb.sp feeds each input from a stand-in of the third stage at its top
+gain, built of the kit's parts. Each is the stage's load at r = 3, 34 separate rppd units
+of w 2 um and l 12.1 um in series from VDD, whose lower end is the buffer input. A
+current source at that end sinks 15 uA (12 current units) with the signal current on
+top, and the 15 uA follows the bench's IB with its 10 MOhm share, as the stage's current
+does. The input level and the source impedance (54.4 kOhm at tt, with the string's own
+capacitance to the substrate) therefore follow the resistor corner and temperature as the
+stage's do, independently of the buffer's own replica. A 0 V source between each string
+and its input measures the input current. IB is 10 uA in parallel with 10 MOhm, and the
+load is 2 pF in parallel with 10 kOhm between OUTP and OUTN.
 
-An AC run gives the gain and the upper -3 dB frequency from the source. The input
-capacitance is the imaginary part of the current in the 54.4 kOhm resistor over the input
-voltage at 1 MHz, under differential drive. The gate corner is where the PMOS gate's
-response to the input falls 3 dB below its 500 kHz value. The transient starts its tone
-at 5 us with the amplitude that the AC gain says gives 0.5 Vpp differential at the
-output. The quiescent figures are averages over 3 to 5 us, before the tone. Harmonics come
-from a Hann-weighted DFT of ten periods (25 to 45 us), and the headroom of every transistor
-is its least VDS - VDSAT over the same record, from the PSP operating-point
-variables vds and vdss. A missing device or a failed measure prints a line starting with
-"error", which makes the runner fail.
+An AC run gives the gain and the upper -3 dB frequency from the source. The source
+voltage is the stand-in's unloaded one, the string's voltage scaled by the source current
+over the current that the string carries with the input attached. The input capacitance
+is the imaginary part of the measured input current over the input voltage at 1 MHz,
+under differential drive. The gate corner is where the PMOS gate's response to the input
+falls 3 dB below its 500 kHz value. The transient starts its tone at 5 us with the
+current amplitude that the AC run says gives 0.5 Vpp differential at the output. The
+quiescent figures are averages over 3 to 5 us, before the tone. Harmonics come from a
+Hann-weighted DFT of ten periods (25 to 45 us), and the headroom of every transistor is
+its least VDS - VDSAT over the same record, from the PSP operating-point variables vds and
+vdss. A missing device or a failed measure prints a line starting with "error", which
+makes the runner fail.
 
-The runner writes its --param lines after the deck's own, so they win, and rsource and
-cm_offset can be moved without a copy of the deck. For example, `--param cm_offset=0.01`
-at tt lifts the input by 10 mV and idd_q_ua to 154.5 uA (run in
-`/tmp/nakiva-cross/param_check`). The side runs below were made with copies of the deck.
+Before the stand-in was built from rppd units, the bench took its common mode from a
+unity-gain copy of one string and fed each input from an ideal source through a fixed
+54.4 kOhm. The side runs below were made on copies of that earlier deck.
 benches/blocks/buf_measure_tb.sp checks the harmonic and windowed-minimum lines on
 signals with known answers.
 
@@ -118,7 +121,7 @@ signals with known answers.
 |---|---|
 | gain_500k_db | OUTP - OUTN over INP - INN at 500 kHz |
 | gain_step_150k_db | gain at 150 kHz less gain at 500 kHz |
-| source_gain_500k_db | output over the source voltage at 500 kHz |
+| source_gain_500k_db | output over the unloaded source voltage at 500 kHz |
 | f_high_mhz | upper -3 dB frequency of source_gain |
 | gate_corner_khz | lower -3 dB frequency of gate_p over INP |
 | cin_ff | capacitance of one input at 1 MHz |
@@ -135,7 +138,7 @@ signals with known answers.
 
 Every figure below is a schematic figure. The runs were made from the repository root
 after `make build/xschem/nakiva_buf.spice`, with `python3 benches/run_deck.py
-benches/blocks/buf_tb.sp --folder /tmp/nakiva-cross/buf_tb/RUN` and these corner options.
+benches/blocks/buf_tb.sp --folder /tmp/nakiva-order/buf_tb/RUN` and these corner options.
 
 | run | options |
 |---|---|
@@ -149,8 +152,8 @@ benches/blocks/buf_tb.sp --folder /tmp/nakiva-cross/buf_tb/RUN` and these corner
 |---|---|---|---|---|---|---|
 | gain_500k_db | -1.5 within 0.5 | -1.72 | -1.68 | -1.94 | -1.51 | -1.76 |
 | gain_step_150k_db | within 0.3 | -0.016 | -0.006 | -0.012 | -0.025 | -0.047 |
-| source_gain_500k_db | | -1.92 | -1.81 | -2.12 | -1.74 | -2.06 |
-| f_high_mhz | at least 10 | 33.2 | 34.2 | 30.6 | 36.4 | 32.3 |
+| source_gain_500k_db | | -1.92 | -1.83 | -2.14 | -1.71 | -2.04 |
+| f_high_mhz | at least 10 | 27.2 | 25.8 | 23.4 | 32.2 | 28.6 |
 | gate_corner_khz | below 20 | 11.5 | 7.2 | 9.6 | 14.6 | 19.5 |
 | cin_ff | about 100 or less | 98.4 | 99.3 | 101.8 | 95.5 | 98.5 |
 | idd_pin_ua | | 136.5 | 131.7 | 131.5 | 144.9 | 141.1 |
@@ -160,12 +163,17 @@ benches/blocks/buf_tb.sp --folder /tmp/nakiva-cross/buf_tb/RUN` and these corner
 | replica_in_v | | 2.457 | 2.087 | 2.071 | 2.839 | 2.826 |
 | out_cm_v | stated | 1.524 | 1.132 | 1.130 | 1.929 | 1.925 |
 | replica_gate_v | | 0.843 | 0.325 | 0.441 | 1.260 | 1.371 |
-| gate_low_v | | 0.692 | 0.175 | 0.286 | 1.113 | 1.220 |
-| hd3_dbc | at most -65 | -87.8 | -87.3 | -85.5 | -89.5 | -86.7 |
+| gate_low_v | | 0.693 | 0.176 | 0.287 | 1.113 | 1.221 |
+| hd3_dbc | at most -65 | -87.8 | -87.4 | -85.6 | -89.5 | -86.7 |
 | hd2_dbc | | -100.7 | -97.5 | -98.0 | -104.9 | -108.6 |
 | vout_vpp | 0.5 | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 |
 
-Every target is met at the five corners, two of them closely. The quiescent current at
+Every target is met at the five corners, two of them closely. Against the earlier bench
+with its ideal source through 54.4 kOhm, only the source side moved. The upper -3 dB
+frequency fell by 3.7 to 8.4 MHz over the corners (to 23.4 MHz at ss_hot), because the
+source now carries the string's capacitance to the substrate and its resistance follows
+the resistor corner, and source_gain_500k_db moved by 0.03 dB at most. The gain, the
+currents and the levels stayed within 0.1 dB, 0.1 uA and 1 mV, and HD3 within 0.1 dB. The quiescent current at
 tt is 146.7 uA, above the 130 uA aimed at and 3.3 uA inside the 150 uA limit. The input
 capacitance is 101.8 fF at ss_hot, 2 % above the 100 fF aimed at. It reaches the chain
 through the stage's pole at r = 3, and the last chain run (5.09 MHz at ss_hot against the
@@ -176,10 +184,10 @@ and every transistor stays in saturation over the whole record.
 
 | device | role | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| MUPP1 | pull-up, side P | 1.630 | 1.753 | 1.698 | 1.555 | 1.502 |
-| MUPN1 | pull-up, side N | 1.626 | 1.749 | 1.693 | 1.551 | 1.499 |
-| MDOWNP1 | pull-down, side P | 1.382 | 1.009 | 0.970 | 1.807 | 1.766 |
-| MDOWNN1 | pull-down, side N | 1.384 | 1.012 | 0.972 | 1.806 | 1.765 |
+| MUPP1 | pull-up, side P | 1.625 | 1.748 | 1.692 | 1.551 | 1.498 |
+| MUPN1 | pull-up, side N | 1.630 | 1.754 | 1.699 | 1.555 | 1.502 |
+| MDOWNP1 | pull-down, side P | 1.384 | 1.013 | 0.973 | 1.807 | 1.765 |
+| MDOWNN1 | pull-down, side N | 1.381 | 1.008 | 0.969 | 1.806 | 1.766 |
 | MUPR1 | replica pull-up | 1.634 | 1.757 | 1.702 | 1.561 | 1.507 |
 | MDOWNR1 | replica pull-down, diode | 0.537 | 0.682 | 0.526 | 0.546 | 0.392 |
 | MREF1 | IB diode | 0.541 | 0.653 | 0.522 | 0.557 | 0.427 |
@@ -214,25 +222,25 @@ column is the least headroom of the eight other transistors.
 
 | run | gain (dB) | f_high (MHz) | gate corner (kHz) | cin (fF) | idd_q (uA) | in_cm (V) | out_cm (V) | gate_low (V) | hd3 (dBc) | MGATE1 (V) | others (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -1.72 | 33.2 | 11.5 | 98.4 | 146.7 | 2.464 | 1.524 | 0.692 | -87.8 | 0.663 | 0.537 |
-| ss_cold | -1.68 | 34.2 | 7.2 | 99.3 | 141.9 | 2.093 | 1.132 | 0.175 | -87.3 | 0.164 | 0.653 |
-| ss_hot | -1.94 | 30.6 | 9.6 | 101.8 | 141.7 | 2.076 | 1.130 | 0.286 | -85.5 | 0.238 | 0.522 |
-| ff_cold | -1.51 | 36.4 | 14.6 | 95.5 | 155.2 | 2.849 | 1.929 | 1.113 | -89.5 | 1.102 | 0.546 |
-| ff_hot | -1.76 | 32.3 | 19.5 | 98.5 | 151.4 | 2.835 | 1.925 | 1.220 | -86.7 | 1.173 | 0.392 |
-| x_ss_cold_hv | -1.59 | 35.0 | 7.2 | 98.0 | 150.2 | 2.688 | 1.654 | 0.697 | -89.5 | 0.684 | 0.653 |
-| x_ff_hot_lv | -1.84 | 31.7 | 19.5 | 99.8 | 144.9 | 2.240 | 1.399 | 0.693 | -85.1 | 0.648 | 0.392 |
-| x_ss_cold_bcs | -1.67 | 35.6 | 14.6 | 94.9 | 142.7 | 2.254 | 1.270 | 0.314 | -86.8 | 0.302 | 0.653 |
-| x_ss_hot_bcs | -1.93 | 31.6 | 19.5 | 97.9 | 142.3 | 2.240 | 1.270 | 0.427 | -84.1 | 0.378 | 0.522 |
-| x_ff_cold_wcs | -1.51 | 35.0 | 7.2 | 99.8 | 154.3 | 2.687 | 1.788 | 0.971 | -90.8 | 0.960 | 0.546 |
-| x_ff_hot_wcs | -1.76 | 31.3 | 9.6 | 102.3 | 150.6 | 2.669 | 1.782 | 1.076 | -89.3 | 1.029 | 0.392 |
-| x_sf_cold | -1.63 | 34.7 | 9.9 | 98.4 | 144.0 | 2.173 | 1.232 | 0.381 | -86.5 | 0.369 | 0.579 |
-| x_sf_hot | -1.89 | 31.0 | 13.2 | 101.0 | 143.3 | 2.158 | 1.232 | 0.490 | -84.6 | 0.443 | 0.425 |
-| x_fs_cold | -1.62 | 35.1 | 9.9 | 97.3 | 144.2 | 2.173 | 1.298 | 0.376 | -90.0 | 0.367 | 0.581 |
-| x_fs_hot | -1.88 | 31.3 | 13.2 | 100.0 | 143.4 | 2.157 | 1.296 | 0.487 | -87.6 | 0.442 | 0.451 |
-| x_sf_cold_hv | -1.55 | 35.6 | 9.9 | 97.1 | 152.5 | 2.768 | 1.757 | 0.905 | -88.4 | 0.893 | 0.580 |
-| x_sf_hot_hv | -1.81 | 31.7 | 13.2 | 99.7 | 149.4 | 2.753 | 1.753 | 1.013 | -86.5 | 0.963 | 0.426 |
-| x_fs_cold_hv | -1.54 | 35.9 | 9.9 | 96.0 | 152.8 | 2.768 | 1.825 | 0.903 | -91.8 | 0.892 | 0.581 |
-| x_fs_hot_hv | -1.80 | 31.9 | 13.2 | 98.7 | 149.6 | 2.752 | 1.820 | 1.012 | -89.6 | 0.964 | 0.452 |
+| tt | -1.72 | 27.2 | 11.5 | 98.4 | 146.7 | 2.464 | 1.524 | 0.693 | -87.8 | 0.663 | 0.537 |
+| ss_cold | -1.68 | 25.8 | 7.2 | 99.3 | 141.9 | 2.093 | 1.132 | 0.176 | -87.4 | 0.164 | 0.653 |
+| ss_hot | -1.94 | 23.4 | 9.6 | 101.8 | 141.7 | 2.076 | 1.130 | 0.287 | -85.6 | 0.238 | 0.522 |
+| ff_cold | -1.51 | 32.2 | 14.6 | 95.5 | 155.2 | 2.849 | 1.929 | 1.113 | -89.5 | 1.102 | 0.546 |
+| ff_hot | -1.76 | 28.6 | 19.5 | 98.5 | 151.4 | 2.835 | 1.925 | 1.221 | -86.7 | 1.173 | 0.392 |
+| x_ss_cold_hv | -1.59 | 26.4 | 7.2 | 98.0 | 150.2 | 2.688 | 1.654 | 0.699 | -89.5 | 0.684 | 0.653 |
+| x_ff_hot_lv | -1.84 | 28.1 | 19.5 | 99.8 | 144.9 | 2.240 | 1.399 | 0.694 | -85.1 | 0.648 | 0.392 |
+| x_ss_cold_bcs | -1.67 | 31.5 | 14.6 | 94.9 | 142.7 | 2.254 | 1.270 | 0.314 | -86.8 | 0.302 | 0.653 |
+| x_ss_hot_bcs | -1.93 | 28.0 | 19.5 | 97.9 | 142.3 | 2.240 | 1.270 | 0.427 | -84.1 | 0.378 | 0.522 |
+| x_ff_cold_wcs | -1.51 | 26.3 | 7.2 | 99.8 | 154.3 | 2.687 | 1.788 | 0.972 | -90.8 | 0.960 | 0.546 |
+| x_ff_hot_wcs | -1.76 | 23.8 | 9.6 | 102.3 | 150.6 | 2.669 | 1.782 | 1.077 | -89.4 | 1.029 | 0.392 |
+| x_sf_cold | -1.63 | 28.4 | 9.9 | 98.4 | 144.0 | 2.173 | 1.232 | 0.382 | -86.5 | 0.369 | 0.579 |
+| x_sf_hot | -1.89 | 25.5 | 13.2 | 101.0 | 143.3 | 2.158 | 1.232 | 0.491 | -84.6 | 0.443 | 0.425 |
+| x_fs_cold | -1.62 | 28.6 | 9.9 | 97.3 | 144.2 | 2.173 | 1.298 | 0.377 | -90.0 | 0.367 | 0.581 |
+| x_fs_hot | -1.88 | 25.7 | 13.2 | 100.0 | 143.4 | 2.157 | 1.296 | 0.488 | -87.7 | 0.442 | 0.451 |
+| x_sf_cold_hv | -1.55 | 29.0 | 9.9 | 97.1 | 152.5 | 2.768 | 1.757 | 0.906 | -88.4 | 0.893 | 0.580 |
+| x_sf_hot_hv | -1.81 | 26.0 | 13.2 | 99.7 | 149.4 | 2.753 | 1.753 | 1.014 | -86.5 | 0.963 | 0.426 |
+| x_fs_cold_hv | -1.54 | 29.2 | 9.9 | 96.0 | 152.8 | 2.768 | 1.825 | 0.904 | -91.8 | 0.892 | 0.581 |
+| x_fs_hot_hv | -1.80 | 26.2 | 13.2 | 98.7 | 149.6 | 2.752 | 1.820 | 1.012 | -89.6 | 0.964 | 0.452 |
 
 No crossing stops the buffer or misses a target. The lowest gain of the crossings is
 -1.93 dB at x_ss_hot_bcs, within 0.01 dB of ss_hot, because the gain follows the process
@@ -279,8 +287,9 @@ The chosen row agrees with the schematic run, which has the areas of twelve.
 
 Twelve NMOS fingers give 0.06 dB of margin at ss_hot for 1.7 fF of input capacitance and
 9 uA, and keep the quiescent current at tt inside 150 uA. The PMOS and the replica are
-unchanged. All five corners and every crossing were rerun on the new schematic (the tables
-above).
+unchanged. The figures in this failure note come from the earlier bench with the ideal
+source. All five corners and every crossing were rerun on the new schematic, and again
+when the bench got its rppd stand-ins (the tables above).
 
 ## Side runs
 

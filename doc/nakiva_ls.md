@@ -46,14 +46,16 @@ MP2 are therefore kept narrow (0.3 um) with L of 1 um, and MN1 and MN2 are made 
 enough for a ratio of 3.0 at both crossings. The extra margin covers mismatch, which has
 not been simulated yet.
 
-The output inverters drive 0.5 pF of switch gates in about 2.5 ns at tt. Their PMOS is
+The output inverters were sized on a load of 0.5 pF, which they drive in about 2.5 ns at
+tt. Their PMOS is
 narrower than a balanced inverter would have, and that is what keeps the two outputs
 together. In every flip the rising output leads by one latch transition. On a rising IN,
 for example, LATCHB falls right away through MN1, while LATCH rises only after MP2 has
 turned on, so OUT would rise well before OUTB falls. A weak output PMOS delays the rising
-output and lowers the inverter threshold, which speeds up the falling one. At 2.2 um the
-OUT and OUTB edges of one flip are within 0.1 ns of each other at tt, within 0.4 ns at
-every corner and within 0.5 ns at every crossing.
+output and lowers the inverter threshold, which speeds up the falling one. At 2.2 um and
+0.5 pF the OUT and OUTB edges of one flip were within 0.1 ns of each other at tt. On the
+gates that the lines really drive, which are far lighter, the latch transition shows
+through again and the skew is 0.7 to 1.3 ns at tt (see Design failures).
 
 MN1 and MN2 are the only HV devices at the kit's minimum L. Their gates never go above
 VDDL, so the gate-rating rule of the process specification (HV-NMOS and HV-PMOS sections)
@@ -64,16 +66,33 @@ other rail still sees VDD from drain to gate, MN1 and MN2 included, and that thi
 
 ## Testbenches
 
-The cell is netlisted with `make build/xschem/nakiva_ls.spice`, and both decks are run
-through `benches/run_deck.py` from the top of the repository.
+Both decks are run through `benches/run_deck.py` from the top of the repository, after
+`make netlists`, since ls_tb also needs the order cell, the stage and the attenuator.
 
-`benches/blocks/ls_tb.sp` is a transient. A kit sg13g2_buf_1 on a VDDL source of its own
-drives IN from a pulse with 0.2 ns edges, so the VDDL current printed is the cell's alone.
-OUT and OUTB each carry 0.5 pF to VSS. IN rises at 20 ns and falls at 220 ns. Delays run
-from IN at VDDL/2 to the output at VDD/2, and skew is the OUTB edge minus the OUT edge of
-the same flip. Settled levels are read at 215 ns and 395 ns as the distance of each output
-from the rail it should sit at. Idle currents are averaged from 120 to 215 ns (IN high) and from 320 to 395 ns (IN
-low).
+`benches/blocks/ls_tb.sp` is a transient with three shifters, one on each kind of line
+in the chain. One pulse with 0.2 ns edges drives a kit sg13g2_buf_1 for each shifter, the
+buffers on a VDDL source of their own, and each shifter has its own VDD and VDDL sources,
+so the currents printed are each cell's alone. Every output carries 15 fF of cparasitic
+for its route, as the chain estimates it, and the real gates of its line:
+
+| shifter | OUT drives | OUTB drives |
+|---|---|---|
+| r | R1 of a nakiva_order (R2 and R3 held low) | R1B of the same cell |
+| h | H of a nakiva_stage, the gate of MH (40/0.6 um) | nothing in the stage |
+| t | T0 of a nakiva_att, two NMOS of 8/0.6 um | T0B, two PMOS of 16/0.5 um |
+
+The three loads are one chain piece, biased as the stage bench has it. The order cell
+drives the stage, the stage (inputs at 1.65 V through 500 Ohm, IB of 10 uA with 10 MOhm)
+drives the attenuator, whose tap 3 is held on so that its outputs never float, and the
+attenuator's outputs carry 1 pF of cparasitic for the next stage's gates. When IN rises,
+r goes from 0 to 1, h from 0 to 1, and tap 0 turns on beside tap 3.
+
+IN rises at 20 ns and falls at 220 ns. Delays run from IN at VDDL/2 to the output at
+VDD/2, and skew is the OUTB edge minus the OUT edge of the same flip. Settled levels are
+read at 215 ns and 395 ns as the distance of each output from the rail it should sit at.
+Idle currents are averaged from 120 to 215 ns (IN high) and from 320 to 395 ns (IN low).
+Every figure carries the shifter's letter in front (r_skew_in_rise_ns, for example). A
+measure that fails prints a line starting with "error", which makes the runner fail.
 
 `benches/blocks/ls_fight.sp` is an operating point with IN held at VDDL and then at VSS.
 Two ideal sources hold LATCHB and LATCH through their flattened names (`xls.latchb`,
@@ -82,12 +101,13 @@ the pull-down and of the opposing PMOS (the PSP `ids` of each device) and their 
 
 ## Schematic figures
 
-Every figure here comes from the schematic netlist, with no layout parasitics. Both decks
-ran at the five corners and once at each crossing that the specification's ranges allow,
-all in one set, from the top of the repository after `make build/xschem/nakiva_ls.spice`:
+Every figure here comes from the schematic netlists (shifter, order cell, stage and
+attenuator), with no layout parasitics. ls_tb ran at the five corners and once at each
+crossing that the specification's ranges allow, from the top of the repository after
+`make netlists`:
 
 ```
-python3 benches/run_deck.py benches/blocks/ls_tb.sp --folder /tmp/nakiva-cross/ls_tb/RUN OPTIONS
+python3 benches/run_deck.py benches/blocks/ls_tb.sp --folder /tmp/nakiva-order/ls_tb/RUN OPTIONS
 python3 benches/run_deck.py benches/blocks/ls_fight.sp --folder /tmp/nakiva-cross/ls_fight/RUN OPTIONS
 ```
 
@@ -111,72 +131,84 @@ python3 benches/run_deck.py benches/blocks/ls_fight.sp --folder /tmp/nakiva-cros
 
 The sf and fs runs take high VDD with low VDDL, the hard case for the fight (design review
 of the plan, DR2). We also ran them at 3.0 V, where the output inverters are weakest and
-the delays longest. The cell has no resistor or capacitor of the kit, so the passive
-corner does not change any figure (x_ss_cold_bcs prints what ss_cold prints). The
-x_ss_cold_hv and x_sf_cold rows are the two DR2 crossings that were run before as
-cross_ss and cross_sf, and they print the same figures.
+the delays longest. The shifter has no resistor or capacitor of the kit, but its loads do,
+so the passive corner moves the delays by up to 0.04 ns (x_ss_cold_bcs against ss_cold).
+ls_fight is an operating point, so its load does not enter. Its figures below come from
+the earlier set of runs, and the five corners and the two DR2 crossings (x_ss_cold_hv,
+x_sf_cold) were run again on the present netlist in /tmp/nakiva-order/ls_fight/RUN and
+printed the same figures.
 
 The cell's own targets are a delay of at most 10 ns at every corner and crossing, a skew
 of at most 1 ns at tt, settled outputs within 10 mV of the rails, an idle current of at
-most 10 nA from each supply at tt, and a pull-down ratio of at least 2 at every run. Every
-run meets them.
+most 10 nA from each supply at tt, and a pull-down ratio of at least 2 at every run. The
+skew target is missed at tt on the h line (1.27 ns), see Design failures. Every other
+target is met at every run.
 
-Delays and skew from ls_tb (ns):
+Delays and skew from ls_tb (ns). The delay columns are the longest of the four delays of
+each shifter, and the skew columns give IN rise and IN fall.
 
-| run | IN rise to OUT | IN rise to OUTB | IN fall to OUT | IN fall to OUTB | skew, IN rise | skew, IN fall |
+| run | delay r | delay h | delay t | skew r | skew h | skew t |
 |---|---|---|---|---|---|---|
-| tt | 2.38 | 2.46 | 2.50 | 2.41 | 0.08 | 0.09 |
-| ss_cold | 2.89 | 2.61 | 2.67 | 2.94 | -0.28 | -0.27 |
-| ss_hot | 3.59 | 3.73 | 3.79 | 3.64 | 0.14 | 0.15 |
-| ff_cold | 1.59 | 1.62 | 1.65 | 1.62 | 0.03 | 0.04 |
-| ff_hot | 2.06 | 2.40 | 2.43 | 2.08 | 0.34 | 0.35 |
-| x_ss_cold_hv | 2.63 | 2.38 | 2.43 | 2.68 | -0.25 | -0.25 |
-| x_ff_hot_lv | 2.42 | 2.82 | 2.86 | 2.45 | 0.40 | 0.42 |
-| x_ss_cold_bcs | 2.89 | 2.61 | 2.67 | 2.94 | -0.28 | -0.27 |
-| x_ss_hot_bcs | 3.59 | 3.73 | 3.79 | 3.64 | 0.14 | 0.15 |
-| x_ff_cold_wcs | 1.59 | 1.62 | 1.65 | 1.62 | 0.03 | 0.04 |
-| x_ff_hot_wcs | 2.06 | 2.40 | 2.43 | 2.08 | 0.34 | 0.35 |
-| x_sf_cold | 2.01 | 2.09 | 2.13 | 2.05 | 0.08 | 0.08 |
-| x_sf_hot | 2.53 | 2.95 | 2.99 | 2.57 | 0.42 | 0.42 |
-| x_fs_cold | 2.20 | 1.95 | 2.00 | 2.24 | -0.25 | -0.24 |
-| x_fs_hot | 2.77 | 2.80 | 2.86 | 2.81 | 0.04 | 0.05 |
-| x_sf_cold_lv | 2.25 | 2.30 | 2.34 | 2.29 | 0.05 | 0.05 |
-| x_sf_hot_lv | 2.85 | 3.34 | 3.39 | 2.89 | 0.49 | 0.50 |
-| x_fs_cold_lv | 2.50 | 2.20 | 2.25 | 2.55 | -0.30 | -0.29 |
-| x_fs_hot_lv | 3.16 | 3.24 | 3.30 | 3.21 | 0.08 | 0.09 |
+| tt | 1.41 | 1.64 | 1.39 | 0.93, 0.84 | 0.71, 1.27 | 0.95, 0.86 |
+| ss_cold | 1.59 | 1.82 | 1.55 | 0.87, 0.76 | 0.65, 1.22 | 0.90, 0.74 |
+| ss_hot | 2.24 | 2.58 | 2.20 | 1.41, 1.28 | 1.09, 1.89 | 1.44, 1.22 |
+| ff_cold | 0.89 | 1.04 | 0.90 | 0.60, 0.53 | 0.44, 0.83 | 0.61, 0.59 |
+| ff_hot | 1.36 | 1.58 | 1.37 | 0.98, 0.90 | 0.75, 1.31 | 0.99, 0.96 |
+| x_ss_cold_hv | 1.48 | 1.68 | 1.47 | 0.70, 0.60 | 0.50, 1.01 | 0.72, 0.64 |
+| x_ff_hot_lv | 1.61 | 1.88 | 1.58 | 1.21, 1.12 | 0.94, 1.61 | 1.23, 1.12 |
+| x_ss_cold_bcs | 1.57 | 1.82 | 1.55 | 0.88, 0.77 | 0.64, 1.24 | 0.91, 0.78 |
+| x_ss_hot_bcs | 2.23 | 2.58 | 2.19 | 1.41, 1.28 | 1.08, 1.91 | 1.44, 1.27 |
+| x_ff_cold_wcs | 0.90 | 1.04 | 0.90 | 0.60, 0.53 | 0.45, 0.82 | 0.61, 0.56 |
+| x_ff_hot_wcs | 1.37 | 1.58 | 1.36 | 0.98, 0.90 | 0.76, 1.30 | 0.99, 0.92 |
+| x_sf_cold | 1.27 | 1.45 | 1.26 | 0.64, 0.56 | 0.47, 0.90 | 0.65, 0.59 |
+| x_sf_hot | 1.78 | 2.04 | 1.77 | 1.04, 0.94 | 0.79, 1.41 | 1.05, 0.97 |
+| x_fs_cold | 1.17 | 1.34 | 1.18 | 0.64, 0.56 | 0.46, 0.91 | 0.65, 0.62 |
+| x_fs_hot | 1.69 | 1.95 | 1.70 | 1.04, 0.94 | 0.78, 1.42 | 1.05, 1.00 |
+| x_sf_cold_lv | 1.36 | 1.57 | 1.33 | 0.79, 0.70 | 0.59, 1.09 | 0.81, 0.68 |
+| x_sf_hot_lv | 1.97 | 2.27 | 1.94 | 1.29, 1.18 | 1.00, 1.71 | 1.31, 1.13 |
+| x_fs_cold_lv | 1.31 | 1.52 | 1.30 | 0.80, 0.70 | 0.58, 1.12 | 0.82, 0.72 |
+| x_fs_hot_lv | 1.94 | 2.24 | 1.91 | 1.30, 1.18 | 1.00, 1.75 | 1.33, 1.18 |
 
-The longest delay is 3.79 ns at ss_hot and the largest skew 0.50 ns at x_sf_hot_lv. The
-skew of the crossings stays far below the 4 ns that the stages' switch order allows
-(architecture, section Budgets).
+The longest delay is 2.58 ns, IN fall to OUT on the h line at ss_hot and x_ss_hot_bcs.
+The rising output leads at every run, and the largest skew is 1.91 ns on the h line at
+x_ss_hot_bcs, where MH's gate loads OUT and OUTB has only its route. That stays below the
+4 ns that the stages' switch order allows (architecture, section Budgets). In the order
+cell the skew helps, because SG follows RB on a falling R (nakiva_order, section Results).
 
-Settled levels and idle currents from ls_tb. The rail column is the largest of the four
-printed distances (out_high_mv, outb_low_mv, out_low_mv, outb_high_mv).
+Settled levels and idle currents from ls_tb. The rail column is the largest of the twelve
+printed distances, and each current column the largest of the three shifters, with its
+sign.
 
 | run | farthest from rail (mV) | IDD, IN high (nA) | IDD, IN low (nA) | IDDL, IN high (nA) | IDDL, IN low (nA) |
 |---|---|---|---|---|---|
-| tt | 4.8e-07 | 0.0011 | 0.0011 | 0.045 | 0.027 |
-| ss_cold | 2.5e-09 | 1.4e-05 | 1.4e-05 | 2.4e-05 | 0.0023 |
-| ss_hot | 3.6e-06 | 0.0068 | 0.0068 | 0.056 | 0.015 |
-| ff_cold | 2.6e-06 | 0.0044 | 0.0044 | 0.021 | 0.049 |
-| ff_hot | 4.8e-05 | 0.16 | 0.16 | 4.3 | 0.96 |
-| x_ss_cold_hv | 3.4e-09 | 2.1e-05 | 2.1e-05 | 2.4e-05 | 0.0023 |
-| x_ff_hot_lv | 3.6e-05 | 0.11 | 0.11 | 4.3 | 0.96 |
-| x_ss_cold_bcs | 2.5e-09 | 1.4e-05 | 1.4e-05 | 2.4e-05 | 0.0023 |
-| x_ss_hot_bcs | 3.6e-06 | 0.0068 | 0.0068 | 0.056 | 0.015 |
-| x_ff_cold_wcs | 2.6e-06 | 0.0044 | 0.0044 | 0.021 | 0.049 |
-| x_ff_hot_wcs | 4.8e-05 | 0.16 | 0.16 | 4.3 | 0.96 |
-| x_sf_cold | 5.7e-07 | 0.00088 | 0.00088 | 0.0038 | 0.013 |
-| x_sf_hot | 2.6e-05 | 0.035 | 0.035 | 1.4 | 0.067 |
-| x_fs_cold | 9.7e-09 | 3.3e-05 | 3.3e-05 | 0.00014 | 0.005 |
-| x_fs_hot | 6e-06 | 0.054 | 0.054 | 0.17 | 0.33 |
-| x_sf_cold_lv | 1.2e-07 | 0.00018 | 0.00018 | 0.0038 | 0.013 |
-| x_sf_hot_lv | 2e-05 | 0.025 | 0.025 | 1.4 | 0.067 |
-| x_fs_cold_lv | 2.9e-09 | 1.7e-05 | 1.7e-05 | 0.00014 | 0.005 |
-| x_fs_hot_lv | 5.4e-06 | 0.042 | 0.042 | 0.17 | 0.33 |
+| tt | 9.1e-05 | 0.05 | -0.24 | 0.045 | 0.027 |
+| ss_cold | 6.5e-05 | 0.11 | -0.17 | 2.4e-05 | 0.0023 |
+| ss_hot | 0.00014 | 0.18 | -0.11 | 0.056 | 0.015 |
+| ff_cold | 5.9e-05 | -0.05 | -0.29 | 0.021 | 0.049 |
+| ff_hot | 0.00015 | 0.16 | 0.16 | 4.3 | 0.96 |
+| x_ss_cold_hv | 0.00012 | 0.037 | -0.34 | 2.4e-05 | 0.0023 |
+| x_ff_hot_lv | 9.1e-05 | 0.18 | 0.11 | 4.3 | 0.96 |
+| x_ss_cold_bcs | 3.4e-05 | 0.047 | -0.13 | 2.4e-05 | 0.0023 |
+| x_ss_hot_bcs | 5.8e-05 | 0.1 | -0.1 | 0.056 | 0.015 |
+| x_ff_cold_wcs | 0.00012 | 0.011 | -0.41 | 0.021 | 0.049 |
+| x_ff_hot_wcs | 0.00023 | 0.2 | -0.24 | 4.3 | 0.96 |
+| x_sf_cold | 8.6e-05 | -0.021 | -0.31 | 0.0038 | 0.013 |
+| x_sf_hot | 0.00016 | 0.042 | -0.26 | 1.4 | 0.067 |
+| x_fs_cold | 9.6e-05 | 0.0012 | -0.36 | 0.00014 | 0.005 |
+| x_fs_hot | 0.00016 | 0.087 | -0.3 | 0.17 | 0.33 |
+| x_sf_cold_lv | 4.5e-05 | 0.06 | -0.15 | 0.0038 | 0.013 |
+| x_sf_hot_lv | 7.8e-05 | 0.14 | -0.088 | 1.4 | 0.067 |
+| x_fs_cold_lv | 5.6e-05 | 0.078 | -0.19 | 0.00014 | 0.005 |
+| x_fs_hot_lv | 8.7e-05 | 0.18 | -0.12 | 0.17 | 0.33 |
 
 The largest idle current is at ff_hot, 4.3 nA from VDDL with IN high. It is leakage of MLP,
 the only device on VDDL, which is off then. The twenty cells together draw about 86 nA from
-VDDL there.
+VDDL there. The r and h shifters draw from VDD what the cell drew alone before, at most 0.16 nA.
+The VDD current of the t shifter takes either sign, down to -0.41 nA at x_ff_cold_wcs,
+and it decays through each window. At tt it goes from -0.50 nA at 320 ns to -0.09 nA at
+395 ns (a copy of the deck that writes i(vddt), run with the tt options in
+/tmp/nakiva-order/ls_idd/tt). It is charge still moving through the tap gates while the
+attenuator settles, not leakage, and it stays far inside the 10 nA target.
 
 Pull-down against the opposing PMOS from ls_fight. The two sides are drawn alike, so they
 print the same currents.
@@ -203,15 +235,25 @@ print the same currents.
 | x_fs_cold_lv | 198.2 | 29.3 | 6.76 | 198.2 | 29.3 | 6.76 |
 | x_fs_hot_lv | 148.8 | 19.4 | 7.67 | 148.8 | 19.4 | 7.67 |
 
-The least ratio is 3.01 at x_sf_cold and 3.04 at x_ss_cold_hv, and the cell flips both
-ways in 2.0 to 2.7 ns at both. fs is easier than sf because its NMOS is the fast one.
+The least ratio is 3.01 at x_sf_cold and 3.04 at x_ss_cold_hv, and on the real loads the
+cell flips both ways in 0.54 to 1.68 ns at both. fs is easier than sf because its NMOS is the fast one.
 At 3.0 V the PMOS fights with less current, so every _lv run has a higher ratio than its
 3.6 V twin.
+
+## Design failures
+
+**Skew on the real loads.** The output inverters were sized with 0.5 pF on each output,
+where their own delay hid the extra latch transition and the skew was 0.08 ns at tt. On
+the gates that the lines drive, the rising output leads by 0.71 to 1.27 ns at tt. The h
+line carries MH on OUT and only its route on OUTB, and it misses the 1 ns target on IN
+fall (1.27 ns at tt, in /tmp/nakiva-order/ls_tb/tt). The cell has not been changed yet,
+so this stays a miss. The cure is to size the output inverters again for the loads
+above, or to give the h line's OUTB a load like MH's gate.
 
 ## Not yet covered
 
 Mismatch, layout parasitics and power-up have not been simulated. With
 VDD up and VDDL still down, both pull-downs are off and the latch keeps whatever state it
 came up in. We expect OUT and OUTB to come up complementary and the first valid IN to set
-them, but no run shows it yet. The bench loads each output with 0.5 pF, while the load
-that a given CTL line really sees depends on the block it drives.
+them, but no run shows it yet. The loads in ls_tb are schematics with the chain's route
+estimates, so the extracted wires of the stage's H line are not in them.
