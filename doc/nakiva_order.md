@@ -56,7 +56,10 @@ complement moves, and over the last 5 ns of the record. Every output of the movi
 must cross VDD/2 exactly once between 10 ns before its R edge and the next level window,
 and in the right direction, or the script fails. It also fails on a missing or garbled
 record and on an R line that does not rise once and then fall once. `tests/test_order.py`
-holds it to made-up records with known answers.
+holds it to made-up records with known answers. On a copy of the cell with the GS3 and GB3
+pins swapped (the patch of the order_line3_swapped fault, netlisted outside the
+repository and passed with `--netlist nakiva_order=...`) the script stopped at tt with
+"GS3 rises at 151.48 ns, where it should fall" (`/tmp/nakiva-order/fault/tt`).
 
 | figure | meaning |
 |---|---|
