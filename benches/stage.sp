@@ -42,8 +42,8 @@ xdut VDD 0 INP INN OUTP OUTN IBS H SG1 SG2 SG3 GS1 GS2 GS3 GB1 GB2 GB3 nakiva_st
 
 * next block: the attenuator at tap 0, its outputs loaded with 1 pF as the next stage's gates
 xatt VDD 0 OUTP OUTN ATTP ATTN IBA T0 T0B TOFF TON TOFF TON TOFF TON nakiva_att
-catp ATTP 0 1p
-catn ATTN 0 1p
+xcatp ATTP 0 cparasitic c=1p
+xcatn ATTN 0 cparasitic c=1p
 
 .option method=gear reltol=1e-4
 

@@ -267,7 +267,7 @@ vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] [expr {$YN + ($nrows - 1) * $RN + 8.
 # and side N's in the right half, each the point mirror of the other, so the groups of both
 # sides together share their centroid with the leg; each group stays in a compact block
 # because its drain node carries the output's signal when the group is steered in.
-set YP 117.0
+set YP 120.6
 set PP 10.0
 set pcols 28
 set prows 6
@@ -520,9 +520,10 @@ proc strack_y {net} {
   return [expr {$YS + 0.5 + 0.6 * [lsearch $stracks $net]}]
 }
 set ysteer [expr {$YS + 5.8}]
+# gate lines at twice the track pitch, so that a switching line kicks its quiet neighbour less
 proc sgate_y {net} {
   global ysteer sgates
-  return [expr {$ysteer + 4.0 + 0.6 * [lsearch $sgates $net]}]
+  return [expr {$ysteer + 4.0 + 1.2 * [lsearch $sgates $net]}]
 }
 proc steer_device {name x w l drain gate source} {
   global ysteer sreach
@@ -631,15 +632,15 @@ foreach {name x nf gate drain} {
     }
   }
   dict set mspan $drain $xs
-  set yg [expr {$ysg + 0.6 * [lsearch $mgates $gate]}]
+  set yg [expr {$ysg + 1.2 * [lsearch $mgates $gate]}]
   set xg [expr {$x + [strip_x p 0.5 1]}]
   vwire m1 $xg [expr {$yms + 11.0}] $yg
   via 1 $xg $yg
 }
-foreach net $mgates { hwire m2 0.0 202.0 [expr {$ysg + 0.6 * [lsearch $mgates $net]}] }
+foreach net $mgates { hwire m2 0.0 202.0 [expr {$ysg + 1.2 * [lsearch $mgates $net]}] }
 
 # n-well and its ring
-set well_top [expr {$ysg + 2.6}]
+set well_top [expr {$ysg + 4.0}]
 rect nwell [expr {$XA - 12.0}] [expr {$ring_top + 1.5}] [expr {$pright + 4.0}] [expr {$well_top + 0.5}]
 ring nsd nsc [expr {$XA - 11.5}] [expr {$ring_top + 2.0}] [expr {$pright + 3.5}] $well_top
 
@@ -723,7 +724,7 @@ foreach {name y} [list INP [expr {$ycore + 31.5}] INN [expr {$ycore + 32.1}] IB 
 }
 foreach name $sgates { pin $name m2 0.0 [expr {[sgate_y $name] - 0.15}] 1.0 [expr {[sgate_y $name] + 0.15}] }
 foreach name $mgates {
-  set y [expr {$ysg + 0.6 * [lsearch $mgates $name]}]
+  set y [expr {$ysg + 1.2 * [lsearch $mgates $name]}]
   pin $name m2 0.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
 }
 pin OUTP m3 [expr {$XOUTP - 0.15}] [expr {[ctrack_y OUTP] - 0.15}] [expr {$XOUTP + 0.15}] [expr {[ctrack_y OUTP] + 0.85}]

@@ -96,7 +96,7 @@ sits 0.46 V below VDD and follows the supply and the resistor corner as the outp
 
 ![nakiva_stage layout](nakiva_stage_layout.png)
 
-The cell is 314 um by 201 um (0.063 mm2). `make layout` runs the Magic script, which places
+The cell is 314 um by 205 um (0.064 mm2). `make layout` runs the Magic script, which places
 every device with the kit's generators and writes every wire, and `layout/extblock.py` then
 adds the EXTBlock layer over the rppd bodies, which Magic leaves out of its GDS. The picture
 is made by `make pictures` (`layout/picture.py`, KLayout) from the built GDS. From the
@@ -239,5 +239,9 @@ HD3
   the band. The tracks were first moved apart (+5.8 dB left), then the tails were gathered
   into the middle rows, which took SP and SN from 442 and 610 fF to 136 and 122 fF and the
   rise to 1.1 dB.
+- **Gate lines side by side.** The steering and segment gate lines first ran at the
+  0.6 um track pitch, with 31 to 34 fF between neighbours, and the order cell's bench saw a
+  quiet line kicked by up to 582 mV for about a nanosecond when its neighbour switched
+  (its note). They now run at 1.2 um, which leaves 10 to 11 fF between neighbours.
 - **Dummy on a strap.** The last RS_small dummy first reached VSS on Metal1 straight down,
   through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
