@@ -25,40 +25,40 @@ T {String, 8 units a half} -400 470 0 0 0.2 0.2 {}
 T {Tap switches, one-hot} -400 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -500 0 0 {name=MIB1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 -530 2 0 {name=l1 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -420 -500 0 0 {name=l2 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -380 -530 2 0 {name=l1 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} -420 -500 0 0 {name=l2 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} -380 -470 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 -500 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {2.5 uA units, gm/ID near 8} -400 -580 0 0 0.2 0.2 {}
+T {2.5 uA units, gm/ID near 8, lower half of the IB diode} -400 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -250 -500 0 0 {name=MIB2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -230 -530 2 0 {name=l5 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -270 -500 0 0 {name=l6 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -230 -530 2 0 {name=l5 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} -270 -500 0 0 {name=l6 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} -230 -470 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -230 -500 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 -500 0 0 {name=MIB3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -80 -530 2 0 {name=l9 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -120 -500 0 0 {name=l10 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -80 -530 2 0 {name=l9 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} -120 -500 0 0 {name=l10 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} -80 -470 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 -500 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 -500 0 0 {name=MIB4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 70 -530 2 0 {name=l13 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 30 -500 0 0 {name=l14 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 70 -530 2 0 {name=l13 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 30 -500 0 0 {name=l14 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} 70 -470 2 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 70 -500 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -500 0 0 {name=MREF l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -530 2 0 {name=l17 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 480 -500 0 0 {name=l18 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 520 -530 2 0 {name=l17 sig_type=std_logic lab=ref_cas}
+C {lab_pin.sym} 480 -500 0 0 {name=l18 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} 520 -470 2 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -500 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {one unit, PMOS reference current} 560 -520 0 0 0.2 0.2 {}
+T {one unit, PMOS reference current, cascoded by MREFC} 560 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -500 0 0 {name=MSINK l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -530 2 0 {name=l21 sig_type=std_logic lab=gate_bias}
-C {lab_pin.sym} 980 -500 0 0 {name=l22 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 980 -500 0 0 {name=l22 sig_type=std_logic lab=ib_low}
 C {lab_pin.sym} 1020 -470 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -500 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {one unit, level-shift current} 1060 -520 0 0 0.2 0.2 {}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 980 -350 0 0 {name=l30 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1020 -320 2 0 {name=l31 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1020 -350 2 0 {name=l32 sig_type=std_logic lab=VDD}
 T {two units, 5 uA into the replica} 1060 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -350 0 0 {name=MPAIR l=1u w=14.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.066p ad=5.066p ps=30.48u pd=30.48u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -350 0 0 {name=MPAIR l=1u w=14.36u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.882p ad=4.882p ps=29.4u pd=29.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -380 2 0 {name=l33 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1480 -350 0 0 {name=l34 sig_type=std_logic lab=replica}
@@ -90,17 +90,17 @@ C {lab_pin.sym} 2080 -350 0 0 {name=l38 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 2120 -320 2 0 {name=l39 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 2120 -350 2 0 {name=l40 sig_type=std_logic lab=replica}
 T {follower's current density, takes one VSG off the replica} 2160 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -200 0 0 {name=RH1 w=0.5e-6 l=134e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -200 0 0 {name=RH1 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -230 2 0 {name=l41 sig_type=std_logic lab=headroom}
 C {lab_pin.sym} 1500 -170 2 0 {name=l42 sig_type=std_logic lab=headroom1}
-T {tail headroom from 2.7 uA in rppd, length sets 1.65 V at tt} 2100 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 -200 0 0 {name=RH2 w=0.5e-6 l=134e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tail headroom from 2.5 uA in rppd, length sets 1.65 V at tt} 2100 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 -200 0 0 {name=RH2 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1650 -230 2 0 {name=l43 sig_type=std_logic lab=headroom1}
 C {lab_pin.sym} 1650 -170 2 0 {name=l44 sig_type=std_logic lab=headroom2}
-C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RH3 w=0.5e-6 l=134e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RH3 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -230 2 0 {name=l45 sig_type=std_logic lab=headroom2}
 C {lab_pin.sym} 1800 -170 2 0 {name=l46 sig_type=std_logic lab=headroom3}
-C {sg13g2_pr/rppd.sym} 1950 -200 0 0 {name=RH4 w=0.5e-6 l=134e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1950 -200 0 0 {name=RH4 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1950 -230 2 0 {name=l47 sig_type=std_logic lab=headroom3}
 C {lab_pin.sym} 1950 -170 2 0 {name=l48 sig_type=std_logic lab=triode}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -80 0 0 {name=MTRIODE l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -146,13 +146,13 @@ C {lab_pin.sym} -420 320 0 0 {name=l70 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} -380 350 2 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 320 2 0 {name=l72 sig_type=std_logic lab=tap0_p}
 T {35 uA at gm/ID 6.3 (7.3 at ff_cold) for HD3, n-well on the source} -340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MSP l=4u w=133u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=45.22p ad=45.22p ps=266.68u pd=266.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MSP l=4u w=138.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=46.95p ad=46.95p ps=276.9u pd=276.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 290 2 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 320 0 0 {name=l74 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 120 350 2 0 {name=l75 sig_type=std_logic lab=tap0_p}
 C {lab_pin.sym} 120 320 2 0 {name=l76 sig_type=std_logic lab=VDD}
-T {35 uA, 13.3 units because its VSD is 0.7 V above the reference} 160 300 0 0 0.2 0.2 {}
+T {35 uA, 13.8 units because its VSD is 0.7 V above the reference} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=CNP model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 600 290 2 0 {name=l77 sig_type=std_logic lab=tap0_p}
 C {lab_pin.sym} 600 350 2 0 {name=l78 sig_type=std_logic lab=VSS}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 1280 320 0 0 {name=l96 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1320 350 2 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 320 2 0 {name=l98 sig_type=std_logic lab=tap0_n}
 T {35 uA at gm/ID 6.3 (7.3 at ff_cold) for HD3, n-well on the source} 1360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 320 0 0 {name=MSN l=4u w=133u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=45.22p ad=45.22p ps=266.68u pd=266.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 320 0 0 {name=MSN l=4u w=138.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=46.95p ad=46.95p ps=276.9u pd=276.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 290 2 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 320 0 0 {name=l100 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1820 350 2 0 {name=l101 sig_type=std_logic lab=tap0_n}
 C {lab_pin.sym} 1820 320 2 0 {name=l102 sig_type=std_logic lab=VDD}
-T {35 uA, 13.3 units because its VSD is 0.7 V above the reference} 1860 300 0 0 0.2 0.2 {}
+T {35 uA, 13.8 units because its VSD is 0.7 V above the reference} 1860 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 320 0 0 {name=CNN model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2300 290 2 0 {name=l103 sig_type=std_logic lab=tap0_n}
 C {lab_pin.sym} 2300 350 2 0 {name=l104 sig_type=std_logic lab=VSS}
@@ -334,25 +334,25 @@ C {lab_pin.sym} 870 1050 2 0 {name=l186 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 900 0 0 {name=MT3NP l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 870 2 0 {name=l187 sig_type=std_logic lab=tap3_p}
-C {lab_pin.sym} 1080 900 0 0 {name=l188 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1080 900 0 0 {name=l188 sig_type=std_logic lab=tap3_sel}
 C {lab_pin.sym} 1120 930 2 0 {name=l189 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1120 900 2 0 {name=l190 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1050 0 0 {name=MT3PP l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 1020 2 0 {name=l191 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1080 1050 0 0 {name=l192 sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 1080 1050 0 0 {name=l192 sig_type=std_logic lab=tap3_selb}
 C {lab_pin.sym} 1120 1080 2 0 {name=l193 sig_type=std_logic lab=tap3_p}
 C {lab_pin.sym} 1120 1050 2 0 {name=l194 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 900 0 0 {name=MT3NN l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1370 870 2 0 {name=l195 sig_type=std_logic lab=tap3_n}
-C {lab_pin.sym} 1330 900 0 0 {name=l196 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1330 900 0 0 {name=l196 sig_type=std_logic lab=tap3_sel}
 C {lab_pin.sym} 1370 930 2 0 {name=l197 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1370 900 2 0 {name=l198 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 1050 0 0 {name=MT3PN l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1370 1020 2 0 {name=l199 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1330 1050 0 0 {name=l200 sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 1330 1050 0 0 {name=l200 sig_type=std_logic lab=tap3_selb}
 C {lab_pin.sym} 1370 1080 2 0 {name=l201 sig_type=std_logic lab=tap3_n}
 C {lab_pin.sym} 1370 1050 2 0 {name=l202 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 1800 900 0 0 {name=COP model=cparasitic C=10f spiceprefix=X}
@@ -381,3 +381,142 @@ C {lab_pin.sym} 2400 1180 2 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2400 1300 0 0 {name=CT3N model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2400 1270 2 0 {name=l217 sig_type=std_logic lab=tap3_n}
 C {lab_pin.sym} 2400 1330 2 0 {name=l218 sig_type=std_logic lab=VSS}
+T {Default tap 3 while no other tap is selected} -400 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 1600 0 0 {name=MSEL1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 1570 2 0 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -420 1600 0 0 {name=l220 sig_type=std_logic lab=T3B}
+C {lab_pin.sym} -380 1630 2 0 {name=l221 sig_type=std_logic lab=tap3_sel}
+C {lab_pin.sym} -380 1600 2 0 {name=l222 sig_type=std_logic lab=VDD}
+T {T3 selects tap 3 outright} -340 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 1600 0 0 {name=MSEL2P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -80 1570 2 0 {name=l223 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 1600 0 0 {name=l224 sig_type=std_logic lab=T0}
+C {lab_pin.sym} -80 1630 2 0 {name=l225 sig_type=std_logic lab=sel_p1}
+C {lab_pin.sym} -80 1600 2 0 {name=l226 sig_type=std_logic lab=VDD}
+T {no other tap: pulls up through the stack} -40 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=MSEL3P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1570 2 0 {name=l227 sig_type=std_logic lab=sel_p1}
+C {lab_pin.sym} 180 1600 0 0 {name=l228 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 220 1630 2 0 {name=l229 sig_type=std_logic lab=sel_p2}
+C {lab_pin.sym} 220 1600 2 0 {name=l230 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1600 0 0 {name=MSEL4P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 1570 2 0 {name=l231 sig_type=std_logic lab=sel_p2}
+C {lab_pin.sym} 480 1600 0 0 {name=l232 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 520 1630 2 0 {name=l233 sig_type=std_logic lab=tap3_sel}
+C {lab_pin.sym} 520 1600 2 0 {name=l234 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 1800 0 0 {name=MSEL1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 1770 2 0 {name=l235 sig_type=std_logic lab=tap3_sel}
+C {lab_pin.sym} -420 1800 0 0 {name=l236 sig_type=std_logic lab=T3B}
+C {lab_pin.sym} -380 1830 2 0 {name=l237 sig_type=std_logic lab=sel_n}
+C {lab_pin.sym} -380 1800 2 0 {name=l238 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1800 0 0 {name=MSEL2N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -80 1770 2 0 {name=l239 sig_type=std_logic lab=sel_n}
+C {lab_pin.sym} -120 1800 0 0 {name=l240 sig_type=std_logic lab=T0}
+C {lab_pin.sym} -80 1830 2 0 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 1800 2 0 {name=l242 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MSEL3N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1770 2 0 {name=l243 sig_type=std_logic lab=sel_n}
+C {lab_pin.sym} 180 1800 0 0 {name=l244 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 220 1830 2 0 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1800 2 0 {name=l246 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1800 0 0 {name=MSEL4N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 1770 2 0 {name=l247 sig_type=std_logic lab=sel_n}
+C {lab_pin.sym} 480 1800 0 0 {name=l248 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 520 1830 2 0 {name=l249 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1800 2 0 {name=l250 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1600 0 0 {name=MSELB1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 1570 2 0 {name=l251 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 1600 0 0 {name=l252 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 920 1630 2 0 {name=l253 sig_type=std_logic lab=selb_p}
+C {lab_pin.sym} 920 1600 2 0 {name=l254 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=MSELB2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 1570 2 0 {name=l255 sig_type=std_logic lab=selb_p}
+C {lab_pin.sym} 1180 1600 0 0 {name=l256 sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 1220 1630 2 0 {name=l257 sig_type=std_logic lab=tap3_selb}
+C {lab_pin.sym} 1220 1600 2 0 {name=l258 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1600 0 0 {name=MSELB3P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 1570 2 0 {name=l259 sig_type=std_logic lab=selb_p}
+C {lab_pin.sym} 1480 1600 0 0 {name=l260 sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 1520 1630 2 0 {name=l261 sig_type=std_logic lab=tap3_selb}
+C {lab_pin.sym} 1520 1600 2 0 {name=l262 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1600 0 0 {name=MSELB4P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 1570 2 0 {name=l263 sig_type=std_logic lab=selb_p}
+C {lab_pin.sym} 1780 1600 0 0 {name=l264 sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 1820 1630 2 0 {name=l265 sig_type=std_logic lab=tap3_selb}
+C {lab_pin.sym} 1820 1600 2 0 {name=l266 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1800 0 0 {name=MSELB1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 1770 2 0 {name=l267 sig_type=std_logic lab=tap3_selb}
+C {lab_pin.sym} 880 1800 0 0 {name=l268 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 920 1830 2 0 {name=l269 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1800 2 0 {name=l270 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MSELB2N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 1770 2 0 {name=l271 sig_type=std_logic lab=tap3_selb}
+C {lab_pin.sym} 1180 1800 0 0 {name=l272 sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 1220 1830 2 0 {name=l273 sig_type=std_logic lab=selb_n1}
+C {lab_pin.sym} 1220 1800 2 0 {name=l274 sig_type=std_logic lab=VSS}
+T {no other tap: pulls down through the stack} 1260 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1800 0 0 {name=MSELB3N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 1770 2 0 {name=l275 sig_type=std_logic lab=selb_n1}
+C {lab_pin.sym} 1480 1800 0 0 {name=l276 sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 1520 1830 2 0 {name=l277 sig_type=std_logic lab=selb_n2}
+C {lab_pin.sym} 1520 1800 2 0 {name=l278 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MSELB4N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 1770 2 0 {name=l279 sig_type=std_logic lab=selb_n2}
+C {lab_pin.sym} 1780 1800 0 0 {name=l280 sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 1820 1830 2 0 {name=l281 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1800 2 0 {name=l282 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 1700 0 0 {name=CSEL model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2200 1670 2 0 {name=l283 sig_type=std_logic lab=tap3_sel}
+C {lab_pin.sym} 2200 1730 2 0 {name=l284 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 1700 0 0 {name=CSELB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2500 1670 2 0 {name=l285 sig_type=std_logic lab=tap3_selb}
+C {lab_pin.sym} 2500 1730 2 0 {name=l286 sig_type=std_logic lab=VSS}
+T {gate wire to both sides} 2240 1690 0 0 0.2 0.2 {}
+T {upper half of the IB diode, one unit each, gate of the cascode} 100 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -700 0 0 {name=MIBC1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 -730 2 0 {name=l300 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 80 -700 0 0 {name=l301 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 120 -670 2 0 {name=l302 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 120 -700 2 0 {name=l303 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 -700 0 0 {name=MIBC2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 270 -730 2 0 {name=l304 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 230 -700 0 0 {name=l305 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 270 -670 2 0 {name=l306 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 270 -700 2 0 {name=l307 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -700 0 0 {name=MIBC3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 -730 2 0 {name=l308 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 380 -700 0 0 {name=l309 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 420 -670 2 0 {name=l310 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 420 -700 2 0 {name=l311 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 -700 0 0 {name=MIBC4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 570 -730 2 0 {name=l312 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 530 -700 0 0 {name=l313 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 570 -670 2 0 {name=l314 sig_type=std_logic lab=ib_low}
+C {lab_pin.sym} 570 -700 2 0 {name=l315 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=MREFC l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 -730 2 0 {name=l316 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 780 -700 0 0 {name=l317 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 820 -670 2 0 {name=l318 sig_type=std_logic lab=ref_cas}
+C {lab_pin.sym} 820 -700 2 0 {name=l319 sig_type=std_logic lab=VSS}
+T {holds MREF at the diode voltage, so the PMOS currents do not follow VDD} 860 -720 0 0 0.2 0.2 {}

@@ -9,15 +9,16 @@ Vbias vdd_bias 0 {vdd}
 Iib vdd_bias ib 10u
 Rib vdd_bias ib 10meg
 
-* one-hot tap select at 3.3 V levels
+* one-hot tap select at 3.3 V levels; tap -1 selects none, and tap -2 holds every line and
+* its complement low, as the level shifters leave them while VDDL is down
 Vt0 t0 0 {tap == 0 ? vdd : 0}
-Vt0b t0b 0 {tap == 0 ? 0 : vdd}
+Vt0b t0b 0 {tap == 0 || tap == -2 ? 0 : vdd}
 Vt1 t1 0 {tap == 1 ? vdd : 0}
-Vt1b t1b 0 {tap == 1 ? 0 : vdd}
+Vt1b t1b 0 {tap == 1 || tap == -2 ? 0 : vdd}
 Vt2 t2 0 {tap == 2 ? vdd : 0}
-Vt2b t2b 0 {tap == 2 ? 0 : vdd}
+Vt2b t2b 0 {tap == 2 || tap == -2 ? 0 : vdd}
 Vt3 t3 0 {tap == 3 ? vdd : 0}
-Vt3b t3b 0 {tap == 3 ? 0 : vdd}
+Vt3b t3b 0 {tap == 3 || tap == -2 ? 0 : vdd}
 
 * previous stage: common mode VDD - 0.8 V, 54 kOhm a side, amp is Vpp differential
 Vcm cm 0 {vdd - 0.8}
@@ -34,7 +35,7 @@ Cln outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(sp) v(xatt.gate_bias) v(xatt.replica) v(xatt.headroom) v(xatt.triode) i(vdd) @n.xatt.xmfp.nsg13_hv_pmos[gm] @n.xatt.xmfp.nsg13_hv_pmos[ids] @n.xatt.xmfn.nsg13_hv_pmos[gm] @n.xatt.xmfn.nsg13_hv_pmos[ids] @n.xatt.xmpair.nsg13_hv_nmos[ids]
+save v(outp) v(outn) v(inp) v(sp) v(xatt.gate_bias) v(xatt.replica) v(xatt.headroom) v(xatt.triode) v(xatt.mid) i(vdd) @n.xatt.xmfp.nsg13_hv_pmos[gm] @n.xatt.xmfp.nsg13_hv_pmos[ids] @n.xatt.xmfn.nsg13_hv_pmos[gm] @n.xatt.xmfn.nsg13_hv_pmos[ids] @n.xatt.xmpair.nsg13_hv_nmos[ids]
 
 * follower operating point
 op
@@ -133,4 +134,43 @@ foreach k 0 3
   echo "hd3_dbc_tap$k = $&hd3"
   echo "vout_vpp_tap$k = $&vout"
 end
+
+* the default tap: no line selected must give the gain of tap 3
+set tap3_gain = $&ac4.gain_mid
+alterparam tap=-1
+reset
+ac dec 40 100 1g
+let gain = db(v(outp) - v(outn))
+let gain_mid = -999
+meas ac gain_mid find gain at=500k
+let notap_step = gain_mid - $tap3_gain
+echo "gain_db_notap = $&gain_mid"
+echo "step_db_notap_vs_tap3 = $&notap_step"
+
+* each output's distance from the follower level with no tap selected (tap -1) and with
+* every select line low (tap -2), without signal
+alterparam amp=0
+alterparam tap=-1
+reset
+tran 10n 20u
+let away_p = -999
+let away_n = -999
+let from_mid_p = v(outp) - v(xatt.mid)
+let from_mid_n = v(outn) - v(xatt.mid)
+meas tran away_p avg from_mid_p from=15u to=20u
+meas tran away_n avg from_mid_n from=15u to=20u
+let away = max(abs(away_p), abs(away_n)) * 1000
+echo "out_from_mid_mv_notap = $&away"
+
+alterparam tap=-2
+reset
+tran 10n 20u
+let away_p = -999
+let away_n = -999
+let from_mid_p = v(outp) - v(xatt.mid)
+let from_mid_n = v(outn) - v(xatt.mid)
+meas tran away_p avg from_mid_p from=15u to=20u
+meas tran away_n avg from_mid_n from=15u to=20u
+let away = max(abs(away_p), abs(away_n)) * 1000
+echo "out_from_mid_mv_lines_low = $&away"
 .endc
