@@ -76,7 +76,7 @@ C {lab_pin.sym} 980 -350 0 0 {name=l30 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1020 -320 2 0 {name=l31 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1020 -350 2 0 {name=l32 sig_type=std_logic lab=VDD}
 T {two units, 5 uA into the replica} 1060 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -350 0 0 {name=MPAIR l=1u w=14.36u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=4.882p ad=4.882p ps=29.4u pd=29.4u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -350 0 0 {name=MPAIR l=1u w=14.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=5.015p ad=5.015p ps=30.18u pd=30.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -380 2 0 {name=l33 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1480 -350 0 0 {name=l34 sig_type=std_logic lab=replica}
@@ -90,20 +90,20 @@ C {lab_pin.sym} 2080 -350 0 0 {name=l38 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 2120 -320 2 0 {name=l39 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 2120 -350 2 0 {name=l40 sig_type=std_logic lab=replica}
 T {follower's current density, takes one VSG off the replica} 2160 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -200 0 0 {name=RH1 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -200 0 0 {name=RH1 w=0.5e-6 l=134.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -230 2 0 {name=l41 sig_type=std_logic lab=headroom}
 C {lab_pin.sym} 1500 -170 2 0 {name=l42 sig_type=std_logic lab=headroom1}
 T {tail headroom from 2.5 uA in rppd, length sets 1.65 V at tt} 2100 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 -200 0 0 {name=RH2 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1650 -200 0 0 {name=RH2 w=0.5e-6 l=134.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1650 -230 2 0 {name=l43 sig_type=std_logic lab=headroom1}
 C {lab_pin.sym} 1650 -170 2 0 {name=l44 sig_type=std_logic lab=headroom2}
-C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RH3 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RH3 w=0.5e-6 l=134.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -230 2 0 {name=l45 sig_type=std_logic lab=headroom2}
 C {lab_pin.sym} 1800 -170 2 0 {name=l46 sig_type=std_logic lab=headroom3}
-C {sg13g2_pr/rppd.sym} 1950 -200 0 0 {name=RH4 w=0.5e-6 l=143e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1950 -200 0 0 {name=RH4 w=0.5e-6 l=134.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1950 -230 2 0 {name=l47 sig_type=std_logic lab=headroom3}
 C {lab_pin.sym} 1950 -170 2 0 {name=l48 sig_type=std_logic lab=triode}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -80 0 0 {name=MTRIODE l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -80 0 0 {name=MTRIODE l=2.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -110 2 0 {name=l49 sig_type=std_logic lab=triode}
 C {lab_pin.sym} 1480 -80 0 0 {name=l50 sig_type=std_logic lab=replica}
@@ -146,13 +146,13 @@ C {lab_pin.sym} -420 320 0 0 {name=l70 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} -380 350 2 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 320 2 0 {name=l72 sig_type=std_logic lab=tap0_p}
 T {35 uA at gm/ID 6.3 (7.3 at ff_cold) for HD3, n-well on the source} -340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MSP l=4u w=138.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=46.95p ad=46.95p ps=276.9u pd=276.9u
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MSP l=4u w=134.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=45.59p ad=45.59p ps=268.9u pd=268.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 290 2 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 320 0 0 {name=l74 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 120 350 2 0 {name=l75 sig_type=std_logic lab=tap0_p}
 C {lab_pin.sym} 120 320 2 0 {name=l76 sig_type=std_logic lab=VDD}
-T {35 uA, 13.8 units because its VSD is 0.7 V above the reference} 160 300 0 0 0.2 0.2 {}
+T {35 uA, 13.4 units because its VSD is 0.7 V above the reference} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=CNP model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 600 290 2 0 {name=l77 sig_type=std_logic lab=tap0_p}
 C {lab_pin.sym} 600 350 2 0 {name=l78 sig_type=std_logic lab=VSS}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 1280 320 0 0 {name=l96 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1320 350 2 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 320 2 0 {name=l98 sig_type=std_logic lab=tap0_n}
 T {35 uA at gm/ID 6.3 (7.3 at ff_cold) for HD3, n-well on the source} 1360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 320 0 0 {name=MSN l=4u w=138.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=46.95p ad=46.95p ps=276.9u pd=276.9u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 320 0 0 {name=MSN l=4u w=134.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=45.59p ad=45.59p ps=268.9u pd=268.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 290 2 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 320 0 0 {name=l100 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1820 350 2 0 {name=l101 sig_type=std_logic lab=tap0_n}
 C {lab_pin.sym} 1820 320 2 0 {name=l102 sig_type=std_logic lab=VDD}
-T {35 uA, 13.8 units because its VSD is 0.7 V above the reference} 1860 300 0 0 0.2 0.2 {}
+T {35 uA, 13.4 units because its VSD is 0.7 V above the reference} 1860 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 320 0 0 {name=CNN model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2300 290 2 0 {name=l103 sig_type=std_logic lab=tap0_n}
 C {lab_pin.sym} 2300 350 2 0 {name=l104 sig_type=std_logic lab=VSS}

@@ -2,16 +2,13 @@ nakiva_att loaded by nakiva_stage
 .param tap=0
 .option method=gear reltol=1e-4
 
-* supplies, each IB from the bias block's mirror
+* supplies; every IB comes from nakiva_bias fed with IREF as in the chain
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbias vdd_bias 0 {vdd}
-Iib1 vdd_bias ib1 10u
-Rib1 vdd_bias ib1 10meg
-Iib2 vdd_bias ib2 10u
-Rib2 vdd_bias ib2 10meg
-Iib3 vdd_bias ib3 10u
-Rib3 vdd_bias ib3 10meg
+Iref vdd_bias iref 10u
+Rref vdd_bias iref 10meg
+Xbias vdd_bias vss iref vdd_bias ib2 vdd_bias ib1 ib3 vdd_bias nakiva_bias
 
 * tap select of the attenuator under test, the load attenuator stays on tap 0
 Vt0 t0 0 {tap == 0 ? vdd : 0}

@@ -2,12 +2,14 @@ nakiva_att block bench
 .param tap=0 amp=0.94
 .option method=gear reltol=1e-4
 
-* supplies, IB from the bias block's mirror
+* supplies; IB comes from nakiva_bias on a supply of its own, fed with IREF as in the chain,
+* so i(vdd) is the attenuator's current alone and IB is the current that the chain delivers
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbias vdd_bias 0 {vdd}
-Iib vdd_bias ib 10u
-Rib vdd_bias ib 10meg
+Iref vdd_bias iref 10u
+Rref vdd_bias iref 10meg
+Xbias vdd_bias vss iref vdd_bias vdd_bias vdd_bias ib vdd_bias vdd_bias nakiva_bias
 
 * one-hot tap select at 3.3 V levels; tap -1 selects none, and tap -2 holds every line and
 * its complement low, as the level shifters leave them while VDDL is down
