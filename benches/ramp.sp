@@ -32,10 +32,6 @@ bin SIN 0 v = 1.65 - 0.125*pwr(10, (6 - 3*min(27, floor(time/dwell)))/20) * sin(
 rsp SIP INP 500
 rsn SIN INN 500
 
-* The decoder's outputs are all low at the operating point, before its reset acts, so no
-* attenuator tap is on; hold the stage inputs at their level until the transient starts.
-.ic v(xdut.a1p)=1.65 v(xdut.a1n)=1.65 v(xdut.a2p)=1.65 v(xdut.a2n)=1.65
-
 .include $ROOT/benches/solver.inc
 .option method=gear reltol=1e-3
 .tran 5n {28*dwell} 0 20n
