@@ -1,8 +1,8 @@
 * NAKIVA power-up: VDD, then VDDL late, reset held low and released, no initial conditions
 .include $ROOT/spice/nakiva_chain.spice
-.include $ROOT/build/ctl_table.inc
 .param rise=5u vdd_on=1u vddl_on=20u clock_on=40u release=120u stop=200u clock=500n
 .param ctl_start=0
+.param start_state={ctl_start}
 .func bit(mask, k) = floor(mask / pwr(2, k)) - 2 * floor(mask / pwr(2, k + 1))
 
 * supplies through 1 Ohm into the chip's decoupling, with 5 us ramps, VDDL well after VDD
@@ -43,31 +43,27 @@ aout [q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 * follows VDDL, the decoder's own supply.
 vhold HOLD 0 pwl(0 1 {clock_on + 1n} 1 {clock_on + 1.5n} 0)
 
-* DC analyses see MODE at 1 and the transient at 0, so the operating points drive the lines
-* from the decoder's table at the code that REFCODE holds, as the cm bench does.
-vmode MODE 0 dc 1 pwl(0 0 1 0)
-vrefcode REFCODE 0 dc 0
-.func drive(q, mask, k) = v(VDDL) * (v(MODE) * bit(mask, floor(v(REFCODE) + 0.5)) + (1 - v(MODE)) * (v(HOLD) * bit(ctl_start, k) + (1 - v(HOLD)) * q / vddl))
-bd0 D0 0 v = drive(v(DEC0), ctlmask0, 0)
-bd1 D1 0 v = drive(v(DEC1), ctlmask1, 1)
-bd2 D2 0 v = drive(v(DEC2), ctlmask2, 2)
-bd3 D3 0 v = drive(v(DEC3), ctlmask3, 3)
-bd4 D4 0 v = drive(v(DEC4), ctlmask4, 4)
-bd5 D5 0 v = drive(v(DEC5), ctlmask5, 5)
-bd6 D6 0 v = drive(v(DEC6), ctlmask6, 6)
-bd7 D7 0 v = drive(v(DEC7), ctlmask7, 7)
-bd8 D8 0 v = drive(v(DEC8), ctlmask8, 8)
-bd9 D9 0 v = drive(v(DEC9), ctlmask9, 9)
-bd10 D10 0 v = drive(v(DEC10), ctlmask10, 10)
-bd11 D11 0 v = drive(v(DEC11), ctlmask11, 11)
-bd12 D12 0 v = drive(v(DEC12), ctlmask12, 12)
-bd13 D13 0 v = drive(v(DEC13), ctlmask13, 13)
-bd14 D14 0 v = drive(v(DEC14), ctlmask14, 14)
-bd15 D15 0 v = drive(v(DEC15), ctlmask15, 15)
-bd16 D16 0 v = drive(v(DEC16), ctlmask16, 16)
-bd17 D17 0 v = drive(v(DEC17), ctlmask17, 17)
-bd18 D18 0 v = drive(v(DEC18), ctlmask18, 18)
-bd19 D19 0 v = drive(v(DEC19), ctlmask19, 19)
+.func drive(q, k) = v(VDDL) * (v(HOLD) * bit(start_state, k) + (1 - v(HOLD)) * q / vddl)
+bd0 D0 0 v = drive(v(DEC0), 0)
+bd1 D1 0 v = drive(v(DEC1), 1)
+bd2 D2 0 v = drive(v(DEC2), 2)
+bd3 D3 0 v = drive(v(DEC3), 3)
+bd4 D4 0 v = drive(v(DEC4), 4)
+bd5 D5 0 v = drive(v(DEC5), 5)
+bd6 D6 0 v = drive(v(DEC6), 6)
+bd7 D7 0 v = drive(v(DEC7), 7)
+bd8 D8 0 v = drive(v(DEC8), 8)
+bd9 D9 0 v = drive(v(DEC9), 9)
+bd10 D10 0 v = drive(v(DEC10), 10)
+bd11 D11 0 v = drive(v(DEC11), 11)
+bd12 D12 0 v = drive(v(DEC12), 12)
+bd13 D13 0 v = drive(v(DEC13), 13)
+bd14 D14 0 v = drive(v(DEC14), 14)
+bd15 D15 0 v = drive(v(DEC15), 15)
+bd16 D16 0 v = drive(v(DEC16), 16)
+bd17 D17 0 v = drive(v(DEC17), 17)
+bd18 D18 0 v = drive(v(DEC18), 18)
+bd19 D19 0 v = drive(v(DEC19), 19)
 
 * control lines through the kit's 1.2 V buffers
 xb0 CTL0 D0 VDDL 0 sg13g2_buf_1
@@ -100,7 +96,9 @@ rload OUTP OUTN 10k
 cload OUTP OUTN 2p
 
 .include $ROOT/benches/solver.inc
-.option method=gear reltol=1e-4
+* At ff_cold the time step collapsed while the twenty shifters flip together as VDDL rises;
+* a 10 uV node tolerance and 10 pA current tolerance carry it through.
+.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11
 .tran 10n {stop} 0 100n
 
 * the timing that powerup_post.py reads from the log
@@ -110,12 +108,13 @@ cload OUTP OUTN 2p
 .csparam powerup_clock_on={clock_on}
 .csparam powerup_release={release}
 .csparam powerup_stop={stop}
+.csparam powerup_supply={vdd}
 
 .control
 set wr_singlescale
 echo "powerup_timing $&powerup_vdd_up $&powerup_vddl_on $&powerup_vddl_up $&powerup_clock_on $&powerup_release $&powerup_stop"
+echo "powerup_vdd $&powerup_supply"
 
-* the shifter outputs are saved for the operating points as well
 save v(vdd) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.s3p) v(xdut.s3n) v(outp) v(outn)
 + v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.xa1.mid) v(xdut.xa2.mid) i(vvdd)
 + v(xdut.c0) v(xdut.c0b) v(xdut.c1) v(xdut.c1b) v(xdut.c2) v(xdut.c2b) v(xdut.c3) v(xdut.c3b) v(xdut.c4) v(xdut.c4b) v(xdut.c5) v(xdut.c5b) v(xdut.c6) v(xdut.c6b) v(xdut.c7) v(xdut.c7b) v(xdut.c8) v(xdut.c8b) v(xdut.c9) v(xdut.c9b)
@@ -130,17 +129,4 @@ wrdata powerup_wave.txt s1 s2 s3 out idd v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(x
 + v(xdut.c0) v(xdut.c0b) v(xdut.c1) v(xdut.c1b) v(xdut.c2) v(xdut.c2b) v(xdut.c3) v(xdut.c3b) v(xdut.c4) v(xdut.c4b) v(xdut.c5) v(xdut.c5b) v(xdut.c6) v(xdut.c6b) v(xdut.c7) v(xdut.c7b) v(xdut.c8) v(xdut.c8b) v(xdut.c9) v(xdut.c9b)
 + v(xdut.c10) v(xdut.c10b) v(xdut.c11) v(xdut.c11b) v(xdut.c12) v(xdut.c12b) v(xdut.c13) v(xdut.c13b) v(xdut.c14) v(xdut.c14b) v(xdut.c15) v(xdut.c15b) v(xdut.c16) v(xdut.c16b) v(xdut.c17) v(xdut.c17b) v(xdut.c18) v(xdut.c18b) v(xdut.c19) v(xdut.c19b)
 
-* operating points at the reset code and at the code that CODE asks for, after the
-* transient, since the decoder's Icarus can start only once in a run
-foreach c 0 27
-  alter vrefcode dc = $c
-  op
-  let s1 = (v(xdut.s1p) + v(xdut.s1n)) / 2
-  let s2 = (v(xdut.s2p) + v(xdut.s2n)) / 2
-  let s3 = (v(xdut.s3p) + v(xdut.s3n)) / 2
-  let out = (v(outp) + v(outn)) / 2
-  echo "refrow $c $&s1 $&s2 $&s3 $&out $&v(vdd)"
-  echo "reflsrow $c $&v(xdut.c0) $&v(xdut.c0b) $&v(xdut.c1) $&v(xdut.c1b) $&v(xdut.c2) $&v(xdut.c2b) $&v(xdut.c3) $&v(xdut.c3b) $&v(xdut.c4) $&v(xdut.c4b) $&v(xdut.c5) $&v(xdut.c5b) $&v(xdut.c6) $&v(xdut.c6b) $&v(xdut.c7) $&v(xdut.c7b) $&v(xdut.c8) $&v(xdut.c8b) $&v(xdut.c9) $&v(xdut.c9b) $&v(xdut.c10) $&v(xdut.c10b) $&v(xdut.c11) $&v(xdut.c11b) $&v(xdut.c12) $&v(xdut.c12b) $&v(xdut.c13) $&v(xdut.c13b) $&v(xdut.c14) $&v(xdut.c14b) $&v(xdut.c15) $&v(xdut.c15b) $&v(xdut.c16) $&v(xdut.c16b) $&v(xdut.c17) $&v(xdut.c17b) $&v(xdut.c18) $&v(xdut.c18b) $&v(xdut.c19) $&v(xdut.c19b)"
-  destroy all
-end
 .endc

@@ -1,19 +1,17 @@
 #!/usr/bin/env python3
-"""Figures of the power-up bench: supply current and common modes in each phase, and how far they end from the operating points."""
+"""Figures of the power-up bench: supply current and common modes in each phase, the stages against each other, the attenuators against their follower level."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_table, run, window_mean
+from measure import MeasureError, read_table, run, spread, window_mean
 
 NODES = ("s1", "s2", "s3", "out")
 ATTENUATOR_OUTPUTS = ("a1p", "a1n", "a2p", "a2n")
 SHIFTER_LINES = 40
 COLUMNS = len(NODES) + 1 + len(ATTENUATOR_OUTPUTS) + 2 + SHIFTER_LINES
 EVENTS = ("vdd_up", "vddl_on", "vddl_up", "clock_on", "release", "stop")
-RESET_CODE = 0
-RUN_CODE = 27
 WINDOW_S = 5e-6
 RAIL_MV = 50
 
@@ -24,7 +22,7 @@ PHASES = {
     "reset": ("clock_on", "release"),
     "run": ("release", "stop"),
 }
-SETTLED = {"reset": RESET_CODE, "run": RUN_CODE}
+SETTLED = ("reset", "run")
 
 
 def timing(text):
@@ -53,23 +51,15 @@ def windows(events):
     return found
 
 
-def reference_rows(text, tag, width):
-    """The values that the deck echoes for the reset code and the run code."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        try:
-            code, values = int(words[1]), [float(word) for word in words[2:]]
-        except (ValueError, IndexError):
-            raise MeasureError(f"garbled {tag} line: {line[:80]!r}") from None
-        if len(values) != width or code in found:
-            raise MeasureError(f"bad {tag} line for code {code}")
-        found[code] = values
-    if sorted(found) != sorted((RESET_CODE, RUN_CODE)):
-        raise MeasureError(f"{tag} lines for codes {sorted(found)}, expected {RESET_CODE} and {RUN_CODE}")
-    return found
+def supply(text):
+    """The VDD of the run, as the deck echoes it."""
+    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == ["powerup_vdd"]]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise MeasureError("the log holds no single powerup_vdd line")
+    try:
+        return float(found[0][0])
+    except ValueError:
+        raise MeasureError(f"garbled powerup_vdd line: {found[0][0]!r}") from None
 
 
 def rail_miss_mv(levels, vdd):
@@ -89,28 +79,26 @@ def main(folder):
     if not text:
         raise MeasureError(f"{log} is missing or empty")
     spans = windows(timing(text))
-    references = reference_rows(text, "refrow", len(NODES) + 1)
-    shifters = reference_rows(text, "reflsrow", SHIFTER_LINES)
+    vdd = supply(text)
     time, columns = read_table(folder / "powerup_wave.txt", COLUMNS)
-    commons, supply = columns[:4], columns[4]
+    commons, supply_current = columns[:4], columns[4]
     outputs, mids, lines = columns[5:9], columns[9:11], columns[11:]
 
     # levels in every phase
     for phase, span in spans.items():
         for node, signal in zip(NODES, commons):
             print(f"cm_{node}_{phase}_v = {window_mean(time, signal, *span):.4f}")
-        print(f"idd_{phase}_ma = {window_mean(time, supply, *span) * 1e3:.4f}")
-    print(f"idd_ma = {window_mean(time, supply, *spans['run']) * 1e3:.4f}")
+        print(f"idd_{phase}_ma = {window_mean(time, supply_current, *span) * 1e3:.4f}")
+    print(f"idd_ma = {window_mean(time, supply_current, *spans['run']) * 1e3:.4f}")
 
-    # distance from the operating points once reset and once running
-    miss = max(abs(window_mean(time, signal, *spans[phase]) - references[code][index]) * 1e3
-               for phase, code in SETTLED.items() for index, signal in enumerate(commons))
-    print(f"cm_ref_miss_mv = {miss:.3f}")
-    lines_miss = max(abs(window_mean(time, signal, *spans[phase]) - shifters[code][index]) * 1e3
-                     for phase, code in SETTLED.items() for index, signal in enumerate(lines))
-    print(f"shifter_ref_miss_mv = {lines_miss:.3f}")
-    rail = max(rail_miss_mv(shifters[code], references[code][-1]) for code in SETTLED.values())
-    print(f"ref_rail_miss_mv = {rail:.3f}")
+    # The three stages are alike and their common mode does not depend on r, so in every
+    # phase they must agree; a stage with floating gates or a starved cascode stands out.
+    stages = 1e3 * max(spread([window_mean(time, signal, *span) for signal in commons[:3]]) for span in spans.values())
+    print(f"stage_cm_spread_mv = {stages:.3f}")
+
+    # every control line at a rail once the decoder has been reset
+    rail = max(rail_miss_mv([window_mean(time, line, *spans[phase]) for line in lines], vdd) for phase in SETTLED)
+    print(f"shifter_rail_miss_mv = {rail:.3f}")
 
     # attenuator outputs against their own follower level, in every phase
     pairs = [(output, mids[index // 2]) for index, output in enumerate(outputs)]
@@ -120,7 +108,7 @@ def main(folder):
     print(f"att_level_max_v = {max(levels):.4f}")
 
     if rail > RAIL_MV:
-        raise MeasureError(f"a level shifter output sits {rail:.0f} mV off its rail at an operating point")
+        raise MeasureError(f"a level shifter output sits {rail:.0f} mV off its rail after the reset")
 
 
 if __name__ == "__main__":

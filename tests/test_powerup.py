@@ -16,10 +16,10 @@ from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# the events of tests/cases/powerup_run.log and the operating points that it gives
+# the events of tests/cases/powerup_run.log, and settled levels for each phase
 EVENTS = dict(zip(powerup_post.EVENTS, (6e-6, 20e-6, 25e-6, 40e-6, 120e-6, 200e-6)))
-REFERENCE = {0: [2.462, 2.461, 2.461, 1.515], 27: [2.465, 2.464, 2.464, 1.516]}
-LINES = {0: [0.0 if k % 2 == 0 else 3.3 for k in range(40)], 27: [3.3 if k % 2 == 0 else 0.0 for k in range(40)]}
+COMMONS = {"reset": [2.462, 2.462, 2.462, 1.515], "run": [2.465, 2.465, 2.465, 1.516]}
+LINES = {"reset": [0.0 if k % 2 == 0 else 3.3 for k in range(40)], "run": [3.3 if k % 2 == 0 else 0.0 for k in range(40)]}
 MIDS = (1.68, 1.70)
 
 
@@ -27,9 +27,8 @@ def phase_values(changes=None):
     """Every column's level in every phase, the settled phases at the operating points."""
     values = {}
     for phase in powerup_post.PHASES:
-        code = powerup_post.SETTLED.get(phase)
-        commons = REFERENCE[code] if code is not None else [2.45, 2.45, 2.44, 1.80]
-        lines = LINES[code] if code is not None else [1.0] * 40
+        commons = COMMONS.get(phase, [2.45, 2.45, 2.45, 1.80])
+        lines = LINES.get(phase, [1.0] * 40)
         current = {"vddl_low": 3.1e-3, "start": 0.85e-3, "reset": 0.94e-3, "run": 0.79e-3}[phase]
         values[phase] = commons + [current, MIDS[0], MIDS[0], MIDS[1], MIDS[1], *MIDS] + lines
     for (phase, column), value in (changes or {}).items():
@@ -61,22 +60,28 @@ def run_post(values=None, log="powerup_run.log", stop=EVENTS["stop"]):
 
 class PowerupFigureTests(unittest.TestCase):
     def test_levels_and_current_of_each_phase(self):
-        figures = run_post(phase_values({("start", 1): 2.3, ("vddl_low", 3): 1.9}))
-        self.assertAlmostEqual(figures["cm_s2_start_v"], 2.3, places=4)
+        figures = run_post(phase_values({("start", 3): 2.3, ("vddl_low", 3): 1.9}))
+        self.assertAlmostEqual(figures["cm_out_start_v"], 2.3, places=4)
         self.assertAlmostEqual(figures["cm_out_vddl_low_v"], 1.9, places=4)
         self.assertAlmostEqual(figures["cm_s1_reset_v"], 2.462, places=4)
         self.assertAlmostEqual(figures["idd_ma"], 0.79, places=4)
         self.assertAlmostEqual(figures["idd_vddl_low_ma"], 3.1, places=4)
-        self.assertAlmostEqual(figures["cm_ref_miss_mv"], 0.0, places=3)
+        self.assertAlmostEqual(figures["stage_cm_spread_mv"], 0.0, places=3)
+        self.assertAlmostEqual(figures["shifter_rail_miss_mv"], 0.0, places=3)
         self.assertAlmostEqual(figures["att_level_miss_mv"], 0.0, places=3)
         self.assertAlmostEqual(figures["att_level_min_v"], 1.68, places=4)
         self.assertAlmostEqual(figures["att_level_max_v"], 1.70, places=4)
 
-    def test_reference_miss_in_both_orders(self):
-        first = run_post(phase_values({("run", 2): 2.464 + 3e-3, ("reset", 3): 1.515 - 1e-3}))
-        second = run_post(phase_values({("run", 2): 2.464 + 1e-3, ("reset", 3): 1.515 - 3e-3}))
-        self.assertAlmostEqual(first["cm_ref_miss_mv"], 3.0, places=3)
-        self.assertAlmostEqual(second["cm_ref_miss_mv"], 3.0, places=3)
+    def test_stage_spread_in_both_orders(self):
+        # OUT sits far from the stages and must not count; the worst phase is taken
+        first = run_post(phase_values({("run", 2): 2.465 + 3e-3, ("vddl_low", 0): 2.45 - 1e-3}))
+        second = run_post(phase_values({("run", 2): 2.465 + 1e-3, ("vddl_low", 0): 2.45 - 3e-3}))
+        self.assertAlmostEqual(first["stage_cm_spread_mv"], 3.0, places=3)
+        self.assertAlmostEqual(second["stage_cm_spread_mv"], 3.0, places=3)
+
+    def test_stage_stuck_at_the_supply(self):
+        figures = run_post(phase_values({("start", 1): 3.3}))
+        self.assertAlmostEqual(figures["stage_cm_spread_mv"], 850.0, places=2)
 
     def test_each_attenuator_output_against_its_own_follower(self):
         # a2p sits 20 mV from the first attenuator's mid, so a wrong pairing would read 20 mV
@@ -85,16 +90,15 @@ class PowerupFigureTests(unittest.TestCase):
         self.assertAlmostEqual(first["att_level_miss_mv"], 2.0, places=3)
         self.assertAlmostEqual(second["att_level_miss_mv"], 2.0, places=3)
 
-    def test_shifter_line_off_its_operating_point(self):
-        figures = run_post(phase_values({("reset", 11 + 6): 0.01}))
-        self.assertAlmostEqual(figures["shifter_ref_miss_mv"], 10.0, places=3)
-        self.assertAlmostEqual(figures["ref_rail_miss_mv"], 0.0, places=3)
+    def test_shifter_line_near_its_rail(self):
+        figures = run_post(phase_values({("reset", 11 + 6): 0.01, ("run", 11 + 7): 3.28}))
+        self.assertAlmostEqual(figures["shifter_rail_miss_mv"], 20.0, places=3)
 
-    def test_reference_off_its_rail_fails(self):
+    def test_shifter_line_off_its_rail_fails(self):
         with self.assertRaises(MeasureError):
-            run_post(log="powerup_run_offrail.log")
+            run_post(phase_values({("run", 11 + 3): 1.2}))
 
-    def test_missing_or_garbled_reference_fails(self):
+    def test_missing_or_garbled_supply_fails(self):
         for log in ("powerup_run_short.log", "powerup_run_garbled.log"):
             with self.subTest(log=log), self.assertRaises(MeasureError):
                 run_post(log=log)

@@ -42,8 +42,8 @@ Rsn cm inn 54k
 Xatt vdd vss inp inn outp outn ib t0 t0b t1 t1b t2 t2b t3 t3b nakiva_att
 
 * next stage's gates with their Miller capacitance, an estimate until the stage is drawn
-Clp outp 0 1p
-Cln outn 0 1p
+xclp outp 0 cparasitic c=1p
+xcln outn 0 cparasitic c=1p
 
 .control
 set num_threads=1

@@ -30,22 +30,17 @@ Rsn sn inn 54k
 
 Xatt vdd vss inp inn outp outn ib1 t0 t0b t1 t1b t2 t2b t3 t3b nakiva_att
 
-* next stage at its top gain (r = 3, h = 1), driving the following attenuator
-Xstage vdd vss outp outn stage_p stage_n ib2 hi 0 hi 0 hi 0 hi 0 nakiva_stage
+* next stage at its top gain (r = 3, h = 1: segments open, groups steered in), driving the
+* following attenuator; pass --netlist nakiva_stage=build/extracted/nakiva_stage.spice to the
+* runner for the drawn stage
+Xstage vdd vss outp outn stage_p stage_n ib2 hi hi hi hi 0 0 0 hi hi hi nakiva_stage
 Xload vdd vss stage_p stage_n load_p load_n ib3 hi 0 0 hi 0 hi 0 hi nakiva_att
-Clp load_p 0 1p
-Cln load_n 0 1p
+xclp load_p 0 cparasitic c=1p
+xcln load_n 0 cparasitic c=1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(stage_p) v(stage_n) v(xstage.sp) v(xstage.sn) @n.xstage.xmt1.nsg13_hv_nmos[vds] @n.xstage.xmt1.nsg13_hv_nmos[vdss] @n.xstage.xm1.nsg13_hv_nmos[ids]
-
-* tail sink of the stage at the operating point
-op
-let tail_margin = (@n.xstage.xmt1.nsg13_hv_nmos[vds] - @n.xstage.xmt1.nsg13_hv_nmos[vdss]) * 1000
-let pair_current = @n.xstage.xm1.nsg13_hv_nmos[ids] * 1e6
-echo "stage_tail_vds_minus_vdsat_mv = $&tail_margin"
-echo "stage_pair_ua = $&pair_current"
+save v(outp) v(outn) v(stage_p) v(stage_n) v(xstage.sp) v(xstage.sn)
 
 * settled levels
 tran 10n 20u

@@ -1,13 +1,20 @@
 # Chain benches
 
-The sign-off runs five decks on the whole chain, each at the five corners, and the cm deck
-also in 30 fixed-seed mismatch samples at tt. Every deck includes `spice/nakiva_chain.spice`
+The sign-off runs six decks on the whole chain, each at the five corners, and the cm deck
+also in 30 fixed-seed mismatch samples at tt. Every chain bench simulates the drawn stage's
+extraction (capacitance only) in place of its schematic. Every chain deck includes `spice/nakiva_chain.spice`
 and `benches/chain_fixture.inc`, which holds the supplies, IREF (10 uA from VDD in parallel
 with 10 MOhm), the twenty kit buffers `sg13g2_buf_1` at VDDL that drive CTL0 to CTL19, the
 chain itself, and the load of 2 pF in parallel with 10 kOhm between OUTP and OUTN. The input
 comes from sources at 1.65 V through 500 Ohm a side. Each deck writes its data with
 `wrdata`, and a Python script (`benches/*_post.py`, on the functions of
 `benches/measure.py`) turns that data into the figures.
+
+Two block benches run in the sign-off as well. `benches/blocks/order_tb.sp` (in the chain's
+configuration) steps the switch order cells' lines up and down on the extracted stage's
+gates and prints each line's lead of the group over its segment (the order cell's note).
+`benches/stage.sp` (in `signoff/nakiva_stage.toml`) holds the drawn stage alone (the stage's
+note).
 
 The benches that hold a code, ac, cm, noise and hd3, set the buffers' inputs with
 `benches/ctl_levels.inc`. It reads the decoder's table from `build/ctl_table.inc`, which
@@ -22,10 +29,16 @@ deck moves through the codes with `alter` and no new parse.
 | noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
 | hd3 | AC at 500 kHz for a first input level, a short trim transient, then the real transient with the input trimmed for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output, and the echoed input_guess_v, trim_vout_vpp and input_peak_v |
 | ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
+| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 20 us, the clock starts at 40 us, where the reset that RST_N holds acts, and RST_N is released at 120 us with CODE at 27; until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
 
 Some definitions, so that the figures can be checked:
 - A gain line error is the largest distance of the 28 gains from a line of 3 dB a code whose
   offset is fitted by least squares.
+- The power-up bench's stage_cm_spread_mv is the largest spread of the three stages' output
+  common modes, each a mean over a phase's last 5 us, over the four phases; att_level_miss_mv
+  is the largest distance of an attenuator output from the centre of its own string over
+  the same windows; shifter_rail_miss_mv is the largest distance of a shifter output from
+  its nearer rail after the reset and after the release.
 - Band edges are the frequencies where the gain has fallen 3 dB below the largest gain of the
   sweep, searched outward from that maximum and interpolated on a log axis. A sweep that does
   not reach them fails, and so does a band that leaves out 500 kHz. step_8_9_db is the gain
@@ -71,9 +84,12 @@ answers and to missing or garbled input.
 
 - **Floating taps at the operating point.** d_cosim gives all its outputs low at the
   operating point, before the decoder's reset has acted, so no attenuator tap was on, the
-  next stages' gates floated and the operating point failed. The ramp holds the stage
-  inputs at 1.65 V with `.ic` until the transient starts. Note that the chain has no
-  defined input level on S2 and S3 while no tap is selected.
+  next stages' gates floated and the operating point failed. The ramp held the stage
+  inputs at 1.65 V with `.ic` until the transient started. The attenuator now selects tap 3
+  whenever none of T0 to T2 is high (nakiva_att design note, section Power-up and reset),
+  and the ramp runs without `.ic`: `signoff sim signoff/nakiva.toml ramp --corner tt` gave
+  line_err_db 0.1985 dB and idd_ma 0.9618 mA on the schematic, against 0.199 dB and
+  0.961 mA with `.ic`.
 - **Timestep too small at a clock edge.** With a 10 MHz clock and 0.1 ns bridge edges the
   ramp stopped at 16 us with ngspice's timestep too small at a shifter's latch. The bridge
   edges are now 0.5 ns.
@@ -93,3 +109,29 @@ answers and to missing or garbled input.
 - **A failed measure keeps its value.** Every figure is computed in Python from the data
   that the deck writes, so a measure that finds nothing fails the script instead of
   printing an old value.
+- **The decoder's unknown flops read as 0.** d_cosim starts every output at 0 and passes a
+  change only, so the decoder's registers, unknown in Icarus until the reset acts, reach
+  the bridges as 0 and never as unknown. The power-up deck therefore sets the CTL lines
+  itself until the first clock edge, from its parameter ctl_start, and a run with every
+  line high covers the other extreme. The Icarus model also resets only on a clock edge
+  while RST_N is held low from the start, since it sees no falling edge of RST_N. A
+  decoder with asynchronous reset flops resets as soon as VDDL is up, so the bench keeps
+  the unknown state longer than the silicon would.
+- **No decoder after an operating point.** Icarus starts once in an ngspice run. With
+  reference operating points ahead of the transient, the transient's d_cosim reported no
+  ports ("mismatched XSPICE/co-simulator input counts: 7/0") and CTL never moved; with them
+  after it, the same warning came in the operating points, and the sign-off voids a run
+  on it. The power-up bench therefore has no operating point. It compares the three stages
+  with each other in every phase, since they are alike and their common mode does not
+  depend on r, and each attenuator output with its own follower level.
+- **A digital node and an analog node with one name.** ngspice names are not case
+  sensitive, so the digital bridge inputs q0 to q19 and analog bridge outputs named Q0 to
+  Q19 were one node each, and the decoder's outputs never reached the buffers. The analog
+  side is now DEC0 to DEC19.
+- **Timestep too small as VDDL rises.** At ff_cold the power-up transient stopped at
+  22.3 us with ngspice's timestep too small at node vdd, while all twenty shifters flip
+  together. 100 pF of decoupling on VDD and 20 pF on VDDL carried it through once, and
+  after the attenuator was retrimmed the same stop came back. A node tolerance of 10 uV and
+  a current tolerance of 10 pA (`vntol`, `abstol`) carry it through at every corner, and
+  gave the same figures at ff_cold as the larger decoupling did (`python3
+  benches/run_deck.py benches/powerup.sp` at ff_cold, schematic).
