@@ -167,8 +167,13 @@ serious fault was shown, and no limit was eased.
      - With every T line low (power-up, or VDDL not yet up) no attenuator tap is on and the
        next stage's gates float; the ramp needed .ic.
      - moderate
-     - R4FIX
-     - R4TEST
+     - Tap 3 is the attenuator's default whenever none of T0 to T2 is high, decoded in the
+       cell by two small gates, so every output keeps its DC path. The reset requirement is
+       stated in the README and the attenuator's note, and the ramp runs without .ic.
+     - Rows powerup_levels and powerup_att_level of ``signoff/nakiva.toml`` (the power-up
+       bench at every corner, CTL lines starting all low and all high); the rows function and
+       function_tt (the ramp without .ic); ``benches/blocks/att_tb.sp`` with no tap and with
+       every line low.
    * - R5
      - Band edges were taken 3 dB below the 500 kHz gain, not below the passband maximum.
      - minor

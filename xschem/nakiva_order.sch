@@ -394,3 +394,12 @@ C {lab_pin.sym} 2000 -870 0 1 {name=l915 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 -900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2100 -930 0 1 {name=l916 sig_type=std_logic lab=SG3}
 C {lab_pin.sym} 2100 -870 0 1 {name=l917 sig_type=std_logic lab=VSS}
+T {restores the edges of RD} 180 -862 0 0 0.2 0.2 {}
+T {RDB for SG} 330 -862 0 0 0.2 0.2 {}
+T {GB = not GS, drives MX} 780 -862 0 0 0.2 0.2 {}
+T {restores the edges of RD} 180 -562 0 0 0.2 0.2 {}
+T {RDB for SG} 330 -562 0 0 0.2 0.2 {}
+T {GB = not GS, drives MX} 780 -562 0 0 0.2 0.2 {}
+T {restores the edges of RD} 180 -262 0 0 0.2 0.2 {}
+T {RDB for SG} 330 -262 0 0 0.2 0.2 {}
+T {GB = not GS, drives MX} 780 -262 0 0 0.2 0.2 {}

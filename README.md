@@ -17,13 +17,16 @@ and cap_cmim, and the decoder in the kit's 1.2 V standard cells.
  INP/INN --> S1 --> A1 --> S2 --> A2 --> S3 --> BUF --> OUTP/OUTN (2 pF || 10 kOhm)
 ```
 
-S1 to S3 are three copies of `nakiva_stage`, A1 and A2 two copies of `nakiva_att`. Each
-cell has a design note in `doc/` with its sizes, its own benches and the design failures
-met on the way.
+S1 to S3 are three copies of `nakiva_stage`, each with a `nakiva_order` beside it that
+orders its load switches, and A1 and A2 are two copies of `nakiva_att`. The stage is drawn
+in Magic (`layout/nakiva_stage.tcl`), and every chain bench simulates its extraction; the
+other cells are schematics with estimated wire loads. Each cell has a design note in `doc/`
+with its sizes, its own benches and the design failures met on the way.
 
 | cell | view | ports |
 |---|---|---|
-| nakiva_stage | xschem | VDD VSS INP INN OUTP OUTN IB R1 R1B R2 R2B R3 R3B H HB |
+| nakiva_stage | xschem, Magic layout | VDD VSS INP INN OUTP OUTN IB H SG1 SG2 SG3 GS1 GS2 GS3 GB1 GB2 GB3 |
+| nakiva_order | xschem | VDD VSS R1 R1B R2 R2B R3 R3B GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 |
 | nakiva_att | xschem | VDD VSS INP INN OUTP OUTN IB T0 T0B T1 T1B T2 T2B T3 T3B |
 | nakiva_buf | xschem | VDD VSS INP INN OUTP OUTN IB |
 | nakiva_ls | xschem | VDD VDDL VSS IN OUT OUTB |
@@ -32,6 +35,8 @@ met on the way.
 | nakiva_dec | SystemVerilog | CLK RST_N CODE[4:0] CTL[19:0] |
 
 IREF is a 10 uA current sunk by the IP. The input common mode is 1.65 V (1.5 to 1.8 V).
+RST_N must be held low while VDDL rises and released only once VDDL is within its range;
+until the first reset, each attenuator selects tap 3, so no stage input floats.
 
 ## Results
 
@@ -63,29 +68,41 @@ failed stands in `signoff/pending`, so the IP is not signed off.
 
 ## Building and testing
 
-`make` netlists the cells, writes the decoder's table for the benches, and runs the chain's
-AC bench at tt, which prints the gain table. `make test` is the test command, and CI runs
-it through `.ci/run`: it builds everything, runs the unit tests of the benches'
-measurement scripts, then `signoff run` on every configuration in `signoff/`, and prints
-the open items and each bench run's time.
+`make` netlists the cells, draws the stage, writes the decoder's table for the benches, and
+runs the chain's AC bench at tt, which prints the gain table. `make layout` draws the stage
+alone (Magic, then `layout/extblock.py`) into `build/layout/nakiva_stage.gds`, and `make
+pictures` draws its picture in `doc/`. `make test` is the test command, and CI runs it
+through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
+scripts, then `signoff run` on every configuration in `signoff/`, and prints the open items
+and each bench run's time. `make hd3-codes` runs HD3 at codes 0, 6, 7, 8, 9 and 27 at
+every corner outside CI.
 
 The project needs these tools: `signoff`, the sign-off command, whose last line is the
 verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`); ngspice 45 with the kit's OSDI models; xschem;
-Icarus Verilog 13; Python 3 with NumPy; and the IHP SG13G2 kit under `PDK_ROOT`.
+Magic; Icarus Verilog 13; Python 3 with NumPy and KLayout's module; and the IHP SG13G2 kit
+under `PDK_ROOT`.
+
+| configuration | kind | holds |
+|---|---|---|
+| signoff/nakiva.toml | models | every locked row, on the chain with the extracted stage, and the project's rows order_lead, powerup_levels and powerup_att_level |
+| signoff/nakiva_stage.toml | analog | the drawn stage: DRC, LVS, extraction, and the row stage_f_high at tt, ss_cold and ff_hot |
 
 `benches/run_deck.py` runs a deck at any process, supply, temperature and passive corner,
 for the block benches in `benches/blocks/` and for crossings that the sign-off's corners
-do not cover. Its runs are outside CI.
+do not cover, and takes an extracted netlist in place of a schematic (`--netlist
+nakiva_stage=build/extracted/nakiva_stage.spice`, made by `signoff extract
+signoff/nakiva_stage.toml`). Its runs are outside CI.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells |
+| layout | the stage's Magic script, the EXTBlock fix for its GDS, the picture script |
 | spice | the chain |
 | rtl, tb | the decoder, and the testbench that writes its table for the benches |
 | benches | chain benches, their measurement scripts, block benches |
-| signoff | the sign-off configuration, the copy of the locked limits, the open items |
-| doc | design notes, the review of the plan |
+| signoff | the sign-off configurations, the copy of the locked limits, the open items |
+| doc | design notes, the reviews, the stage's picture |
 | tests | unit tests with their cases, planted faults |

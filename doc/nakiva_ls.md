@@ -240,6 +240,17 @@ cell flips both ways in 0.54 to 1.68 ns at both. fs is easier than sf because it
 At 3.0 V the PMOS fights with less current, so every _lv run has a higher ratio than its
 3.6 V twin.
 
+## Without VDDL
+
+While VDDL is down, IN and INB are both at VSS and neither pull-down conducts, so the latch
+keeps whatever state it reaches as VDD rises. In a transient of one shifter with VDDL at 0
+and VDD ramped to 3.3 V in 5 us, OUT rested at 0.38 V, OUTB at VSS, and the cell drew
+109 uA from VDD (a deck of one shifter run with `python3 benches/run_deck.py` at tt,
+schematic). The chain's power-up bench reads 3.1 mA over the whole chain at tt in the same
+state (idd_vddl_low_ma). The lines are defined again once VDDL is up. No row bounds this
+current, and a defined state without VDDL (a weak pull on one latch node) is not yet
+designed; it stands in the open items.
+
 ## Design failures
 
 **Skew on the real loads.** The output inverters were sized with 0.5 pF on each output,
