@@ -67,7 +67,6 @@ proc strip_x {kind l k} {
 }
 proc strip_y {kind} { return [expr {$kind eq "p" ? 0.69 : 0.25}] }
 proc gate_y {kind w} { return [expr {$w + ($kind eq "p" ? 0.84 : 0.40)}] }
-proc box_w {kind l nf} { return [expr {$nf * ($l + 0.38) + 0.3 + ($kind eq "p" ? 1.24 : 0)}] }
 
 
 # One row of 3 um units with a shared gate: sources drop to the tap rail at yb, each drain
@@ -162,29 +161,6 @@ proc rdummy {name p} {
   set x [rx $name $p]
   vwire m1 $x [expr {[redge $name -1] + 0.1}] [expr {[redge $name 1] - 0.1}]
 }
-
-# ---------------------------------------------------------------- common-centroid order
-
-# Spreads the units of each device over half an array, always taking the device that lags
-# its share the most; the other half is the point mirror of the first.
-proc centroid_order {counts} {
-  set total 0
-  foreach {name count} $counts { incr total $count }
-  set placed [dict create]
-  foreach {name count} $counts { dict set placed $name 0 }
-  set order {}
-  for {set k 1} {$k <= $total} {incr k} {
-    set best ""; set lag -1e9
-    foreach {name count} $counts {
-      set behind [expr {double($count) * $k / $total - [dict get $placed $name]}]
-      if {$behind > $lag + 1e-9} { set lag $behind; set best $name }
-    }
-    dict incr placed $best
-    lappend order $best
-  }
-  return [concat $order [lreverse $order]]
-}
-
 
 # tap rails, from ring to ring
 proc tap_rail {diff contact x1 x2 y} {
@@ -296,9 +272,10 @@ proc pslot {net} {
   return [dict get {PB 0 D1P 1 D2P 1 D1N 1 D2N 1 D3P 2 D3N 2} $net]
 }
 proc ptrack_y {yb net} { return [expr {$yb + 1.1 + 0.6 * [pslot $net]}] }
+# PB rises on Metal3 left of the array, clear of the NMOS columns
 proc pcolumn_x {net} {
   global XA
-  return [expr {$XA - 1.5 - 0.8 * 6}]
+  return [expr {$XA - 6.3}]
 }
 # each group's drain drops to the steering row on Metal3 between two units of its block
 set pdrop {D3P 2 D1P 7 D2P 9 D2N 16 D1N 18 D3N 22}
