@@ -8,10 +8,10 @@
 * supplies through 1 Ohm into the chip's decoupling, with 5 us ramps, VDDL well after VDD
 vvdd VDDS 0 dc {vdd} pwl(0 0 {vdd_on} 0 {vdd_on + rise} {vdd})
 rvdd VDDS VDD 1
-cvdd VDD 0 100p
+cvdd VDD 0 1n
 vvddl VDDLS 0 dc {vddl} pwl(0 0 {vddl_on} 0 {vddl_on + rise} {vddl})
 rvddl VDDLS VDDL 1
-cvddl VDDL 0 20p
+cvddl VDDL 0 100p
 
 * the reference current and the input common mode come up with VDD
 iref VDD IREF dc 10u pwl(0 0 {vdd_on} 0 {vdd_on + rise} 10u)

@@ -130,8 +130,10 @@ answers and to missing or garbled input.
   side is now DEC0 to DEC19.
 - **Timestep too small as VDDL rises.** At ff_cold the power-up transient stopped at
   22.3 us with ngspice's timestep too small at node vdd, while all twenty shifters flip
-  together. 100 pF of decoupling on VDD and 20 pF on VDDL carried it through once, and
-  after the attenuator was retrimmed the same stop came back. A node tolerance of 10 uV and
-  a current tolerance of 10 pA (`vntol`, `abstol`) carry it through at every corner, and
-  gave the same figures at ff_cold as the larger decoupling did (`python3
-  benches/run_deck.py benches/powerup.sp` at ff_cold, schematic).
+  together. A node tolerance of 10 uV and a current tolerance of 10 pA (`vntol`, `abstol`)
+  carried it through on the schematic stage, but with the extracted stage the sign-off's
+  run at ff_cold stopped at the same point again. The chip's decoupling in the bench is now
+  1 nF on VDD and 100 pF on VDDL (from 100 pF and 20 pF), which carries it through
+  (`python3 benches/run_deck.py benches/powerup.sp --netlist
+  nakiva_stage=build/extracted/nakiva_stage.spice` at ff_cold, which stopped before the
+  change and ran through after it); a VDDL ramp four times slower did too.

@@ -210,7 +210,55 @@ VDS, which the largest stage swing of 0.24 V a side comes off.
 
 ## HD3 at the middle codes
 
-HD3
+In the first cut's decoder table, S1 took the steps just below code 9 at h = 1 (r = 2, 1, 0
+for codes 8, 7, 6). At code 6 it therefore ran at h = 1 and r = 0 with the whole 1.15 Vpp
+output swing on its 12-unit load, where the signal current is the largest share of the
+tail, and HD3 at ff_hot read -41.8 dBc there (-41.35 dBc once the hd3 bench trimmed the
+output to 0.5 Vpp) against the -45 dBc that we budget at every code. The decoder now
+switches S1's degeneration in at code 8 while S1 still sits at r = 3, and A1 (tap 2) and S2
+(r = 3, 2, 1) take codes 8 to 6. S1 thus runs at h = 1 only at r = 3, and its output at codes
+6 to 8 falls to a third or less. The degeneration step moves to between codes 8 and 9, and
+codes 9 to 27 are as before, so the noise at code 27 is unchanged.
+
+`make hd3-codes` runs HD3 at codes 0, 6, 7, 8, 9 and 27 at the five sign-off corners with
+0.5 Vpp out (`signoff sim signoff/nakiva.toml hd3 --at code=0,6,7,8,9,27`, extracted stage,
+other cells schematic; S1, S2 and S3 columns are each block's own HD3 and swing):
+
+| corner | code | hd3_dbc | vout_vpp | hd3_s1_dbc | vpp_s1_v | hd3_s2_dbc | vpp_s2_v | hd3_s3_dbc | vpp_s3_v |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 0 | -52.58 | 0.4998 | -74.00 | 0.7789 | -56.61 | 0.6803 | -52.60 | 0.5937 |
+| ff_cold | 6 | -56.40 | 0.5000 | -101.24 | 0.2759 | -64.01 | 0.6806 | -56.45 | 0.5940 |
+| ff_cold | 7 | -58.18 | 0.4999 | -107.58 | 0.1965 | -69.22 | 0.6804 | -58.24 | 0.5938 |
+| ff_cold | 8 | -59.12 | 0.5001 | -114.31 | 0.1405 | -73.33 | 0.6807 | -59.19 | 0.5940 |
+| ff_cold | 9 | -52.43 | 0.5000 | -72.21 | 0.7792 | -56.34 | 0.6805 | -52.44 | 0.5939 |
+| ff_cold | 27 | -79.58 | 0.4999 | -118.22 | 0.0016 | -92.98 | 0.0307 | -80.79 | 0.5930 |
+| ff_hot | 0 | -47.41 | 0.4996 | -63.97 | 1.1246 | -50.33 | 0.8285 | -47.42 | 0.6112 |
+| ff_hot | 6 | -52.35 | 0.4997 | -92.18 | 0.3979 | -58.68 | 0.8288 | -52.38 | 0.6113 |
+| ff_hot | 7 | -54.49 | 0.4997 | -98.20 | 0.2836 | -64.11 | 0.8287 | -54.54 | 0.6113 |
+| ff_hot | 8 | -55.66 | 0.4997 | -104.16 | 0.2031 | -68.49 | 0.8286 | -55.73 | 0.6112 |
+| ff_hot | 9 | -47.34 | 0.4994 | -63.39 | 1.1242 | -50.20 | 0.8282 | -47.35 | 0.6110 |
+| ff_hot | 27 | -74.64 | 0.4996 | -136.35 | 0.0023 | -101.44 | 0.0376 | -75.67 | 0.6106 |
+| ss_cold | 0 | -56.62 | 0.5010 | -80.32 | 0.6855 | -60.99 | 0.6454 | -56.77 | 0.6070 |
+| ss_cold | 6 | -59.89 | 0.5008 | -102.72 | 0.2427 | -67.38 | 0.6452 | -60.11 | 0.6068 |
+| ss_cold | 7 | -61.42 | 0.5010 | -108.65 | 0.1729 | -71.57 | 0.6455 | -61.68 | 0.6070 |
+| ss_cold | 8 | -62.29 | 0.5009 | -113.91 | 0.1236 | -74.68 | 0.6453 | -62.58 | 0.6068 |
+| ss_cold | 9 | -56.58 | 0.5010 | -78.00 | 0.6855 | -60.89 | 0.6454 | -56.73 | 0.6070 |
+| ss_cold | 27 | -77.58 | 0.5011 | -115.17 | 0.0014 | -81.45 | 0.0291 | -79.28 | 0.6058 |
+| ss_hot | 0 | -52.35 | 0.5005 | -70.66 | 0.9540 | -55.65 | 0.7726 | -52.44 | 0.6254 |
+| ss_hot | 6 | -56.77 | 0.5007 | -96.56 | 0.3379 | -63.29 | 0.7730 | -56.92 | 0.6257 |
+| ss_hot | 7 | -58.73 | 0.5007 | -102.71 | 0.2408 | -68.14 | 0.7730 | -58.93 | 0.6257 |
+| ss_hot | 8 | -59.87 | 0.5006 | -108.80 | 0.1725 | -71.90 | 0.7727 | -60.09 | 0.6255 |
+| ss_hot | 9 | -52.47 | 0.5007 | -70.38 | 0.9543 | -55.77 | 0.7729 | -52.56 | 0.6257 |
+| ss_hot | 27 | -78.43 | 0.5007 | -124.20 | 0.0020 | -84.07 | 0.0350 | -79.75 | 0.6246 |
+| tt | 0 | -52.39 | 0.5004 | -72.41 | 0.8630 | -56.02 | 0.7253 | -52.44 | 0.6092 |
+| tt | 6 | -56.50 | 0.5004 | -100.78 | 0.3055 | -63.46 | 0.7253 | -56.58 | 0.6092 |
+| tt | 7 | -58.38 | 0.5003 | -107.44 | 0.2176 | -68.48 | 0.7253 | -58.48 | 0.6092 |
+| tt | 8 | -59.41 | 0.5003 | -114.93 | 0.1557 | -72.38 | 0.7252 | -59.53 | 0.6092 |
+| tt | 9 | -52.30 | 0.5003 | -71.29 | 0.8629 | -55.84 | 0.7252 | -52.34 | 0.6092 |
+| tt | 27 | -80.30 | 0.5004 | -118.05 | 0.0018 | -87.21 | 0.0328 | -81.67 | 0.6084 |
+
+Every run meets the -40 dBc limit and the -45 dBc budget. The worst, -47.34 dBc at ff_hot,
+code 9, and code 0 next to it are set by S3 at h = 1 and r = 0, not by S1.
 
 ## Design failures
 
