@@ -58,8 +58,9 @@ stood in for its schematic.
      - moderate
      - RS_big sized so that the degeneration step is somewhat larger than 3 dB, because
        every r step is about 0.1 dB short; the rest of the line is resistor ratios. The step
-       now lies between codes 8 and 9 (finding R1) and reads STEP89 at tt in the CI run of
-       the README's results.
+       now lies between codes 8 and 9 (finding R1) and reads 3.59 dB at tt in the CI run of
+       the README's results (2.92 dB at ff_hot to 4.23 dB at ss_cold), with the stage
+       extracted.
      - Row gain_line at every corner in CI; the ac bench prints step_8_9_db.
    * - DR6
      - Code change 27 to 26 and 5 to 6 (S1's degeneration step, now between codes 8 and 9):
@@ -84,10 +85,14 @@ stood in for its schematic.
      - cm is a DC bench, 28 operating points with the code moved by one source; the ramp
        uses a 5 us dwell and a 2 MHz clock; the chain benches use KLU, which the default
        solver's pivoting at -40 C made necessary.
-     - Each bench's time is printed by CI (``make test``). In the CI run of the README's
-       results, with eight runs at a time, a cm sample took 33 to 59 s, over the plan's
-       30 s, and a ramp 142 to 150 s a corner, within its 5 minutes. The whole run took
-       about 8 and a half minutes.
+     - Each bench's time is printed by CI (``make test``). With the stage extracted and the
+       power-up and order benches added, the CI run of the README's results (eight runs at
+       a time on an 8-core machine) took about 62 minutes, over the 30-minute aim: a cm
+       sample took 171 to 274 s, a ramp 939 to 973 s a corner, a power-up run 578 to 710 s,
+       an hd3 run 299 to 461 s, an ac corner 233 to 291 s, and the chain's sign-off 3459 s
+       in all. The same commit's landing run in CI took 2061 s. The first cut, on the
+       schematic stage, took about 8 and a half minutes. Cutting the time (fewer power-up
+       runs, a shorter ramp dwell) is open.
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.

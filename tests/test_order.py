@@ -1,11 +1,9 @@
 """Known-answer tests of the switch order bench's script, on made-up records."""
 
-import io
 import shutil
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +11,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES / "blocks"))
 import order_post  # noqa: E402
+from printed import printed_figures  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -93,10 +92,7 @@ def good_record():
 def figures_of(record):
     with tempfile.TemporaryDirectory() as folder:
         record.write(folder)
-        printed = io.StringIO()
-        with redirect_stdout(printed):
-            order_post.main(Path(folder))
-    return {name: float(value) for name, value in (line.split(" = ") for line in printed.getvalue().splitlines())}
+        return printed_figures(order_post.main, folder)
 
 
 class OrderTests(unittest.TestCase):

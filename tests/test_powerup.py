@@ -1,17 +1,16 @@
 """Tests of the power-up bench's figures on hand-made logs and records with known levels."""
 
-import io
 import shutil
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import powerup_post  # noqa: E402
+from printed import printed_figures  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -52,10 +51,7 @@ def run_post(values=None, log="powerup_run.log", stop=EVENTS["stop"]):
         shutil.copy(CASES / log, Path(folder) / "run.log")
         if values is not False:
             write_record(Path(folder) / "powerup_wave.txt", values or phase_values(), stop)
-        printed = io.StringIO()
-        with redirect_stdout(printed):
-            powerup_post.main(Path(folder))
-    return {name: float(value) for name, value in (line.split(" = ") for line in printed.getvalue().splitlines())}
+        return printed_figures(powerup_post.main, folder)
 
 
 class PowerupFigureTests(unittest.TestCase):

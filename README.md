@@ -40,31 +40,45 @@ until the first reset, each attenuator selects tap 3, so no stage input floats.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads; no
-block is drawn yet), from one run of `signoff run signoff/nakiva.toml` in CI, through
-`make test` on a clean clone. Each figure is the worst over the five corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot) unless the row says otherwise, and the range is the least and
-greatest value that the run saw.
+Every figure below comes from one run of `signoff run signoff/nakiva.toml` and one of
+`signoff run signoff/nakiva_stage.toml`, made by CI (`make test` through `.ci/run`) on a
+clean clone of commit a144307. In the chain benches the stage is its extracted layout
+(`nakiva_stage` drawn by `layout/nakiva_stage.tcl`, extracted with capacitance only); the
+attenuators, buffer, level shifters, order cells, bias and the decoder's buffers are
+schematics. The sign-off labels these figures "on the schematic" because not every cell
+is drawn. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) unless the row says otherwise, and the range is the least and greatest value that
+the run saw.
 
-| row | limit | worst | at | range | status |
-|---|---|---|---|---|---|
-| gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.687 dB | ss_cold | 0.247 to 0.687 | met |
-| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.2 mV | ss_cold | 2.74 to 6.2 | met |
-| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 9.15 mV | sample 2 | 2.87 to 9.15 | met |
-| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 5.09 MHz | ss_hot | 5.09 to 6.71 | met, on the schematic stage |
-| bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 99.5 kHz | ff_hot | 38.0 to 99.5 | met |
-| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.7 nV/rtHz | ss_hot | 9.56 to 13.7 | met |
-| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -46.9 dBc | ff_hot, code 0 | -78.3 to -46.9 | met |
-| idd: supply current, tt only (ramp) | at most 1.2 mA | 0.961 mA | tt | | met |
-| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.199 dB | tt | | met |
-| function: code ramp line error (ramp) | at most 1.5 dB | 0.678 dB | ss_cold | 0.199 to 0.678 | met |
-| model_gain, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built yet, listed in `signoff/pending` |
-| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 0.647 dB | tt | | met |
-| noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.7 nV/rtHz | tt | | met |
+| row | limit | worst | at | range | source | status |
+|---|---|---|---|---|---|---|
+| gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.802 dB | ss_cold | 0.226 to 0.802 | extracted stage | met |
+| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 7.03 mV | ss_cold | 2.77 to 7.03 | extracted stage | met |
+| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 10.19 mV | sample 7 | 2.36 to 10.19 | extracted stage | met |
+| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.61 MHz | ss_hot | 3.61 to 4.61 | extracted stage | met |
+| bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 101.8 kHz | ff_hot | 38.1 to 101.8 | extracted stage | met |
+| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.63 nV/rtHz | ss_hot | 9.47 to 13.63 | extracted stage | met |
+| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.41 dBc | ff_hot, code 0 | -80.3 to -47.41 | extracted stage | met |
+| idd: supply current, tt only (ramp) | at most 1.2 mA | 0.967 mA | tt | | extracted stage | met |
+| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.355 dB | tt | | extracted stage | met |
+| function: code ramp line error (ramp) | at most 1.5 dB | 0.795 dB | ss_cold | 0.223 to 0.795 | extracted stage | met |
+| model_gain, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | not built yet, listed in `signoff/pending` |
+| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.071 dB | tt | | extracted stage | met |
+| noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt | | extracted stage | met |
+| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.73 mV | ss_cold, CTL starting high | 2.97 to 9.73 | extracted stage | met |
+| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.011 mV | ss_cold, CTL starting low | 0.001 to 0.011 | extracted stage | met |
+| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.689 ns | ff_cold | 0.689 to 1.503 | extracted stage | met |
+| stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.37 MHz | ss_cold | 8.37 to 9.65 (tt, ss_cold, ff_hot) | extracted stage | met |
 
-The planted fault (a stage's third current group drawn with 6 units instead of 5) fails
-the row cm_shift, as it must. The verdict of that run was SIGNOFF OPEN: everything that
-failed stands in `signoff/pending`, so the IP is not signed off.
+The drawn stage passes DRC with no violation (density and antenna rules are not run by
+the sign-off) and LVS with 418 devices and 17 ports matching; it takes 314 by 205 um
+(64438 um2). Two planted faults, each a patch applied to a copy, were caught in the same
+run: `order_line3_swapped` (the order cell's line-3 outputs swapped, so group 3 steers to
+the output while its segment is shorted) fails the row cm_shift with 657.9 mV at ss_hot,
+and `pair_unit_side` (one unit of the input pair drawn on the wrong side of the common
+centroid in the layout script) fails LVS. The verdicts were
+SIGNOFF OPEN for nakiva, whose only failed rows are the six in `signoff/pending` that have
+no bench yet, and SIGNOFF PASS for nakiva_stage. The IP as a whole is not signed off.
 
 ## Building and testing
 
