@@ -66,7 +66,7 @@ the run saw.
 | gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.071 dB | tt | | extracted stage | met |
 | noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt | | extracted stage | met |
 | powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.73 mV | ss_cold, CTL starting high | 2.97 to 9.73 | extracted stage | met |
-| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.011 mV | ss_cold, CTL starting low | 0.001 to 0.011 | extracted stage | met |
+| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.011 mV | ss_cold, CTL starting low | 0.001 to 0.011 (at the deck's 10 uV node tolerance) | extracted stage | met |
 | order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.689 ns | ff_cold | 0.689 to 1.503 | extracted stage | met |
 | stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.37 MHz | ss_cold | 8.37 to 9.65 (tt, ss_cold, ff_hot) | extracted stage | met |
 
