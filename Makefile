@@ -1,6 +1,8 @@
 # NAKIVA build and checks
 
 PYTHON ?= python3
+# parallel runs for the long targets outside CI (codestep, model-tables), one ngspice thread each
+JOBS ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = nakiva_stage nakiva_order nakiva_att nakiva_buf nakiva_ls nakiva_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
@@ -80,3 +82,60 @@ hd3-codes: build
 	  echo "From \`signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES)\` at every sign-off corner, runs in build/hd3-codes."; \
 	  echo; $(PYTHON) benches/hd3_post.py --table build/hd3-codes || status=1; } > build/hd3_codes.md; \
 	cat build/hd3_codes.md; exit $$status
+
+# code steps up and down across the stage boundaries, at every sign-off corner and in three
+# mismatch samples at tt, outside CI: about 50 minutes on two cores. The configuration lies
+# outside signoff/ so that `make signoff` does not run it. As with hd3-codes, the table is
+# written even when a run fails, and then so is the target.
+CODESTEP_BOUNDARIES = 5,8,17,18,26
+
+.PHONY: codestep
+codestep: build
+	@status=0; signoff sim benches/codestep.toml codestep --at boundary=$(CODESTEP_BOUNDARIES) -j $(JOBS) --out build/codestep || status=1; \
+	{ echo "# Code steps across the stage boundaries, extracted stage, other cells schematic"; echo; \
+	  echo "From \`signoff sim benches/codestep.toml codestep --at boundary=$(CODESTEP_BOUNDARIES)\` at every sign-off corner and in samples 1 to 3 at tt, runs in build/codestep."; \
+	  echo; $(PYTHON) benches/codestep_post.py --table build/codestep || status=1; } > build/codestep.md; \
+	cat build/codestep.md; exit $$status
+
+# the decoder's testbench around the model and its reset test, in Icarus
+.PHONY: logic
+logic:
+	bash tb/logic.sh build/logic
+
+# the decoder through the kit's stock OpenROAD flow, outside the sign-off: about 2 minutes on two cores
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# the model's corner tables for chip simulations, each from the model bench at its corner,
+# and the model's records for the datasheet (gain against level and against frequency)
+CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+MODEL_SOURCES = rtl/nakiva_dec.sv model/nakiva_model.sv model/nakiva_vga_model.sv model/model_bench.sv
+
+.PHONY: model-tables model-records
+model-tables: build
+	signoff sim signoff/nakiva.toml model -j $(JOBS) --out build/model-tables
+	@for corner in $(CORNERS); do \
+	  cp build/model-tables/spec/model/$$corner/$$corner.tab model/tables/$$corner.tab || exit 1; done
+
+model-records: build/model/records.txt
+
+build/model/records.txt: $(MODEL_SOURCES) model/tables/tt.tab
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/records.vvp -Pmodel_bench.TABLE='"model/tables/tt.tab"' \
+	  -Pmodel_bench.RECORDS=1 $(MODEL_SOURCES)
+	vvp -n build/model/records.vvp > $@.tmp
+	@grep -q '^model_family 27 ' $@.tmp || { echo "the model's records are incomplete"; exit 1; }
+	@mv $@.tmp $@
+
+# the datasheet's tables and plots from a whole sign-off run (CI's, or `make signoff`), the
+# code-step runs and the model's records; RUN names the sign-off run in the text
+SIGNOFF_RUN ?= build/signoff/nakiva
+RUN ?= the sign-off run in $(SIGNOFF_RUN)
+CODESTEP_RUN ?= build/codestep/spec/codestep/tt_boundary_18.0
+
+.PHONY: datasheet
+datasheet: build/model/records.txt
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RUN) --run "$(RUN)" --records build/model/records.txt \
+	  --codestep build/codestep.md --codestep-run $(CODESTEP_RUN)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import IF_HZ, MeasureError, harmonic_dbc, read_table, run, tone
+from measure import IF_HZ, MeasureError, figures_of, harmonic_dbc, read_table, run_or_table, tone
 
 NODES = ("out", "s1", "a1", "s2", "a2", "s3")
 START_S = 15e-6
@@ -45,16 +45,6 @@ def main(folder):
 COLUMNS = ("hd3_dbc", "vout_vpp", "hd3_s1_dbc", "vpp_s1_v", "hd3_s2_dbc", "vpp_s2_v", "hd3_s3_dbc", "vpp_s3_v")
 
 
-def figures_of(log):
-    """The figures that one run's post.log holds, by name."""
-    found = {}
-    for line in log.read_text().splitlines() if log.exists() else []:
-        words = line.split(" = ")
-        if len(words) == 2 and re.fullmatch(r"\w+", words[0]):
-            found[words[0]] = float(words[1])
-    return found
-
-
 def table(top):
     """A markdown table of every hd3 run that a signoff sim left under top. A run without all
     its figures, or off the output level, is listed as failed, and the table is an error then."""
@@ -84,12 +74,4 @@ def table(top):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--table"]:
-        if len(sys.argv) != 3:
-            sys.exit("usage: hd3_post.py --table FOLDER")
-        try:
-            table(sys.argv[2])
-        except (MeasureError, ValueError) as error:
-            sys.exit(f"hd3_post: {error}")
-    else:
-        run(main, "hd3_post")
+    run_or_table(main, table, "hd3_post")

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +24,52 @@ def run(main, name):
         main(Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1]))
     except (MeasureError, IndexError, ValueError) as error:
         sys.exit(f"{name}: {error}")
+
+
+def figures_of(log):
+    """The figures that one run's post.log holds, by name (NAME = VALUE lines)."""
+    found = {}
+    for line in log.read_text().splitlines() if log.exists() else []:
+        words = line.split(" = ")
+        if len(words) == 2 and re.fullmatch(r"\w+", words[0]):
+            found[words[0]] = float(words[1])
+    return found
+
+
+def run_or_table(main, table, name):
+    """A bench script's entry: `--table FOLDER` prints the table of a make target's runs under
+    FOLDER, anything else runs main on one run folder as run() does."""
+    if sys.argv[1:2] == ["--table"]:
+        if len(sys.argv) != 3:
+            sys.exit(f"usage: {name}.py --table FOLDER")
+        try:
+            table(sys.argv[2])
+        except (MeasureError, ValueError) as error:
+            sys.exit(f"{name}: {error}")
+    else:
+        run(main, name)
+
+
+def noise_totals(path, pattern):
+    """(name, value) of each line of ngspice's printed rms noise that pattern matches, in the
+    order of the file; pattern's groups are the name and the value. A garbled, negative or
+    NaN value fails."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"garbled noise line: {line[:80]!r}") from None
+        if value < 0 or math.isnan(value):
+            raise MeasureError(f"{match[1]} gives a noise of {value}")
+        found.append((match[1], value))
+    return found
 
 
 def read_table(path, columns):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import IF_HZ, MeasureError, read_table, run
+from measure import IF_HZ, MeasureError, noise_totals, read_table, run
 
 BAND_HZ = 20e3
 SHOWN = 12
@@ -18,20 +18,7 @@ DEVICE = re.compile(r"onoise_total_(n\.\S+\.n(?:sg13_[hl]v_[np]mos|r1)) = (\S+)$
 
 def contributions(path):
     """{device: density at the output in V/rtHz} from ngspice's rms noise of each device over the band."""
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = DEVICE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise MeasureError(f"garbled noise line: {line[:80]!r}") from None
-        if value < 0 or math.isnan(value):
-            raise MeasureError(f"{match[1]} gives a noise of {value}")
-        found[match[1]] = value / math.sqrt(BAND_HZ)
+    found = {name: value / math.sqrt(BAND_HZ) for name, value in noise_totals(path, DEVICE)}
     if not found:
         raise MeasureError(f"{path} names no device")
     return found

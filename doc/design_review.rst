@@ -112,8 +112,8 @@ stood in for its schematic.
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every gate that swings to VDD. The
        buffer's followers and the shifters' pull-downs are shorter; their gates never reach
        VDD.
-     - The netlists were read for this; each design note lists its exceptions. The
-       datasheet is still to come.
+     - The netlists were read for this; each design note lists its exceptions, and the
+       datasheet states the stress and the exceptions (Gate stress).
    * - DR12
      - Budget arithmetic of supply current and noise.
      - minor
@@ -165,9 +165,19 @@ serious fault was shown, and no limit was eased.
      - settle_us reads 0.02 to 0.03 us by construction; the largest common-mode excursion is
        147.6 mV at ss_hot, code 18 to 19, against the plan's 50 mV; the ramp only counts up.
      - moderate
-     - Not fixed yet: the code-step bench (up and down across the stage boundaries, long
-       final window, every stage's common mode) is not built.
-     - Listed in ``signoff/pending`` (codestep).
+     - A code-step bench (``benches/codestep.sp``, ``make codestep``) steps the code up and
+       down across 5/6, 8/9, 17/18, 18/19 and 26/27 with the decoder acting, references
+       settling to a final window 22 us after the edge, and watches S1, S2, S3 and OUT and
+       the differential step, at the five corners and in three mismatch samples at tt.
+       Settling is 3.91 us at worst (ss_cold, 9 to 8), inside the plan's 13 us. The glitch
+       at OUT is not cut but stated: up to +181.0 mV at ss_hot on 18 to 19 (S3 r 0 to 1),
+       +87.1 mV at tt and up to 88.8 mV in the samples, above 20 mV for 12 to 17 ns. It is
+       the order cell's intended order (group steered in before the segment opens, DR6)
+       seen at S3, which drives the buffer directly; the ways to cut it in the order cell
+       are in the bench's note.
+     - The code-step bench's note and the datasheet, from one run of ``make
+       codestep`` on the present design; the stretch rows codestep_cm and
+       codestep_cm_mismatch print the 50 mV budget as missed.
    * - R4
      - With every T line low (power-up, or VDDL not yet up) no attenuator tap is on and the
        next stage's gates float; the ramp needed .ic.
@@ -189,11 +199,15 @@ serious fault was shown, and no limit was eased.
      - Absolute gain moves with the corner (code 27: 78.09 dB at ss_cold, 72.07 dB at
        ff_hot), because 1/gm follows mobility and temperature at a fixed IREF.
      - minor
-     - No row is affected. The datasheet is to give the absolute gain at every corner.
-     - Listed in ``signoff/pending`` (datasheet).
+     - No row is affected, and the gain is not trimmed. The datasheet gives the absolute
+       gain at every code and corner, with its least and greatest value per code.
+     - The datasheet's absolute-gain table, written by ``make datasheet`` from the ac
+       bench's run folders of a whole sign-off run (the run is named in the datasheet).
    * - R7
      - This table's DR5 row quoted a 3.06 dB step where the stage's note gave 3.43 dB;
        supply current moves from 0.79 to 0.96 mA over the codes.
      - minor
-     - DR5 corrected above. The datasheet is to state idd over the codes.
-     - Reading at the next review; ``signoff/pending`` (datasheet).
+     - DR5 corrected above. The datasheet gives the supply current over the codes from the
+       ramp bench at every corner.
+     - The datasheet's supply-current table (``make datasheet``); reading at the next
+       review.

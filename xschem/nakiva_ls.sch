@@ -47,30 +47,42 @@ C {lab_pin.sym} 570 -90 0 1 {name=l21 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 530 -60 0 0 {name=l22 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 570 -30 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 -60 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 850 -200 0 0 {name=MP3 l=0.5u w=2.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.748p ad=0.748p ps=5.08u pd=5.08u
+C {sg13g2_pr/sg13_hv_pmos.sym} 850 -200 0 0 {name=MP3 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 870 -230 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 830 -200 0 0 {name=l26 sig_type=std_logic lab=LATCHB}
 C {lab_pin.sym} 870 -170 0 1 {name=l27 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 870 -200 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 -60 0 0 {name=MN3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 -60 0 0 {name=MN3 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 870 -90 0 1 {name=l29 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 830 -60 0 0 {name=l30 sig_type=std_logic lab=LATCHB}
 C {lab_pin.sym} 870 -30 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MP4 l=0.5u w=2.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.748p ad=0.748p ps=5.08u pd=5.08u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MP4 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 -200 0 0 {name=l34 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 1120 -170 0 1 {name=l35 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1120 -200 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=MN4 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -60 0 0 {name=MN4 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 -90 0 1 {name=l37 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1080 -60 0 0 {name=l38 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 1120 -30 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -60 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -60 0 0 {name=MN5 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1370 -90 0 1 {name=l41 sig_type=std_logic lab=LATCHB}
+C {lab_pin.sym} 1330 -60 0 0 {name=l42 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 1370 -30 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1370 -60 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -60 0 0 {name=MN6 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 -90 0 1 {name=l45 sig_type=std_logic lab=LATCH}
+C {lab_pin.sym} 1580 -60 0 0 {name=l46 sig_type=std_logic lab=LATCHB}
+C {lab_pin.sym} 1620 -30 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -60 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {LV inverter at VDDL
 makes INB for MN2} -60 30 0 0 0.2 0.2 {}
 T {MP1, MP2 narrow and long, so the
@@ -81,11 +93,21 @@ to VDD, so L of 0.5u at least} 260 30 0 0 0.2 0.2 {}
 T {MN1, MN2 gates see only VDDL,
 so minimum L. W sets the 3:1
 win over the PMOS it fights} 510 -340 0 0 0.2 0.2 {}
-T {Output inverters drive 0.5 pF
-of switch gates in 2.5 ns at tt.
+T {Output inverters drive the gates
+of their line (up to MH, 40/0.6u).
 The rising output leads by one
 latch transition, so the PMOS is
-kept narrow to pull both edges
-together (skew under 0.4 ns at
-every corner). L at the gate-rating
-minimums, 0.6u NMOS and 0.5u PMOS} 810 30 0 0 0.2 0.2 {}
+narrow (0.8u) and the NMOS wide (3u):
+that delays the rising edge and
+speeds the falling one (skew 0.93 ns
+at tt on the h line). L at the
+gate-rating minimums, 0.6u NMOS
+and 0.5u PMOS} 810 30 0 0 0.2 0.2 {}
+T {MN5, MN6 make the latch whole, so
+without VDDL it rests at its rails
+and draws no current. Small, so they
+add little gate load to the latch
+nodes; MN6 has 2.8 times MN5's W/L,
+so the latch comes up with LATCH low
+(OUT low). Gates swing to VDD, so
+L of 0.6u at least} 1310 30 0 0 0.2 0.2 {}

@@ -1,0 +1,8 @@
+# Worst setup and hold slack at each corner, in ns, beside the stock final report
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  set setup [worst_slack -corner $corner -max]
+  set hold [worst_slack -corner $corner -min]
+  puts $report [format "%-6s setup %.4f hold %.4f" $corner $setup $hold]
+}
+close $report

@@ -1,0 +1,33 @@
+* NAKIVA model bench: the transistor chain's gain at 500 kHz at every code
+.include $ROOT/spice/nakiva_chain.spice
+.include $ROOT/build/ctl_table.inc
+.include $ROOT/benches/chain_fixture.inc
+.include $ROOT/benches/ctl_levels.inc
+.param code=27
+
+vip SIP 0 dc 1.65 ac 0.5
+vin SIN 0 dc 1.65 ac 0.5 180
+rsp SIP INP 500
+rsn SIN INN 500
+
+.include $ROOT/benches/solver.inc
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set num_threads=1
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+  alter vcodev dc = $c
+  ac lin 1 500k 500k
+  let gain = db(v(outp) - v(outn))
+  echo "chain_gain $c $&gain"
+  destroy all
+end
+
+* code 27: output level and the band
+op
+echo "chain_out_cm $&v(outp) $&v(outn)"
+ac dec 20 1k 100meg
+let gain = db(v(outp) - v(outn))
+wrdata chain_sweep.txt gain
+.endc

@@ -88,19 +88,32 @@ alone (Magic, then `layout/extblock.py`) into `build/layout/nakiva_stage.gds`, a
 pictures` draws its picture in `doc/`. `make test` is the test command, and CI runs it
 through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
 scripts, then `signoff run` on every configuration in `signoff/`, and prints the open items
-and each bench run's time. `make hd3-codes` runs HD3 at codes 0, 6, 7, 8, 9 and 27 at
-every corner outside CI.
+and each bench run's time.
+
+Other targets run parts on their own or outside CI:
+
+| target | what it runs |
+|---|---|
+| `make logic` | the decoder's self-checking testbench around the model, and its reset test, in Icarus (build/logic) |
+| `make flow` | the decoder through the kit's stock OpenROAD flow, printing its violations and slacks (build/flow) |
+| `make model-tables` | the model bench at every corner, and copies each corner's table to `model/tables/` |
+| `make model-records` | the model's gain against input level at codes 0 and 27, and against frequency at every code (build/model/records.txt) |
+| `make hd3-codes` | HD3 at codes 0, 6, 7, 8, 9 and 27 at every corner |
+| `make codestep` | the code-step bench at every corner and in three mismatch samples at tt (`benches/codestep.toml`) |
+| `make datasheet` | the datasheet's tables and plots from a whole sign-off run, the code-step runs and the model's records |
 
 The project needs these tools: `signoff`, the sign-off command, whose last line is the
 verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`); ngspice 45 with the kit's OSDI models; xschem;
-Magic; Icarus Verilog 13; Python 3 with NumPy and KLayout's module; and the IHP SG13G2 kit
-under `PDK_ROOT`.
+Magic; Icarus Verilog 13; OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys and
+KLayout; Python 3 with NumPy and KLayout's module (matplotlib for `make datasheet`); and the
+IHP SG13G2 kit under `PDK_ROOT`.
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/nakiva.toml | models | every locked row, on the chain with the extracted stage, and the project's rows order_lead, powerup_levels and powerup_att_level |
+| signoff/nakiva.toml | models | every locked row, on the chain with the extracted stage, the model, the decoder's testbench and flow, and the project's rows order_lead, powerup_levels and powerup_att_level |
 | signoff/nakiva_stage.toml | analog | the drawn stage: DRC, LVS, extraction, and the row stage_f_high at tt, ss_cold and ff_hot |
+| benches/codestep.toml | models (outside CI) | includes signoff/nakiva.toml and adds the code-step bench with two stretch rows on the plan's 50 mV budget for the glitch at OUT |
 
 `benches/run_deck.py` runs a deck at any process, supply, temperature and passive corner,
 for the block benches in `benches/blocks/` and for crossings that the sign-off's corners
@@ -115,8 +128,10 @@ signoff/nakiva_stage.toml`). Its runs are outside CI.
 | xschem | leaf cells |
 | layout | the stage's Magic script, the EXTBlock fix for its GDS, the picture script |
 | spice | the chain |
-| rtl, tb | the decoder, and the testbench that writes its table for the benches |
+| rtl, tb | the decoder, its self-checking testbench and reset test, and the testbench that writes its table for the benches |
+| model | the real-number model, its corner tables, the block decks and scripts that make them, the model bench |
+| flow | the decoder's OpenROAD configuration, constraints, run script and report reader |
 | benches | chain benches, their measurement scripts, block benches |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
-| doc | design notes, the reviews, the stage's picture |
+| doc | the datasheet with its source, generator and plots, design notes, the reviews, the stage's picture |
 | tests | unit tests with their cases, planted faults |

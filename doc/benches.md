@@ -31,6 +31,17 @@ deck moves through the codes with `alter` and no new parse.
 | ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
 | powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 20 us, the clock starts at 40 us, where the reset that RST_N holds acts, and RST_N is released at 120 us with CODE at 27; until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
 
+Three command benches run in the chain's configuration besides the decks:
+
+| bench | what it runs | figures | note |
+|---|---|---|---|
+| model | `model/bench.py`: the stage, attenuator and buffer alone at this corner (operating points, DC transfer, AC, noise at 500 kHz), the corner's table from them, the real-number model in Icarus at the 28 codes with a 500 kHz tone, and its own AC run of the transistor chain at the same codes, with the stage extracted | gain_err_db, gain_err_code, and the model's and the chain's band edges, output common mode and noise at code 27 | the model's note |
+| logic | `tb/logic.sh`: the decoder's self-checking testbench around the model, and the reset test, in Icarus (`no_corners`) | failures, reset_unknowns, release_unknowns | the decoder's note |
+| flow | `flow/run.sh`: the decoder through the kit's stock OpenROAD flow with a 20 ns clock, timed at the flow's slow and fast corners with a 5 % derate (`no_corners`) | violations, setup_slack_ns, hold_slack_ns, and the density markers counted apart | the decoder's flow note |
+
+The code-step bench (`benches/codestep.sp`, in `benches/codestep.toml`) runs outside CI
+through `make codestep`; its definitions and results are in the code-step bench's note.
+
 Some definitions, so that the figures can be checked:
 - A gain line error is the largest distance of the 28 gains from a line of 3 dB a code whose
   offset is fitted by least squares.

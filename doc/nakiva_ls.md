@@ -11,6 +11,8 @@ cross-coupled HV PMOS pair at VDD. MN1 has its gate on IN and pulls LATCHB down,
 its gate on INB and pulls LATCH down, and MP1 and MP2 hold whichever node is high. Two HV
 inverters buffer the latch, so OUT is the inverse of LATCHB and OUTB the inverse of LATCH.
 With IN high, LATCHB is low and LATCH high, which puts OUT at VDD and OUTB at VSS.
+Two small cross-coupled NMOS (MN5 under LATCHB, MN6 under LATCH) make the latch whole, so
+that it also holds its rails while VDDL is down (see Without VDDL).
 
 When IN rises, MN1 has to pull LATCHB down against MP1, which is still fully on. Only when
 LATCHB has fallen far enough does MP2 pull LATCH up and turn MP1 off. A falling IN works
@@ -33,8 +35,10 @@ the same way on the other side through INB.
 | MLN | sg13_lv_nmos | 0.5 / 0.13 | 0 to VDDL | inverter for INB |
 | MN1, MN2 | sg13_hv_nmos | 4 / 0.45 | 0 to VDDL | pull-downs |
 | MP1, MP2 | sg13_hv_pmos | 0.3 / 1 | 0 to VDD | cross-coupled pair |
-| MN3, MN4 | sg13_hv_nmos | 2 / 0.6 | 0 to VDD | output inverters |
-| MP3, MP4 | sg13_hv_pmos | 2.2 / 0.5 | 0 to VDD | output inverters |
+| MN3, MN4 | sg13_hv_nmos | 3 / 0.6 | 0 to VDD | output inverters |
+| MP3, MP4 | sg13_hv_pmos | 0.8 / 0.5 | 0 to VDD | output inverters |
+| MN5 | sg13_hv_nmos | 0.3 / 1 | 0 to VDD | holds LATCHB low while LATCH is high |
+| MN6 | sg13_hv_nmos | 0.5 / 0.6 | 0 to VDD | holds LATCH low while LATCHB is high, and wins at power-up |
 
 The pull-down's drive is set by VDDL and the PMOS pair's by VDD, so the hardest flip is at
 slow NMOS, cold, high VDD and low VDDL. No project corner has that combination, so we check
@@ -46,16 +50,23 @@ MP2 are therefore kept narrow (0.3 um) with L of 1 um, and MN1 and MN2 are made 
 enough for a ratio of 3.0 at both crossings. The extra margin covers mismatch, which has
 not been simulated yet.
 
-The output inverters were sized on a load of 0.5 pF, which they drive in about 2.5 ns at
-tt. Their PMOS is
-narrower than a balanced inverter would have, and that is what keeps the two outputs
-together. In every flip the rising output leads by one latch transition. On a rising IN,
-for example, LATCHB falls right away through MN1, while LATCH rises only after MP2 has
-turned on, so OUT would rise well before OUTB falls. A weak output PMOS delays the rising
-output and lowers the inverter threshold, which speeds up the falling one. At 2.2 um and
-0.5 pF the OUT and OUTB edges of one flip were within 0.1 ns of each other at tt. On the
-gates that the lines really drive, which are far lighter, the latch transition shows
-through again and the skew is 0.7 to 1.3 ns at tt (see Design failures).
+The output inverters drive the gates of their line, which range from the order cell's
+inputs to MH of the stage (40/0.6 um) on the h line. In every flip the rising output leads
+by one latch transition. On a rising IN, for example, LATCHB falls right away through MN1,
+while LATCH rises only after MP2 has turned on, so OUT would rise well before OUTB falls.
+A narrow output PMOS (0.8 um) delays the rising output, and a wide output NMOS (3 um) speeds
+the falling one, which pulls the two edges of a flip together. The first sizing (2.2 um
+and 2 um, for 0.5 pF) left 1.27 ns of skew on the real loads; the present one leaves
+0.93 ns at tt (see Design failures).
+
+MN5 and MN6 are a weak NMOS pair across the latch. While the cell works they only help:
+MN5 is on when LATCH is high and holds LATCHB low beside MN1, and MN6 is on when LATCHB is
+high and holds LATCH low beside MN2. When IN moves, each has its gate on the node that is
+falling, so it turns off while its PMOS takes over. Without VDDL neither pull-down
+conducts, and then the pair decides the state: MN6 has 2.8 times the W/L of MN5, so as VDD
+comes up LATCH is pulled low first, which puts OUT at VSS and OUTB at VDD on every line.
+They are kept small because their gates load the latch nodes, which the narrow PMOS pair
+charges: with MN5 at 0.3/10 um and MN6 at 0.5/2 um the h line's skew grew to 1.35 ns at tt.
 
 MN1 and MN2 are the only HV devices at the kit's minimum L. Their gates never go above
 VDDL, so the gate-rating rule of the process specification (HV-NMOS and HV-PMOS sections)
@@ -66,7 +77,7 @@ other rail still sees VDD from drain to gate, MN1 and MN2 included, and that thi
 
 ## Testbenches
 
-Both decks are run through `benches/run_deck.py` from the top of the repository, after
+The decks are run through `benches/run_deck.py` from the top of the repository, after
 `make netlists`, since ls_tb also needs the order cell, the stage and the attenuator.
 
 `benches/blocks/ls_tb.sp` is a transient with three shifters, one on each kind of line

@@ -1,0 +1,177 @@
+# NAKIVA datasheet
+
+NAKIVA is a dB-linear, digitally controlled IF variable-gain amplifier for a low-IF
+receiver on IHP SG13G2. A 5-bit code selects one of 28 gains from -6 dB to 75 dB in 3 dB
+steps at 500 kHz. The signal path is fully differential: three gain stages (S1, S2, S3),
+two 6 dB-step attenuators (A1, A2) between them and an output buffer, all in sg13_hv MOS at
+3.3 V. There is no common-mode feedback. Each stage switches its load resistance and load
+current together, so its output common mode holds at every code. A small decoder in the
+kit's 1.2 V standard cells registers the code and drives twenty level-shifted control lines.
+
+![Gain against code](datasheet_gain_code.png)
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VDDL | supply | 1.08 to 1.32 V | decoder and level-shifter input supply |
+| VSS | ground | | common ground |
+| INP, INN | input | VDD | differential input, common mode 1.65 V (1.5 to 1.8 V), DC coupled |
+| OUTP, OUTN | output | VDD | differential output into 2 pF in parallel with 10 kOhm |
+| IREF | input | VDD | reference current, 10 uA sunk by the IP from an outside source |
+| CLK | input | VDDL | decoder clock, constrained at 20 ns |
+| RST_N | input | VDDL | asynchronous reset, active low, selects code 0 |
+| CODE[4:0] | input | VDDL | gain code; 28 to 31 act as 27 |
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| VDD | 3.0 V | 3.3 V | 3.6 V |
+| VDDL | 1.08 V | 1.2 V | 1.32 V |
+| junction temperature | -40 C | 27 C | 85 C |
+| IREF | | 10 uA | |
+| input common mode | 1.5 V | 1.65 V | 1.8 V |
+| source resistance (each side, as in every bench) | | 500 Ohm | |
+| load | | 2 pF in parallel with 10 kOhm, differential | |
+| output level for the HD3 figures | | 0.5 Vpp differential | |
+
+## Power-up, reset and code changes
+
+RST_N must be held low while VDDL rises and released only once VDDL is within its range.
+Until the first reset each attenuator selects tap 3 by a default decoded in the cell, so no
+stage input floats, and the stages hold their output common mode whatever state the control
+lines start in (rows powerup_levels and powerup_att_level). The reset selects code 0.
+
+CODE is registered on a rising edge of CLK, and the control lines follow on the next rising
+edge from a second register, so all twenty lines move together, one clock period after the
+code is taken. The design note of the decoder gives its table. The decoder meets its
+timing at 20 ns with a 5 % derate at the kit's slow and fast corners (rows flow_*). After a
+code change the output settles through the coupling capacitors, and the common modes move
+for a short while. The code-step table below gives both.
+
+## Results
+
+Every figure below comes from {{run}}, unless its table names another run. The chain's
+figures simulate the drawn stage, extracted with capacitance only, and the other cells
+(attenuators, buffer, shifters, order cells, bias) as schematics with estimated wire loads.
+Typical is tt (3.3 V, 27 C, VDDL 1.2 V). The slow corners are ss at 3.0 V with high
+resistance and capacitance, at -40 C and 85 C, and the fast ones ff at 3.6 V with low
+resistance and capacitance, at -40 C and 85 C.
+
+### Specification rows
+
+Least, typical and greatest figure of each row over its runs (corners, or the 30 mismatch
+samples at tt for cm_shift_mismatch).
+
+{{summary}}
+
+### Absolute gain
+
+The gain at 500 kHz, untrimmed. It moves with the corner because the stages' degeneration
+includes 1/gm at a fixed IREF, while the steps between codes hold.
+
+{{gain}}
+
+### Band edges
+
+The lower and upper -3 dB frequencies at every code, each 3 dB below the largest gain of
+its sweep, over the five corners.
+
+{{edges}}
+
+![Frequency response at tt](datasheet_response.png)
+
+### Common mode, noise and distortion
+
+Output common mode of each stage and of OUT at code 27, and its largest spread over the
+codes (cm bench, operating points):
+
+{{cm}}
+
+Input-referred noise at code 27, with noiseless source resistors (noise bench):
+
+{{noise}}
+
+HD3 at 0.5 Vpp differential output, codes 0 and 27, in dBc (hd3 bench, input trimmed for
+the output level in the same run):
+
+{{hd3}}
+
+HD3 at the middle codes 6 to 9, where S1 changes its degeneration, is recorded in the
+stage's design note from `make hd3-codes` (worst -47.34 dBc, ff_hot, code 9, extracted
+stage).
+
+### Supply current
+
+Supply current from VDD over the code ramp (ramp bench: the decoder acting, a 500 kHz tone
+at each code). It rises with the code because the groups that a stage dumps still draw.
+
+{{supply}}
+
+### Code-change transient
+
+{{codestep}}
+
+![Code step](datasheet_codestep.png)
+
+## Gate stress
+
+At the fast corners VDD reaches 3.6 V, above the 3.3 V gate rating that the process
+specification gives for the shortest HV devices. Every device whose gate swings to VDD has
+an L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The exceptions, read from the netlists,
+never see VDD on their gates: the buffer's followers (NMOS 0.45 um on the stage output,
+PMOS 0.4 um on the coupled gates) carry signal levels at a small gate-source voltage, and
+the shifters' input pull-downs (NMOS 0.45 um) are driven from VDDL, 1.32 V at most.
+
+## Model
+
+`model/nakiva_model.sv` is a real-number SystemVerilog model of the chain for chip
+simulations, and `model/nakiva_vga_model.sv` puts the decoder in front of it
+(`rtl/nakiva_dec.sv`). Each block is its entry in a corner table, `model/tables/CORNER.tab`:
+its gain at 500 kHz for each setting, first-order high-pass and low-pass sections at its band
+edges, its output common mode, its input-referred noise and, for the stages, a tanh swing
+limit. The sections run on a fixed 5 ns step. The tables are generated by `make
+model-tables`, which runs the sign-off's model bench at every corner.
+
+| port of nakiva_vga_model | type | function |
+|---|---|---|
+| CLK, RST_N, CODE[4:0] | logic | as the IP's pins |
+| INP, INN | real, V | input voltages |
+| OUTP, OUTN | real, V | output voltages, around the buffer's common mode |
+
+| parameter | default | function |
+|---|---|---|
+| TABLE | "model/tables/tt.tab" | corner table, a path seen from the simulator's working folder |
+| NOISE | 0 | 1 adds each block's input-referred noise as white noise over the 100 MHz band of the step |
+| SEED | 1 | seed of that noise |
+
+An Icarus run that compiles the model with the decoder:
+
+```
+iverilog -g2012 -o vga.vvp -Pnakiva_vga_model.TABLE='"model/tables/ss_hot.tab"' \
+  rtl/nakiva_dec.sv model/nakiva_model.sv model/nakiva_vga_model.sv your_bench.sv
+```
+
+The model bench compares the model with the transistor chain at each corner (row
+model_gain):
+
+{{model}}
+
+The model's gain against input level at codes 0 and 27, at 500 kHz, from `make
+model-records` (tt table). Only the stages limit in the model, so the attenuators' and
+buffer's own compression is left out.
+
+{{levels}}
+
+## Layout
+
+The stage is drawn by `layout/nakiva_stage.tcl` in Magic and passes DRC and LVS in
+`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 205.12 um (0.064 mm2), read
+with KLayout from `build/layout/nakiva_stage.gds` as `make layout` draws it. The other
+cells are schematics, and the decoder's standard-cell block from the kit's stock flow is
+140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note); neither is placed
+into one chip layout here. The picture is the drawn stage, from `make pictures`.
+
+![Stage layout](nakiva_stage_layout.png)
