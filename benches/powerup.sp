@@ -1,6 +1,6 @@
 * NAKIVA power-up: VDD, then VDDL late, reset held low and released, no initial conditions
 .include $ROOT/spice/nakiva_chain.spice
-.param rise=5u vdd_on=1u vddl_on=20u clock_on=40u release=120u stop=200u clock=500n
+.param rise=5u vdd_on=1u vddl_on=40u clock_on=60u release=140u stop=220u clock=500n
 .param ctl_start=0
 .param start_state={ctl_start}
 .func bit(mask, k) = floor(mask / pwr(2, k)) - 2 * floor(mask / pwr(2, k + 1))

@@ -29,7 +29,7 @@ deck moves through the codes with `alter` and no new parse.
 | noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
 | hd3 | AC at 500 kHz for a first input level, a short trim transient, then the real transient with the input trimmed for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output, and the echoed input_guess_v, trim_vout_vpp and input_peak_v |
 | ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
-| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 20 us, the clock starts at 40 us, where the reset that RST_N holds acts, and RST_N is released at 120 us with CODE at 27; until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
+| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 40 us, the clock starts at 60 us, where the reset that RST_N holds acts, and RST_N is released at 140 us with CODE at 27 (the run ends at 220 us); until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
 
 Three command benches run in the chain's configuration besides the decks:
 
@@ -139,6 +139,19 @@ answers and to missing or garbled input.
   sensitive, so the digital bridge inputs q0 to q19 and analog bridge outputs named Q0 to
   Q19 were one node each, and the decoder's outputs never reached the buffers. The analog
   side is now DEC0 to DEC19.
+- **Levels read before the chain had settled.** VDDL rose at 20 us, so the window of the
+  VDDL-low phase (15 to 20 us) began 9 us after VDD was up, under 1.5 time constants of the
+  attenuators' couplings at ss_cold (6.4 us). While the level shifters' latches rested
+  between their rails, the stages came up within 7.1 mV of each other at ss_cold; once the
+  shifters held their outputs at the rails without VDDL, S3 came up about 20 mV below S1
+  and was still rising by about 1 mV/us in the window, and powerup_levels read 20.2 mV at
+  ss_cold, 18.8 mV at ss_hot and 14.0 mV at tt (CI run on a clean clone of commit
+  9b08bfe). Cause: the phase was shorter than the settling that it was meant to follow.
+  Fix: every event after VDD is 20 us later, so the window begins 29 us (4.5 time
+  constants at ss_cold) after VDD is up. `signoff sim signoff/nakiva.toml powerup` with
+  the later events read 9.79 mV at ss_cold (both starting states), 7.54 mV at ss_hot,
+  3.54 mV at tt and 2.60 mV at ff_cold (CTL starting low), and 1.95 mV at ff_hot (CTL
+  starting high); what remains at ss_cold is the stages' settled spread in that phase. The row and its limit are unchanged.
 - **Timestep too small as VDDL rises.** At ff_cold the power-up transient stopped at
   22.3 us with ngspice's timestep too small at node vdd, while all twenty shifters flip
   together. A node tolerance of 10 uV and a current tolerance of 10 pA (`vntol`, `abstol`)

@@ -71,6 +71,7 @@ after CTL moves. In the first segment it runs from 8 to 16 us.
 | step_err_A_B_db | step_A_B_db less the planned step, +3 dB going up and -3 dB going down |
 | cm_ripple_mv | largest distance of any common mode from its own mean within a final window, the floor under every excursion |
 | cm_excursion_mv, settle_us, step_err_db | the largest magnitude of each over both steps of the run |
+| cm_out_excursion_mv | the largest magnitude of cm_out_A_B_mv over both steps, the figure of the plan's 50 mV budget at OUT |
 
 NODE is s1, s2 or s3 (each stage's output pair, `xdut.S1P` and `xdut.S1N` and so on) or out
 (OUTP and OUTN). The common mode is the mean of the pair. A and B are the codes before and
@@ -91,8 +92,8 @@ known settling times, signed excursions and steps, and to missing or garbled inp
 which covers the five sign-off corners and mismatch samples 1 to 3 at tt, and writes the
 tables below to `build/codestep.md`. `benches/codestep.toml` includes the chain's sign-off
 configuration, so the corners, the extracted stage and the mismatch draws are the sign-off's
-own, and it adds the bench and two printed rows that hold the excursion to the 50 mV budget
-of the plan (stretch rows, which gate nothing). It lies outside `signoff/`, so `make
+own, and it adds the bench and two printed rows that hold the excursion at OUT to the 50 mV
+budget of the plan (stretch rows, which gate nothing). It lies outside `signoff/`, so `make
 signoff` does not run it. One run takes about 2.5 minutes alone, and the whole target of
 40 runs about 70 minutes on two cores.
 
@@ -210,13 +211,16 @@ Every run settled, and every CTL word was right in each window and moved at its 
 - **Gain step.** Every step lies within 0.12 dB of 3 dB except 8 to 9, where the
   degeneration step reads 2.89 dB at ff_hot to 4.19 dB at ss_cold (the gain line's known
   term, design review DR5).
-- **Common mode at OUT.** The plan's budget is a 50 mV glitch at OUT. It is met at 5 to 6,
-  8 to 9 and 17 to 18 at every run, and missed at 18 to 19 (S3 from r = 0 to 1) at every
-  corner and sample, up to +181.0 mV at ss_hot, and at 26 to 27 at ss_cold and ss_hot
-  (+58.7 and +75.9 mV). At tt the worst is +87.1 mV, and 80.5 to 88.8 mV in the three
+- **Common mode at OUT.** The plan's budget is a 50 mV glitch at OUT. It is met on both
+  steps across 5/6, 8/9 and 17/18 at every run (38.6 mV at most). It is missed on 18 to 19
+  (S3 from r = 0 to 1) at every corner and sample but ff_hot, up to +181.0 mV at ss_hot and
+  -78.7 mV at ff_cold; on 19 to 18 at tt, ss_hot, ff_hot and in the three samples (50.2 to
+  64.9 mV); and on 26 to 27 at ss_cold and ss_hot (+58.7 and +75.9 mV). At tt the worst is +87.1 mV, and 80.5 to 88.8 mV in the three
   mismatch samples. The stretch rows print the miss:
-  `row codestep_cm, missed: 181.02 mV (at most 50) at ss_hot boundary=18.0` and
-  `row codestep_cm_mismatch, missed: 88.82 mV (at most 50) at tt boundary=18.0 sample 3`.
+  `row codestep_cm, missed on the schematic: 181.02 mV (at most 50) at ss_hot boundary=18.0`
+  and `row codestep_cm_mismatch, missed on the schematic: 88.82 mV (at most 50) at tt
+  boundary=18.0 sample 3` (the sign-off calls every chain figure "on the schematic"
+  because not every cell is drawn; the stage is extracted).
 - **Common mode inside.** S1 and S2 move by up to 380 mV at 8 to 9 and 9 to 8, where S1's
   degeneration and S2's load change together. Those excursions stay inside: S1 and S2
   reach the next stage only through the attenuators' couplings, so OUT moves by at most

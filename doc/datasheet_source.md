@@ -42,7 +42,10 @@ kit's 1.2 V standard cells registers the code and drives twenty level-shifted co
 RST_N must be held low while VDDL rises and released only once VDDL is within its range.
 Until the first reset each attenuator selects tap 3 by a default decoded in the cell, so no
 stage input floats, and the stages hold their output common mode whatever state the control
-lines start in (rows powerup_levels and powerup_att_level). The reset selects code 0.
+lines start in (rows powerup_levels and powerup_att_level). While VDDL is down the decoder's
+lines sit at VSS and each level shifter rests with its true output at VSS and its
+complement at VDD, drawing only leakage (level shifter's note, Without VDDL). The reset
+selects code 0.
 
 CODE is registered on a rising edge of CLK, and the control lines follow on the next rising
 edge from a second register, so all twenty lines move together, one clock period after the
@@ -111,6 +114,27 @@ at each code). It rises with the code because the groups that a stage dumps stil
 {{supply}}
 
 ### Code-change transient
+
+The code-step bench steps the code up and back down across each of the five places where
+the decoder moves from one block to the next (5/6, 8/9, 17/18, 18/19, 26/27), with the
+decoder acting and a 500 kHz tone at the input, at the five corners and in three mismatch
+samples at tt. Settling is the time after the control lines move until the output stays
+within 10 % of the tone fitted in a window 22 us after the edge, and each common-mode
+excursion is the largest distance from the level in that window. The bench and its
+definitions are described in the code-step bench's note.
+
+- The output settles within 3.91 us (ss_cold, 9 to 8) at every corner and sample, and
+  within 0.4 us on every step other than 9 to 8.
+- The common mode of OUT jumps for a few nanoseconds when S3 takes up a load step: up to
+  +181 mV at ss_hot on 18 to 19, +87 mV at tt, and up to 89 mV in the mismatch samples,
+  more than 20 mV off its level for 12 to 17 ns. It exceeds the plan's 50 mV budget on
+  18 to 19 at every run but ff_hot, on 19 to 18 at tt, ss_hot, ff_hot and in the samples
+  (50.2 to 64.9 mV), and on 26 to 27 at ss_cold and ss_hot. It is the stage's switch
+  order at work (the load current is steered in before the load segment opens, so that no
+  device leaves saturation) and is stated here, not cut. On the steps across 5/6, 8/9 and
+  17/18 OUT moves by at most 38.6 mV.
+- Inside the chain, S1 and S2 move by up to 380 mV on 8 to 9 and 9 to 8; they reach the
+  next stage only through the attenuators' couplings.
 
 {{codestep}}
 

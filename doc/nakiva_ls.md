@@ -113,13 +113,14 @@ the pull-down and of the opposing PMOS (the PSP `ids` of each device) and their 
 ## Schematic figures
 
 Every figure here comes from the schematic netlists (shifter, order cell, stage and
-attenuator), with no layout parasitics. ls_tb ran at the five corners and once at each
-crossing that the specification's ranges allow, from the top of the repository after
-`make netlists`:
+attenuator), with no layout parasitics, on the sizes of the table above. The three decks
+ran at the five corners and once at each crossing that the specification's ranges allow,
+from the top of the repository after `make netlists`, on 2026-12-23:
 
 ```
-python3 benches/run_deck.py benches/blocks/ls_tb.sp --folder /tmp/nakiva-order/ls_tb/RUN OPTIONS
-python3 benches/run_deck.py benches/blocks/ls_fight.sp --folder /tmp/nakiva-cross/ls_fight/RUN OPTIONS
+python3 benches/run_deck.py benches/blocks/ls_tb.sp --folder /tmp/nakiva-ls/ls_tb/RUN OPTIONS
+python3 benches/run_deck.py benches/blocks/ls_fight.sp --folder /tmp/nakiva-ls/ls_fight/RUN OPTIONS
+python3 benches/run_deck.py benches/blocks/ls_novddl.sp --folder /tmp/nakiva-ls/ls_novddl/RUN OPTIONS
 ```
 
 | run | OPTIONS |
@@ -143,48 +144,48 @@ python3 benches/run_deck.py benches/blocks/ls_fight.sp --folder /tmp/nakiva-cros
 The sf and fs runs take high VDD with low VDDL, the hard case for the fight (design review
 of the plan, DR2). We also ran them at 3.0 V, where the output inverters are weakest and
 the delays longest. The shifter has no resistor or capacitor of the kit, but its loads do,
-so the passive corner moves the delays by up to 0.04 ns (x_ss_cold_bcs against ss_cold).
-ls_fight is an operating point, so its load does not enter. Its figures below come from
-the earlier set of runs, and the five corners and the two DR2 crossings (x_ss_cold_hv,
-x_sf_cold) were run again on the present netlist in /tmp/nakiva-order/ls_fight/RUN and
-printed the same figures.
+so the passive corner moves the delays by up to 0.02 ns (x_ss_hot_bcs against ss_hot).
+ls_fight and ls_novddl carry no load of the kit's passives, so the passive corner does not
+enter them.
 
 The cell's own targets are a delay of at most 10 ns at every corner and crossing, a skew
 of at most 1 ns at tt, settled outputs within 10 mV of the rails, an idle current of at
-most 10 nA from each supply at tt, and a pull-down ratio of at least 2 at every run. The
-skew target is missed at tt on the h line (1.27 ns), see Design failures. Every other
-target is met at every run.
+most 10 nA from each supply at tt, a pull-down ratio of at least 2 at every run, and,
+without VDDL, every node within 10 mV of its rail and at most 10 nA from VDD at every run.
+Every target is met at every run.
 
 Delays and skew from ls_tb (ns). The delay columns are the longest of the four delays of
 each shifter, and the skew columns give IN rise and IN fall.
 
 | run | delay r | delay h | delay t | skew r | skew h | skew t |
 |---|---|---|---|---|---|---|
-| tt | 1.41 | 1.64 | 1.39 | 0.93, 0.84 | 0.71, 1.27 | 0.95, 0.86 |
-| ss_cold | 1.59 | 1.82 | 1.55 | 0.87, 0.76 | 0.65, 1.22 | 0.90, 0.74 |
-| ss_hot | 2.24 | 2.58 | 2.20 | 1.41, 1.28 | 1.09, 1.89 | 1.44, 1.22 |
-| ff_cold | 0.89 | 1.04 | 0.90 | 0.60, 0.53 | 0.44, 0.83 | 0.61, 0.59 |
-| ff_hot | 1.36 | 1.58 | 1.37 | 0.98, 0.90 | 0.75, 1.31 | 0.99, 0.96 |
-| x_ss_cold_hv | 1.48 | 1.68 | 1.47 | 0.70, 0.60 | 0.50, 1.01 | 0.72, 0.64 |
-| x_ff_hot_lv | 1.61 | 1.88 | 1.58 | 1.21, 1.12 | 0.94, 1.61 | 1.23, 1.12 |
-| x_ss_cold_bcs | 1.57 | 1.82 | 1.55 | 0.88, 0.77 | 0.64, 1.24 | 0.91, 0.78 |
-| x_ss_hot_bcs | 2.23 | 2.58 | 2.19 | 1.41, 1.28 | 1.08, 1.91 | 1.44, 1.27 |
-| x_ff_cold_wcs | 0.90 | 1.04 | 0.90 | 0.60, 0.53 | 0.45, 0.82 | 0.61, 0.56 |
-| x_ff_hot_wcs | 1.37 | 1.58 | 1.36 | 0.98, 0.90 | 0.76, 1.30 | 0.99, 0.92 |
-| x_sf_cold | 1.27 | 1.45 | 1.26 | 0.64, 0.56 | 0.47, 0.90 | 0.65, 0.59 |
-| x_sf_hot | 1.78 | 2.04 | 1.77 | 1.04, 0.94 | 0.79, 1.41 | 1.05, 0.97 |
-| x_fs_cold | 1.17 | 1.34 | 1.18 | 0.64, 0.56 | 0.46, 0.91 | 0.65, 0.62 |
-| x_fs_hot | 1.69 | 1.95 | 1.70 | 1.04, 0.94 | 0.78, 1.42 | 1.05, 1.00 |
-| x_sf_cold_lv | 1.36 | 1.57 | 1.33 | 0.79, 0.70 | 0.59, 1.09 | 0.81, 0.68 |
-| x_sf_hot_lv | 1.97 | 2.27 | 1.94 | 1.29, 1.18 | 1.00, 1.71 | 1.31, 1.13 |
-| x_fs_cold_lv | 1.31 | 1.52 | 1.30 | 0.80, 0.70 | 0.58, 1.12 | 0.82, 0.72 |
-| x_fs_hot_lv | 1.94 | 2.24 | 1.91 | 1.30, 1.18 | 1.00, 1.75 | 1.33, 1.18 |
+| tt | 1.26 | 1.47 | 1.28 | 0.38, 0.18 | 0.06, 0.93 | 0.42, 0.25 |
+| ss_cold | 1.46 | 1.67 | 1.47 | 0.29, 0.06 | -0.03, 0.85 | 0.34, 0.04 |
+| ss_hot | 2.04 | 2.34 | 2.03 | 0.59, 0.31 | 0.12, 1.36 | 0.65, 0.23 |
+| ff_cold | 0.79 | 0.92 | 0.83 | 0.23, 0.08 | 0.01, 0.61 | 0.26, 0.21 |
+| ff_hot | 1.19 | 1.40 | 1.24 | 0.45, 0.26 | 0.11, 0.99 | 0.48, 0.41 |
+| x_ss_cold_hv | 1.41 | 1.55 | 1.40 | 0.19, -0.03 | -0.10, 0.64 | 0.23, 0.07 |
+| x_ff_hot_lv | 1.43 | 1.68 | 1.45 | 0.62, 0.39 | 0.22, 1.26 | 0.65, 0.43 |
+| x_ss_cold_bcs | 1.45 | 1.67 | 1.47 | 0.31, 0.09 | -0.01, 0.88 | 0.37, 0.15 |
+| x_ss_hot_bcs | 2.02 | 2.34 | 2.03 | 0.63, 0.34 | 0.14, 1.40 | 0.68, 0.36 |
+| x_ff_cold_wcs | 0.80 | 0.92 | 0.82 | 0.21, 0.07 | -0.00, 0.58 | 0.24, 0.15 |
+| x_ff_hot_wcs | 1.20 | 1.40 | 1.24 | 0.43, 0.24 | 0.11, 0.96 | 0.46, 0.33 |
+| x_sf_cold | 1.18 | 1.32 | 1.19 | 0.24, 0.06 | 0.00, 0.59 | 0.26, 0.15 |
+| x_sf_hot | 1.61 | 1.84 | 1.64 | 0.45, 0.23 | 0.11, 0.97 | 0.49, 0.32 |
+| x_fs_cold | 1.07 | 1.22 | 1.10 | 0.18, -0.01 | -0.09, 0.62 | 0.22, 0.14 |
+| x_fs_hot | 1.52 | 1.76 | 1.57 | 0.40, 0.16 | 0.00, 1.01 | 0.44, 0.32 |
+| x_sf_cold_lv | 1.24 | 1.42 | 1.25 | 0.32, 0.13 | 0.05, 0.77 | 0.36, 0.13 |
+| x_sf_hot_lv | 1.77 | 2.04 | 1.77 | 0.61, 0.37 | 0.20, 1.25 | 0.65, 0.32 |
+| x_fs_cold_lv | 1.19 | 1.38 | 1.21 | 0.27, 0.06 | -0.03, 0.81 | 0.32, 0.12 |
+| x_fs_hot_lv | 1.74 | 2.03 | 1.76 | 0.56, 0.30 | 0.11, 1.30 | 0.61, 0.33 |
 
-The longest delay is 2.58 ns, IN fall to OUT on the h line at ss_hot and x_ss_hot_bcs.
-The rising output leads at every run, and the largest skew is 1.91 ns on the h line at
-x_ss_hot_bcs, where MH's gate loads OUT and OUTB has only its route. That stays below the
-4 ns that the stages' switch order allows (architecture, section Budgets). In the order
-cell the skew helps, because SG follows RB on a falling R (nakiva_order, section Results).
+The longest delay is 2.34 ns, on the h line at ss_hot and x_ss_hot_bcs. The skew is
+0.93 ns at tt at most, on the h line at IN fall, where MH's gate loads OUT and OUTB has
+only its route. Over all runs it reaches 1.40 ns (h line, x_ss_hot_bcs), which stays below
+the 4 ns that the stages' switch order allows (architecture, section Budgets). At some
+cold runs the falling output now leads by up to 0.10 ns (h line, IN rise, x_ss_cold_hv),
+and on the r line by up to 0.03 ns at IN fall (x_ss_cold_hv). In the order cell that
+takes at most 0.03 ns from a lead of 0.65 ns or more (nakiva_order, section Results).
 
 Settled levels and idle currents from ls_tb. The rail column is the largest of the twelve
 printed distances, and each current column the largest of the three shifters, with its
@@ -192,37 +193,36 @@ sign.
 
 | run | farthest from rail (mV) | IDD, IN high (nA) | IDD, IN low (nA) | IDDL, IN high (nA) | IDDL, IN low (nA) |
 |---|---|---|---|---|---|
-| tt | 9.1e-05 | 0.05 | -0.24 | 0.045 | 0.027 |
-| ss_cold | 6.5e-05 | 0.11 | -0.17 | 2.4e-05 | 0.0023 |
-| ss_hot | 0.00014 | 0.18 | -0.11 | 0.056 | 0.015 |
-| ff_cold | 5.9e-05 | -0.05 | -0.29 | 0.021 | 0.049 |
-| ff_hot | 0.00015 | 0.16 | 0.16 | 4.3 | 0.96 |
-| x_ss_cold_hv | 0.00012 | 0.037 | -0.34 | 2.4e-05 | 0.0023 |
-| x_ff_hot_lv | 9.1e-05 | 0.18 | 0.11 | 4.3 | 0.96 |
-| x_ss_cold_bcs | 3.4e-05 | 0.047 | -0.13 | 2.4e-05 | 0.0023 |
-| x_ss_hot_bcs | 5.8e-05 | 0.1 | -0.1 | 0.056 | 0.015 |
-| x_ff_cold_wcs | 0.00012 | 0.011 | -0.41 | 0.021 | 0.049 |
-| x_ff_hot_wcs | 0.00023 | 0.2 | -0.24 | 4.3 | 0.96 |
-| x_sf_cold | 8.6e-05 | -0.021 | -0.31 | 0.0038 | 0.013 |
-| x_sf_hot | 0.00016 | 0.042 | -0.26 | 1.4 | 0.067 |
-| x_fs_cold | 9.6e-05 | 0.0012 | -0.36 | 0.00014 | 0.005 |
-| x_fs_hot | 0.00016 | 0.087 | -0.3 | 0.17 | 0.33 |
-| x_sf_cold_lv | 4.5e-05 | 0.06 | -0.15 | 0.0038 | 0.013 |
-| x_sf_hot_lv | 7.8e-05 | 0.14 | -0.088 | 1.4 | 0.067 |
-| x_fs_cold_lv | 5.6e-05 | 0.078 | -0.19 | 0.00014 | 0.005 |
-| x_fs_hot_lv | 8.7e-05 | 0.18 | -0.12 | 0.17 | 0.33 |
+| tt | 0.001 | 0.045 | -0.29 | 0.045 | 0.027 |
+| ss_cold | 0.001 | 0.11 | -0.23 | 2.4e-05 | 0.0023 |
+| ss_hot | 0.001 | 0.18 | -0.18 | 0.056 | 0.015 |
+| ff_cold | 4.6e-05 | -0.065 | -0.32 | 0.021 | 0.049 |
+| ff_hot | 0.001 | 0.14 | -0.2 | 4.3 | 0.96 |
+| x_ss_cold_hv | 0.001 | 0.029 | -0.41 | 2.4e-05 | 0.0023 |
+| x_ff_hot_lv | 0.00011 | 0.16 | 0.1 | 4.3 | 0.96 |
+| x_ss_cold_bcs | 2.8e-05 | 0.046 | -0.16 | 2.4e-05 | 0.0023 |
+| x_ss_hot_bcs | 7.7e-05 | 0.098 | -0.14 | 0.056 | 0.015 |
+| x_ff_cold_wcs | 0.001 | -0.0043 | -0.48 | 0.021 | 0.049 |
+| x_ff_hot_wcs | 0.001 | 0.17 | -0.33 | 4.3 | 0.96 |
+| x_sf_cold | 0.001 | -0.032 | -0.36 | 0.0038 | 0.013 |
+| x_sf_hot | 0.001 | 0.024 | -0.33 | 1.4 | 0.067 |
+| x_fs_cold | 0.001 | -0.013 | -0.41 | 0.00014 | 0.005 |
+| x_fs_hot | 0.001 | 0.077 | -0.35 | 0.17 | 0.33 |
+| x_sf_cold_lv | 3.8e-05 | 0.058 | -0.2 | 0.0038 | 0.013 |
+| x_sf_hot_lv | 0.0001 | 0.13 | -0.15 | 1.4 | 0.067 |
+| x_fs_cold_lv | 0.001 | 0.076 | -0.24 | 0.00014 | 0.005 |
+| x_fs_hot_lv | 0.001 | 0.18 | -0.18 | 0.17 | 0.33 |
 
 The largest idle current is at ff_hot, 4.3 nA from VDDL with IN high. It is leakage of MLP,
 the only device on VDDL, which is off then. The twenty cells together draw about 86 nA from
-VDDL there. The r and h shifters draw from VDD what the cell drew alone before, at most 0.16 nA.
-The VDD current of the t shifter takes either sign, down to -0.41 nA at x_ff_cold_wcs,
-and it decays through each window. At tt it goes from -0.50 nA at 320 ns to -0.09 nA at
-395 ns (a copy of the deck that writes i(vddt), run with the tt options in
-/tmp/nakiva-order/ls_idd/tt). It is charge still moving through the tap gates while the
-attenuator settles, not leakage, and it stays far inside the 10 nA target.
+VDDL there. From VDD each shifter draws at most 0.18 nA. The VDD current of the t shifter
+takes either sign, down to -0.48 nA at x_ff_cold_wcs, and it decays through each window:
+it is charge still moving through the tap gates while the attenuator settles, not leakage
+(an earlier copy of the deck that wrote i(vddt) showed it falling from -0.50 nA at 320 ns
+to -0.09 nA at 395 ns at tt), and it stays far inside the 10 nA target.
 
 Pull-down against the opposing PMOS from ls_fight. The two sides are drawn alike, so they
-print the same currents.
+print the same currents. MN5 and MN6 do not enter: the deck holds both latch nodes.
 
 | run | MN1 (uA) | MP1 (uA) | ratio, IN high | MN2 (uA) | MP2 (uA) | ratio, IN low |
 |---|---|---|---|---|---|---|
@@ -247,35 +247,100 @@ print the same currents.
 | x_fs_hot_lv | 148.8 | 19.4 | 7.67 | 148.8 | 19.4 | 7.67 |
 
 The least ratio is 3.01 at x_sf_cold and 3.04 at x_ss_cold_hv, and on the real loads the
-cell flips both ways in 0.54 to 1.68 ns at both. fs is easier than sf because its NMOS is the fast one.
-At 3.0 V the PMOS fights with less current, so every _lv run has a higher ratio than its
-3.6 V twin.
+cell's longest delay is 1.32 ns at x_sf_cold and 1.55 ns at x_ss_cold_hv. fs is easier than sf because its NMOS is
+the fast one. At 3.0 V the PMOS fights with less current, so every _lv run has a higher
+ratio than its 3.6 V twin.
 
 ## Without VDDL
 
-While VDDL is down, IN and INB are both at VSS and neither pull-down conducts, so the latch
-keeps whatever state it reaches as VDD rises. In a transient of one shifter with VDDL at 0
-and VDD ramped to 3.3 V in 5 us, OUT rested at 0.38 V, OUTB at VSS, and the cell drew
-109 uA from VDD (a deck of one shifter run with `python3 benches/run_deck.py` at tt,
-schematic). The chain's power-up bench reads 3.1 mA over the whole chain at tt in the same
-state (idd_vddl_low_ma). The lines are defined again once VDDL is up. No row bounds this
-current, and a defined state without VDDL (a weak pull on one latch node) is not yet
-designed; it stands in the open items.
+While VDDL is down, IN and INB are both at VSS and neither pull-down conducts. MN5 and MN6
+then set the state, and the latch comes up with LATCH at VSS and LATCHB at VDD, so OUT
+rests at VSS and OUTB at VDD on every line, and the cell draws only leakage.
+
+`benches/blocks/ls_novddl.sp` is a transient of one shifter with VDDL held at 0 and VDD
+ramped from 0 to its level in 5 us. IN comes from a kit sg13g2_buf_1 on the same dead
+supply, as the decoder's buffers are in the chain, and each output carries 15 fF of
+cparasitic for its route. The levels are read at 19 us, and the VDD current is averaged
+from 15 to 19 us. Every figure is a distance from the rail that the node should rest at.
+
+| run | OUT above VSS (mV) | OUTB below VDD (mV) | LATCH above VSS (mV) | LATCHB below VDD (mV) | IDD (nA) |
+|---|---|---|---|---|---|
+| tt | 1.3e-07 | 0 | 2.5e-06 | 0 | 0.0029 |
+| ss_cold | 1.7e-09 | 0 | -2.9e-07 | 0 | 0.0037 |
+| ss_hot | 1e-06 | 0 | 5e-06 | 0 | 0.0082 |
+| ff_cold | 6.2e-07 | 0 | 1.5e-06 | 0 | 0.0049 |
+| ff_hot | 1.4e-05 | 0 | 2.2e-05 | 0.003 | 0.13 |
+| x_ss_cold_hv | 2e-09 | 0 | -2.6e-07 | 0 | 0.0039 |
+| x_ff_hot_lv | 1.1e-05 | 0 | 1.5e-05 | 0.003 | 0.1 |
+| x_ss_cold_bcs | 1.7e-09 | 0 | -2.9e-07 | 0 | 0.0037 |
+| x_ss_hot_bcs | 1e-06 | 0 | 5e-06 | 0 | 0.0082 |
+| x_ff_cold_wcs | 6.2e-07 | 0 | 1.5e-06 | 0 | 0.0049 |
+| x_ff_hot_wcs | 1.4e-05 | 0 | 2.2e-05 | 0.003 | 0.13 |
+| x_sf_cold | 1.4e-07 | 0 | -1.2e-06 | 0 | 0.004 |
+| x_sf_hot | 7.7e-06 | 0 | 1.2e-05 | 0 | 0.023 |
+| x_fs_cold | 3.4e-09 | 0 | -1.6e-08 | 0 | 0.0079 |
+| x_fs_hot | 1.7e-06 | 0 | 2.8e-06 | 0.002 | 0.053 |
+| x_sf_cold_lv | 3e-08 | 0 | -1.6e-06 | 0 | 0.0038 |
+| x_sf_hot_lv | 6.2e-06 | 0 | 8.6e-06 | 0 | 0.017 |
+| x_fs_cold_lv | 1.7e-09 | 0 | -2.3e-08 | 0 | 0.0064 |
+| x_fs_hot_lv | 1.6e-06 | 0 | 2.5e-06 | 0.001 | 0.04 |
+
+Every node rests within 0.003 mV of its rail, and the cell draws at most 0.13 nA from VDD
+(ff_hot and x_ff_hot_wcs). The chain's power-up bench reads the whole chain's VDD current
+in this state (idd_vddl_low_ma). Mismatch has not been simulated in this deck. MN6's W/L
+is 2.8 times MN5's, and we expect that no threshold mismatch of the size that such small
+devices have reverses that, but no run shows it.
 
 ## Design failures
 
-**Skew on the real loads.** The output inverters were sized with 0.5 pF on each output,
-where their own delay hid the extra latch transition and the skew was 0.08 ns at tt. On
-the gates that the lines drive, the rising output leads by 0.71 to 1.27 ns at tt. The h
-line carries MH on OUT and only its route on OUTB, and it misses the 1 ns target on IN
-fall (1.27 ns at tt, in /tmp/nakiva-order/ls_tb/tt). The cell has not been changed yet,
-so this stays a miss. The cure is to size the output inverters again for the loads
-above, or to give the h line's OUTB a load like MH's gate.
+**Skew on the real loads.** The output inverters were first sized with 0.5 pF on each
+output, where their own delay hid the extra latch transition and the skew was 0.08 ns at
+tt. On the gates that the lines drive, which are far lighter, the rising output led by
+0.71 to 1.27 ns at tt, and the h line missed the 1 ns target on IN fall (1.27 ns). Cause:
+the output PMOS (2.2 um) was sized for a heavy load, where it set the edge; on a light
+load the latch transition sets it again. Fix: a narrower output PMOS to delay the rising
+output and a wider output NMOS to speed the falling one. Three sizings were run with ls_tb
+at tt, each as (skew at IN rise, at IN fall) on the r, h and t lines in ns:
+
+| attempt | MP3, MP4 | MN3, MN4 | r | h | t |
+|---|---|---|---|---|---|
+| first cut | 2.2 / 0.5 | 2 / 0.6 | 0.93, 0.84 | 0.71, 1.27 | 0.95, 0.86 |
+| A | 1.0 / 0.5 | 2 / 0.6 | 0.49, 0.30 | 0.19, 0.96 | 0.52, 0.36 |
+| B | 0.8 / 0.5 | 3 / 0.6 | 0.36, 0.14 | 0.06, 0.88 | 0.41, 0.21 |
+| C | 0.6 / 0.5 | 3 / 0.6 | 0.15, -0.13 | -0.20, 0.78 | 0.21, -0.04 |
+
+C lets the falling output lead on three edges, which the order cell's lead would have to
+absorb, so B was kept. Adding MN5 and MN6 (next failure) then raised the h line's skew at
+IN fall, which their sizes had to bring back (0.93 ns with the final pair).
+
+**No state without VDDL.** With only the PMOS pair, both latch nodes rose with VDD while
+VDDL was down and nothing pulled either of them low. In the deck above at tt the first cut
+rested with OUT at 0.31 V and LATCHB at 1.48 V, so both output inverters conducted and the
+cell drew 104.5 uA from VDD (3.1 mA for the chain, the power-up bench's idd_vddl_low_ma in
+the CI run of commit a144307). Cause: a latch of two PMOS has no pull-down of its own.
+Fix: the NMOS pair MN5 and MN6, made unequal so that the state it comes up in is known.
+The attempts, each with the output inverters of B, at tt unless the row says otherwise:
+
+| attempt | MN5 | MN6 | without VDDL | skew h at IN fall (ns) |
+|---|---|---|---|---|
+| weak pair | 0.3 / 10 | 0.6 / 10 | rails, but LATCH high (OUT high against IN low) | not run |
+| equal pair | 0.3 / 5 | 0.3 / 5 | rails, but LATCH high | not run |
+| MN6 only | none | 0.3 / 1 | LATCH high, LATCHB at 1.05 V, 67.6 uA | not run |
+| MN6 only | none | 0.3 / 2 | LATCH high, LATCHB at 1.03 V, 59.3 uA | not run |
+| long pair | 0.3 / 10 | 0.5 / 2 | rails, LATCH low, 0.003 nA | 1.35 |
+| short pair | 0.3 / 3 | 0.5 / 1 | rails, LATCH low | 1.09 |
+| | 0.3 / 5 | 0.3 / 1 | rails, LATCH low | 1.12 |
+| | 0.3 / 2 | 0.5 / 0.6 | rails, LATCH low | 1.00 |
+| | 0.3 / 2 | 0.3 / 0.6 | rails, LATCH low | 0.97 |
+| final | 0.3 / 1 | 0.5 / 0.6 | rails, LATCH low, at every run above | 0.93 |
+
+With MN6 alone, LATCH won but LATCHB had nothing to hold it down and floated. The long pair
+worked, but its gates (3 um2 of MN5 on LATCH) slowed the latch. Of the pairs run, the final
+one has the least skew; it keeps MN6 at the gate-rating minimum L of 0.6 um and MN5 at
+2.8 times less W/L.
 
 ## Not yet covered
 
-Mismatch, layout parasitics and power-up have not been simulated. With
-VDD up and VDDL still down, both pull-downs are off and the latch keeps whatever state it
-came up in. We expect OUT and OUTB to come up complementary and the first valid IN to set
-them, but no run shows it yet. The loads in ls_tb are schematics with the chain's route
-estimates, so the extracted wires of the stage's H line are not in them.
+Mismatch and layout parasitics have not been simulated for this cell. The loads in ls_tb
+are schematics with the chain's route estimates, so the extracted wires of the stage's H
+line are not in them.
