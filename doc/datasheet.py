@@ -102,6 +102,26 @@ def rows_of_values(top):
     return found
 
 
+# what each row's figure simulates, in the project's terms: the sign-off calls the chain
+# "schematic" because not every cell is drawn, and the command benches "configured"
+SOURCES = {
+    "model_gain": "model against the chain (extracted stage)",
+    "logic_bench": "decoder RTL and model, Icarus",
+    "logic_reset": "decoder RTL, Icarus",
+    "flow_violations": "decoder through the kit's OpenROAD flow",
+    "flow_setup_slack": "decoder through the kit's OpenROAD flow",
+    "flow_hold_slack": "decoder through the kit's OpenROAD flow",
+}
+
+
+def source(row, netlist):
+    """What a row's figure simulates: its entry in SOURCES, the chain for the sign-off's
+    "schematic", and the sign-off's own word otherwise."""
+    if row in SOURCES:
+        return SOURCES[row]
+    return "extracted stage, other cells schematic" if netlist == "schematic" else netlist
+
+
 def summary(top):
     rows = []
     for row, records in rows_of_values(top).items():
@@ -109,8 +129,8 @@ def summary(top):
         typical = next((number for where, number, _, _ in records if where == "tt"), None)
         least, greatest = min(values), max(values)
         rows.append([row, f"{least:.4g}", "" if typical is None else f"{typical:.4g}", f"{greatest:.4g}",
-                     records[0][2], f"{len(records)} runs", records[0][3]])
-    return table(["row", "least", "tt", "greatest", "unit", "runs", "netlist"], rows)
+                     records[0][2], f"{len(records)} runs", source(row, records[0][3])])
+    return table(["row", "least", "tt", "greatest", "unit", "runs", "simulates"], rows)
 
 
 def gain_table(top):

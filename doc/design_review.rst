@@ -85,14 +85,16 @@ stood in for its schematic.
      - cm is a DC bench, 28 operating points with the code moved by one source; the ramp
        uses a 5 us dwell and a 2 MHz clock; the chain benches use KLU, which the default
        solver's pivoting at -40 C made necessary.
-     - Each bench's time is printed by CI (``make test``). With the stage extracted and the
-       power-up and order benches added, the CI run of the README's results (eight runs at
-       a time on an 8-core machine) took about 62 minutes, over the 30-minute aim: a cm
-       sample took 171 to 274 s, a ramp 939 to 973 s a corner, a power-up run 578 to 710 s,
-       an hd3 run 299 to 461 s, an ac corner 233 to 291 s, and the chain's sign-off 3459 s
-       in all. The same commit's landing run in CI took 2061 s. The first cut, on the
-       schematic stage, took about 8 and a half minutes. Cutting the time (fewer power-up
-       runs, a shorter ramp dwell) is open.
+     - Each bench's time is printed by CI (``make test``), the command benches (model,
+       logic, flow) too. With the model, the decoder's bench and flow and two more planted
+       faults added, the CI run of the README's results (commit 0294654, eight runs at a
+       time on an 8-core machine) took 4019 s, over the 30-minute aim: the chain's spec
+       rows 2525 s and its three planted faults 1440 s (the model fault reruns the model
+       bench at all five corners). A model corner took 459 to 1066 s, a ramp 527 to 554 s,
+       a power-up run 403 to 486 s, an hd3 run 173 to 249 s, a cm run 100 to 137 s.
+       The first cut, on the schematic stage, took about 8 and a half minutes.
+       Cutting the time (the model fault at one corner, fewer power-up runs, a shorter ramp
+       dwell) is open and listed in ``signoff/pending`` (ci_time).
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.

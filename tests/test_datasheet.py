@@ -54,9 +54,10 @@ class Reading(unittest.TestCase):
             (Path(top) / "spec").mkdir()
             (Path(top) / "spec/values.csv").write_text(
                 "row,where,value,unit,netlist\nnoise,ss_cold,9.5,nV/rtHz,schematic\nnoise,tt,11.6,nV/rtHz,schematic\n"
-                "noise,ss_hot,13.6,nV/rtHz,schematic\n")
+                "noise,ss_hot,13.6,nV/rtHz,schematic\nlogic_bench,tt,0,,configured\n")
             text = datasheet.summary(top)
-            self.assertIn("| noise | 9.5 | 11.6 | 13.6 | nV/rtHz | 3 runs | schematic |", text)
+            self.assertIn("| logic_bench | 0 | 0 | 0 |  | 1 runs | decoder RTL and model, Icarus |", text)
+            self.assertIn("| noise | 9.5 | 11.6 | 13.6 | nV/rtHz | 3 runs | extracted stage, other cells schematic |", text)
             (Path(top) / "spec/values.csv").write_text("row,where,value,unit,netlist\nnoise,tt,eleven,nV/rtHz,schematic\n")
             with self.assertRaises(MeasureError):
                 datasheet.summary(top)

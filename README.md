@@ -42,7 +42,7 @@ until the first reset, each attenuator selects tap 3, so no stage input floats.
 
 Every figure below comes from one run of `signoff run signoff/nakiva.toml` and one of
 `signoff run signoff/nakiva_stage.toml`, made by CI (`make test` through `.ci/run`) on a
-clean clone of commit a144307. In the chain benches the stage is its extracted layout
+clean clone of commit 0294654. In the chain benches the stage is its extracted layout
 (`nakiva_stage` drawn by `layout/nakiva_stage.tcl`, extracted with capacitance only); the
 attenuators, buffer, level shifters, order cells, bias and the decoder's buffers are
 schematics. The sign-off labels these figures "on the schematic" because not every cell
@@ -54,31 +54,48 @@ the run saw.
 |---|---|---|---|---|---|---|
 | gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.802 dB | ss_cold | 0.226 to 0.802 | extracted stage | met |
 | cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 7.03 mV | ss_cold | 2.77 to 7.03 | extracted stage | met |
-| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 10.19 mV | sample 7 | 2.36 to 10.19 | extracted stage | met |
+| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 10.42 mV | sample 14 | 3.06 to 10.42 | extracted stage | met |
 | bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.61 MHz | ss_hot | 3.61 to 4.61 | extracted stage | met |
 | bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 101.8 kHz | ff_hot | 38.1 to 101.8 | extracted stage | met |
-| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.63 nV/rtHz | ss_hot | 9.47 to 13.63 | extracted stage | met |
+| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 14.20 nV/rtHz | ss_hot | 9.47 to 14.20 | extracted stage | met |
 | hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.41 dBc | ff_hot, code 0 | -80.3 to -47.41 | extracted stage | met |
 | idd: supply current, tt only (ramp) | at most 1.2 mA | 0.967 mA | tt | | extracted stage | met |
 | function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.355 dB | tt | | extracted stage | met |
 | function: code ramp line error (ramp) | at most 1.5 dB | 0.795 dB | ss_cold | 0.223 to 0.795 | extracted stage | met |
-| model_gain, logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | not built yet, listed in `signoff/pending` |
+| model_gain: largest gain difference of the model from the transistor chain over the 28 codes (model) | at most 0.3 dB | 0.110 dB | ff_hot | 0.017 to 0.110 | model against the chain with the extracted stage | met |
+| logic_bench: failures of the decoder's self-checking testbench (logic) | at most 0 | 0 | Icarus, no corner | | decoder RTL and the model | met |
+| logic_reset: outputs unknown after reset (logic) | at most 0 | 0 | Icarus, no corner | | decoder RTL | met |
+| flow_violations: routing and DRC violations after detailed route (flow) | at most 0 | 0 | the flow's own corners | | the kit's stock OpenROAD flow | met |
+| flow_setup_slack: worst setup slack at 20 ns, 5 % derate (flow) | at least 0 ns | 4.074 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
+| flow_hold_slack: worst hold slack, 5 % derate (flow) | at least 0 ns | 0.139 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
 | gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.071 dB | tt | | extracted stage | met |
 | noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt | | extracted stage | met |
-| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.73 mV | ss_cold, CTL starting high | 2.97 to 9.73 | extracted stage | met |
-| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.011 mV | ss_cold, CTL starting low | 0.001 to 0.011 (at the deck's 10 uV node tolerance) | extracted stage | met |
-| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.689 ns | ff_cold | 0.689 to 1.503 | extracted stage | met |
+| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.79 mV | ss_cold, both starting states | 1.95 to 9.79 | extracted stage | met |
+| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.010 mV | ss_cold | 0.0001 to 0.010 (at the deck's 10 uV node tolerance) | extracted stage | met |
+| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.623 ns | ff_cold | 0.623 to 1.295 | extracted stage | met |
 | stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.37 MHz | ss_cold | 8.37 to 9.65 (tt, ss_cold, ff_hot) | extracted stage | met |
 
+The sign-off noted that the noise bench's operating point at ss_hot converged only by
+ngspice's transient fallback, after gmin and source stepping failed, "so a node may float
+or be unsettled". The figure there (14.20 nV/rtHz) is taken as printed; the noise deck does
+not yet have the chain benches' KLU solver and node shunt, and that run has not been made
+to converge directly.
+
 The drawn stage passes DRC with no violation (density and antenna rules are not run by
-the sign-off) and LVS with 418 devices and 17 ports matching; it takes 314 by 205 um
-(64438 um2). Two planted faults, each a patch applied to a copy, were caught in the same
-run: `order_line3_swapped` (the order cell's line-3 outputs swapped, so group 3 steers to
-the output while its segment is shorted) fails the row cm_shift with 657.9 mV at ss_hot,
-and `pair_unit_side` (one unit of the input pair drawn on the wrong side of the common
-centroid in the layout script) fails LVS. The verdicts were
-SIGNOFF OPEN for nakiva, whose only failed rows are the six in `signoff/pending` that have
-no bench yet, and SIGNOFF PASS for nakiva_stage. The IP as a whole is not signed off.
+the sign-off) and LVS; it takes 314 by 205 um (64438 um2). Four planted faults, each a
+patch that the sign-off applies to a copy, were caught in the same run:
+
+| fault | what it plants | caught by |
+|---|---|---|
+| order_line3_swapped | the order cell's line-3 outputs swapped, so group 3 steers to the output while its segment is shorted | cm_shift, 657.89 mV at ss_hot |
+| pair_unit_side | one unit of the input pair drawn on the wrong side of the common centroid in the layout script | LVS of nakiva_stage |
+| dec_clamp_off_by_one | the decoder's clamp compares CODE with 28 in place of 27, so code 28 reaches the mapping unclamped | logic_bench, 3 failures |
+| chain_line5_swapped | one shifter's true and complement outputs swapped on CTL5 in the chain | model_gain, 5.95 dB at ff_cold |
+
+The verdicts were SIGNOFF PASS for nakiva and SIGNOFF PASS for nakiva_stage. The run took
+4019 s on an 8-core machine (eight runs at a time), against the plan's 30-minute aim (see
+`signoff/pending`). The datasheet (`doc/datasheet.md`) is written from this run by `make
+datasheet`, with the code-step runs of `make codestep` and the model's records.
 
 ## Building and testing
 

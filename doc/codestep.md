@@ -246,6 +246,6 @@ also puts the drop first, and those excursions are smaller (up to +69.7 mV at S3
 
 Nothing has been changed to cut it yet, so the excursion is stated here and in the
 datasheet. Ways to cut it, all in the order cell: a shorter lead of GS over SG (the least
-lead is 0.65 ns at ff_cold, so there is little to take), a slower GS edge so the group
+lead is 0.62 ns at ff_cold in the CI run, so there is little to take), a slower GS edge so the group
 enters over the time the segment takes to open, or a group switch split in two that enters
 in steps. Each has to keep the order right at every corner, which the order bench checks.

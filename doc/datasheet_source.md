@@ -136,6 +136,10 @@ definitions are described in the code-step bench's note.
 - Inside the chain, S1 and S2 move by up to 380 mV on 8 to 9 and 9 to 8; they reach the
   next stage only through the attenuators' couplings.
 
+The tables below are from `make codestep JOBS=3`, run on 2026-12-23 on the cells committed
+as 9b08bfe (unchanged at the commit of the sign-off run above), with the extracted stage
+and the other cells as schematics. The plot is the tt run across 18/19.
+
 {{codestep}}
 
 ![Code step](datasheet_codestep.png)

@@ -184,8 +184,9 @@ The longest delay is 2.34 ns, on the h line at ss_hot and x_ss_hot_bcs. The skew
 only its route. Over all runs it reaches 1.40 ns (h line, x_ss_hot_bcs), which stays below
 the 4 ns that the stages' switch order allows (architecture, section Budgets). At some
 cold runs the falling output now leads by up to 0.10 ns (h line, IN rise, x_ss_cold_hv),
-and on the r line by up to 0.03 ns at IN fall (x_ss_cold_hv). In the order cell that
-takes at most 0.03 ns from a lead of 0.65 ns or more (nakiva_order, section Results).
+and on the r line by up to 0.03 ns at IN fall (x_ss_cold_hv). The order cell's least lead
+(row order_lead, at least 0.3 ns) moved from 0.689 ns to 0.623 ns at ff_cold with these
+sizes (CI runs on clean clones of commits a144307 and 9b08bfe).
 
 Settled levels and idle currents from ls_tb. The rail column is the largest of the twelve
 printed distances, and each current column the largest of the three shifters, with its
@@ -287,8 +288,11 @@ from 15 to 19 us. Every figure is a distance from the rail that the node should 
 
 Every node rests within 0.003 mV of its rail, and the cell draws at most 0.13 nA from VDD
 (ff_hot and x_ff_hot_wcs). The chain's power-up bench reads the whole chain's VDD current
-in this state (idd_vddl_low_ma). Mismatch has not been simulated in this deck. MN6's W/L
-is 2.8 times MN5's, and we expect that no threshold mismatch of the size that such small
+in this state (idd_vddl_low_ma): 0.70 mA at tt and 0.66 to 0.78 mA over the corners,
+with every shifter at leakage, against 3.1 mA at tt with the first cut (CI run on a
+clean clone of commit 0294654, extracted stage).
+
+Mismatch has not been simulated in this deck. MN6's W/L is 2.8 times MN5's, and we expect that no threshold mismatch of the size that such small
 devices have reverses that, but no run shows it.
 
 ## Design failures

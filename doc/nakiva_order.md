@@ -76,6 +76,12 @@ A positive lead is the right order in both directions. We ask for a lead of at l
 
 ## Results
 
+The runs below were made with the level shifter's first sizes. The shifter has since had
+its output inverters resized and a weak NMOS pair added (level shifter's note, Design
+failures), which moves its skew and so the leads; the block runs below have not been
+repeated. The sign-off's order bench, on the present shifter, reads a least lead of
+0.623 ns at ff_cold (0.689 ns before), in the CI run on a clean clone of commit 9b08bfe.
+
 Every figure here comes from the schematic of the order cell, the shifters and the
 attenuator, with the extracted stage as the load. The runs were made from the top of the
 repository after `make build` and `signoff extract signoff/nakiva_stage.toml`, with
