@@ -84,7 +84,8 @@ hd3-codes: build
 	cat build/hd3_codes.md; exit $$status
 
 # code steps up and down across the stage boundaries, at every sign-off corner and in three
-# mismatch samples at tt, outside CI: about 50 minutes on two cores. The configuration lies
+# mismatch samples at tt, outside CI: 40 runs, about 25 minutes with JOBS=3 on an 8-core
+# machine that other runs shared. The configuration lies
 # outside signoff/ so that `make signoff` does not run it. As with hd3-codes, the table is
 # written even when a run fails, and then so is the target.
 CODESTEP_BOUNDARIES = 5,8,17,18,26

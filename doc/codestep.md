@@ -94,8 +94,8 @@ tables below to `build/codestep.md`. `benches/codestep.toml` includes the chain'
 configuration, so the corners, the extracted stage and the mismatch draws are the sign-off's
 own, and it adds the bench and two printed rows that hold the excursion at OUT to the 50 mV
 budget of the plan (stretch rows, which gate nothing). It lies outside `signoff/`, so `make
-signoff` does not run it. One run takes about 2.5 minutes alone, and the whole target of
-40 runs about 70 minutes on two cores.
+signoff` does not run it. The whole target is 40 runs; with `JOBS=3` it took about 25 minutes
+on an 8-core machine that other runs shared (the run of the results below).
 
 ## Results
 
