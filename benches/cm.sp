@@ -3,10 +3,10 @@
 .include $ROOT/build/ctl_table.inc
 .include $ROOT/benches/chain_fixture.inc
 .include $ROOT/benches/ctl_levels.inc
-.param code=27
+.param code=27 incm=1.65
 
 * the input held at its common mode through 500 Ohm a side
-vcm SI 0 1.65
+vcm SI 0 {incm}
 rsp SI INP 500
 rsn SI INN 500
 

@@ -3,11 +3,11 @@
 .include $ROOT/build/ctl_table.inc
 .include $ROOT/benches/chain_fixture.inc
 .include $ROOT/benches/ctl_levels.inc
-.param code=27 amp=1m
+.param code=27 amp=1m incm=1.65
 
 * differential source, 500 Ohm a side; amp is the peak differential input
-vip SIP 0 dc 1.65 ac 0.5 sin(1.65 {amp/2} 500k)
-vin SIN 0 dc 1.65 ac 0.5 180 sin(1.65 {-amp/2} 500k)
+vip SIP 0 dc {incm} ac 0.5 sin({incm} {amp/2} 500k)
+vin SIN 0 dc {incm} ac 0.5 180 sin({incm} {-amp/2} 500k)
 rsp SIP INP 500
 rsn SIN INN 500
 

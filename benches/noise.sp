@@ -3,11 +3,11 @@
 .include $ROOT/build/ctl_table.inc
 .include $ROOT/benches/chain_fixture.inc
 .include $ROOT/benches/ctl_levels.inc
-.param code=27
+.param code=27 incm=1.65
 
 * differential source, 500 Ohm a side, noiseless as the specification asks
-vip SIP 0 dc 1.65 ac 0.5
-vin SIN 0 dc 1.65 ac 0.5 180
+vip SIP 0 dc {incm} ac 0.5
+vin SIN 0 dc {incm} ac 0.5 180
 rsp SIP INP 500 noisy=0
 rsn SIN INN 500 noisy=0
 
