@@ -30,7 +30,7 @@ xls2 VDD VDDL 0 L2 R3 R3B nakiva_ls
 xls3 VDD VDDL 0 L3 H HB nakiva_ls
 xls4 VDD VDDL 0 L4 T0 T0B nakiva_ls
 xls5 VDD VDDL 0 L5 TOFF TON nakiva_ls
-xorder VDD 0 R1 R1B R2 R2B R3 R3B GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
+xorder VDD 0 R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
 
 * the chain's input: 500 Ohm a side from 1.65 V
 vip SIP 0 dc 1.65 ac 0.5

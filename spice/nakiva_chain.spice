@@ -30,13 +30,13 @@ xls18 VDD VDDL VSS CTL18 C18 C18B nakiva_ls
 xls19 VDD VDDL VSS CTL19 C19 C19B nakiva_ls
 
 * signal path; each stage has its switch order cell beside it
-xo1 VDD VSS C0 C0B C1 C1B C2 C2B O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 O1_SG1 O1_SG2 O1_SG3 nakiva_order
+xo1 VDD VSS C0 C1 C2 O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 O1_SG1 O1_SG2 O1_SG3 nakiva_order
 xs1 VDD VSS INP INN S1P S1N IB_S1 C3 O1_SG1 O1_SG2 O1_SG3 O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 nakiva_stage
 xa1 VDD VSS S1P S1N A1P A1N IB_A1 C12 C12B C13 C13B C14 C14B C15 C15B nakiva_att
-xo2 VDD VSS C4 C4B C5 C5B C6 C6B O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 O2_SG1 O2_SG2 O2_SG3 nakiva_order
+xo2 VDD VSS C4 C5 C6 O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 O2_SG1 O2_SG2 O2_SG3 nakiva_order
 xs2 VDD VSS A1P A1N S2P S2N IB_S2 C7 O2_SG1 O2_SG2 O2_SG3 O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 nakiva_stage
 xa2 VDD VSS S2P S2N A2P A2N IB_A2 C16 C16B C17 C17B C18 C18B C19 C19B nakiva_att
-xo3 VDD VSS C8 C8B C9 C9B C10 C10B O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 O3_SG1 O3_SG2 O3_SG3 nakiva_order
+xo3 VDD VSS C8 C9 C10 O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 O3_SG1 O3_SG2 O3_SG3 nakiva_order
 xs3 VDD VSS A2P A2N S3P S3N IB_S3 C11 O3_SG1 O3_SG2 O3_SG3 O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 nakiva_stage
 xbuf VDD VSS S3P S3N OUTP OUTN IB_BUF nakiva_buf
 
@@ -55,7 +55,7 @@ xw11 OUTP VSS cparasitic c=20f
 xw12 OUTN VSS cparasitic c=20f
 xw13 IREF VSS cparasitic c=20f
 
-* control routes, about 150 um each
+* control routes, about 150 um each; the stages' lines use only the true output of their shifters
 xwc0 C0 VSS cparasitic c=15f
 xwc1 C1 VSS cparasitic c=15f
 xwc2 C2 VSS cparasitic c=15f
@@ -76,18 +76,6 @@ xwc16 C16 VSS cparasitic c=15f
 xwc17 C17 VSS cparasitic c=15f
 xwc18 C18 VSS cparasitic c=15f
 xwc19 C19 VSS cparasitic c=15f
-xwb0 C0B VSS cparasitic c=15f
-xwb1 C1B VSS cparasitic c=15f
-xwb2 C2B VSS cparasitic c=15f
-xwb3 C3B VSS cparasitic c=15f
-xwb4 C4B VSS cparasitic c=15f
-xwb5 C5B VSS cparasitic c=15f
-xwb6 C6B VSS cparasitic c=15f
-xwb7 C7B VSS cparasitic c=15f
-xwb8 C8B VSS cparasitic c=15f
-xwb9 C9B VSS cparasitic c=15f
-xwb10 C10B VSS cparasitic c=15f
-xwb11 C11B VSS cparasitic c=15f
 xwb12 C12B VSS cparasitic c=15f
 xwb13 C13B VSS cparasitic c=15f
 xwb14 C14B VSS cparasitic c=15f

@@ -7,11 +7,8 @@ E {}
 C {iopin.sym} -400 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -980 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -960 0 0 {name=p3 lab=R1}
-C {ipin.sym} -400 -940 0 0 {name=p4 lab=R1B}
 C {ipin.sym} -400 -920 0 0 {name=p5 lab=R2}
-C {ipin.sym} -400 -900 0 0 {name=p6 lab=R2B}
 C {ipin.sym} -400 -880 0 0 {name=p7 lab=R3}
-C {ipin.sym} -400 -860 0 0 {name=p8 lab=R3B}
 C {opin.sym} -400 -840 0 0 {name=p9 lab=GS1}
 C {opin.sym} -400 -820 0 0 {name=p10 lab=GS2}
 C {opin.sym} -400 -800 0 0 {name=p11 lab=GS3}
@@ -22,7 +19,7 @@ C {opin.sym} -400 -720 0 0 {name=p15 lab=SG1}
 C {opin.sym} -400 -700 0 0 {name=p16 lab=SG2}
 C {opin.sym} -400 -680 0 0 {name=p17 lab=SG3}
 T {NAKIVA stage switch order: one set of gates for each load line of a stage} -400 -1080 0 0 0.4 0.4 {}
-T {GS steers group k to the output, GB to the dump, SG opens segment k; the cell sits beside the stage it drives} -400 -620 0 0 0.25 0.25 {}
+T {GS lets group k onto the output, GB high dumps it, SG opens segment k; the cell sits beside the stage it drives} -400 -620 0 0 0.25 0.25 {}
 T {switch order for R1: group to the output before the segment opens, segment shorted before the group leaves} 0 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -900 0 0 {name=MDN1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -53,20 +50,6 @@ C {lab_pin.sym} 170 -830 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 130 -800 0 0 {name=l200 sig_type=std_logic lab=RD1_1}
 C {lab_pin.sym} 170 -770 0 1 {name=l201 sig_type=std_logic lab=RD_1}
 C {lab_pin.sym} 170 -800 0 1 {name=l202 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -900 0 0 {name=MJN1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -930 0 1 {name=l203 sig_type=std_logic lab=RDB_1}
-C {lab_pin.sym} 280 -900 0 0 {name=l204 sig_type=std_logic lab=RD_1}
-C {lab_pin.sym} 320 -870 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -900 0 1 {name=l206 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -800 0 0 {name=MJP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -830 0 1 {name=l207 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 -800 0 0 {name=l208 sig_type=std_logic lab=RD_1}
-C {lab_pin.sym} 320 -770 0 1 {name=l209 sig_type=std_logic lab=RDB_1}
-C {lab_pin.sym} 320 -800 0 1 {name=l210 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -900 0 0 {name=MAN1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -99,47 +82,75 @@ C {lab_pin.sym} 620 -800 0 1 {name=l226 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 -900 0 0 {name=MKN1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 770 -930 0 1 {name=l227 sig_type=std_logic lab=GB1}
-C {lab_pin.sym} 730 -900 0 0 {name=l228 sig_type=std_logic lab=GS1}
-C {lab_pin.sym} 770 -870 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 -900 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -930 0 1 {name=l1001 sig_type=std_logic lab=GBX_1}
+C {lab_pin.sym} 730 -900 0 0 {name=l1002 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 770 -870 0 1 {name=l1003 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -900 0 1 {name=l1004 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 825 -900 0 0 {name=MLN1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 845 -930 0 1 {name=l1005 sig_type=std_logic lab=GB1}
+C {lab_pin.sym} 805 -900 0 0 {name=l1006 sig_type=std_logic lab=GBX_1}
+C {lab_pin.sym} 845 -870 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 845 -900 0 1 {name=l1008 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -800 0 0 {name=MKP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 770 -830 0 1 {name=l231 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 730 -800 0 0 {name=l232 sig_type=std_logic lab=GS1}
-C {lab_pin.sym} 770 -770 0 1 {name=l233 sig_type=std_logic lab=GB1}
-C {lab_pin.sym} 770 -800 0 1 {name=l234 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -900 0 0 {name=MEN1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 770 -830 0 1 {name=l1009 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 730 -800 0 0 {name=l1010 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 770 -770 0 1 {name=l1011 sig_type=std_logic lab=GBX_1}
+C {lab_pin.sym} 770 -800 0 1 {name=l1012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 825 -800 0 0 {name=MLP1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -930 0 1 {name=l235 sig_type=std_logic lab=SG1}
-C {lab_pin.sym} 880 -900 0 0 {name=l236 sig_type=std_logic lab=R1B}
-C {lab_pin.sym} 920 -870 0 1 {name=l237 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 -900 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {SG = R and RD} 930 -862 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -900 0 0 {name=MFN1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 845 -830 0 1 {name=l1013 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 805 -800 0 0 {name=l1014 sig_type=std_logic lab=GBX_1}
+C {lab_pin.sym} 845 -770 0 1 {name=l1015 sig_type=std_logic lab=GB1}
+C {lab_pin.sym} 845 -800 0 1 {name=l1016 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -900 0 0 {name=MNA1 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 -930 0 1 {name=l1017 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 880 -900 0 0 {name=l1018 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 920 -870 0 1 {name=l1019 sig_type=std_logic lab=NX_1}
+C {lab_pin.sym} 920 -900 0 1 {name=l1020 sig_type=std_logic lab=VSS}
+T {SG = not SGB} 930 -862 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -900 0 0 {name=MNB1 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1070 -930 0 1 {name=l1025 sig_type=std_logic lab=NX_1}
+C {lab_pin.sym} 1030 -900 0 0 {name=l1026 sig_type=std_logic lab=RD_1}
+C {lab_pin.sym} 1070 -870 0 1 {name=l1027 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 -900 0 1 {name=l1028 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -900 0 0 {name=MSN1 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -930 0 1 {name=l1029 sig_type=std_logic lab=SG1}
+C {lab_pin.sym} 1180 -900 0 0 {name=l1030 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 1220 -870 0 1 {name=l1031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -900 0 1 {name=l1032 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -800 0 0 {name=MPA1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 -930 0 1 {name=l239 sig_type=std_logic lab=SG1}
-C {lab_pin.sym} 1030 -900 0 0 {name=l240 sig_type=std_logic lab=RDB_1}
-C {lab_pin.sym} 1070 -870 0 1 {name=l241 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1070 -900 0 1 {name=l242 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -800 0 0 {name=MEP1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {lab_pin.sym} 920 -830 0 1 {name=l1033 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 -800 0 0 {name=l1034 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 920 -770 0 1 {name=l1035 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 920 -800 0 1 {name=l1036 sig_type=std_logic lab=VDD}
+T {SG drives the wide segment switches} 930 -762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -800 0 0 {name=MPB1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -830 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -800 0 0 {name=l244 sig_type=std_logic lab=R1B}
-C {lab_pin.sym} 920 -770 0 1 {name=l245 sig_type=std_logic lab=SB_1}
-C {lab_pin.sym} 920 -800 0 1 {name=l246 sig_type=std_logic lab=VDD}
-T {drives the wide segment switches} 930 -762 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -800 0 0 {name=MFP1 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {lab_pin.sym} 1070 -830 0 1 {name=l1037 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1030 -800 0 0 {name=l1038 sig_type=std_logic lab=RD_1}
+C {lab_pin.sym} 1070 -770 0 1 {name=l1039 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 1070 -800 0 1 {name=l1040 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -800 0 0 {name=MSP1 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+as=10.2p ad=5.7p ps=61.36u pd=30.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 -830 0 1 {name=l247 sig_type=std_logic lab=SB_1}
-C {lab_pin.sym} 1030 -800 0 0 {name=l248 sig_type=std_logic lab=RDB_1}
-C {lab_pin.sym} 1070 -770 0 1 {name=l249 sig_type=std_logic lab=SG1}
-C {lab_pin.sym} 1070 -800 0 1 {name=l250 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -830 0 1 {name=l1041 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -800 0 0 {name=l1042 sig_type=std_logic lab=SGB_1}
+C {lab_pin.sym} 1220 -770 0 1 {name=l1043 sig_type=std_logic lab=SG1}
+C {lab_pin.sym} 1220 -800 0 1 {name=l1044 sig_type=std_logic lab=VDD}
 T {switch order for R2: group to the output before the segment opens, segment shorted before the group leaves} 0 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -600 0 0 {name=MDN2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -169,20 +180,6 @@ C {lab_pin.sym} 170 -530 0 1 {name=l263 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 130 -500 0 0 {name=l264 sig_type=std_logic lab=RD1_2}
 C {lab_pin.sym} 170 -470 0 1 {name=l265 sig_type=std_logic lab=RD_2}
 C {lab_pin.sym} 170 -500 0 1 {name=l266 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -600 0 0 {name=MJN2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -630 0 1 {name=l267 sig_type=std_logic lab=RDB_2}
-C {lab_pin.sym} 280 -600 0 0 {name=l268 sig_type=std_logic lab=RD_2}
-C {lab_pin.sym} 320 -570 0 1 {name=l269 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -600 0 1 {name=l270 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=MJP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -530 0 1 {name=l271 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 -500 0 0 {name=l272 sig_type=std_logic lab=RD_2}
-C {lab_pin.sym} 320 -470 0 1 {name=l273 sig_type=std_logic lab=RDB_2}
-C {lab_pin.sym} 320 -500 0 1 {name=l274 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -600 0 0 {name=MAN2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -214,45 +211,73 @@ C {lab_pin.sym} 620 -500 0 1 {name=l290 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 -600 0 0 {name=MKN2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 770 -630 0 1 {name=l291 sig_type=std_logic lab=GB2}
-C {lab_pin.sym} 730 -600 0 0 {name=l292 sig_type=std_logic lab=GS2}
-C {lab_pin.sym} 770 -570 0 1 {name=l293 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 -600 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -630 0 1 {name=l1045 sig_type=std_logic lab=GBX_2}
+C {lab_pin.sym} 730 -600 0 0 {name=l1046 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 770 -570 0 1 {name=l1047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -600 0 1 {name=l1048 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 825 -600 0 0 {name=MLN2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 845 -630 0 1 {name=l1049 sig_type=std_logic lab=GB2}
+C {lab_pin.sym} 805 -600 0 0 {name=l1050 sig_type=std_logic lab=GBX_2}
+C {lab_pin.sym} 845 -570 0 1 {name=l1051 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 845 -600 0 1 {name=l1052 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -500 0 0 {name=MKP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 770 -530 0 1 {name=l295 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 730 -500 0 0 {name=l296 sig_type=std_logic lab=GS2}
-C {lab_pin.sym} 770 -470 0 1 {name=l297 sig_type=std_logic lab=GB2}
-C {lab_pin.sym} 770 -500 0 1 {name=l298 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -600 0 0 {name=MEN2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 770 -530 0 1 {name=l1053 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 730 -500 0 0 {name=l1054 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 770 -470 0 1 {name=l1055 sig_type=std_logic lab=GBX_2}
+C {lab_pin.sym} 770 -500 0 1 {name=l1056 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 825 -500 0 0 {name=MLP2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -630 0 1 {name=l299 sig_type=std_logic lab=SG2}
-C {lab_pin.sym} 880 -600 0 0 {name=l300 sig_type=std_logic lab=R2B}
-C {lab_pin.sym} 920 -570 0 1 {name=l301 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 -600 0 1 {name=l302 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -600 0 0 {name=MFN2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 845 -530 0 1 {name=l1057 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 805 -500 0 0 {name=l1058 sig_type=std_logic lab=GBX_2}
+C {lab_pin.sym} 845 -470 0 1 {name=l1059 sig_type=std_logic lab=GB2}
+C {lab_pin.sym} 845 -500 0 1 {name=l1060 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -600 0 0 {name=MNA2 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 -630 0 1 {name=l1061 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 880 -600 0 0 {name=l1062 sig_type=std_logic lab=R2}
+C {lab_pin.sym} 920 -570 0 1 {name=l1063 sig_type=std_logic lab=NX_2}
+C {lab_pin.sym} 920 -600 0 1 {name=l1064 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -600 0 0 {name=MNB2 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1070 -630 0 1 {name=l1069 sig_type=std_logic lab=NX_2}
+C {lab_pin.sym} 1030 -600 0 0 {name=l1070 sig_type=std_logic lab=RD_2}
+C {lab_pin.sym} 1070 -570 0 1 {name=l1071 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 -600 0 1 {name=l1072 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=MSN2 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -630 0 1 {name=l1073 sig_type=std_logic lab=SG2}
+C {lab_pin.sym} 1180 -600 0 0 {name=l1074 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 1220 -570 0 1 {name=l1075 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -600 0 1 {name=l1076 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -500 0 0 {name=MPA2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 -630 0 1 {name=l303 sig_type=std_logic lab=SG2}
-C {lab_pin.sym} 1030 -600 0 0 {name=l304 sig_type=std_logic lab=RDB_2}
-C {lab_pin.sym} 1070 -570 0 1 {name=l305 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1070 -600 0 1 {name=l306 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -500 0 0 {name=MEP2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {lab_pin.sym} 920 -530 0 1 {name=l1077 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 -500 0 0 {name=l1078 sig_type=std_logic lab=R2}
+C {lab_pin.sym} 920 -470 0 1 {name=l1079 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 920 -500 0 1 {name=l1080 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -500 0 0 {name=MPB2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -530 0 1 {name=l307 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -500 0 0 {name=l308 sig_type=std_logic lab=R2B}
-C {lab_pin.sym} 920 -470 0 1 {name=l309 sig_type=std_logic lab=SB_2}
-C {lab_pin.sym} 920 -500 0 1 {name=l310 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -500 0 0 {name=MFP2 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {lab_pin.sym} 1070 -530 0 1 {name=l1081 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1030 -500 0 0 {name=l1082 sig_type=std_logic lab=RD_2}
+C {lab_pin.sym} 1070 -470 0 1 {name=l1083 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 1070 -500 0 1 {name=l1084 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MSP2 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+as=10.2p ad=5.7p ps=61.36u pd=30.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 -530 0 1 {name=l311 sig_type=std_logic lab=SB_2}
-C {lab_pin.sym} 1030 -500 0 0 {name=l312 sig_type=std_logic lab=RDB_2}
-C {lab_pin.sym} 1070 -470 0 1 {name=l313 sig_type=std_logic lab=SG2}
-C {lab_pin.sym} 1070 -500 0 1 {name=l314 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -530 0 1 {name=l1085 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -500 0 0 {name=l1086 sig_type=std_logic lab=SGB_2}
+C {lab_pin.sym} 1220 -470 0 1 {name=l1087 sig_type=std_logic lab=SG2}
+C {lab_pin.sym} 1220 -500 0 1 {name=l1088 sig_type=std_logic lab=VDD}
 T {switch order for R3: group to the output before the segment opens, segment shorted before the group leaves} 0 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MDN3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -282,20 +307,6 @@ C {lab_pin.sym} 170 -230 0 1 {name=l327 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 130 -200 0 0 {name=l328 sig_type=std_logic lab=RD1_3}
 C {lab_pin.sym} 170 -170 0 1 {name=l329 sig_type=std_logic lab=RD_3}
 C {lab_pin.sym} 170 -200 0 1 {name=l330 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=MJN3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -330 0 1 {name=l331 sig_type=std_logic lab=RDB_3}
-C {lab_pin.sym} 280 -300 0 0 {name=l332 sig_type=std_logic lab=RD_3}
-C {lab_pin.sym} 320 -270 0 1 {name=l333 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -300 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MJP3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 -230 0 1 {name=l335 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 -200 0 0 {name=l336 sig_type=std_logic lab=RD_3}
-C {lab_pin.sym} 320 -170 0 1 {name=l337 sig_type=std_logic lab=RDB_3}
-C {lab_pin.sym} 320 -200 0 1 {name=l338 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 -300 0 0 {name=MAN3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -327,45 +338,73 @@ C {lab_pin.sym} 620 -200 0 1 {name=l354 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 -300 0 0 {name=MKN3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 770 -330 0 1 {name=l355 sig_type=std_logic lab=GB3}
-C {lab_pin.sym} 730 -300 0 0 {name=l356 sig_type=std_logic lab=GS3}
-C {lab_pin.sym} 770 -270 0 1 {name=l357 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 -300 0 1 {name=l358 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -330 0 1 {name=l1089 sig_type=std_logic lab=GBX_3}
+C {lab_pin.sym} 730 -300 0 0 {name=l1090 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 770 -270 0 1 {name=l1091 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 -300 0 1 {name=l1092 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 825 -300 0 0 {name=MLN3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 845 -330 0 1 {name=l1093 sig_type=std_logic lab=GB3}
+C {lab_pin.sym} 805 -300 0 0 {name=l1094 sig_type=std_logic lab=GBX_3}
+C {lab_pin.sym} 845 -270 0 1 {name=l1095 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 845 -300 0 1 {name=l1096 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -200 0 0 {name=MKP3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 770 -230 0 1 {name=l359 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 730 -200 0 0 {name=l360 sig_type=std_logic lab=GS3}
-C {lab_pin.sym} 770 -170 0 1 {name=l361 sig_type=std_logic lab=GB3}
-C {lab_pin.sym} 770 -200 0 1 {name=l362 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MEN3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 770 -230 0 1 {name=l1097 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 730 -200 0 0 {name=l1098 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 770 -170 0 1 {name=l1099 sig_type=std_logic lab=GBX_3}
+C {lab_pin.sym} 770 -200 0 1 {name=l1100 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 825 -200 0 0 {name=MLP3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -330 0 1 {name=l363 sig_type=std_logic lab=SG3}
-C {lab_pin.sym} 880 -300 0 0 {name=l364 sig_type=std_logic lab=R3B}
-C {lab_pin.sym} 920 -270 0 1 {name=l365 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 -300 0 1 {name=l366 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -300 0 0 {name=MFN3 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 845 -230 0 1 {name=l1101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 805 -200 0 0 {name=l1102 sig_type=std_logic lab=GBX_3}
+C {lab_pin.sym} 845 -170 0 1 {name=l1103 sig_type=std_logic lab=GB3}
+C {lab_pin.sym} 845 -200 0 1 {name=l1104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=MNA3 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 -330 0 1 {name=l1105 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 880 -300 0 0 {name=l1106 sig_type=std_logic lab=R3}
+C {lab_pin.sym} 920 -270 0 1 {name=l1107 sig_type=std_logic lab=NX_3}
+C {lab_pin.sym} 920 -300 0 1 {name=l1108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -300 0 0 {name=MNB3 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1070 -330 0 1 {name=l1113 sig_type=std_logic lab=NX_3}
+C {lab_pin.sym} 1030 -300 0 0 {name=l1114 sig_type=std_logic lab=RD_3}
+C {lab_pin.sym} 1070 -270 0 1 {name=l1115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 -300 0 1 {name=l1116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=MSN3 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 -330 0 1 {name=l1117 sig_type=std_logic lab=SG3}
+C {lab_pin.sym} 1180 -300 0 0 {name=l1118 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 1220 -270 0 1 {name=l1119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -300 0 1 {name=l1120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MPA3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 -330 0 1 {name=l367 sig_type=std_logic lab=SG3}
-C {lab_pin.sym} 1030 -300 0 0 {name=l368 sig_type=std_logic lab=RDB_3}
-C {lab_pin.sym} 1070 -270 0 1 {name=l369 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1070 -300 0 1 {name=l370 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MEP3 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {lab_pin.sym} 920 -230 0 1 {name=l1121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 -200 0 0 {name=l1122 sig_type=std_logic lab=R3}
+C {lab_pin.sym} 920 -170 0 1 {name=l1123 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 920 -200 0 1 {name=l1124 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -200 0 0 {name=MPB3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -230 0 1 {name=l371 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -200 0 0 {name=l372 sig_type=std_logic lab=R3B}
-C {lab_pin.sym} 920 -170 0 1 {name=l373 sig_type=std_logic lab=SB_3}
-C {lab_pin.sym} 920 -200 0 1 {name=l374 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -200 0 0 {name=MFP3 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {lab_pin.sym} 1070 -230 0 1 {name=l1125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1030 -200 0 0 {name=l1126 sig_type=std_logic lab=RD_3}
+C {lab_pin.sym} 1070 -170 0 1 {name=l1127 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 1070 -200 0 1 {name=l1128 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MSP3 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+as=10.2p ad=5.7p ps=61.36u pd=30.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1070 -230 0 1 {name=l375 sig_type=std_logic lab=SB_3}
-C {lab_pin.sym} 1030 -200 0 0 {name=l376 sig_type=std_logic lab=RDB_3}
-C {lab_pin.sym} 1070 -170 0 1 {name=l377 sig_type=std_logic lab=SG3}
-C {lab_pin.sym} 1070 -200 0 1 {name=l378 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -230 0 1 {name=l1129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -200 0 0 {name=l1130 sig_type=std_logic lab=SGB_3}
+C {lab_pin.sym} 1220 -170 0 1 {name=l1131 sig_type=std_logic lab=SG3}
+C {lab_pin.sym} 1220 -200 0 1 {name=l1132 sig_type=std_logic lab=VDD}
 T {estimated routes to the stage, about 100 um each} 1300 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 -900 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1300 -930 0 1 {name=l900 sig_type=std_logic lab=GS1}
@@ -395,11 +434,11 @@ C {sg13g2_pr/cap_cpara.sym} 2100 -900 0 0 {name=CW9 model=cparasitic C=10f spice
 C {lab_pin.sym} 2100 -930 0 1 {name=l916 sig_type=std_logic lab=SG3}
 C {lab_pin.sym} 2100 -870 0 1 {name=l917 sig_type=std_logic lab=VSS}
 T {restores the edges of RD} 180 -862 0 0 0.2 0.2 {}
-T {RDB for SG} 330 -862 0 0 0.2 0.2 {}
-T {GB = not GS, drives MX} 780 -862 0 0 0.2 0.2 {}
+T {SGB = R nand RD} 330 -862 0 0 0.2 0.2 {}
+T {GB follows SGB, drives MN} 780 -862 0 0 0.2 0.2 {}
 T {restores the edges of RD} 180 -562 0 0 0.2 0.2 {}
-T {RDB for SG} 330 -562 0 0 0.2 0.2 {}
-T {GB = not GS, drives MX} 780 -562 0 0 0.2 0.2 {}
+T {SGB = R nand RD} 330 -562 0 0 0.2 0.2 {}
+T {GB follows SGB, drives MN} 780 -562 0 0 0.2 0.2 {}
 T {restores the edges of RD} 180 -262 0 0 0.2 0.2 {}
-T {RDB for SG} 330 -262 0 0 0.2 0.2 {}
-T {GB = not GS, drives MX} 780 -262 0 0 0.2 0.2 {}
+T {SGB = R nand RD} 330 -262 0 0 0.2 0.2 {}
+T {GB follows SGB, drives MN} 780 -262 0 0 0.2 0.2 {}

@@ -169,92 +169,134 @@ C {lab_pin.sym} 1270 -870 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1270 -900 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {row-end dummies} 1280 -862 0 0 0.2 0.2 {}
 T {steering to the output or to the dump} 1450 -1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -1000 0 0 {name=MW1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -1000 0 0 {name=MW1P l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1470 -1030 0 1 {name=l75 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 1430 -1000 0 0 {name=l76 sig_type=std_logic lab=GS1}
 C {lab_pin.sym} 1470 -970 0 1 {name=l77 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1470 -1000 0 1 {name=l78 sig_type=std_logic lab=VDD}
-T {switch only} 1480 -962 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -900 0 0 {name=MW2P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {switch only, small for its gate charge} 1480 -962 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -900 0 0 {name=MW2P l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1470 -930 0 1 {name=l79 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 1430 -900 0 0 {name=l80 sig_type=std_logic lab=GS2}
 C {lab_pin.sym} 1470 -870 0 1 {name=l81 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1470 -900 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -800 0 0 {name=MW3P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -800 0 0 {name=MW3P l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1470 -830 0 1 {name=l83 sig_type=std_logic lab=D3P}
 C {lab_pin.sym} 1430 -800 0 0 {name=l84 sig_type=std_logic lab=GS3}
 C {lab_pin.sym} 1470 -770 0 1 {name=l85 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1470 -800 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1000 0 0 {name=MW1N l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -1000 0 0 {name=MW1N l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -1030 0 1 {name=l87 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 1580 -1000 0 0 {name=l88 sig_type=std_logic lab=GS1}
 C {lab_pin.sym} 1620 -970 0 1 {name=l89 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1620 -1000 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -900 0 0 {name=MW2N l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -900 0 0 {name=MW2N l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -930 0 1 {name=l91 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 1580 -900 0 0 {name=l92 sig_type=std_logic lab=GS2}
 C {lab_pin.sym} 1620 -870 0 1 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1620 -900 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -800 0 0 {name=MW3N l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -800 0 0 {name=MW3N l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -830 0 1 {name=l95 sig_type=std_logic lab=D3N}
 C {lab_pin.sym} 1580 -800 0 0 {name=l96 sig_type=std_logic lab=GS3}
 C {lab_pin.sym} 1620 -770 0 1 {name=l97 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1620 -800 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -1000 0 0 {name=MX1P l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -1000 0 0 {name=MX1P l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.85p ad=0.85p ps=5.68u pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1770 -1030 0 1 {name=l99 sig_type=std_logic lab=D1P}
-C {lab_pin.sym} 1730 -1000 0 0 {name=l100 sig_type=std_logic lab=GB1}
-C {lab_pin.sym} 1770 -970 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1770 -1000 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {dump holds D near the output level} 1780 -962 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -900 0 0 {name=MX2P l=2.5u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.238p ad=0.238p ps=2.08u pd=2.08u
+C {lab_pin.sym} 1770 -1030 0 1 {name=l2001 sig_type=std_logic lab=D1P}
+C {lab_pin.sym} 1730 -1000 0 0 {name=l2002 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1770 -970 0 1 {name=l2003 sig_type=std_logic lab=E1P}
+C {lab_pin.sym} 1770 -1000 0 1 {name=l2004 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1825 -1000 0 0 {name=MN1P l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1770 -930 0 1 {name=l103 sig_type=std_logic lab=D2P}
-C {lab_pin.sym} 1730 -900 0 0 {name=l104 sig_type=std_logic lab=GB2}
-C {lab_pin.sym} 1770 -870 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1770 -900 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -800 0 0 {name=MX3P l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {lab_pin.sym} 1845 -1030 0 1 {name=l2005 sig_type=std_logic lab=E1P}
+C {lab_pin.sym} 1805 -1000 0 0 {name=l2006 sig_type=std_logic lab=GB1}
+C {lab_pin.sym} 1845 -970 0 1 {name=l2007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1845 -1000 0 1 {name=l2008 sig_type=std_logic lab=VSS}
+T {dump: MX holds D at the replica level, MN switches it} 1780 -962 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -900 0 0 {name=MX2P l=1u w=1.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.595p ad=0.595p ps=4.18u pd=4.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1770 -830 0 1 {name=l107 sig_type=std_logic lab=D3P}
-C {lab_pin.sym} 1730 -800 0 0 {name=l108 sig_type=std_logic lab=GB3}
-C {lab_pin.sym} 1770 -770 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1770 -800 0 1 {name=l110 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MX1N l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {lab_pin.sym} 1770 -930 0 1 {name=l2009 sig_type=std_logic lab=D2P}
+C {lab_pin.sym} 1730 -900 0 0 {name=l2010 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1770 -870 0 1 {name=l2011 sig_type=std_logic lab=E2P}
+C {lab_pin.sym} 1770 -900 0 1 {name=l2012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1825 -900 0 0 {name=MN2P l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 -1030 0 1 {name=l111 sig_type=std_logic lab=D1N}
-C {lab_pin.sym} 1880 -1000 0 0 {name=l112 sig_type=std_logic lab=GB1}
-C {lab_pin.sym} 1920 -970 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 -1000 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -900 0 0 {name=MX2N l=2.5u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.238p ad=0.238p ps=2.08u pd=2.08u
+C {lab_pin.sym} 1845 -930 0 1 {name=l2013 sig_type=std_logic lab=E2P}
+C {lab_pin.sym} 1805 -900 0 0 {name=l2014 sig_type=std_logic lab=GB2}
+C {lab_pin.sym} 1845 -870 0 1 {name=l2015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1845 -900 0 1 {name=l2016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -800 0 0 {name=MX3P l=1u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 -930 0 1 {name=l115 sig_type=std_logic lab=D2N}
-C {lab_pin.sym} 1880 -900 0 0 {name=l116 sig_type=std_logic lab=GB2}
-C {lab_pin.sym} 1920 -870 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 -900 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -800 0 0 {name=MX3N l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {lab_pin.sym} 1770 -830 0 1 {name=l2017 sig_type=std_logic lab=D3P}
+C {lab_pin.sym} 1730 -800 0 0 {name=l2018 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1770 -770 0 1 {name=l2019 sig_type=std_logic lab=E3P}
+C {lab_pin.sym} 1770 -800 0 1 {name=l2020 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1825 -800 0 0 {name=MN3P l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 -830 0 1 {name=l119 sig_type=std_logic lab=D3N}
-C {lab_pin.sym} 1880 -800 0 0 {name=l120 sig_type=std_logic lab=GB3}
-C {lab_pin.sym} 1920 -770 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 -800 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1845 -830 0 1 {name=l2021 sig_type=std_logic lab=E3P}
+C {lab_pin.sym} 1805 -800 0 0 {name=l2022 sig_type=std_logic lab=GB3}
+C {lab_pin.sym} 1845 -770 0 1 {name=l2023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1845 -800 0 1 {name=l2024 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MX1N l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.85p ad=0.85p ps=5.68u pd=5.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1920 -1030 0 1 {name=l2025 sig_type=std_logic lab=D1N}
+C {lab_pin.sym} 1880 -1000 0 0 {name=l2026 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1920 -970 0 1 {name=l2027 sig_type=std_logic lab=E1N}
+C {lab_pin.sym} 1920 -1000 0 1 {name=l2028 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1975 -1000 0 0 {name=MN1N l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1995 -1030 0 1 {name=l2029 sig_type=std_logic lab=E1N}
+C {lab_pin.sym} 1955 -1000 0 0 {name=l2030 sig_type=std_logic lab=GB1}
+C {lab_pin.sym} 1995 -970 0 1 {name=l2031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1995 -1000 0 1 {name=l2032 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -900 0 0 {name=MX2N l=1u w=1.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.595p ad=0.595p ps=4.18u pd=4.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1920 -930 0 1 {name=l2033 sig_type=std_logic lab=D2N}
+C {lab_pin.sym} 1880 -900 0 0 {name=l2034 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1920 -870 0 1 {name=l2035 sig_type=std_logic lab=E2N}
+C {lab_pin.sym} 1920 -900 0 1 {name=l2036 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1975 -900 0 0 {name=MN2N l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1995 -930 0 1 {name=l2037 sig_type=std_logic lab=E2N}
+C {lab_pin.sym} 1955 -900 0 0 {name=l2038 sig_type=std_logic lab=GB2}
+C {lab_pin.sym} 1995 -870 0 1 {name=l2039 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1995 -900 0 1 {name=l2040 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -800 0 0 {name=MX3N l=1u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1920 -830 0 1 {name=l2041 sig_type=std_logic lab=D3N}
+C {lab_pin.sym} 1880 -800 0 0 {name=l2042 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1920 -770 0 1 {name=l2043 sig_type=std_logic lab=E3N}
+C {lab_pin.sym} 1920 -800 0 1 {name=l2044 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1975 -800 0 0 {name=MN3N l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1995 -830 0 1 {name=l2045 sig_type=std_logic lab=E3N}
+C {lab_pin.sym} 1955 -800 0 0 {name=l2046 sig_type=std_logic lab=GB3}
+C {lab_pin.sym} 1995 -770 0 1 {name=l2047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1995 -800 0 1 {name=l2048 sig_type=std_logic lab=VSS}
 T {input pair, four units of two 30 um fingers a side, interdigitated, and the cascodes} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -480 0 0 {name=MC1 l=0.6u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 as=15.9p ad=11.4p ps=92.12u pd=61.52u
@@ -317,7 +359,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -350 0 0 {name=MH l=0.6u w=40u ng=4 m=1 mode
 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 -380 0 1 {name=l153 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1080 -350 0 0 {name=l154 sig_type=std_logic lab=H}
+C {lab_pin.sym} 1080 -350 0 0 {name=l154 sig_type=std_logic lab=HS}
+C {sg13g2_pr/rhigh.sym} 1250 -350 0 0 {name=RH[2:0] w=0.5e-6 l=150e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 -380 0 1 {name=l2057 sig_type=std_logic lab=H,HS[1:0]}
+C {lab_pin.sym} 1250 -320 0 1 {name=l2058 sig_type=std_logic lab=HS[1:0],HS}
+T {slows MH so that its channel charge leaves the sources slowly} 1265 -312 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -320 0 1 {name=l155 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1120 -350 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {at the AC ground of RS_small} 1130 -312 0 0 0.2 0.2 {}
@@ -357,11 +403,11 @@ T {leg, as large as a tail} 480 -122 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -160 0 0 {name=MCB[3:0] l=11u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 -190 0 1 {name=l173 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 620 -190 0 1 {name=l173 sig_type=std_logic lab=VGX}
 C {lab_pin.sym} 580 -160 0 0 {name=l174 sig_type=std_logic lab=VNB}
 C {lab_pin.sym} 620 -130 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -160 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {4 units} 630 -122 0 0 0.2 0.2 {}
+T {4 units, the replica current} 630 -122 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 -160 0 0 {name=MTD[11:0] l=11u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -387,7 +433,17 @@ C {lab_pin.sym} 1080 -160 0 0 {name=l186 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1120 -130 0 1 {name=l187 sig_type=std_logic lab=NL}
 C {lab_pin.sym} 1120 -160 0 1 {name=l188 sig_type=std_logic lab=VSS}
 T {holds NL near the tail drains} 1130 -122 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1250 -160 0 0 {name=RC w=0.5e-6 l=180e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1250 -190 0 1 {name=l189 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1250 -130 0 1 {name=l190 sig_type=std_logic lab=VC}
-T {VC 0.46 V under VDD, like the outputs} 1265 -122 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 -160 0 0 {name=RRA[14:0] w=2e-6 l=48.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 -190 0 1 {name=l2049 sig_type=std_logic lab=VDD,RRA[13:0]}
+C {lab_pin.sym} 1250 -130 0 1 {name=l2050 sig_type=std_logic lab=RRA[13:0],VC}
+C {sg13g2_pr/rppd.sym} 1350 -160 0 0 {name=RRB[10:0] w=2e-6 l=48.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 -190 0 1 {name=l2051 sig_type=std_logic lab=VC,RRB[9:0]}
+C {lab_pin.sym} 1350 -130 0 1 {name=l2052 sig_type=std_logic lab=RRB[9:0],VREP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -160 0 0 {name=MXR l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 -190 0 1 {name=l2053 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1480 -160 0 0 {name=l2054 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1520 -130 0 1 {name=l2055 sig_type=std_logic lab=VGX}
+C {lab_pin.sym} 1520 -160 0 1 {name=l2056 sig_type=std_logic lab=VDD}
+T {replica of the 408-unit drop from long units, VC tapped at 15 of 26, VREP at the end} 1265 -122 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ xwtb outb_t 0 cparasitic c=15f
 * H: the degeneration switch of the stage that the order cell drives (HB has no gate in
 * the stage). T: tap 0 of the attenuator behind that stage, with tap 3 held on so that
 * its outputs never float.
-xorder vdd 0 out_r outb_r 0 vdd 0 vdd GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
+xorder vdd 0 out_r 0 0 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
 ist vdd ibs 10u
 rst vdd ibs 10meg
 vip inps 0 1.65

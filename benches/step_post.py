@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Common-mode excursions of the stage outputs and OUT through a code step up and back down."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from codestep_post import ctl_word, excursion, largest
+from measure import MeasureError, read_table, run, window_mean
+
+NODES = ("s1", "s2", "s3", "out")
+COLUMNS = (*(f"cm_{node}" for node in NODES), "word_low", "word_high")
+# the settled level ahead of each edge, and how long after it an excursion is looked for
+BASE_S = 0.5e-6
+AFTER_S = 2.5e-6
+CTL_MARGIN_S = 20e-9
+
+
+def echoed(log):
+    """The codes, edge times and CTL words that the deck echoes into its log."""
+    lines = [line.split() for line in log.read_text(errors="replace").splitlines()] if log.exists() else []
+    values = {}
+    for key, count in (("step_codes", 2), ("step_timing", 3), ("step_words", 2)):
+        found = [words[1:] for words in lines if words and words[0] == key]
+        if len(found) != 1 or len(found[0]) != count:
+            raise MeasureError(f"{log} holds no single {key} line of {count} values")
+        try:
+            values[key] = [float(word) for word in found[0]]
+        except ValueError:
+            raise MeasureError(f"garbled {key} line in {log}") from None
+    (low, high), (up, down, stop), words = values["step_codes"], values["step_timing"], values["step_words"]
+    if high != low + 1 or low != int(low):
+        raise MeasureError(f"step_codes gives {low:g} and {high:g}, not two neighbouring codes")
+    if not (BASE_S <= up and up + AFTER_S <= down and down + AFTER_S <= stop):
+        raise MeasureError(f"step_timing gives edges at {up:g} and {down:g} s and an end at {stop:g} s, too close")
+    if any(word != int(word) or not 0 <= word < 2**20 for word in words) or words[0] == words[1]:
+        raise MeasureError(f"step_words gives {words}, not two different 20-bit words")
+    return int(low), int(high), up, down, stop, [int(word) for word in words]
+
+
+def main(folder):
+    low, high, up, down, stop, (word_low, word_high) = echoed(folder / "run.log")
+    time, columns = read_table(folder / "step_wave.txt", len(COLUMNS))
+    wave = dict(zip(COLUMNS, columns))
+    if abs(time[-1] - stop) > 1e-9:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, not at {stop:g} s")
+
+    stages, at_out = [], []
+    for edge, before, after, name in ((up, word_low, word_high, f"{low}_{high}"),
+                                      (down, word_high, word_low, f"{high}_{low}")):
+        if ctl_word(time, wave["word_low"], wave["word_high"], edge - CTL_MARGIN_S) != before:
+            raise MeasureError(f"CTL is not at the word of code {name.split('_')[0]} before {edge:g} s")
+        if ctl_word(time, wave["word_low"], wave["word_high"], edge + CTL_MARGIN_S) != after:
+            raise MeasureError(f"CTL has not moved {CTL_MARGIN_S:g} s after {edge:g} s")
+        for node in NODES:
+            base = window_mean(time, wave[f"cm_{node}"], edge - BASE_S, edge)
+            value = excursion(time, wave[f"cm_{node}"], edge, edge + AFTER_S, base)
+            print(f"cm_{node}_{name}_mv = {value * 1e3:+.2f}")
+            (at_out if node == "out" else stages).append(value)
+
+    print(f"out_cm_mv = {abs(largest(at_out)) * 1e3:.2f}")
+    print(f"stage_cm_mv = {abs(largest(stages)) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    run(main, "step_post")
