@@ -76,6 +76,90 @@ class NoiseTests(unittest.TestCase):
             noise_post.contributions(CASES / "no_such_parts.txt")
 
 
+def noise_folder(folder, log="noise_run.log", gain="noise_gain.txt", skip=()):
+    """A noise run folder from the cases, under the names that the deck writes."""
+    files = {"run.log": log, "noise_gain.txt": gain, "noise_out.txt": "noise_out.txt",
+             "noise_in.txt": "noise_in.txt", "noise_parts.txt": "noise_parts.txt"}
+    for name, case in files.items():
+        if name not in skip:
+            shutil.copy(CASES / case, Path(folder) / name)
+    return Path(folder)
+
+
+def scale_column(path, factor):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    path.write_text("".join(f"{freq} {float(value) * factor:.10e}\n" for freq, value in rows))
+
+
+class NoiseRunTests(unittest.TestCase):
+    def test_known_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures = printed_figures(noise_post.main, noise_folder(folder))
+        # 73116.258 nV out over a gain of 5364.446
+        self.assertAlmostEqual(figures["vn_in_nv"], 13.6298, places=4)
+        self.assertAlmostEqual(figures["noise_gain_db"], 74.5905, delta=6e-4)
+        self.assertAlmostEqual(figures["noise_analysis_gain_db"], 74.5905, delta=6e-4)
+        self.assertAlmostEqual(figures["vn_in_xs1_xm1_nv"], 1.6e-3 / math.sqrt(20e3) / 5364.4457592 * 1e9, places=3)
+
+    def test_transient_fallback_fails(self):
+        with self.assertRaisesRegex(MeasureError, "transient fallback"):
+            noise_post.operating_point(CASES / "noise_run_fallback.log")
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            noise_post.main(noise_folder(folder, log="noise_run_fallback.log"))
+
+    def test_each_fallback_message_fails(self):
+        # stderr lines land inside stdout lines in a run's log
+        for line in ("Warning: source stepping failed", "Note: Transient op started",
+                     "OSDI(deNote: Transient op started", "Error: Transient op failed, timestep too small",
+                     "Error: The operating point could not be simulated successfully."):
+            with self.subTest(line=line), tempfile.TemporaryDirectory() as folder:
+                log = Path(folder) / "run.log"
+                log.write_text((CASES / "noise_run.log").read_text() + line + "\n")
+                with self.assertRaises(MeasureError):
+                    noise_post.operating_point(log)
+
+    def test_gmin_stepping_passes(self):
+        noise_post.operating_point(CASES / "noise_run.log")
+
+    def test_missing_or_empty_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                noise_post.operating_point(Path(folder) / "run.log")
+            (Path(folder) / "run.log").write_text("Circuit: * run at tt\n")
+            with self.assertRaises(MeasureError):
+                noise_post.operating_point(Path(folder) / "run.log")
+
+    def test_ac_point_on_another_operating_point_fails(self):
+        # the ac point at 74.234 dB against the noise analysis's 74.590 dB
+        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(MeasureError, r"\+0\.357 dB"):
+            noise_post.main(noise_folder(folder, gain="noise_gain_other_op.txt"))
+
+    def test_gain_tolerance_both_ways(self):
+        for db, fails in ((0.005, False), (-0.005, False), (0.02, True), (-0.02, True)):
+            with self.subTest(db=db), tempfile.TemporaryDirectory() as folder:
+                folder = noise_folder(folder)
+                scale_column(folder / "noise_in.txt", 10 ** (-db / 20))
+                if fails:
+                    with self.assertRaises(MeasureError):
+                        noise_post.check(folder, folder / "run.log")
+                else:
+                    ac_gain, noise_gain = noise_post.check(folder, folder / "run.log")
+                    self.assertAlmostEqual(20 * math.log10(noise_gain / ac_gain), db, places=4)
+
+    def test_missing_or_garbled_noise_data_fails(self):
+        for name in ("noise_in.txt", "noise_out.txt", "noise_gain.txt"):
+            with self.subTest(missing=name), tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+                noise_post.main(noise_folder(folder, skip=(name,)))
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            folder = noise_folder(folder)
+            (folder / "noise_in.txt").write_text("4.9e5 1e-8\n5.1e5 1e-8\n")
+            noise_post.main(folder)
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            folder = noise_folder(folder)
+            (folder / "noise_in.txt").write_text((CASES / "noise_in.txt").read_text().replace("1.36", "1.3x", 1))
+            noise_post.main(folder)
+
+
 class RampTimingTests(unittest.TestCase):
     def timing(self, text):
         with tempfile.TemporaryDirectory() as folder:
