@@ -98,6 +98,32 @@ codestep: build
 	  echo; $(PYTHON) benches/codestep_post.py --table build/codestep || status=1; } > build/codestep.md; \
 	cat build/codestep.md; exit $$status
 
+# the chain's rows at both ends of the input common-mode range, at every sign-off corner and
+# without mismatch samples, outside CI: ac and cm, and hd3 at its row's codes, about 56 minutes
+# on two cores. As with hd3-codes, the table is written even when a run fails, and then so is
+# the target.
+INCM_LEVELS = 1.5,1.8
+COMMA = ,
+
+.PHONY: incm
+incm: build
+	@status=0; signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS) -j 2 --out build/incm/chain || status=1; \
+	signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS) -j 2 --out build/incm/hd3 || status=1; \
+	{ echo "# Input common mode at $(subst $(COMMA), and ,$(INCM_LEVELS)) V, extracted stage, other cells schematic"; echo; \
+	  echo "From \`signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS)\` and \`signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS)\` at every sign-off corner, runs in build/incm."; \
+	  echo; $(PYTHON) benches/incm_table.py build/incm $(INCM_LEVELS) || status=1; } > build/incm.md; \
+	cat build/incm.md; exit $$status
+
+# each block's supply current at tt, codes 0 and 27, from a copy of the chain with a sensed VDD
+# branch for each block (benches/current.toml, outside CI)
+.PHONY: current
+current: build
+	@status=0; signoff sim benches/current.toml current --corner tt -j 1 --out build/current || status=1; \
+	{ echo "# Supply current by block at tt, extracted stage, other cells schematic"; echo; \
+	  echo "From \`signoff sim benches/current.toml current --corner tt\`, run in build/current."; \
+	  echo; $(PYTHON) benches/blocks/current_post.py --table build/current || status=1; } > build/current.md; \
+	cat build/current.md; exit $$status
+
 # the decoder's testbench around the model and its reset test, in Icarus
 .PHONY: logic
 logic:

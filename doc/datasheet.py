@@ -3,8 +3,8 @@
 
 doc/datasheet_source.md holds the text, with a {{name}} where each table goes. The tables
 and plots come from the run folders of `signoff run signoff/nakiva.toml` (spec/values.csv
-and each bench run's log and data), the code-step runs of `make codestep` and the model's
-records of `make model-records`.
+and each bench run's log and data), the code-step runs of `make codestep`, the tables of
+`make incm` and `make current`, and the model's records of `make model-records`.
 """
 
 import argparse
@@ -209,6 +209,42 @@ def records_table(path):
     return table(["code", "input peak, differential (mV)", "gain (dB)", "compression (dB)"], rows)
 
 
+def target_output(path, target):
+    """The body of a make target's markdown output (its line naming the runs, and its tables)
+    without the title. A missing file, one that names no run or holds no table, and one with a
+    failed run all fail."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing; make {target} writes it")
+    lines = path.read_text().strip().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise MeasureError(f"{path} has no title line")
+    body = "\n".join(lines[1:]).strip()
+    if not re.search(r"^From `signoff sim [^`]+`", body, re.MULTILINE):
+        raise MeasureError(f"{path} names no run")
+    if not re.search(r"^\|---", body, re.MULTILINE):
+        raise MeasureError(f"{path} holds no table")
+    if re.search(r"\bfailed\b", body):
+        raise MeasureError(f"{path} holds a failed run")
+    return body
+
+
+def incm_table(path):
+    """The chain's rows at both ends of the input common-mode range, from `make incm`."""
+    body = target_output(path, "incm")
+    if "| limit |" not in body:
+        raise MeasureError(f"{path} gives no limits")
+    return body
+
+
+def current_table(path):
+    """Each block's supply current against the budget, from `make current`."""
+    body = target_output(path, "current")
+    if "| VDD source |" not in body or "| in all |" not in body:
+        raise MeasureError(f"{path} lacks the supply's total or the budget")
+    return body
+
+
 def plots(top, codestep, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -262,6 +298,8 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the sign-off run")
     parser.add_argument("--codestep", help="code-step results table (markdown) of make codestep")
     parser.add_argument("--codestep-run", help="one code-step run folder, for the transient plot")
+    parser.add_argument("--incm", default=str(ROOT / "build/incm.md"), help="input common-mode tables of make incm")
+    parser.add_argument("--current", default=str(ROOT / "build/current.md"), help="supply current tables of make current")
     parser.add_argument("--records", required=True, help="the model's records of make model-records")
     parser.add_argument("--source", default=str(ROOT / "doc/datasheet_source.md"))
     parser.add_argument("--out", default=str(ROOT / "doc/datasheet.md"))
@@ -282,6 +320,8 @@ def main():
             "supply": corner_figure_table(top, "ramp", [("idd_min_ma", "least over the codes (mA)", 3),
                                                         ("idd_ma", "greatest over the codes (mA)", 3),
                                                         ("line_err_db", "code ramp, line error (dB)", 3)]),
+            "incm": incm_table(args.incm),
+            "current": current_table(args.current),
             "model": model_table(top),
             "levels": records_table(args.records),
             "codestep": Path(args.codestep).read_text().strip() if args.codestep else "Not run for this datasheet.",

@@ -63,5 +63,64 @@ class Reading(unittest.TestCase):
                 datasheet.summary(top)
 
 
+INCM = """# Input common mode at 1.5 and 1.8 V, extracted stage, other cells schematic
+
+From `signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=1.5,1.8` at every sign-off corner, runs in build/incm.
+
+| corner | input CM (V) | CM shift (mV) |
+|---|---|---|
+| limit | | at most 40 |
+| tt | 1.5 | 5.75 |
+"""
+
+CURRENT = """# Supply current by block at tt, extracted stage, other cells schematic
+
+From `signoff sim benches/current.toml current --corner tt`, run in build/current.
+
+| block | code 0 (uA) | code 27 (uA) |
+|---|---|---|
+| S1 | 195.8 | 138.4 |
+| VDD source | 965.2 | 795.8 |
+
+| budget item | blocks | budget (uA) | code 0 (uA) | code 27 (uA) |
+|---|---|---|---|---|
+| in all | | 650 | 965.2 | 795.8 |
+"""
+
+
+class TargetTables(unittest.TestCase):
+    def read(self, reader, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table.md"
+            if text is not None:
+                path.write_text(text)
+            return reader(path)
+
+    def test_body_without_the_title(self):
+        body = self.read(datasheet.incm_table, INCM)
+        self.assertTrue(body.startswith("From `signoff sim signoff/nakiva.toml ac cm"))
+        self.assertNotIn("# Input common mode", body)
+        self.assertIn("| tt | 1.5 | 5.75 |", body)
+        body = self.read(datasheet.current_table, CURRENT)
+        self.assertIn("| in all | | 650 | 965.2 | 795.8 |", body)
+
+    def test_bad_outputs_fail(self):
+        cases = {
+            "missing": None,
+            "no title": INCM.split("\n", 1)[1],
+            "no run named": INCM.replace("From `signoff sim", "From `make"),
+            "no table": INCM.split("| corner")[0],
+            "a failed run": INCM.replace("| 5.75 |", "| failed |"),
+            "no limits": INCM.replace("| limit | | at most 40 |\n", ""),
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                self.read(datasheet.incm_table, text)
+        with self.assertRaises(MeasureError):
+            self.read(datasheet.current_table, CURRENT.replace("| in all | | 650 | 965.2 | 795.8 |\n", ""))
+        with self.assertRaises(MeasureError):
+            self.read(datasheet.current_table, INCM)
+
+
 if __name__ == "__main__":
     unittest.main()

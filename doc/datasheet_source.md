@@ -106,12 +106,47 @@ HD3 at the middle codes 6 to 9, where S1 changes its degeneration, is recorded i
 stage's design note from `make hd3-codes` (worst -47.34 dBc, ff_hot, code 9, extracted
 stage).
 
+### Input common-mode range
+
+The rows that the input's level can move were run again with the input common mode at both
+ends of its range, 1.5 V and 1.8 V, at the five corners: the ac and cm benches, and the hd3
+bench at codes 0 and 27 (`make incm`, without the mismatch samples). The stage is extracted
+and the other cells are schematics. Every row holds over the whole range. The worst gain
+line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and 0.1 dB of the worst at
+1.65 V in the CI run on commit 0294654, and only the common-mode shift grows, from 7.03 mV
+to 9.73 mV (ss_cold, 1.5 V).
+
+{{incm}}
+
+The case with the least headroom in S1's tails is code 0 at 1.5 V, where S1 takes its
+largest input (0.52 V peak, differential, at ss_hot) at the lowest common mode. S1's own
+HD3 there is -77 dBc, and the output's -52.9 dBc comes from S3.
+
 ### Supply current
 
 Supply current from VDD over the code ramp (ramp bench: the decoder acting, a 500 kHz tone
-at each code). It rises with the code because the groups that a stage dumps still draw.
+at each code). It is highest at the low codes, where the stages dump their current groups
+into VSS, and lowest at code 27, where every group is steered into its stage's output.
 
 {{supply}}
+
+Each block's share comes from a testbench that copies the chain net for net and feeds
+every block's VDD pin through a 0 V source of its own (`benches/blocks/current_tb.sp`, run
+by `make current`), with the stage extracted and the other cells as schematics. It takes an
+operating point at tt for codes 0 and 27, and the branches must add up to the VDD source's
+current within 0.1 %. IREF is the branch of the 10 uA reference and its 10 MOhm, which come
+from outside the IP. The budget is the one the chain was planned with.
+
+{{current}}
+
+The stages carry all of the excess. Each stage's two tails take 85 uA by design, which is
+the budget's 84 uA, but the PMOS leg that biases the current groups (42.5 uA by design) and
+the cascode's bias bar (5 uA) draw beside them, so a stage takes 138 uA even when every
+group is steered into its output, as at code 27. At code 0 every stage is at r = 0 and
+dumps its three groups into VSS, which adds 57 uA a stage (55 uA by design). The
+attenuators and the buffer are 8 to 12 uA a block above their budgets, and the bias cell,
+the order cells and the level shifters stay under theirs, the shifters and order cells
+drawing leakage only. Note that the budget's items add up to 612 uA of its 650 uA.
 
 ### Code-change transient
 
