@@ -61,4 +61,23 @@ echo "pb_v = $&v(xdut.pb)"
 ac dec 40 10k 1g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata stage_ac.txt gain
+
+* every group dumped (r = 0): each group's drain against the output's level, which the
+* replica should hold it at, so that steering a group in moves no charge
+alter vr1 dc = 0
+alter vr2 dc = 0
+alter vr3 dc = 0
+op
+let out_dumped = (v(outp) + v(outn)) / 2
+let dump1 = 1e3 * ((v(xdut.d1p) + v(xdut.d1n)) / 2 - out_dumped)
+let dump2 = 1e3 * ((v(xdut.d2p) + v(xdut.d2n)) / 2 - out_dumped)
+let dump3 = 1e3 * ((v(xdut.d3p) + v(xdut.d3n)) / 2 - out_dumped)
+compose dumps values $&dump1 $&dump2 $&dump3
+let dump_worst = vecmax(abs(dumps))
+echo "out_cm_dumped_v = $&out_dumped"
+echo "vgx_v = $&v(xdut.vgx)"
+echo "dump_d1_mv = $&dump1"
+echo "dump_d2_mv = $&dump2"
+echo "dump_d3_mv = $&dump3"
+echo "dump_offset_mv = $&dump_worst"
 .endc

@@ -81,13 +81,13 @@ xls18 VDD_LS VDDL_LS 0 CTL18 C18 C18B nakiva_ls
 xls19 VDD_LS VDDL_LS 0 CTL19 C19 C19B nakiva_ls
 
 * signal path; each stage has its switch order cell beside it
-xo1 VDD_O1 0 C0 C0B C1 C1B C2 C2B O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 O1_SG1 O1_SG2 O1_SG3 nakiva_order
+xo1 VDD_O1 0 C0 C1 C2 O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 O1_SG1 O1_SG2 O1_SG3 nakiva_order
 xs1 VDD_S1 0 INP INN S1P S1N IB_S1 C3 O1_SG1 O1_SG2 O1_SG3 O1_GS1 O1_GS2 O1_GS3 O1_GB1 O1_GB2 O1_GB3 nakiva_stage
 xa1 VDD_A1 0 S1P S1N A1P A1N IB_A1 C12 C12B C13 C13B C14 C14B C15 C15B nakiva_att
-xo2 VDD_O2 0 C4 C4B C5 C5B C6 C6B O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 O2_SG1 O2_SG2 O2_SG3 nakiva_order
+xo2 VDD_O2 0 C4 C5 C6 O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 O2_SG1 O2_SG2 O2_SG3 nakiva_order
 xs2 VDD_S2 0 A1P A1N S2P S2N IB_S2 C7 O2_SG1 O2_SG2 O2_SG3 O2_GS1 O2_GS2 O2_GS3 O2_GB1 O2_GB2 O2_GB3 nakiva_stage
 xa2 VDD_A2 0 S2P S2N A2P A2N IB_A2 C16 C16B C17 C17B C18 C18B C19 C19B nakiva_att
-xo3 VDD_O3 0 C8 C8B C9 C9B C10 C10B O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 O3_SG1 O3_SG2 O3_SG3 nakiva_order
+xo3 VDD_O3 0 C8 C9 C10 O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 O3_SG1 O3_SG2 O3_SG3 nakiva_order
 xs3 VDD_S3 0 A2P A2N S3P S3N IB_S3 C11 O3_SG1 O3_SG2 O3_SG3 O3_GS1 O3_GS2 O3_GS3 O3_GB1 O3_GB2 O3_GB3 nakiva_stage
 xbuf VDD_BUF 0 S3P S3N OUTP OUTN IB_BUF nakiva_buf
 
@@ -127,18 +127,6 @@ xwc16 C16 0 cparasitic c=15f
 xwc17 C17 0 cparasitic c=15f
 xwc18 C18 0 cparasitic c=15f
 xwc19 C19 0 cparasitic c=15f
-xwb0 C0B 0 cparasitic c=15f
-xwb1 C1B 0 cparasitic c=15f
-xwb2 C2B 0 cparasitic c=15f
-xwb3 C3B 0 cparasitic c=15f
-xwb4 C4B 0 cparasitic c=15f
-xwb5 C5B 0 cparasitic c=15f
-xwb6 C6B 0 cparasitic c=15f
-xwb7 C7B 0 cparasitic c=15f
-xwb8 C8B 0 cparasitic c=15f
-xwb9 C9B 0 cparasitic c=15f
-xwb10 C10B 0 cparasitic c=15f
-xwb11 C11B 0 cparasitic c=15f
 xwb12 C12B 0 cparasitic c=15f
 xwb13 C13B 0 cparasitic c=15f
 xwb14 C14B 0 cparasitic c=15f
