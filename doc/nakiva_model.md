@@ -72,6 +72,12 @@ build/signoff/nakiva.sim.model/spec/model/tt), extracted stage, other cells sche
 
 The datasheet gives the figures of every corner from the CI run.
 
+The two output common modes agree by construction, so that line tests nothing. The table
+takes the buffer's output level from an operating point of the same buffer, fed at the
+same level, as the chain's, and the model only passes it through. The gains over the 28
+codes, the band edges and the noise do compare the model with the chain, since the model
+builds them from each block simulated alone and the chain is simulated as a whole.
+
 ## Limits of the model
 
 - The attenuators and the buffer are linear, so their followers' own compression is left
