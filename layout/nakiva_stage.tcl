@@ -103,11 +103,11 @@ proc unit_row {kind yb y pitch cols l units drains track ygate} {
 # of level 1 reaches a Metal1 strap 1.2 um out, a pad of level 2 drops a cut and reaches a
 # Metal2 strap 1.9 um out, so that interleaved strings can cross on one side of the row.
 
-proc rrow {name x0 y0 pitch w l count} {
+proc rrow {name x0 y0 pitch w l count {type rppd}} {
   global rows
   dict set rows $name [dict create x0 $x0 y0 $y0 pitch $pitch w $w l $l]
   for {set p 0} {$p < $count} {incr p} {
-    device rppd ${name}_$p [expr {$x0 + $p * $pitch}] $y0 w $w l $l bar 0 guard 0 vias 0
+    device $type ${name}_$p [expr {$x0 + $p * $pitch}] $y0 w $w l $l bar 0 guard 0 vias 0
   }
 }
 proc rx {name p} {
@@ -148,6 +148,14 @@ proc rlink {name side level positions} {
   set xs [lmap p $positions {rx $name $p}]
   hwire [expr {$level == 1 ? "m1" : "m2"}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $strap
 }
+# two neighbouring heads joined on Metal1 right at the row's edge
+proc rjoin {name side p q} {
+  global rows
+  set half [expr {[dict get [dict get $rows $name] w] / 2.0 - 0.02}]
+  set edge [redge $name $side]
+  rect m1 [expr {[rx $name $p] - $half}] [expr {min($edge - $side * 0.16, $edge + $side * 0.3)}] \
+          [expr {[rx $name $q] + $half}] [expr {max($edge - $side * 0.16, $edge + $side * 0.3)}]
+}
 # a head brought up to Metal3; returns the landing
 proc rexit {name p side} {
   rextension $name $p $side
@@ -178,7 +186,7 @@ proc ring {diff contact x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- NMOS array
-# Tails MT1 and MT2, the reference MR, the leg MNL and the cascode bias MCB, in units of
+# Tails MT1 and MT2, the reference MR, the leg MNL and the replica's sink MCB, in units of
 # 3/11 um that share gate (VNB) and source (VSS). The tails fill the four middle rows, MT1
 # on the left and MT2 as its point mirror on the right, so that together they share their
 # centroid with the leg in the outer rows. Each tail stays compact, because its drain is a
@@ -192,7 +200,7 @@ set PN 12.4
 set RN 8.8
 set ncols 21
 set nrows 6
-set ndrain {MT1 SP MT2 SN MNL NL MR VNB MCB VC}
+set ndrain {MT1 SP MT2 SN MNL NL MR VNB MCB VGX}
 proc nrow_units {row} {
   if {$row == 0 || $row == 5} {
     return [concat [lrepeat 4 MNL] MCB [lrepeat 9 MNL] MCB [lrepeat 4 MNL]]
@@ -201,12 +209,12 @@ proc nrow_units {row} {
   return [concat [expr {$end eq "" ? "MT1" : "MR"}] [lrepeat 8 MT1] MR [lrepeat 8 MT2] [expr {$end eq "" ? "MT2" : "MR"}]]
 }
 proc ntrack_y {yb net} {
-  return [expr {$yb + 1.2 + 1.2 * [dict get {SP 0 SN 0 NL 0 VNB 1 VC 1} $net]}]
+  return [expr {$yb + 1.2 + 1.2 * [dict get {SP 0 SN 0 NL 0 VNB 1 VGX 1} $net]}]
 }
 # columns left of the array; SN rises on the drain of the first MT2 unit of each row
 proc ncolumn_x {net} {
   global XA
-  return [expr {$XA - 1.5 - 0.8 * [lsearch {SP SN NL VC VNB} $net]}]
+  return [expr {$XA - 1.5 - 0.8 * [lsearch {SP SN NL VGX VNB} $net]}]
 }
 set XSN [expr {$XA + 11 * $PN + [strip_x n 11.0 0]}]
 proc nriser_x {net} {
@@ -243,7 +251,6 @@ vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] [expr {$YN + ($nrows - 1) * $RN + 8.
 # and side N's in the right half, each the point mirror of the other, so the groups of both
 # sides together share their centroid with the leg; each group stays in a compact block
 # because its drain node carries the output's signal when the group is steered in.
-set YP 120.6
 set PP 10.0
 set pcols 28
 set prows 6
@@ -360,8 +367,7 @@ foreach {name x drain source} [list MC1 $XMC1 OUTN CN MC2 $XMC2 OUTP CP] {
   vwire m1 [expr {$x + 2.11}] [expr {$ycore + 15.6}] $yvc
   via 1 [expr {$x + 2.11}] $yvc
 }
-hwire m2 [expr {[ncolumn_x VC] - 0.3}] [expr {$XMC1 + 2.4}] $yvc
-via 2 [ncolumn_x VC] $yvc
+hwire m2 [expr {$XMC2 + 2.11}] [expr {$XMC1 + 2.4}] $yvc
 
 # degeneration rows: RS_big halves interdigitated (A = RB1, B = RB2), then RS_small (C = RS1,
 # D = RS2) and MH
@@ -439,7 +445,6 @@ stack 1 3 [expr {$XMH + 2.11}] $yh
 set yhport [expr {$yvc + 0.9}]
 vwire m3 [expr {$XMH + 2.11}] $yh $yhport
 via 2 [expr {$XMH + 2.11}] $yhport
-hwire m2 0.0 [expr {$XMH + 2.11}] $yhport
 
 # bias: MD lifts IB by one VGS above VNB, MC cascodes the leg MNL into PB
 set ybias 84.0
@@ -478,35 +483,65 @@ vwire m3 [ncolumn_x SN] [ctrack_y SN] $ysn
 via 2 [ncolumn_x SN] [ctrack_y SN]
 vwire m3 $XSN [nlowest SN] [ctrack_y SN]
 via 2 $XSN [ctrack_y SN]
-vwire m3 [ncolumn_x VC] [nlowest VC] $yvc
 vwire m3 [ncolumn_x NL] [nlowest NL] $ynl
 vwire m3 [ncolumn_x VNB] [ntrack_y $YN VNB] $yvnb
 
+# replica of the load drop: RRA (15 units) from VDD down to VC, then RRB (11 units) down
+# to VREP, as one serpentine of long units right of the pair, with a dummy at each end
+set YR 63.0
+rrow RR 150.0 $YR 3.0 2.0 48.4 28
+for {set p 1} {$p < 26} {incr p} {
+  rjoin RR [expr {$p % 2 ? -1 : 1}] $p [expr {$p + 1}]
+}
+foreach p {0 27} {
+  rdummy RR $p
+  vwire m1 [rx RR $p] [expr {$YC + 0.3}] [redge RR -1]
+}
+set xvc [expr {([rx RR 15] + [rx RR 16]) / 2.0}]
+stack 1 3 $xvc $YR
+vwire m3 $xvc $YR $yvc
+via 2 $xvc $yvc
+
+# the dump switches MN sit in one row over the replica, just under the ring's top edge
+set ymn [expr {[redge RR 1] + 1.3}]
+
 # substrate ring around the NMOS array and the core
-set ring_top 97.0
+set ring_top [expr {$ymn + 3.0}]
 ring psd psc [expr {$XA - 11.0}] -1.0 [expr {$nright + 3.0}] $ring_top
 
 # ---------------------------------------------------------------- steering row
-# MW steers group k to the output, MX dumps it into VSS; both sit at the foot of the n-well.
+# MW steers group k to the output, MX holds it at the replica's level when it is dumped;
+# both sit at the foot of the n-well, and MXR, which sets that level, stands beside them.
+# MN, the NMOS that switches each dump to VSS, sits below the ring.
 
-set YS 101.5
-set stracks {VSS OUTN OUTP D1P D2P D3P D1N D2N D3N}
+set YS [expr {$ring_top + 4.5}]
+set YP [expr {$ring_top + 23.6}]
+set stracks {OUTN OUTP D1P D2P D3P D1N D2N D3N}
 set sgates {GS1 GS2 GS3 GB1 GB2 GB3}
 proc strack_y {net} {
   global YS stracks
   return [expr {$YS + 0.5 + 0.6 * [lsearch $stracks $net]}]
 }
 set ysteer [expr {$YS + 5.8}]
-# gate lines at twice the track pitch, so that a switching line kicks its quiet neighbour less
+# level where a strip that leaves the steering row changes to Metal2, under the tracks
+set ydown [expr {$YS - 0.6}]
+# gate lines at twice the track pitch, so that a switching line kicks its quiet neighbour
+# less; the DC line VGX comes last
 proc sgate_y {net} {
   global ysteer sgates
-  return [expr {$ysteer + 4.0 + 1.2 * [lsearch $sgates $net]}]
+  return [expr {$ysteer + 4.0 + 1.2 * [lsearch [concat $sgates VGX] $net]}]
 }
+# a PMOS of the steering row; strips of nets without a track are returned for the caller
 proc steer_device {name x w l drain gate source} {
-  global ysteer sreach
+  global ysteer sreach stracks
   device sg13_hv_pmos $name $x $ysteer w $w l $l nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+  set loose {}
   foreach k {0 1} net [list $drain $source] {
     set xs [expr {$x + [strip_x p $l $k]}]
+    if {$net ni $stracks} {
+      lappend loose $net $xs
+      continue
+    }
     vwire m1 $xs [strack_y $net] [expr {$ysteer + 0.84}] 0.26
     via 1 $xs [strack_y $net]
     dict lappend sreach $net $xs
@@ -514,23 +549,43 @@ proc steer_device {name x w l drain gate source} {
   set xg [expr {$x + 0.62 + 0.34 + $l / 2.0}]
   vwire m1 $xg [expr {$ysteer + $w + 0.84}] [sgate_y $gate]
   via 1 $xg [sgate_y $gate]
+  return $loose
+}
+# a strip taken down across both rings on Metal2 to y
+proc strip_down {x y} {
+  global ysteer ydown
+  vwire m1 $x $ydown [expr {$ysteer + 0.84}] 0.26
+  via 1 $x $ydown
+  vwire m2 $x $ydown $y
+}
+# MN under its MX: the drain meets E from above, the gate takes GB on Metal3, and the source
+# reaches the ring's top edge round the right of the device
+proc dump_switch {name x xe gate} {
+  global ymn ring_top
+  device sg13_hv_nmos $name $x $ymn w 0.6 l 0.6 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+  strip_down $xe [expr {$ymn + 0.48}]
+  via 1 $xe [expr {$ymn + 0.48}]
+  rect m1 [expr {$x + 0.36}] [expr {$ymn + 0.92}] [expr {$x + 1.5}] [expr {$ymn + 1.6}]
+  set xg [expr {$x + 1.2}]
+  stack 1 3 $xg [expr {$ymn + 1.3}]
+  vwire m3 $xg [expr {$ymn + 1.3}] [sgate_y $gate]
+  via 2 $xg [sgate_y $gate]
+  set xs [expr {$x + [strip_x n 0.6 1]}]
+  vwire m1 $xs [expr {$ymn - 0.25}] [expr {$ymn + 0.4}] 0.26
+  hwire m1 $xs [expr {$x + 2.2}] [expr {$ymn - 0.25}]
+  vwire m1 [expr {$x + 2.2}] [expr {$ymn - 0.25}] [expr {$ring_top - 0.5}]
 }
 # each side's switches sit under its own half of the PMOS array
 set sreach [dict create]
 foreach side {P N} x0 {68.0 200.0} {
   set x $x0
-  foreach k {1 2 3} w {1.0 0.7 0.5} {
-    steer_device MW$k$side $x 2.0 0.5 OUT$side GS$k D$k$side
-    steer_device MX$k$side [expr {$x + 3.2}] $w 2.5 VSS GB$k D$k$side
+  foreach k {1 2 3} w {2.5 1.75 1.25} {
+    steer_device MW$k$side $x 1.2 0.5 OUT$side GS$k D$k$side
+    set xmx [expr {$x + 3.2}]
+    set loose [steer_device MX$k$side $xmx $w 1.0 E$k$side VGX D$k$side]
+    dump_switch MN$k$side [expr {$xmx + 0.62}] [dict get $loose E$k$side] GB$k
     set x [expr {$x + 8.5}]
   }
-  # dump current to the substrate ring on Metal3
-  set xvss [expr {$x + 1.0}]
-  dict lappend sreach VSS $xvss
-  via 2 $xvss [strack_y VSS]
-  vwire m3 $xvss [expr {$ring_top - 0.5}] [strack_y VSS]
-  stack 1 3 $xvss [expr {$ring_top - 0.5}]
-  hwire m2 [expr {$x0 + 0.5}] $xvss [strack_y VSS]
 }
 set xsteer_end [expr {200.0 + 3 * 8.5}]
 foreach net {D1P D2P D3P D1N D2N D3N} {
@@ -544,6 +599,30 @@ foreach net {OUTP OUTN} x [list $XOUTP $XOUTN] {
   via 2 $x [strack_y $net]
 }
 foreach net $sgates { hwire m2 0.0 $xsteer_end [sgate_y $net] }
+
+# MXR left of side N's switches, a diode whose drain joins its gate over the channel; its
+# source drops to the replica's last unit
+set XMXR 196.3
+set loose [steer_device MXR $XMXR 1.0 1.0 VGX VGX VREP]
+set xd [dict get $loose VGX]
+rect m1 [expr {$xd - 0.13}] [expr {$ysteer + 1.3}] [expr {$XMXR + 1.61}] [expr {$ysteer + 1.92}]
+set yrep [expr {[redge RR 1] + 0.3}]
+strip_down [dict get $loose VREP] $yrep
+hwire m2 [dict get $loose VREP] [rx RR 26] $yrep
+rextension RR 26 1
+via 1 [rx RR 26] $yrep
+
+# VDD into the replica's first unit, from the n-well ring
+rextension RR 1 1
+via 1 [rx RR 1] $yrep
+vwire m2 [rx RR 1] $yrep [expr {$ring_top + 2.5}]
+via 1 [rx RR 1] [expr {$ring_top + 2.5}]
+
+# VGX: the MCB column rises from the NMOS array to its line over the gate lines
+set yvgx [sgate_y VGX]
+vwire m3 [ncolumn_x VGX] [nlowest VGX] $yvgx
+via 2 [ncolumn_x VGX] $yvgx
+hwire m2 [expr {[ncolumn_x VGX] - 0.3}] [expr {$xsteer_end - 2.8}] $yvgx
 
 # ---------------------------------------------------------------- PMOS array
 # The leg MPL and the groups of both sides, in units of 3/8 um that share gate (PB) and
@@ -675,22 +754,25 @@ foreach {net j x} [list OUTP 0 $XOUTP OUTN 66 $XOUTN] {
   vwire m3 $x [ctrack_y $net] $ye
 }
 
-# ---------------------------------------------------------------- RC
-# the cascode gate sits one RC drop below VDD, so it follows the supply like the outputs
+# ---------------------------------------------------------------- RH
+# H reaches MH's gate through three rhigh bars on the left edge, which slow the switch. H
+# enters bar 0 at the top, and HS leaves bar 2 at the bottom on MH's gate line.
 
-set XRC 12.0
-set yrc [expr {$well_top - 1.5 - 180.79}]
-device rppd RC $XRC $yrc w 0.5 l 180.0 bar 0 guard 0 vias 0
-set xrc [expr {$XRC + 0.25}]
-set ybottom [expr {$yrc - 0.3}]
-rect m1 [expr {$xrc - 0.23}] [expr {$ybottom - 0.2}] [expr {$xrc + 0.23}] [expr {$yrc + 0.23}]
-via 1 $xrc $ybottom
-hwire m2 $xrc [ncolumn_x VC] $ybottom
-via 2 [ncolumn_x VC] $ybottom
-vwire m3 [ncolumn_x VC] $ybottom [ntrack_y $YN VC]
-set ytop [expr {$yrc + 180.63}]
-rect m1 [expr {$xrc - 0.23}] $ytop [expr {$xrc + 0.23}] [expr {$ytop + 0.9}]
-hwire m1 $xrc [expr {$XA - 11.0}] [expr {$ytop + 0.7}] 0.4
+set yrh 70.0
+rrow RH 4.0 $yrh 2.0 0.5 150.0 3 rhigh
+rjoin RH -1 0 1
+rjoin RH 1 1 2
+set xh 1.5
+lassign [rexit RH 0 1] x y
+hwire m3 $xh $x $y
+vwire m3 $xh $yhport $y
+via 2 $xh $yhport
+hwire m2 0.0 $xh $yhport
+set y [expr {[redge RH -1] - 0.3}]
+rextension RH 2 -1
+via 1 [rx RH 2] $y
+vwire m2 [rx RH 2] $y $yhport
+hwire m2 [rx RH 2] [expr {$XMH + 2.11}] $yhport
 
 # ---------------------------------------------------------------- ports
 
