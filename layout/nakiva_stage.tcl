@@ -582,7 +582,7 @@ foreach side {P N} x0 {68.0 200.0} {
   foreach k {1 2 3} w {2.5 1.75 1.25} {
     steer_device MW$k$side $x 1.2 0.5 OUT$side GS$k D$k$side
     set xmx [expr {$x + 3.2}]
-    set loose [steer_device MX$k$side $xmx $w 1.0 E$k$side VGX D$k$side]
+    set loose [steer_device MX$k$side $xmx $w 0.5 E$k$side VGX D$k$side]
     dump_switch MN$k$side [expr {$xmx + 0.62}] [dict get $loose E$k$side] GB$k
     set x [expr {$x + 8.5}]
   }
@@ -603,9 +603,9 @@ foreach net $sgates { hwire m2 0.0 $xsteer_end [sgate_y $net] }
 # MXR left of side N's switches, a diode whose drain joins its gate over the channel; its
 # source drops to the replica's last unit
 set XMXR 196.3
-set loose [steer_device MXR $XMXR 1.0 1.0 VGX VGX VREP]
+set loose [steer_device MXR $XMXR 1.0 0.5 VGX VGX VREP]
 set xd [dict get $loose VGX]
-rect m1 [expr {$xd - 0.13}] [expr {$ysteer + 1.3}] [expr {$XMXR + 1.61}] [expr {$ysteer + 1.92}]
+rect m1 [expr {$xd - 0.13}] [expr {$ysteer + 1.3}] [expr {$XMXR + 1.3}] [expr {$ysteer + 1.92}]
 set yrep [expr {[redge RR 1] + 0.3}]
 strip_down [dict get $loose VREP] $yrep
 hwire m2 [dict get $loose VREP] [rx RR 26] $yrep

@@ -212,8 +212,8 @@ C {lab_pin.sym} 1620 -830 0 1 {name=l95 sig_type=std_logic lab=D3N}
 C {lab_pin.sym} 1580 -800 0 0 {name=l96 sig_type=std_logic lab=GS3}
 C {lab_pin.sym} 1620 -770 0 1 {name=l97 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1620 -800 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -1000 0 0 {name=MX1P l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -1000 0 0 {name=MX1P l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.85p ad=0.85p ps=5.68u pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1770 -1030 0 1 {name=l2001 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 1730 -1000 0 0 {name=l2002 sig_type=std_logic lab=VGX}
@@ -227,8 +227,8 @@ C {lab_pin.sym} 1805 -1000 0 0 {name=l2006 sig_type=std_logic lab=GB1}
 C {lab_pin.sym} 1845 -970 0 1 {name=l2007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1845 -1000 0 1 {name=l2008 sig_type=std_logic lab=VSS}
 T {dump: MX holds D at the replica level, MN switches it} 1780 -962 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -900 0 0 {name=MX2P l=1u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=1.19p ad=1.19p ps=7.68u pd=7.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -900 0 0 {name=MX2P l=0.5u w=1.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.595p ad=0.595p ps=4.18u pd=4.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1770 -930 0 1 {name=l2009 sig_type=std_logic lab=D2P}
 C {lab_pin.sym} 1730 -900 0 0 {name=l2010 sig_type=std_logic lab=VGX}
@@ -241,8 +241,8 @@ C {lab_pin.sym} 1845 -930 0 1 {name=l2013 sig_type=std_logic lab=E2P}
 C {lab_pin.sym} 1805 -900 0 0 {name=l2014 sig_type=std_logic lab=GB2}
 C {lab_pin.sym} 1845 -870 0 1 {name=l2015 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1845 -900 0 1 {name=l2016 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -800 0 0 {name=MX3P l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.85p ad=0.85p ps=5.68u pd=5.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -800 0 0 {name=MX3P l=0.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1770 -830 0 1 {name=l2017 sig_type=std_logic lab=D3P}
 C {lab_pin.sym} 1730 -800 0 0 {name=l2018 sig_type=std_logic lab=VGX}
@@ -255,8 +255,8 @@ C {lab_pin.sym} 1845 -830 0 1 {name=l2021 sig_type=std_logic lab=E3P}
 C {lab_pin.sym} 1805 -800 0 0 {name=l2022 sig_type=std_logic lab=GB3}
 C {lab_pin.sym} 1845 -770 0 1 {name=l2023 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1845 -800 0 1 {name=l2024 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MX1N l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MX1N l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.85p ad=0.85p ps=5.68u pd=5.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 -1030 0 1 {name=l2025 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l2026 sig_type=std_logic lab=VGX}
@@ -269,8 +269,8 @@ C {lab_pin.sym} 1995 -1030 0 1 {name=l2029 sig_type=std_logic lab=E1N}
 C {lab_pin.sym} 1955 -1000 0 0 {name=l2030 sig_type=std_logic lab=GB1}
 C {lab_pin.sym} 1995 -970 0 1 {name=l2031 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1995 -1000 0 1 {name=l2032 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -900 0 0 {name=MX2N l=1u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=1.19p ad=1.19p ps=7.68u pd=7.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -900 0 0 {name=MX2N l=0.5u w=1.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.595p ad=0.595p ps=4.18u pd=4.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 -930 0 1 {name=l2033 sig_type=std_logic lab=D2N}
 C {lab_pin.sym} 1880 -900 0 0 {name=l2034 sig_type=std_logic lab=VGX}
@@ -283,8 +283,8 @@ C {lab_pin.sym} 1995 -930 0 1 {name=l2037 sig_type=std_logic lab=E2N}
 C {lab_pin.sym} 1955 -900 0 0 {name=l2038 sig_type=std_logic lab=GB2}
 C {lab_pin.sym} 1995 -870 0 1 {name=l2039 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1995 -900 0 1 {name=l2040 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -800 0 0 {name=MX3N l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.85p ad=0.85p ps=5.68u pd=5.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -800 0 0 {name=MX3N l=0.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.425p ad=0.425p ps=3.18u pd=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 -830 0 1 {name=l2041 sig_type=std_logic lab=D3N}
 C {lab_pin.sym} 1880 -800 0 0 {name=l2042 sig_type=std_logic lab=VGX}
@@ -439,8 +439,8 @@ C {lab_pin.sym} 1250 -130 0 1 {name=l2050 sig_type=std_logic lab=RRA[13:0],VC}
 C {sg13g2_pr/rppd.sym} 1350 -160 0 0 {name=RRB[10:0] w=2e-6 l=48.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1350 -190 0 1 {name=l2051 sig_type=std_logic lab=VC,RRB[9:0]}
 C {lab_pin.sym} 1350 -130 0 1 {name=l2052 sig_type=std_logic lab=RRB[9:0],VREP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -160 0 0 {name=MXR l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -160 0 0 {name=MXR l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 -190 0 1 {name=l2053 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 1480 -160 0 0 {name=l2054 sig_type=std_logic lab=VGX}
