@@ -12,6 +12,7 @@ IF_HZ = 500e3
 STEP_DB = 3.0
 LOWEST_DB = -6.0
 CODES = 28
+LINES = 20
 
 
 class MeasureError(Exception):
@@ -70,6 +71,21 @@ def noise_totals(path, pattern):
             raise MeasureError(f"{match[1]} gives a noise of {value}")
         found.append((match[1], value))
     return found
+
+
+def decoder_masks(path):
+    """The decoder's table as one mask a CTL line, bit c set where the line is high at code c."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line, mask in re.findall(r"^\.param ctlmask(\d+) = (\d+)\s*$", path.read_text(), re.MULTILINE):
+        if int(line) in found:
+            raise MeasureError(f"{path} gives ctlmask{line} twice")
+        found[int(line)] = int(mask)
+    if sorted(found) != list(range(LINES)) or any(mask >> CODES for mask in found.values()):
+        raise MeasureError(f"{path} does not hold one mask of {CODES} codes for each of the {LINES} lines")
+    return [found[line] for line in range(LINES)]
 
 
 def read_table(path, columns):

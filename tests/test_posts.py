@@ -23,41 +23,90 @@ from measure import MeasureError  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def run_cm(log_name):
+ORDER = [27, 26, 25, 24, 23, 22, 21, 20, 19, 18, 17, 16, 12, 11, 5, 15, 14, 13, 8, 7, 6, 10, 4, 9, 3, 2, 1, 0]
+
+
+def write_cm_sweep(folder, codes=ORDER, s2_step_code=14, lines=None):
+    """A cm sweep in the deck's visiting order: S2 steps up 12 mV from s2_step_code on, every
+    shifter at the rail that the case's decoder table gives unless lines overrides a row, and
+    a 1 kOhm load unit."""
+    masks = cm_post.decoder_masks(CASES / "ctl_table.inc")
+    rows = []
+    for index, code in enumerate(codes):
+        levels = []
+        for mask in masks:
+            high = (mask >> code) & 1
+            levels += [3.3 if high else 1e-9, 1e-9 if high else 3.3]
+        if lines and code in lines:
+            levels = lines[code]
+        s2 = 2.482 if code >= s2_step_code else 2.47
+        rows.append(" ".join(f"{value:.9g}" for value in [index, code, 2.465, s2, 2.466, 1.510, 3.3, -24e-6, *levels]))
+    (Path(folder) / "cm_codes.txt").write_text("\n".join(rows) + "\n")
+
+
+def run_cm(**sweep):
     with tempfile.TemporaryDirectory() as folder:
-        shutil.copy(CASES / log_name, Path(folder) / "run.log")
+        write_cm_sweep(folder, **sweep)
         printed = io.StringIO()
         with redirect_stdout(printed):
-            cm_post.main(Path(folder))
+            cm_post.main(Path(folder), CASES / "ctl_table.inc")
     return dict(line.split(" = ") for line in printed.getvalue().splitlines())
 
 
 class CmTests(unittest.TestCase):
     def test_spread_of_a_known_step(self):
-        figures = run_cm("cm_run.log")
+        figures = run_cm()
         self.assertAlmostEqual(float(figures["cm_s2_mv"]), 12.0, places=6)
         self.assertAlmostEqual(float(figures["cm_s1_mv"]), 0.0, places=6)
         self.assertAlmostEqual(float(figures["cm_shift_mv"]), 12.0, places=6)
+        # code 27's levels, wherever the sweep visits it
+        self.assertAlmostEqual(float(figures["cm_s2_v"]), 2.482, places=4)
+        self.assertAlmostEqual(float(figures["cm_s2_v"]), float(run_cm(codes=ORDER[::-1])["cm_s2_v"]), places=6)
+
+    def test_resistor_current_from_the_unit(self):
+        # 34 units of 1 kOhm with 0.835 V across them
+        self.assertAlmostEqual(float(run_cm()["ir_s1_ua"]), 1e6 * 0.835 / 34e3, places=3)
 
     def test_rail_miss_in_both_orders(self):
         self.assertAlmostEqual(cm_post.rail_miss_mv([3.3, 0.0, 3.25, 0.01], 3.3), 50.0, places=6)
         self.assertAlmostEqual(cm_post.rail_miss_mv([0.01, 3.25, 0.0, 3.3], 3.3), 50.0, places=6)
 
     def test_shifter_off_its_rail_fails(self):
+        levels = [3.3, 1e-9] * 20
+        levels[5] = 0.2
         with self.assertRaises(MeasureError):
-            run_cm("cm_run_offrail.log")
+            run_cm(lines={27: levels})
 
-    def test_missing_codes_fail(self):
+    def test_shifter_at_the_wrong_rail_fails(self):
+        masks = cm_post.decoder_masks(CASES / "ctl_table.inc")
+        self.assertEqual(cm_post.wrong_rails([3.3, 0.0] * 20, 3.3, [(1 << 28) - 1] * 20, 0), [])
+        wrong = cm_post.wrong_rails([3.3, 0.0] * 20, 3.3, masks, 0)
+        self.assertIn("C0", wrong)
+        self.assertNotIn("C7", wrong)
         with self.assertRaises(MeasureError):
-            run_cm("cm_run_short.log")
+            run_cm(lines={27: [0.0, 3.3] + [3.3, 0.0] * 19})
+
+    def test_missing_or_repeated_codes_fail(self):
+        with self.assertRaises(MeasureError):
+            run_cm(codes=ORDER[:-1])
+        with self.assertRaises(MeasureError):
+            run_cm(codes=ORDER[:-1] + [1])
 
     def test_garbled_row_fails(self):
-        with self.assertRaises(MeasureError):
-            run_cm("cm_run_garbled.log")
+        with tempfile.TemporaryDirectory() as folder:
+            write_cm_sweep(folder)
+            text = (Path(folder) / "cm_codes.txt").read_text().replace("2.466", "2.4x6", 1)
+            (Path(folder) / "cm_codes.txt").write_text(text)
+            with self.assertRaises(MeasureError):
+                cm_post.main(Path(folder), CASES / "ctl_table.inc")
 
-    def test_missing_log_fails(self):
+    def test_missing_sweep_or_table_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
-            cm_post.main(Path(folder))
+            cm_post.main(Path(folder), CASES / "ctl_table.inc")
+        with tempfile.TemporaryDirectory() as folder:
+            write_cm_sweep(folder)
+            with self.assertRaises(MeasureError):
+                cm_post.main(Path(folder), CASES / "no_such_table.inc")
 
 
 class NoiseTests(unittest.TestCase):
