@@ -12,10 +12,13 @@ rsp SIP INP 500
 rsn SIN INN 500
 
 .include $ROOT/benches/solver.inc
-.option method=gear reltol=1e-4
+* Every AC analysis starts from nothing, where direct Newton does not converge, so it goes
+* straight to gmin stepping.
+.option method=gear reltol=1e-4 noopiter gminfactor=20
 
 .control
 set wr_singlescale
+save v(outp) v(outn)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
   alter vcodev dc = $c
   ac dec 40 1k 100meg

@@ -48,8 +48,9 @@ bc18 D18 0 v = {vddl} * ctlbit(ctlmask18, v(codev))
 bc19 D19 0 v = {vddl} * ctlbit(ctlmask19, v(codev))
 
 .include $ROOT/benches/solver.inc
-* The first point's direct Newton never converges on this chain, so it goes straight to gmin stepping.
-.option method=gear reltol=1e-4 noopiter
+* The first point starts from nothing, where direct Newton does not converge, so it goes
+* straight to gmin stepping.
+.option method=gear reltol=1e-4 noopiter gminfactor=20
 
 .control
 set wr_singlescale

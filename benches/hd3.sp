@@ -12,7 +12,9 @@ rsp SIP INP 500
 rsn SIN INN 500
 
 .include $ROOT/benches/solver.inc
-.option method=gear reltol=1e-4
+* Each of the three analyses starts from nothing, where direct Newton does not converge, so it
+* goes straight to gmin stepping.
+.option method=gear reltol=1e-4 noopiter gminfactor=20
 
 * The trim transient only has to hold the output's fundamental, so it runs on a coarser
 * step and stops two periods after the couplings have settled.
@@ -50,8 +52,8 @@ echo "input_peak_v = $&amp_trimmed"
 alterparam amp = $&amp_trimmed
 reset
 
-* 15 us for the coupling transients, then 5 periods
-tran 4n 25u 0 4n
+* 15 us for the coupling transients, then 5 periods; an 8 ns step gives the figures of a 4 ns one
+tran 8n 25u 0 8n
 let out = v(outp) - v(outn)
 let s1 = v(xdut.s1p) - v(xdut.s1n)
 let a1 = v(xdut.a1p) - v(xdut.a1n)

@@ -20,16 +20,26 @@ vcm SI 0 dc 1.65 pwl(0 0 {vdd_on} 0 {vdd_on + rise} 1.65)
 rsp SI INP 500
 rsn SI INN 500
 
-* RST_N low from the start and released late; the clock starts once VDDL is up, and CODE
-* asks for code 27 (11011)
-vclk CLK 0 pulse(0 {vddl} {clock_on} 1n 1n {clock/2 - 1n} {clock})
+* RST_N low from the start and released late, and CODE asks for code 27 (11011). The clock
+* gives three periods once VDDL is up, where the held reset acts, and three at the release,
+* where CTL takes code 27, and stays low otherwise: every clock edge cuts the time step, and
+* the registers hold their state between the bursts.
+vclk CLK 0 pwl(0 0
++ {clock_on} 0 {clock_on + 1n} {vddl} {clock_on + clock/2} {vddl} {clock_on + clock/2 + 1n} 0
++ {clock_on + clock} 0 {clock_on + clock + 1n} {vddl} {clock_on + 1.5*clock} {vddl} {clock_on + 1.5*clock + 1n} 0
++ {clock_on + 2*clock} 0 {clock_on + 2*clock + 1n} {vddl} {clock_on + 2.5*clock} {vddl} {clock_on + 2.5*clock + 1n} 0
++ {release} 0 {release + 1n} {vddl} {release + clock/2} {vddl} {release + clock/2 + 1n} 0
++ {release + clock} 0 {release + clock + 1n} {vddl} {release + 1.5*clock} {vddl} {release + 1.5*clock + 1n} 0
++ {release + 2*clock} 0 {release + 2*clock + 1n} {vddl} {release + 2.5*clock} {vddl} {release + 2.5*clock + 1n} 0)
 vrst RSTN 0 pwl(0 0 {release} 0 {release + 1n} {vddl})
 vhigh CODEH 0 {vddl}
 vlow CODEL 0 0
 
 * decoder in Icarus
 abridge [CLK RSTN CODEH CODEH CODEL CODEH CODEH] [dclk drst dc4 dc3 dc2 dc1 dc0] tologic
-.model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
+* one threshold for both levels, since with a band between them Icarus takes a clock edge as
+* 0 to X and X to 1, two rising edges
+.model tologic adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
 adec [dclk drst dc4 dc3 dc2 dc1 dc0]
 + [q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nakiva_dec.vvp"]
@@ -99,7 +109,8 @@ cload OUTP OUTN 2p
 * At ff_cold the time step collapsed while the twenty shifters flip together as VDDL rises;
 * a 10 uV node tolerance and 10 pA current tolerance carry it through.
 .option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11
-.tran 10n {stop} 0 100n
+* Between the events the chain only settles, so the time step may grow to 250 ns there.
+.tran 10n {stop} 0 250n
 
 * the timing that powerup_post.py reads from the log
 .csparam powerup_vdd_up={vdd_on + rise}

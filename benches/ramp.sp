@@ -4,8 +4,13 @@
 .param dwell=5u clock=500n
 
 * clock, reset and code at 1.2 V, 1 ns edges; the code counts up once a dwell, on a falling
-* clock edge, and CTL follows on the second rising edge, 1.5 clock periods later
-vclk CLK 0 pulse(0 {vddl} {clock/2} 1n 1n {clock/2-1n} {clock})
+* clock edge, and CTL follows on the second rising edge, 1.5 clock periods later. The clock
+* runs in bursts, two rising edges at the start of each dwell and the falling edge at its end,
+* because every clock edge cuts the time step while the chain sees the clock only through CTL.
+vclk CLK 0 pwl(0 0 {clock/2} 0 {clock/2+1n} {vddl} {clock} {vddl} {clock+1n} 0
++ {1.5*clock} 0 {1.5*clock+1n} {vddl} {dwell-1n} {vddl} {dwell} 0
++ {dwell+clock/2} 0 {dwell+clock/2+1n} {vddl} {dwell+clock} {vddl} {dwell+clock+1n} 0
++ {dwell+1.5*clock} 0 {dwell+1.5*clock+1n} {vddl} {2*dwell-1n} {vddl} {2*dwell} 0 r={dwell})
 vrst RSTN 0 pwl(0 0 300n 0 301n {vddl})
 vcode0 CODE0 0 pulse(0 {vddl} {dwell} 1n 1n {dwell-1n} {2*dwell})
 vcode1 CODE1 0 pulse(0 {vddl} {2*dwell} 1n 1n {2*dwell-1n} {4*dwell})
@@ -15,7 +20,10 @@ vcode4 CODE4 0 pulse(0 {vddl} {16*dwell} 1n 1n {16*dwell-1n} {32*dwell})
 
 * decoder in Icarus
 abridge [CLK RSTN CODE4 CODE3 CODE2 CODE1 CODE0] [dclk drst dc4 dc3 dc2 dc1 dc0] tologic
-.model tologic adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl})
+* One threshold for both levels: with a band between them the bridge passes X on every clock
+* edge, Icarus takes 0 to X and X to 1 as two rising edges, and CTL followed CODE on the first
+* rising edge instead of the second.
+.model tologic adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
 adec [dclk drst dc4 dc3 dc2 dc1 dc0]
 + [q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nakiva_dec.vvp"]
@@ -34,7 +42,7 @@ rsn SIN INN 500
 
 .include $ROOT/benches/solver.inc
 .option method=gear reltol=1e-3
-.tran 5n {28*dwell} 0 20n
+.tran 5n {28*dwell} 0 40n
 
 * the timing that ramp_post.py reads from the log
 .csparam ramp_dwell={dwell}

@@ -58,6 +58,7 @@ xcatn ATTN 0 cparasitic c=1p
 set wr_singlescale
 save v(vdd) v(r1) v(r1b) v(r2) v(r2b) v(r3) v(r3b)
 save v(gs1) v(gs2) v(gs3) v(gb1) v(gb2) v(gb3) v(sg1) v(sg2) v(sg3) v(outp) v(outn)
-tran 20p 390n 0 20p
+* The edges hold the time step near 20 ps by themselves; a 100 ps limit lets it grow between them.
+tran 20p 390n 0 100p
 wrdata order_wave.txt v(vdd) v(r1) v(r1b) v(r2) v(r2b) v(r3) v(r3b) v(gs1) v(gs2) v(gs3) v(gb1) v(gb2) v(gb3) v(sg1) v(sg2) v(sg3) v(outp) v(outn)
 .endc
