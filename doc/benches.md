@@ -16,20 +16,22 @@ gates and prints each line's lead of the group over its segment (the order cell'
 `benches/stage.sp` (in `signoff/nakiva_stage.toml`) holds the drawn stage alone (the stage's
 note).
 
-The benches that hold a code, ac, cm, noise and hd3, set the buffers' inputs with
+The benches that hold a code, ac, noise and hd3, set the buffers' inputs with
 `benches/ctl_levels.inc`. It reads the decoder's table from `build/ctl_table.inc`, which
 `tb/ctl_table.sv` writes by running `rtl/nakiva_dec.sv` through every code, so the benches
 and the decoder cannot disagree. The code is the DC value of one source, `vcodev`, so a
-deck moves through the codes with `alter` and no new parse.
+deck moves through the codes with `alter` and no new parse. The cm deck reads the same
+table, but takes its code from a DC sweep (see the failures below), and `cm_post.py` checks
+every shifter output against the table at every code.
 
 | bench | what it runs | figures |
 |---|---|---|
 | ac | AC from 1 kHz to 100 MHz at each code | gain_line_err_db, gain_abs_err_db, f_high_mhz, f_low_khz, step_8_9_db, and each code's gain and band edges |
-| cm | an operating point at each code | cm_shift_mv, the spread and level of each stage output and OUT, the resistor current of each stage at r = 3, shifter_rail_miss_mv |
+| cm | one DC sweep that visits every code, each operating point starting from the last | cm_shift_mv, the spread and level of each stage output and OUT, the resistor current of each stage at r = 3, shifter_rail_miss_mv |
 | noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
 | hd3 | AC at 500 kHz for a first input level, a short trim transient, then the real transient with the input trimmed for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output, and the echoed input_guess_v, trim_vout_vpp and input_peak_v |
-| ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
-| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 40 us, the clock starts at 60 us, where the reset that RST_N holds acts, and RST_N is released at 140 us with CODE at 27 (the run ends at 220 us); until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
+| ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code, the clock in bursts | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
+| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 40 us, the clock gives three periods from 60 us, where the reset that RST_N holds acts, and three from 140 us, where RST_N is released with CODE at 27 (the run ends at 220 us); until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
 
 Three command benches run in the chain's configuration besides the decks:
 
@@ -79,9 +81,11 @@ Some definitions, so that the figures can be checked:
   decoder table of this revision. The first row ran the previous deck, which set its input
   from the AC gain, and the last added `--param trim_step=4n --param trim_start=15u --param
   trim_periods=5`.
-- In the ramp, CODE moves at every 5 us, CTL follows 0.75 us later on the second rising
-  edge of the 2 MHz clock, and each code's gain is read over one period from 2.75 us after
-  the code's edge, a fit of the tone with a straight line beside it. The deck echoes its
+- In the ramp, CODE moves at every 5 us, on a falling edge of the 2 MHz clock, and CTL
+  follows 0.75 us later on the second rising edge. The clock runs only in bursts, two rising
+  edges after each code edge and the falling edge at the next, since every clock edge cuts
+  the time step and the chain sees the clock only through CTL. Each code's gain is read
+  over one period from 2.75 us after the code's edge, a fit of the tone with a straight line beside it. The deck echoes its
   dwell and the delay to CTL, and `ramp_post.py` takes both from the log. idd_ma is the largest
   mean supply current over those windows. settle_us is the longest time after CTL moves
   until the output stays within 10 % of its amplitude of the steady tone that it holds in
