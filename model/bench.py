@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import make_table
 from measure import CODES, MeasureError, band_edges, read_table
-from noise_post import read_gain
+from noise_post import check as noise_check, operating_point
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -119,6 +119,8 @@ def main(folder):
     # blocks and the table
     spice(folder, "blocks", ROOT / "model/blocks.sp")
     spice(folder, "blocks_noise", ROOT / "model/blocks_noise.sp")
+    for name in ("blocks", "blocks_noise"):
+        operating_point(folder / f"{name}.log")
     table = folder / f"{corner}.tab"
     make_table.write(make_table.rows(folder), table, corner,
                      f"signoff sim signoff/nakiva.toml model --corner {corner}")
@@ -137,7 +139,7 @@ def main(folder):
     freq, (gain,) = read_table(folder / "chain_sweep.txt", 1)
     chain_low, chain_high = band_edges(freq, gain)
     spice(folder, "noise", ROOT / "benches/noise.sp")
-    _, (magnitude,) = read_gain(folder / "noise_gain.txt")
+    magnitude, _ = noise_check(folder, folder / "noise.log")
     out_freq, (density,) = read_table(folder / "noise_out.txt", 1)
     chain_vn = float(density[np.argmin(abs(out_freq - 500e3))]) / magnitude
 

@@ -44,10 +44,10 @@ rsp SIP SXP 500 noisy=0
 rsn SIN SXN 500 noisy=0
 
 * blocks
-xox VDD 0 R1 R1B R2 R2B R3 R3B XGS1 XGS2 XGS3 XGB1 XGB2 XGB3 XSG1 XSG2 XSG3 nakiva_order
+xox VDD 0 R1 R2 R3 XGS1 XGS2 XGS3 XGB1 XGB2 XGB3 XSG1 XSG2 XSG3 nakiva_order
 xsx VDD 0 SXP SXN XP XN IB_S1 H XSG1 XSG2 XSG3 XGS1 XGS2 XGS3 XGB1 XGB2 XGB3 nakiva_stage
 xay VDD 0 XP XN YP YN IB_A1 T0 T0B T1 T1B T2 T2B T3 T3B nakiva_att
-xoz VDD 0 HI LO HI LO HI LO ZGS1 ZGS2 ZGS3 ZGB1 ZGB2 ZGB3 ZSG1 ZSG2 ZSG3 nakiva_order
+xoz VDD 0 HI HI HI ZGS1 ZGS2 ZGS3 ZGB1 ZGB2 ZGB3 ZSG1 ZSG2 ZSG3 nakiva_order
 xsz VDD 0 YP YN ZP ZN IB_S2 HI ZSG1 ZSG2 ZSG3 ZGS1 ZGS2 ZGS3 ZGB1 ZGB2 ZGB3 nakiva_stage
 xbuf VDD 0 ZP ZN OUTP OUTN IB_BUF nakiva_buf
 rload OUTP OUTN 10k

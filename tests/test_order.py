@@ -36,6 +36,7 @@ class Record:
         for k in order_post.LINES:
             self.start[f"r{k}b"] = VDD
             self.start[f"gs{k}"] = VDD
+            self.start[f"gb{k}"] = VDD
         self.start["outp"] = self.start["outn"] = 2.47
         for k, (rise, fall) in R_EDGES.items():
             ramp(self.knots[f"r{k}"], rise, 0, VDD, 0.5e-9)
@@ -50,8 +51,8 @@ class Record:
             self.knots[f"{name}{k}"] = []
         ramp(self.knots[f"gs{k}"], rise + gs_up, VDD, 0, width)
         ramp(self.knots[f"gs{k}"], fall + gs_down, 0, VDD, width)
-        ramp(self.knots[f"gb{k}"], rise + gs_up + 0.5e-9, 0, VDD, gb_width)
-        ramp(self.knots[f"gb{k}"], fall + gs_down + 0.5e-9, VDD, 0, gb_width)
+        ramp(self.knots[f"gb{k}"], rise + sg_up + 1.5e-9, VDD, 0, gb_width)
+        ramp(self.knots[f"gb{k}"], fall + sg_down + 0.3e-9, 0, VDD, gb_width)
         ramp(self.knots[f"sg{k}"], rise + sg_up, 0, VDD, width)
         ramp(self.knots[f"sg{k}"], fall + sg_down, VDD, 0, width)
         return self
@@ -105,6 +106,9 @@ class OrderTests(unittest.TestCase):
         self.assertAlmostEqual(figures["edge_gb3_down_ns"], 0.8, delta=0.005)
         self.assertAlmostEqual(figures["edge_max_ns"], 0.8, delta=0.005)
         self.assertAlmostEqual(figures["lead_min_ns"], 1.2, delta=0.005)
+        # GB follows SG by 1.5 ns going up and 0.3 ns going down
+        self.assertAlmostEqual(figures["gb_lag_1_up_ns"], 1.5, delta=0.005)
+        self.assertAlmostEqual(figures["gb_lag_2_down_ns"], 0.3, delta=0.005)
         self.assertLess(figures["level_max_mv"], 1e-3)
 
     def test_wrong_order_reads_negative(self):
@@ -136,7 +140,7 @@ class OrderTests(unittest.TestCase):
 
     def test_kick_toward_the_other_rail(self):
         # GB2 is low at 30 ns, GS3 is high at 270 ns; a kick away from the other rail does not count
-        record = good_record().bump("gb2", 32e-9, 0.25).bump("gs3", 272e-9, -0.6).bump("sg1", 92e-9, 0.4)
+        record = good_record().bump("gb2", 32e-9, -0.25).bump("gs3", 272e-9, -0.6).bump("sg1", 92e-9, 0.4)
         figures = figures_of(record)
         self.assertAlmostEqual(figures["kick_gb2_mv"], 250, delta=1)
         self.assertAlmostEqual(figures["kick_gs3_mv"], 600, delta=1)
@@ -158,10 +162,10 @@ class OrderTests(unittest.TestCase):
         self.assertAlmostEqual(figures["cm_1_up_mv"], 80, delta=0.5)
         self.assertAlmostEqual(figures["cm_3_down_mv"], -30, delta=0.5)
 
-    def test_swapped_group_and_dump_fail(self):
+    def test_swapped_group_and_segment_fail(self):
         record = good_record()
-        record.knots["gs3"], record.knots["gb3"] = record.knots["gb3"], record.knots["gs3"]
-        record.start["gs3"], record.start["gb3"] = 0.0, VDD
+        record.knots["gs3"], record.knots["sg3"] = record.knots["sg3"], record.knots["gs3"]
+        record.start["gs3"], record.start["sg3"] = 0.0, VDD
         with self.assertRaises(MeasureError):
             figures_of(record)
 

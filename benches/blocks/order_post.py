@@ -79,9 +79,9 @@ def measure(time, data):
         return edges[k][0] < t < edges[k][1]
 
     def rail(name, t):
-        # GS is low while its R is high, GB and SG are high then
+        # GS and GB are low while their R is high, SG is high then
         k = int(name[-1])
-        return (not r_high(k, t)) if name.startswith("gs") else r_high(k, t)
+        return r_high(k, t) if name.startswith("sg") else not r_high(k, t)
 
     def window(start, stop):
         inside = (time >= start) & (time <= stop)
@@ -98,7 +98,10 @@ def measure(time, data):
         # up, the group must move before the segment opens; down, the segment shorts first
         lead = sg - gs if way > 0 else gs - sg
         figures.append((f"lead_{k}_{step}_ns", lead * 1e9))
-        for name, direction in (("gs", -way), ("gb", way), ("sg", way)):
+        # the group's current moves when MN switches, on GB, so GB's lag behind SG is printed too
+        gb = one_crossing(time, data[f"gb{k}"], half, start, stop, -way, f"GB{k}")
+        figures.append((f"gb_lag_{k}_{step}_ns", (gb - sg) * 1e9))
+        for name, direction in (("gs", -way), ("gb", -way), ("sg", way)):
             rise_fall = edge_time(time, data[f"{name}{k}"], vdd, start, stop, direction, f"{name.upper()}{k}")
             figures.append((f"edge_{name}{k}_{step}_ns", rise_fall * 1e9))
         base = float(np.mean(cm[window(level_from, level_to)]))

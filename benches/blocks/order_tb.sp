@@ -34,11 +34,8 @@ xls6 VDD VDDL 0 L6 TOFF TON nakiva_ls
 xwr1 R1 0 cparasitic c=15f
 xwr2 R2 0 cparasitic c=15f
 xwr3 R3 0 cparasitic c=15f
-xwb1 R1B 0 cparasitic c=15f
-xwb2 R2B 0 cparasitic c=15f
-xwb3 R3B 0 cparasitic c=15f
 
-xorder VDD 0 R1 R1B R2 R2B R3 R3B GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
+xorder VDD 0 R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
 
 * The stage is meant to be the extraction, passed to the runner with
 * --netlist nakiva_stage=build/extracted/nakiva_stage.spice, so that the gate lines
