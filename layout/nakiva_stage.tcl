@@ -526,10 +526,10 @@ set ysteer [expr {$YS + 5.8}]
 # level where a strip that leaves the steering row changes to Metal2, under the tracks
 set ydown [expr {$YS - 0.6}]
 # gate lines at twice the track pitch, so that a switching line kicks its quiet neighbour
-# less; the DC line VGX comes last
+# less; the DC line VGX comes last, behind a VDD line that keeps GB3's edges off it
 proc sgate_y {net} {
   global ysteer sgates
-  return [expr {$ysteer + 4.0 + 1.2 * [lsearch [concat $sgates VGX] $net]}]
+  return [expr {$ysteer + 4.0 + 1.2 * [lsearch [concat $sgates SHIELD VGX] $net]}]
 }
 # a PMOS of the steering row; strips of nets without a track are returned for the caller
 proc steer_device {name x w l drain gate source} {
@@ -599,6 +599,8 @@ foreach net {OUTP OUTN} x [list $XOUTP $XOUTN] {
   via 2 $x [strack_y $net]
 }
 foreach net $sgates { hwire m2 0.0 $xsteer_end [sgate_y $net] }
+hwire m2 [expr {$XA - 11.0}] $xsteer_end [sgate_y SHIELD]
+via 1 [expr {$XA - 11.0}] [sgate_y SHIELD]
 
 # MXR left of side N's switches, a diode whose drain joins its gate over the channel; its
 # source drops to the replica's last unit
