@@ -72,7 +72,10 @@ let out_dumped = (v(outp) + v(outn)) / 2
 let dump1 = 1e3 * ((v(xdut.d1p) + v(xdut.d1n)) / 2 - out_dumped)
 let dump2 = 1e3 * ((v(xdut.d2p) + v(xdut.d2n)) / 2 - out_dumped)
 let dump3 = 1e3 * ((v(xdut.d3p) + v(xdut.d3n)) / 2 - out_dumped)
-compose dumps values $&dump1 $&dump2 $&dump3
+let dumps = vector(3)
+let dumps[0] = dump1
+let dumps[1] = dump2
+let dumps[2] = dump3
 let dump_worst = vecmax(abs(dumps))
 echo "out_cm_dumped_v = $&out_dumped"
 echo "vgx_v = $&v(xdut.vgx)"
