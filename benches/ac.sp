@@ -14,7 +14,7 @@ rsn SIN INN 500
 .include $ROOT/benches/solver.inc
 * Every AC analysis starts from nothing, where direct Newton does not converge, so it goes
 * straight to gmin stepping.
-.option method=gear reltol=1e-4 noopiter gminfactor=20
+.option method=gear reltol=1e-4 noopiter gminfactor=5
 
 .control
 set wr_singlescale

@@ -14,11 +14,11 @@ rsn SI INN 500
 vunit UNIT 0 24m
 xunit UNIT 0 0 rppd w=2e-6 l=12.1e-6 m=1 b=0
 
-* One DC sweep visits every code, each point starting from the last. A step that raises an
-* r1 or r2 line, or moves an attenuator from tap 3 to tap 2, is out of Newton's reach from
-* the previous point, and ngspice then starts that point over with gmin stepping (about 360
-* iterations against 25). This order has no such step, so only the first point starts from
-* nothing.
+* One DC sweep visits every code, each point starting from the last. On the first drawn
+* stage a step that raised an r1 or r2 line, or moved an attenuator from tap 3 to tap 2, was
+* out of Newton's reach from the previous point, and this order had no such step. With the
+* stage's dump path every step that moves an r line is out of reach as well (22 of the 27 at
+* tt), and ngspice starts those points over with gmin stepping; the order is kept.
 vstep STEP 0 0
 bcode CODEV 0 v = pwl(v(step), 0, 27, 1, 26, 2, 25, 3, 24, 4, 23, 5, 22, 6, 21, 7, 20, 8, 19,
 + 9, 18, 10, 17, 11, 16, 12, 12, 13, 11, 14, 5, 15, 15, 16, 14, 17, 13, 18, 8, 19, 7, 20, 6,
@@ -50,7 +50,7 @@ bc19 D19 0 v = {vddl} * ctlbit(ctlmask19, v(codev))
 .include $ROOT/benches/solver.inc
 * The first point starts from nothing, where direct Newton does not converge, so it goes
 * straight to gmin stepping.
-.option method=gear reltol=1e-4 noopiter gminfactor=20
+.option method=gear reltol=1e-4 noopiter gminfactor=5
 
 .control
 set wr_singlescale

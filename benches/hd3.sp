@@ -14,7 +14,7 @@ rsn SIN INN 500
 .include $ROOT/benches/solver.inc
 * Each of the three analyses starts from nothing, where direct Newton does not converge, so it
 * goes straight to gmin stepping.
-.option method=gear reltol=1e-4 noopiter gminfactor=20
+.option method=gear reltol=1e-4 noopiter gminfactor=5
 
 * The trim transient only has to hold the output's fundamental, so it runs on a coarser
 * step and stops two periods after the couplings have settled.

@@ -4,7 +4,7 @@
 * Every analysis starts from nothing, where direct Newton does not converge, so it goes
 * straight to gmin stepping. With keepopinfo each AC analysis leaves its operating point as a
 * plot, which gives the levels without an operating point of their own.
-.option method=gear reltol=1e-4 noopiter gminfactor=20 keepopinfo
+.option method=gear reltol=1e-4 noopiter gminfactor=5 keepopinfo
 
 * lines at each setting: 0 to 7 are the stage's 4 h + r at tap 0, 8 to 11 the taps with the
 * stage at h = 1, r = 3

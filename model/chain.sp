@@ -13,7 +13,7 @@ rsn SIN INN 500
 .include $ROOT/benches/solver.inc
 * Every AC analysis starts from nothing, where direct Newton does not converge, so it goes
 * straight to gmin stepping. With keepopinfo it leaves its operating point as a plot.
-.option method=gear reltol=1e-4 noopiter gminfactor=20 keepopinfo
+.option method=gear reltol=1e-4 noopiter gminfactor=5 keepopinfo
 
 .control
 set wr_singlescale

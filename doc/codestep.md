@@ -99,153 +99,157 @@ on an 8-core machine that other runs shared (the run of the results below).
 
 ## Results
 
-From `make codestep JOBS=3`, run on 2026-12-23 on the design of the commit that carries this
-note (level shifter with MN5 and MN6, extracted stage, other cells schematic), runs in
+From `make codestep JOBS=3`, run on 2026-12-24 on the design of commit 003c3e5 (the stage
+with the dump replica, the slowed degeneration switch and the VGX shield, extracted; the
+order cell that hands each group over on GB; other cells schematic), runs in
 build/codestep. The two tables are the target's own output, build/codestep.md.
 
 The worst of each corner and sample, over all ten steps:
 
 | run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at | largest step error (dB) | at | largest vout (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | -376.2 | S1, 9 to 8 | -78.7 | 18 to 19 | 2.39 | 9 to 8 | +0.774 | 8 to 9 | 0.453 |
-| ff_hot | -350.9 | S1, 9 to 8 | +64.9 | 19 to 18 | 1.87 | 9 to 8 | +0.116 | 27 to 26 | 0.284 |
-| ss_cold | +300.9 | S2, 9 to 8 | +133.8 | 18 to 19 | 3.91 | 9 to 8 | +1.193 | 8 to 9 | 0.540 |
-| ss_hot | +380.5 | S2, 9 to 8 | +181.0 | 18 to 19 | 3.03 | 9 to 8 | +0.382 | 8 to 9 | 0.343 |
-| tt | -298.9 | S1, 9 to 8 | +87.1 | 18 to 19 | 2.71 | 9 to 8 | +0.562 | 8 to 9 | 0.394 |
-| tt, sample 1 | -297.9 | S1, 9 to 8 | +86.1 | 18 to 19 | 0.12 | 9 to 8 | +0.553 | 8 to 9 | 0.387 |
-| tt, sample 2 | -300.1 | S1, 9 to 8 | +80.5 | 18 to 19 | 3.07 | 9 to 8 | +0.554 | 8 to 9 | 0.384 |
-| tt, sample 3 | -299.0 | S1, 9 to 8 | +88.8 | 18 to 19 | 2.87 | 9 to 8 | +0.595 | 8 to 9 | 0.394 |
+| ff_cold | -60.8 | S2, 9 to 8 | -16.5 | 26 to 27 | 3.11 | 9 to 8 | +0.775 | 8 to 9 | 0.453 |
+| ff_hot | -57.2 | S2, 9 to 8 | -17.2 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
+| ss_cold | +56.9 | S2, 9 to 8 | +16.5 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
+| ss_hot | +44.3 | S2, 8 to 9 | -21.9 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
+| tt | +46.8 | S2, 9 to 8 | -14.6 | 18 to 19 | 3.67 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
+| tt, sample 1 | +49.4 | S2, 8 to 9 | -14.2 | 18 to 19 | 0.25 | 9 to 8 | +0.561 | 8 to 9 | 0.392 |
+| tt, sample 2 | +48.1 | S2, 9 to 8 | -15.2 | 18 to 19 | 3.87 | 9 to 8 | +0.535 | 8 to 9 | 0.384 |
+| tt, sample 3 | +47.8 | S2, 9 to 8 | -14.5 | 18 to 19 | 3.99 | 9 to 8 | +0.556 | 8 to 9 | 0.395 |
 
 Every step of every run:
 
 | run | step | settle (us) | S1 (mV) | S2 (mV) | S3 (mV) | OUT (mV) | step (dB) | step error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 5 to 6 | 0.02 | +0.7 | +45.3 | -1.6 | -1.3 | +3.066 | +0.066 |
-| ff_cold | 6 to 5 | 0.01 | -1.4 | -72.0 | +2.1 | +2.0 | -3.065 | -0.065 |
-| ff_cold | 8 to 9 | 0.14 | +327.5 | +137.9 | -6.0 | -5.3 | +3.774 | +0.774 |
-| ff_cold | 9 to 8 | 2.39 | -376.2 | -180.6 | -9.8 | -9.0 | -3.773 | -0.773 |
-| ff_cold | 17 to 18 | 0.03 | -0.2 | -50.7 | -1.9 | -1.5 | +2.904 | -0.096 |
-| ff_cold | 18 to 17 | 0.02 | +0.1 | +24.8 | -0.3 | -0.4 | -2.903 | +0.097 |
-| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.0 | -88.0 | -78.7 | +2.979 | -0.021 |
-| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.0 | +49.8 | +44.1 | -2.978 | +0.022 |
-| ff_cold | 26 to 27 | 0.02 | -0.0 | -0.2 | -49.9 | -41.8 | +2.911 | -0.089 |
-| ff_cold | 27 to 26 | 0.02 | +0.0 | +0.1 | +24.1 | +18.8 | -2.909 | +0.091 |
-| ff_hot | 5 to 6 | 0.02 | +0.8 | +58.9 | -2.7 | -2.4 | +3.081 | +0.081 |
-| ff_hot | 6 to 5 | 0.02 | -1.5 | -47.8 | -2.6 | -2.4 | -3.081 | -0.081 |
-| ff_hot | 8 to 9 | 0.37 | +301.6 | +178.4 | -8.4 | -7.5 | +2.893 | -0.107 |
-| ff_hot | 9 to 8 | 1.87 | -350.9 | +137.4 | -15.9 | -14.7 | -2.893 | +0.107 |
-| ff_hot | 17 to 18 | 0.03 | -0.1 | -33.5 | -3.6 | -3.2 | +2.886 | -0.114 |
-| ff_hot | 18 to 17 | 0.02 | +0.1 | +31.1 | -1.1 | -1.0 | -2.885 | +0.115 |
-| ff_hot | 18 to 19 | 0.01 | -0.0 | +0.0 | -44.7 | -38.6 | +2.967 | -0.033 |
-| ff_hot | 19 to 18 | 0.01 | -0.0 | +0.1 | +73.0 | +64.9 | -2.967 | +0.033 |
-| ff_hot | 26 to 27 | 0.02 | -0.0 | -0.1 | -32.7 | +28.0 | +2.885 | -0.115 |
-| ff_hot | 27 to 26 | 0.02 | +0.0 | +0.1 | +30.1 | +24.2 | -2.884 | +0.116 |
-| ss_cold | 5 to 6 | 0.03 | -0.6 | +34.0 | -1.4 | -1.1 | +3.061 | +0.061 |
-| ss_cold | 6 to 5 | 0.03 | -0.8 | +103.2 | -10.7 | -9.7 | -3.061 | -0.061 |
-| ss_cold | 8 to 9 | 0.05 | +208.9 | +101.6 | -5.0 | -4.2 | +4.193 | +1.193 |
-| ss_cold | 9 to 8 | 3.91 | -255.5 | +300.9 | -36.7 | -33.6 | -4.193 | -1.193 |
-| ss_cold | 17 to 18 | 0.04 | +0.1 | +69.1 | -8.4 | -7.4 | +2.901 | -0.099 |
-| ss_cold | 18 to 17 | 0.03 | +0.0 | +14.5 | +0.5 | -0.7 | -2.900 | +0.100 |
-| ss_cold | 18 to 19 | 0.02 | -0.0 | +0.1 | +147.3 | +133.8 | +2.984 | -0.016 |
-| ss_cold | 19 to 18 | 0.01 | -0.0 | -0.1 | +40.5 | +35.8 | -2.983 | +0.017 |
-| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.1 | +63.1 | +58.7 | +2.911 | -0.089 |
-| ss_cold | 27 to 26 | 0.02 | +0.0 | +0.0 | +14.0 | +10.5 | -2.906 | +0.094 |
-| ss_hot | 5 to 6 | 0.03 | -0.9 | +51.4 | -2.9 | -2.5 | +3.073 | +0.073 |
-| ss_hot | 6 to 5 | 0.03 | -0.8 | +139.6 | -13.9 | -12.6 | -3.073 | -0.073 |
-| ss_hot | 8 to 9 | 0.05 | +189.7 | +156.3 | -8.3 | -7.3 | +3.382 | +0.382 |
-| ss_hot | 9 to 8 | 3.03 | -236.2 | +380.5 | -42.5 | -38.6 | -3.382 | -0.382 |
-| ss_hot | 17 to 18 | 0.04 | +0.1 | +88.5 | -10.2 | -9.1 | +2.885 | -0.115 |
-| ss_hot | 18 to 17 | 0.03 | +0.1 | +23.2 | -0.9 | -0.8 | -2.885 | +0.115 |
-| ss_hot | 18 to 19 | 0.02 | -0.0 | +0.1 | +199.5 | +181.0 | +2.976 | -0.024 |
-| ss_hot | 19 to 18 | 0.01 | -0.0 | +0.1 | +69.7 | +61.8 | -2.975 | +0.025 |
-| ss_hot | 26 to 27 | 0.04 | +0.0 | +0.1 | +81.7 | +75.9 | +2.892 | -0.108 |
-| ss_hot | 27 to 26 | 0.02 | +0.0 | +0.0 | +22.4 | +17.7 | -2.887 | +0.113 |
-| tt | 5 to 6 | 0.03 | +0.6 | +47.3 | -2.2 | -1.8 | +3.069 | +0.069 |
-| tt | 6 to 5 | 0.02 | -1.3 | +67.1 | -6.6 | -6.0 | -3.068 | -0.068 |
-| tt | 8 to 9 | 0.04 | +254.6 | +141.8 | -6.9 | -6.0 | +3.562 | +0.562 |
-| tt | 9 to 8 | 2.71 | -298.9 | +218.7 | -25.9 | -23.8 | -3.561 | -0.561 |
-| tt | 17 to 18 | 0.03 | +0.1 | +50.8 | -6.0 | -5.3 | +2.898 | -0.102 |
-| tt | 18 to 17 | 0.03 | +0.1 | +22.4 | -0.5 | -0.5 | -2.897 | +0.103 |
-| tt | 18 to 19 | 0.02 | -0.0 | +0.1 | +95.3 | +87.1 | +2.979 | -0.021 |
-| tt | 19 to 18 | 0.01 | -0.0 | +0.1 | +57.9 | +51.4 | -2.978 | +0.022 |
-| tt | 26 to 27 | 0.03 | +0.0 | +0.1 | +46.7 | +44.0 | +2.904 | -0.096 |
-| tt | 27 to 26 | 0.02 | +0.0 | +0.1 | +21.6 | +16.9 | -2.901 | +0.099 |
-| tt, sample 1 | 5 to 6 | 0.03 | +0.6 | +47.5 | -2.1 | -1.9 | +3.080 | +0.080 |
-| tt, sample 1 | 6 to 5 | 0.02 | -1.2 | +63.8 | -6.5 | -6.0 | -3.079 | -0.079 |
-| tt, sample 1 | 8 to 9 | 0.05 | +253.7 | +140.5 | -6.8 | -6.0 | +3.553 | +0.553 |
-| tt, sample 1 | 9 to 8 | 0.12 | -297.9 | +211.4 | -25.4 | -23.6 | -3.552 | -0.552 |
-| tt, sample 1 | 17 to 18 | 0.04 | +0.1 | +49.2 | -5.9 | -5.3 | +2.897 | -0.103 |
-| tt, sample 1 | 18 to 17 | 0.03 | +0.1 | +22.9 | -0.5 | -0.8 | -2.896 | +0.104 |
-| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | +0.1 | +94.3 | +86.1 | +2.983 | -0.017 |
-| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | -0.1 | +56.7 | +50.2 | -2.982 | +0.018 |
-| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | +0.1 | +45.9 | +43.5 | +2.903 | -0.097 |
-| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | +0.1 | +22.0 | +17.3 | -2.900 | +0.100 |
-| tt, sample 2 | 5 to 6 | 0.02 | +0.6 | +45.3 | -2.1 | -1.8 | +3.073 | +0.073 |
-| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | +60.0 | -6.1 | -5.5 | -3.072 | -0.072 |
-| tt, sample 2 | 8 to 9 | 0.45 | +255.0 | +141.1 | -6.8 | -6.0 | +3.554 | +0.554 |
-| tt, sample 2 | 9 to 8 | 3.07 | -300.1 | +204.4 | -24.3 | -22.4 | -3.553 | -0.553 |
-| tt, sample 2 | 17 to 18 | 0.03 | +0.1 | +47.4 | -5.5 | -4.9 | +2.901 | -0.099 |
-| tt, sample 2 | 18 to 17 | 0.03 | +0.1 | +22.7 | -0.6 | -0.7 | -2.900 | +0.100 |
-| tt, sample 2 | 18 to 19 | 0.02 | +0.0 | +0.1 | +87.5 | +80.5 | +2.978 | -0.022 |
-| tt, sample 2 | 19 to 18 | 0.01 | +0.0 | -0.1 | +58.5 | +51.6 | -2.976 | +0.024 |
-| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | +0.1 | +43.9 | +41.1 | +2.904 | -0.096 |
-| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | +0.1 | +21.7 | +16.3 | -2.901 | +0.099 |
-| tt, sample 3 | 5 to 6 | 0.03 | -0.6 | +49.0 | -2.2 | -1.8 | +3.063 | +0.063 |
-| tt, sample 3 | 6 to 5 | 0.02 | -1.2 | +67.5 | -6.9 | -6.3 | -3.062 | -0.062 |
-| tt, sample 3 | 8 to 9 | 0.05 | +253.9 | +144.8 | -6.9 | -6.0 | +3.595 | +0.595 |
-| tt, sample 3 | 9 to 8 | 2.87 | -299.0 | +221.8 | -26.6 | -24.4 | -3.594 | -0.594 |
-| tt, sample 3 | 17 to 18 | 0.03 | +0.1 | +50.5 | -6.2 | -5.4 | +2.897 | -0.103 |
-| tt, sample 3 | 18 to 17 | 0.03 | +0.1 | +24.2 | -0.5 | -0.4 | -2.896 | +0.104 |
-| tt, sample 3 | 18 to 19 | 0.02 | +0.0 | -0.1 | +97.2 | +88.8 | +2.978 | -0.022 |
-| tt, sample 3 | 19 to 18 | 0.01 | +0.0 | -0.1 | +57.7 | +51.3 | -2.977 | +0.023 |
-| tt, sample 3 | 26 to 27 | 0.02 | +0.0 | +0.1 | +47.5 | +44.6 | +2.903 | -0.097 |
-| tt, sample 3 | 27 to 26 | 0.02 | +0.0 | +0.1 | +22.6 | +16.8 | -2.900 | +0.100 |
+| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.2 | +0.3 | +0.5 | +3.066 | +0.066 |
+| ff_cold | 6 to 5 | 0.01 | -1.5 | -21.0 | +0.6 | +0.6 | -3.065 | -0.065 |
+| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.6 | -1.3 | -0.9 | +3.775 | +0.775 |
+| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -4.8 | -4.6 | -3.774 | -0.774 |
+| ff_cold | 17 to 18 | 0.03 | -0.1 | -20.6 | -1.3 | -1.0 | +2.903 | -0.097 |
+| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +0.9 | -2.902 | +0.098 |
+| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -17.9 | -15.8 | +2.979 | -0.021 |
+| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.1 | -2.978 | +0.022 |
+| ff_cold | 26 to 27 | 0.02 | +0.0 | -0.1 | -19.7 | -16.5 | +2.910 | -0.090 |
+| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.5 | -6.9 | -2.908 | +0.092 |
+| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.9 | -0.3 | +0.3 | +3.082 | +0.082 |
+| ff_hot | 6 to 5 | 0.01 | -1.6 | -20.6 | +0.6 | +0.6 | -3.082 | -0.082 |
+| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.6 | -1.6 | -1.3 | +2.895 | -0.105 |
+| ff_hot | 9 to 8 | 6.07 | -52.3 | -57.2 | -3.4 | -3.1 | -2.894 | +0.106 |
+| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.3 | -1.1 | -0.9 | +2.885 | -0.115 |
+| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.3 | +0.7 | +0.7 | -2.884 | +0.116 |
+| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -18.8 | -17.2 | +2.966 | -0.034 |
+| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +17.0 | +15.1 | -2.966 | +0.034 |
+| ff_hot | 26 to 27 | 0.03 | -0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
+| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.9 | -8.0 | -2.883 | +0.117 |
+| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.5 | +0.7 | +3.062 | +0.062 |
+| ss_cold | 6 to 5 | 0.02 | -0.8 | -16.8 | -0.6 | -0.6 | -3.061 | -0.061 |
+| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.4 | -1.1 | +1.2 | +4.194 | +1.194 |
+| ss_cold | 9 to 8 | 5.67 | -25.0 | +56.9 | -6.3 | -7.2 | -4.193 | -1.193 |
+| ss_cold | 17 to 18 | 0.04 | +0.0 | +18.7 | -2.2 | -1.7 | +2.900 | -0.100 |
+| ss_cold | 18 to 17 | 0.03 | -0.0 | -10.7 | +1.5 | +1.3 | -2.899 | +0.101 |
+| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.2 | -13.3 | +2.984 | -0.016 |
+| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.3 | +11.1 | -2.983 | +0.017 |
+| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.7 | +16.5 | +2.910 | -0.090 |
+| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.3 | -9.4 | -2.905 | +0.095 |
+| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.9 | -0.3 | +0.4 | +3.074 | +0.074 |
+| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.5 | +0.4 | -3.073 | -0.073 |
+| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.3 | -1.6 | -1.2 | +3.383 | +0.383 |
+| ss_hot | 9 to 8 | 4.11 | -32.4 | +42.1 | -4.4 | -4.3 | -3.382 | -0.382 |
+| ss_hot | 17 to 18 | 0.04 | +0.0 | +16.6 | -1.9 | -1.6 | +2.884 | -0.116 |
+| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.0 | +1.1 | +1.1 | -2.884 | +0.116 |
+| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -24.3 | -21.9 | +2.976 | -0.024 |
+| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.6 | +17.6 | -2.975 | +0.025 |
+| ss_hot | 26 to 27 | 0.03 | +0.0 | +0.0 | +15.0 | +15.2 | +2.890 | -0.110 |
+| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.9 | -7.5 | -2.886 | +0.114 |
+| tt | 5 to 6 | 0.03 | +0.7 | +13.4 | +0.4 | +0.5 | +3.070 | +0.070 |
+| tt | 6 to 5 | 0.02 | -1.3 | -17.3 | +0.5 | +0.5 | -3.069 | -0.069 |
+| tt | 8 to 9 | 0.12 | +18.2 | +43.5 | -1.3 | -0.9 | +3.563 | +0.563 |
+| tt | 9 to 8 | 3.67 | -35.9 | +46.8 | -5.0 | -4.8 | -3.562 | -0.562 |
+| tt | 17 to 18 | 0.04 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
+| tt | 18 to 17 | 0.02 | -0.0 | -8.4 | +1.1 | +1.0 | -2.896 | +0.104 |
+| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -16.2 | -14.6 | +2.978 | -0.022 |
+| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.9 | +13.4 | -2.977 | +0.023 |
+| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +12.9 | +2.903 | -0.097 |
+| tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.7 | -2.900 | +0.100 |
+| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +16.0 | +0.4 | +0.5 | +3.064 | +0.064 |
+| tt, sample 1 | 6 to 5 | 0.02 | -1.4 | -17.1 | -0.4 | -0.5 | -3.063 | -0.063 |
+| tt, sample 1 | 8 to 9 | 0.14 | +18.1 | +49.4 | -1.1 | +1.3 | +3.561 | +0.561 |
+| tt, sample 1 | 9 to 8 | 0.25 | -35.7 | -49.1 | -5.6 | -5.6 | -3.560 | -0.560 |
+| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -18.7 | -1.7 | -1.4 | +2.894 | -0.106 |
+| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -6.7 | +1.1 | +1.1 | -2.893 | +0.107 |
+| tt, sample 1 | 18 to 19 | 0.02 | +0.0 | -0.1 | -15.9 | -14.2 | +2.979 | -0.021 |
+| tt, sample 1 | 19 to 18 | 0.01 | +0.0 | -0.1 | +15.1 | +13.5 | -2.978 | +0.022 |
+| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.6 | -12.7 | +2.899 | -0.101 |
+| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.8 | -2.896 | +0.104 |
+| tt, sample 2 | 5 to 6 | 0.02 | +0.7 | +13.5 | +0.3 | +0.5 | +3.072 | +0.072 |
+| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -15.9 | +0.5 | +0.5 | -3.071 | -0.071 |
+| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +42.8 | -1.5 | -1.1 | +3.535 | +0.535 |
+| tt, sample 2 | 9 to 8 | 3.87 | -35.6 | +48.1 | -4.8 | -4.4 | -3.534 | -0.534 |
+| tt, sample 2 | 17 to 18 | 0.04 | -0.1 | -15.7 | -1.6 | -1.2 | +2.897 | -0.103 |
+| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -8.5 | +1.0 | +1.0 | -2.896 | +0.104 |
+| tt, sample 2 | 18 to 19 | 0.02 | +0.0 | +0.1 | -17.1 | -15.2 | +2.977 | -0.023 |
+| tt, sample 2 | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.6 | +13.0 | -2.976 | +0.024 |
+| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | -0.1 | -18.2 | -14.7 | +2.908 | -0.092 |
+| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.8 | -2.904 | +0.096 |
+| tt, sample 3 | 5 to 6 | 0.02 | +0.7 | +13.3 | +0.4 | -0.5 | +3.066 | +0.066 |
+| tt, sample 3 | 6 to 5 | 0.02 | -1.4 | -16.7 | +0.5 | -0.6 | -3.065 | -0.065 |
+| tt, sample 3 | 8 to 9 | 0.91 | +18.2 | +43.2 | -1.3 | -1.0 | +3.556 | +0.556 |
+| tt, sample 3 | 9 to 8 | 3.99 | -35.8 | +47.8 | -5.1 | -5.5 | -3.555 | -0.555 |
+| tt, sample 3 | 17 to 18 | 0.04 | -0.1 | -15.9 | -1.6 | -1.5 | +2.892 | -0.108 |
+| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -8.3 | +1.1 | +0.9 | -2.892 | +0.108 |
+| tt, sample 3 | 18 to 19 | 0.02 | +0.0 | -0.1 | -16.0 | -14.5 | +2.980 | -0.020 |
+| tt, sample 3 | 19 to 18 | 0.01 | +0.0 | -0.1 | +14.7 | +13.2 | -2.980 | +0.020 |
+| tt, sample 3 | 26 to 27 | 0.03 | +0.0 | -0.1 | -14.6 | +12.9 | +2.899 | -0.101 |
+| tt, sample 3 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.6 | -8.3 | -2.898 | +0.102 |
 
 Every run settled, and every CTL word was right in each window and moved at its moment.
 
-- **Settling.** The longest is 3.91 us, at ss_cold on the step 9 to 8, where S1 gives up
-  its degeneration switch and the offset step at S1 and S2 decays through the couplings.
-  Every step other than 9 to 8 settles within 0.4 us, and 9 to 8 within 0.12 to 3.91 us
-  over the runs. The plan allows 13 us at ss_cold (architecture,
-  Budgets), so settling is met with room at every corner and sample.
+- **Common mode at OUT.** The plan's budget is a 50 mV glitch at OUT on every step. It is
+  met on every step at every corner and sample: the largest is -21.9 mV, at ss_hot on 18 to
+  19, and 15.24 mV in the samples. The stretch rows print it: `row codestep_cm, met on the
+  schematic: 21.86 mV (at most 50) at ss_hot boundary=18.0` and `row codestep_cm_mismatch,
+  met on the schematic: 15.24 mV (at most 50) at tt boundary=18.0 sample 2` (the sign-off calls every chain figure "on the schematic"
+  because not every cell is drawn; the stage is extracted).
+- **Common mode inside.** The largest stage excursion is -60.8 mV, at S2 on 9 to 8 at
+  ff_cold, where S1's degeneration and S2's three lines change together. S1 moves by at
+  most 52.3 mV (ff_hot, 9 to 8). Every stage output stays within the 100 mV that the
+  sign-off's step_stage_cm row asks.
 - **Gain step.** Every step lies within 0.12 dB of 3 dB except 8 to 9, where the
   degeneration step reads 2.89 dB at ff_hot to 4.19 dB at ss_cold (the gain line's known
-  term, design review DR5).
-- **Common mode at OUT.** The plan's budget is a 50 mV glitch at OUT. It is met on both
-  steps across 5/6, 8/9 and 17/18 at every run (38.6 mV at most). It is missed on 18 to 19
-  (S3 from r = 0 to 1) at every corner and sample but ff_hot, up to +181.0 mV at ss_hot and
-  -78.7 mV at ff_cold; on 19 to 18 at tt, ss_hot, ff_hot and in the three samples (50.2 to
-  64.9 mV); and on 26 to 27 at ss_cold and ss_hot (+58.7 and +75.9 mV). At tt the worst is +87.1 mV, and 80.5 to 88.8 mV in the three
-  mismatch samples. The stretch rows print the miss:
-  `row codestep_cm, missed on the schematic: 181.02 mV (at most 50) at ss_hot boundary=18.0`
-  and `row codestep_cm_mismatch, missed on the schematic: 88.82 mV (at most 50) at tt
-  boundary=18.0 sample 3` (the sign-off calls every chain figure "on the schematic"
-  because not every cell is drawn; the stage is extracted).
-- **Common mode inside.** S1 and S2 move by up to 380 mV at 8 to 9 and 9 to 8, where S1's
-  degeneration and S2's load change together. Those excursions stay inside: S1 and S2
-  reach the next stage only through the attenuators' couplings, so OUT moves by at most
-  38.6 mV there.
+  term, design review DR5), as before.
+- **Settling.** Every step other than 9 to 8 settles within 0.91 us (8 to 9 in sample 3). On 9 to 8 it takes
+  3.11 to 6.07 us at the corners, 5.67 us at ss_cold and 6.07 us at ff_hot, and 0.25 to
+  3.99 us in the samples. The plan's budget is 4 us at ss_cold (architecture, Budgets), so
+  it is missed at ss_cold, ss_hot and ff_hot, where the first drawn stage settled in 3.91,
+  3.03 and 1.87 us. The records show why the settling is slow, though not yet what starts
+  it: after 9 to 8 the differential output carries an offset that decays over several
+  microseconds, -53 mV at OUT in the first microsecond after CTL at ss_cold against a tone
+  of 166 mV peak, -27 mV two microseconds later and -11 mV after four (means over 2 us
+  windows of OUTP - OUTN in codestep_wave.txt of the run, read with numpy). That is the
+  decay of the couplings (4 to 6.4 us, the plan's code-change row), so the step enters as
+  a differential offset at S1 or S2 when S1's degeneration opens. The miss stands in the
+  pending list (codestep_settle), with these figures.
 
-## What sets the excursions
+## Before the dump replica
 
-The glitch at OUT is short. In the records of the step 18 to 19, OUT is more than 20 mV
-off its level for 16.9 ns at ss_hot, 15.8 ns at ss_cold and 11.6 ns at tt, and above half
-its peak for 5 to 6 ns (read from codestep_wave.txt of each run). At ff_cold it is a dip of
--78.7 mV that lasts 1.3 ns above 20 mV. At 26 to 27 at ss_hot it is above 20 mV for 29.1 ns.
+The first drawn stage dumped each current group at a level set by MX's own threshold, 0.43 V
+above the output at ss_hot and 0.41 V below it at ff_cold, and its degeneration switch MH
+had a bare gate. The same target on that design (run on 2026-12-23, level shifter with MN5
+and MN6) gave these worsts:
 
-It is the order cell doing what it was built to do. When r rises, the cell steers the
-current group into the stage's output before its load segment opens, so that the load drop
-falls first and no device leaves saturation on the way (design review of the plan, DR6).
-For the moment between the two, the output carries less drop and its common mode rises; the
-segment opens about 1 ns later and the node returns with the stage's output time constant.
-The order cell's own bench shows the same excursion at the stage, +206 mV at ss_hot on R1
-going up (nakiva_order note, Results). S3 drives the buffer directly, so the excursion
-reaches OUT at about 0.9 of its size. At ff_cold the group's steering itself
-pulls the output down before the segment moves, which gives the dip. Going down the order
-also puts the drop first, and those excursions are smaller (up to +69.7 mV at S3).
+| run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at |
+|---|---|---|---|---|---|---|
+| ff_cold | -376.2 | S1, 9 to 8 | -78.7 | 18 to 19 | 2.39 | 9 to 8 |
+| ff_hot | -350.9 | S1, 9 to 8 | +64.9 | 19 to 18 | 1.87 | 9 to 8 |
+| ss_cold | +300.9 | S2, 9 to 8 | +133.8 | 18 to 19 | 3.91 | 9 to 8 |
+| ss_hot | +380.5 | S2, 9 to 8 | +181.0 | 18 to 19 | 3.03 | 9 to 8 |
+| tt | -298.9 | S1, 9 to 8 | +87.1 | 18 to 19 | 2.71 | 9 to 8 |
+| tt, sample 1 | -297.9 | S1, 9 to 8 | +86.1 | 18 to 19 | 0.12 | 9 to 8 |
+| tt, sample 2 | -300.1 | S1, 9 to 8 | +80.5 | 18 to 19 | 3.07 | 9 to 8 |
+| tt, sample 3 | -299.0 | S1, 9 to 8 | +88.8 | 18 to 19 | 2.87 | 9 to 8 |
 
-Nothing has been changed to cut it yet, so the excursion is stated here and in the
-datasheet. Ways to cut it, all in the order cell: a shorter lead of GS over SG (the least
-lead is 0.62 ns at ff_cold in the CI run, so there is little to take), a slower GS edge so the group
-enters over the time the segment takes to open, or a group switch split in two that enters
-in steps. Each has to keep the order right at every corner, which the order bench checks.
+What set those excursions, and what the stage and the order cell now do about each, is in
+the stage's note (Code changes). In short: the dumped drain sat far from the output, so
+the output charged it when the group was steered back; MH's channel charge went into the
+pair's sources when S1's degeneration switched; and the segment switch, the steering
+switch and the group drains each moved charge at the moment the output was most exposed.

@@ -29,6 +29,24 @@ so the load resistance times the resistor current is 12 x 34 = 17 x 24 = 24 x 17
 408 units at every r. That is a drop of 0.82 V at tt, and the output common mode is
 VDD - 0.82 V.
 
+Each group k has two ways out of its drain Dk. MWk (PMOS 1.2/0.5, gate GSk) steers it into
+the output. Otherwise it is dumped through MXk and MNk in series: MXk is a PMOS with its
+source on Dk and its gate on VGX, and MNk (NMOS 0.6/0.6, gate GBk) takes MXk's drain Ek to
+VSS. While the group is dumped, Dk therefore sits one VGS of MXk above VGX. VGX comes from a
+replica of the load drop: a string of 26 rppd units of w 2 um and l 48.4 um (each as long as
+four load units) from VDD carries the current of 4 tail units from MCB, 5 uA, so that its
+end VREP sits 26 x 4 x 4 = 416 drops of one load unit at one current unit below VDD,
+within 2 % of the outputs' 408. A PMOS diode MXR (1/0.5) from VREP gives VGX = VREP - VGS at
+the current density of the MX devices (2.5, 1.75 and 1.25 um wide for 12.5, 8.75 and
+6.25 uA, 5 uA/um as in MXR). A dumped drain thus sits at the output's level at every corner,
+so that steering the group in moves no charge (Dump level, below). While a group is steered
+in, MNk is off, Ek rises and MXk turns off. The cascode gate VC is the string's tap after
+15 units.
+
+The degeneration switch MH takes H through RH, three rhigh units of w 0.5 um and l 150 um
+in series, so that its gate moves over some hundred nanoseconds and its channel charge
+leaves into the pair's sources slowly (Code changes, below).
+
 The degeneration is built from one rppd unit of w 1 um and l 8.5 um. Each half of RS_big is
 7 units in series and each half of RS_small 2 units in parallel. Every MOS array is drawn as
 the unit fingers in the schematic: tails, reference, leg and cascode bias of 3/11 um, the
@@ -43,7 +61,7 @@ PMOS leg and groups of 3/8 um, and the pair as four units of two 30/1 um fingers
 | H | input | 1 selects RS_small, the high-gain setting, 3.3 V levels |
 | SG1 to SG3 | input | segment switch gates from nakiva_order, low shorts the segment |
 | GS1 to GS3 | input | steering gates, low steers group k to the output |
-| GB1 to GB3 | input | dump gates, low dumps group k into VSS |
+| GB1 to GB3 | input | dump gates MN1 to MN3, high dumps group k through MXk into VSS |
 
 ## Gain at each setting
 
@@ -70,7 +88,9 @@ All at tt, from `python3 benches/run_deck.py benches/stage.sp --param h=H --para
 extracted column (made by `signoff extract signoff/nakiva_stage.toml`). The schematic column
 is the drawn stage's schematic, which carries no wire loads. At h = 0, r = 0 the extracted
 response rises by 1.1 dB near 40 MHz before it falls, because the wiring of the pair's
-sources bypasses RS_big there; that is why its edge lies so far out.
+sources bypasses RS_big there; that is why its edge lies so far out. The table was made on
+the first drawn stage and has not been repeated; the present one reads 26.656 dB and
+8.65 MHz at h = 1, r = 3 at tt (Dump level's runs), against 26.659 dB and 8.97 MHz.
 
 ## Bias and matching
 
@@ -89,16 +109,57 @@ current that each carries (42, 30 and 21 uA at the r where it is on), so each dr
 
 MC1 and MC2 cascode the pair. Without them the pair's output resistance, about 330 kOhm with
 RS_small in, sat in parallel with the load and cut the r = 3 step to 2.6 dB. The cascode gate
-VC comes from RC, a rppd bar from VDD that carries the current of 4 units through MCB, so VC
-sits 0.46 V below VDD and follows the supply and the resistor corner as the outputs do.
+VC is the replica string's tap after 15 units, which carries the current of 4 units through
+MCB, so VC sits 0.48 V below VDD (2.82 V at tt) and follows the supply and the resistor
+corner as the outputs do. The first drawn stage took VC from a rppd bar of its own; the
+string now serves both.
+
+## Dump level
+
+`benches/stage.sp` also sets r = 0, where every group is dumped, and prints each dumped
+drain's level (the mean of both sides) against the output's common mode in that state; the
+row stage_dump_level of `signoff/nakiva_stage.toml` holds the largest distance to 25 mV at
+tt, ss_cold and ff_hot. From `python3 benches/run_deck.py benches/stage.sp --netlist
+nakiva_stage=build/extracted/nakiva_stage.spice` with each corner's options (extracted
+stage, design of commit 449afda, runs in /tmp/nakiva-stage/dump):
+
+| corner | output CM at r = 3 (V) | output CM, all dumped (V) | VGX (V) | D1 - out (mV) | D2 - out (mV) | D3 - out (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.4754 | 2.4721 | 1.154 | -1.9 | -5.4 | -8.2 |
+| ss_cold | 2.1105 | 2.1039 | 0.669 | +3.7 | +0.8 | -1.5 |
+| ss_hot | 2.0899 | 2.0847 | 0.677 | +1.0 | -1.6 | -3.2 |
+| ff_cold | 2.8583 | 2.8566 | 1.630 | -2.2 | -6.5 | -10.8 |
+| ff_hot | 2.8424 | 2.8414 | 1.646 | -4.6 | -8.7 | -12.3 |
+
+Every dumped drain sits within 12.3 mV of the output, against +0.43 V at ss_hot and
+-0.41 V at ff_cold in the first drawn stage, whose MX had its gate at a fixed level and
+set the drain by its own threshold. The smaller groups sit a little lower because the
+narrower MX devices carry their current at a slightly higher VGS once the drawn wiring and
+the heads of the units are in. Every device of the dump path keeps its margin in
+saturation while dumped. From the same deck at ss_cold and ff_hot with ngspice's `show` of
+each device after the r = 0 operating point (/tmp/prof/vds), VDS against VDSsat: MCB, the
+replica's sink, whose drain is VGX, 0.669 V against 0.258 V at ss_cold (the least margin)
+and 1.646 V against 0.302 V at ff_hot; MX1 2.07 against 0.28 V and 2.79 against 0.32 V;
+MXR 1.44 against 0.27 V and 1.19 against 0.32 V. MN1 is a switch and drops 37 and 47 mV.
+The dump devices were first 1 um long; at ss_cold that put VGX low enough to take MCB out
+of saturation, and they are now 0.5 um long. These runs printed a worst of 15.5 mV at tt where the worst of the three is 8.2 mV:
+the script then read the signed values as one expression, and now takes the largest
+magnitude from a vector (`benches/stage.sp`).
+
+In five fixed-seed mismatch samples at tt (`signoff sim signoff/nakiva_stage.toml stage
+--corner tt --samples 5`, extracted stage, commit 003c3e5, runs in /tmp/prof/stagemm) the
+worst dumped drain lies 3.5 to 12.6 mV from the output (sigma 4.1 mV), D1 from -2.2 to
++11.8 mV, D2 from -10.3 to +12.6 mV and D3 from -3.5 to +4.1 mV, and VGX moves by 22 mV over
+the samples. The sign-off's row runs at the corners only, without samples.
 
 ## Layout
 
 ![nakiva_stage layout](nakiva_stage_layout.png)
 
-The cell is 314 um by 205 um (0.064 mm2). `make layout` runs the Magic script, which places
+The cell is 314.2 um by 224.6 um (0.0706 mm2). `make layout` runs the Magic script, which places
 every device with the kit's generators and writes every wire, and `layout/extblock.py` then
-adds the EXTBlock layer over the rppd bodies, which Magic leaves out of its GDS. The picture
+adds the EXTBlock layer over the rppd bodies and nSD with EXTBlock over the rhigh bodies,
+which Magic leaves out of its GDS. The picture
 is made by `make pictures` (`layout/picture.py`, KLayout) from the built GDS. From the
 bottom up the cell holds:
 
@@ -107,7 +168,13 @@ bottom up the cell holds:
 - the core: the degeneration rows, MH, the cascodes, the interdigitated pair, MD and MC;
 - the n-well with its ring: the steering switches MW and MX, the PMOS array (6 rows of 26
   units of 3/8 um with a dummy at each row end) and the segment switches;
-- the load row, 68 units and a dummy at each end, with RC along the left edge.
+- the load row, 68 units and a dummy at each end;
+- right of the pair, the replica string RRA and RRB as one serpentine of 26 long units with
+  a dummy at each end, and the row of dump switches MN over it, under the ring's top edge;
+- at the foot of the n-well, MW and MX under each side's half of the PMOS array, with MXR
+  beside side N's switches; the gate lines GS, GB and SG run over them, and VGX last, with
+  a VDD line between it and GB3;
+- on the left edge, the three rhigh bars of RH.
 
 The matching scheme is this:
 
@@ -127,20 +194,34 @@ block. The blocks keep the wiring of the pair's sources and of the group drains 
 both carry signal (Design failures). A gradient across the array then moves side P against
 side N, which is a differential offset that the next coupling capacitor blocks.
 
+What checks these claims. LVS checks that every unit exists and is wired to its net, so a
+unit moved from one side to the other is caught as a count change (the planted fault
+pair_unit_side). Nothing checks where the units sit. The order of the units in each row was
+checked by reading the lists in `layout/nakiva_stage.tcl` that place them: the load row's
+A B B A order for both strings, RB1 and RB2 alternating, RS1 and RS2 as C D D C, the pair's
+D A B B A A B B A D, and in the NMOS and PMOS arrays the count of each device's units per
+row and the point mirror of side N's blocks. The positions that the generators then give,
+and whether the wiring of one side matches the other's, were not checked by any tool or
+reading; the centroids of the drawn GDS have not been computed.
+
 `signoff run signoff/nakiva_stage.toml` holds the drawn cell to zero DRC errors in the kit's
 KLayout deck and to an LVS match against `xschem/nakiva_stage.sch`, and it runs the stage
 bench on the extraction at tt, ss_cold and ff_hot. The extraction is capacitance only. These
-are the wiring capacitances that matter most, from `build/extracted/nakiva_stage.spice`:
+are the wiring capacitances that matter most, summed per net from
+`build/extracted/nakiva_stage.spice` of commit 003c3e5:
 
 | net | wiring (fF) | what it does |
 |---|---|---|
-| OUTP, OUTN | 25, 26 | output pole |
+| OUTP, OUTN | 27, 24 | output pole |
 | SP, SN | 136, 122 | bypasses RS_big at high frequency; 13 fF of it lies between them |
-| D1P, D2P, D3P (N alike) | 61, 47, 20 | sits on the output through MW when the group is steered in |
+| D1P, D2P, D3P | 61, 47, 21 | sits on the output through MW when the group is steered in |
+| D1N, D2N, D3N | 53, 35, 19 | the same on side N |
+| VGX | 90, of it 0.4 to GB3 | the dump level of every group; 9.7 fF to GB3 before the VDD line between them |
+| HS | 12 | MH's gate behind RH |
 
 ## Schematic against extraction in the chain
 
-The same benches on the chain with the stage's schematic (`--schematic`) and with its
+These runs were made on the first drawn stage and have not been repeated. The same benches on the chain with the stage's schematic (`--schematic`) and with its
 extraction, from `signoff sim signoff/nakiva.toml ac cm --corner tt,ss_hot,ss_cold
 --samples 0` (other cells schematic in both). ss_hot is where bw_high is lowest and ss_cold
 where the gain line error and the common-mode shift are largest.
@@ -186,7 +267,11 @@ chain figures above under Schematic against extraction are the present ones.
 
 ## Crossings
 
-The stage bench on the extraction at the five corners and at the crossings that the
+These runs were made on the first drawn stage, before the dump replica, and have not been
+repeated on the present one; its gains and band edges at the five corners are within
+0.01 dB and 0.4 MHz of the first five rows (Dump level's runs print 26.656, 27.452, 26.331,
+26.999 and 25.773 dB and 8.65, 8.15, 7.85, 9.72 and 9.32 MHz). The stage bench on the
+extraction at the five corners and at the crossings that the
 specification's ranges allow, from `python3 benches/run_deck.py benches/stage.sp --netlist
 nakiva_stage=build/extracted/nakiva_stage.spice --folder F` with each run's process,
 temperature, supplies and passives:
@@ -209,6 +294,9 @@ Every run works, and the upper edge stays above 6 MHz. The tightest margin is th
 VDS, which the largest stage swing of 0.24 V a side comes off.
 
 ## HD3 at the middle codes
+
+The table in this section was made on the first drawn stage; the sign-off's hd3 row at codes
+0 and 27 runs on the present one in CI.
 
 In the first cut's decoder table, S1 took the steps just below code 9 at h = 1 (r = 2, 1, 0
 for codes 8, 7, 6). At code 6 it therefore ran at h = 1 and r = 0 with the whole 1.15 Vpp
@@ -260,6 +348,41 @@ other cells schematic; S1, S2 and S3 columns are each block's own HD3 and swing)
 Every run meets the -40 dBc limit and the -45 dBc budget. The worst, -47.34 dBc at ff_hot,
 code 9, and code 0 next to it are set by S3 at h = 1 and r = 0, not by S1.
 
+## Code changes
+
+When the code moves, the stage changes r, h or both while the signal runs, and every charge
+that a switch moves lands on the outputs or the pair's sources. The first drawn stage moved
+OUT's common mode by up to 181 mV at ss_hot (on 18 to 19) and S1 and S2 by up to 376 and
+380 mV (on 9 to 8), in `make codestep` (code-step bench's note, Before the dump replica).
+These are the causes that were found, one at a time, in runs of the code-step deck and the
+stage bench on the extraction, and what the cell now does about each:
+
+| cause | what it did | fix |
+|---|---|---|
+| dumped drain away from the output's level | the output charged or discharged Dk through MW as the group was steered in: the dip at ff_cold and the rise at ss_hot | the replica of the load drop sets VGX, so Dk sits within 12.3 mV of the output (Dump level) |
+| MH's channel charge | when S1's degeneration switched, MH's channel charge went into the pair's sources as a common-mode step: +240 and -273 mV at S1, stage alone at r = 3, tt, with a bare gate | RH, three 150 um rhigh bars, slows MH's gate, so the charge leaves over some hundred nanoseconds: about +-40 to 57 mV in the same run, and +18.7 and -36.7 mV at S1 in the chain at tt |
+| the group's handover timed from GS | the group left its dump path at GS's edge, a nanosecond before the segment opened, so the output carried the group through the old drop | the order cell times GB from SGB, so MN closes the dump path as SG opens the segment (order cell's note) |
+| switch charge | the gate charge of MS and MW, and the charge of each dump path's node Ek, landed on the outputs at every edge | MW is 1.2/0.5 (from 2/0.5); SG's edge is sharper from a stronger inverter in the order cell (0.35 ns at tt, from 0.85 ns); MN (0.6/0.6) and MX (0.5 um long) keep Ek small |
+| GB3 beside VGX | GB3's edges coupled 9.7 fF into VGX, which moved the dump level of every group at once: S2 reached 104.6 mV at ff_hot on 9 to 8 | a VDD line between GB3 and VGX (Layout) |
+
+The sign-off's step bench (`benches/step.sp`, rows step_out_cm and step_stage_cm) steps the
+code up and down across 18/19 and 8/9 at the five corners. On the design of commit 449afda,
+from `signoff sim signoff/nakiva.toml step` (extracted stage, runs in /tmp/step/ext2):
+
+| corner | OUT, 18/19 (mV) | S3, 18/19 (mV) | OUT, 8/9 (mV) | S1, 8/9 (mV) | S2, 8/9 (mV) |
+|---|---|---|---|---|---|
+| tt | -17.3 | -19.1 | -4.0 | -36.7 | +48.9 |
+| ss_cold | -15.9 | -17.4 | -5.2 | -25.8 | +62.1 |
+| ss_hot | -25.3 | -27.7 | -3.6 | -33.2 | +44.2 |
+| ff_cold | -15.6 | -17.2 | -3.8 | -41.4 | -56.1 |
+| ff_hot | -20.3 | -22.1 | -2.6 | -53.0 | -54.0 |
+
+Each column is the larger excursion of the step up and the step down, with its sign. OUT
+stays within 25.3 mV, against the 50 mV of the row, and every stage within 62.1 mV, against
+100 mV. `make codestep` at the five corners and in three mismatch samples at tt agrees
+(the code-step bench's note): 21.9 mV at OUT and 60.8 mV at S2 at most. What remains at S2
+on 8/9 is the three groups and segments moving at once with S1's degeneration.
+
 ## Design failures
 
 - **Group charge dump.** The first cut switched each group by a series PMOS only. When off,
@@ -291,5 +414,19 @@ code 9, and code 0 next to it are set by S3 at h = 1 and r = 0, not by S1.
   0.6 um track pitch, with 31 to 34 fF between neighbours, and the order cell's bench saw a
   quiet line kicked by up to 582 mV for about a nanosecond when its neighbour switched
   (its note). They now run at 1.2 um, which leaves 10 to 11 fF between neighbours.
+- **Dumped drain set by a threshold.** The first drawn stage dumped each group through MX
+  with its gate at a fixed level, so the dumped drain sat one threshold above that level:
+  0.43 V above the output at ss_hot and 0.41 V below it at ff_cold. Steering the group in
+  then moved that difference's charge into the output, and OUT's common mode jumped by up to
+  181 mV. Fix: the replica of the load drop (Circuit, Dump level).
+- **Degeneration switch charge.** MH's channel charge entered the pair's sources when H
+  moved, and S1's common mode jumped by up to 376 mV on 9 to 8. Fix: RH slows MH's gate.
+- **VGX beside GB3.** In the first drawing of the dump path VGX ran next to GB3 with 9.7 fF
+  between them, and GB3's edges moved every group's dump level at once: S2 reached
+  104.6 mV at ff_hot on 9 to 8 in the step bench. Fix: a VDD line between them, which
+  leaves 0.4 fF; S2 then read 54.0 mV there.
+- **Replica sink out of saturation.** With the dump devices 1 um long, VGX sat low enough
+  at ss_cold to take MCB out of saturation. Fix: 0.5 um, which leaves MCB 0.669 V against a
+  VDSsat of 0.258 V.
 - **Dummy on a strap.** The last RS_small dummy first reached VSS on Metal1 straight down,
   through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
