@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import IF_HZ, STEP_DB, MeasureError, figures_of, read_table, run_or_table, settle_time, tone, window_mean
+from measure import IF_HZ, STEP_DB, MeasureError, echoed_values, figures_of, read_table, run_or_table, settle_time, tone, window_mean
 
 NODES = ("s1", "s2", "s3", "out")
 COLUMNS = ("vout", "vin", *(f"cm_{node}" for node in NODES), "word_low", "word_high")
@@ -22,17 +22,7 @@ CTL_MARGIN_S = 20e-9
 
 def echoed(folder):
     """The codes, timing and CTL words that the deck echoes into its log."""
-    log = folder / "run.log"
-    lines = [line.split() for line in log.read_text(errors="replace").splitlines()] if log.exists() else []
-    values = {}
-    for key, count in (("codestep_codes", 2), ("codestep_timing", 3), ("codestep_words", 2)):
-        found = [words[1:] for words in lines if words and words[0] == key]
-        if len(found) != 1 or len(found[0]) != count:
-            raise MeasureError(f"{log} holds no single {key} line of {count} values")
-        try:
-            values[key] = [float(word) for word in found[0]]
-        except ValueError:
-            raise MeasureError(f"garbled {key} line in {log}") from None
+    values = echoed_values(folder / "run.log", {"codestep_codes": 2, "codestep_timing": 3, "codestep_words": 2})
     (low, high), (lead, dwell, switch), words = values["codestep_codes"], values["codestep_timing"], values["codestep_words"]
     if high != low + 1 or low != int(low):
         raise MeasureError(f"codestep_codes gives {low:g} and {high:g}, not two neighbouring codes")

@@ -73,6 +73,22 @@ def noise_totals(path, pattern):
     return found
 
 
+def echoed_values(log, counts):
+    """The numbers of each KEY line that a deck echoes into its log, for counts {KEY: how
+    many}: each key on exactly one line with that many numbers, or the log fails."""
+    lines = [line.split() for line in log.read_text(errors="replace").splitlines()] if log.exists() else []
+    values = {}
+    for key, count in counts.items():
+        found = [words[1:] for words in lines if words and words[0] == key]
+        if len(found) != 1 or len(found[0]) != count:
+            raise MeasureError(f"{log} holds no single {key} line of {count} values")
+        try:
+            values[key] = [float(word) for word in found[0]]
+        except ValueError:
+            raise MeasureError(f"garbled {key} line in {log}") from None
+    return values
+
+
 def decoder_masks(path):
     """The decoder's table as one mask a CTL line, bit c set where the line is high at code c."""
     path = Path(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from codestep_post import ctl_word, excursion, largest
-from measure import MeasureError, read_table, run, window_mean
+from measure import MeasureError, echoed_values, read_table, run, window_mean
 
 NODES = ("s1", "s2", "s3", "out")
 COLUMNS = (*(f"cm_{node}" for node in NODES), "word_low", "word_high")
@@ -18,16 +18,7 @@ CTL_MARGIN_S = 20e-9
 
 def echoed(log):
     """The codes, edge times and CTL words that the deck echoes into its log."""
-    lines = [line.split() for line in log.read_text(errors="replace").splitlines()] if log.exists() else []
-    values = {}
-    for key, count in (("step_codes", 2), ("step_timing", 3), ("step_words", 2)):
-        found = [words[1:] for words in lines if words and words[0] == key]
-        if len(found) != 1 or len(found[0]) != count:
-            raise MeasureError(f"{log} holds no single {key} line of {count} values")
-        try:
-            values[key] = [float(word) for word in found[0]]
-        except ValueError:
-            raise MeasureError(f"garbled {key} line in {log}") from None
+    values = echoed_values(log, {"step_codes": 2, "step_timing": 3, "step_words": 2})
     (low, high), (up, down, stop), words = values["step_codes"], values["step_timing"], values["step_words"]
     if high != low + 1 or low != int(low):
         raise MeasureError(f"step_codes gives {low:g} and {high:g}, not two neighbouring codes")

@@ -213,3 +213,85 @@ serious fault was shown, and no limit was eased.
        ramp bench at every corner.
      - The datasheet's supply-current table (``make datasheet``); reading at the next
        review.
+
+Review of the drawn stage and the model
+=======================================
+
+Once the stage was drawn and every row was met with its extraction in the chain, the whole
+design was reviewed again: every leaf netlist, the chain, the Magic script, the extraction,
+the benches and their scripts, the model and the decoder were read, and an operating-point
+survey was run at ss_hot. No locked row failed, and no limit was eased. The same review
+found that CI took about 67 minutes on 8 cores, with about 26,000 s of run time summed over
+its runs, and the review of the AGC plan that followed (its finding A3) asked for about 2.5
+times less time a run, never fewer runs. The run-time work is in the benches' note, Run
+time, and its open row ``ci_time`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R8
+     - A dumped group's drain sat one threshold above or below the output, not at its level,
+       so steering the group in moved that charge into the output: OUT's common mode jumped
+       by +181 mV at ss_hot on 18 to 19, and S1 and S2 by up to 376 and 380 mV on 8/9.
+     - serious for the AGC, moderate now
+     - Each group dumps through a cascode MX whose gate VGX comes from a replica of the load
+       drop, so the dumped drain sits within 12.3 mV of the output at every corner; the order
+       cell hands the group over on the segment's edge; S1's degeneration gate is slowed by
+       an rhigh resistor; the steering switch is smaller; VGX is shielded from GB3. Each
+       cause and its fix is in the stage's note, Code changes.
+     - Rows step_out_cm (50 mV) and step_stage_cm (100 mV) of ``signoff/nakiva.toml`` at the
+       five corners on 8/9 and 18/19, up and down, with the extracted stage: in the CI run on a clean clone of commit 2bda32c, at most
+       25.29 mV at OUT (ss_hot, 18/19) and 62.13 mV at S2 (ss_cold, 8/9). ``make codestep``
+       (the code-step bench's note) at the five corners and in three mismatch samples: at
+       most 21.9 mV at OUT and 60.8 mV at S2. Its settling on 9 to 8 misses the plan's
+       4 us at ss_cold (5.67 us), which stays open as ``codestep_settle``.
+   * - R9
+     - The noise deck had neither KLU nor the node shunt; at ss_hot its operating point ended
+       in the transient fallback, and its figure, 14.20 nV/rtHz, came from a gain 0.36 dB
+       below the ac bench's. The fallback cost 989 s.
+     - moderate
+     - The noise deck shunts every node as the other chain decks do (on the sparse solver,
+       since KLU breaks ``.noise``), and ``noise_post.py`` fails on the fallback and on an ac
+       point of the same deck that disagrees with the noise analysis.
+     - Row noise at every corner in CI: in the CI run on a clean clone of commit 2bda32c every
+       operating point converged without the fallback, 13.63 nV/rtHz at ss_hot.
+       ``tests/test_posts.py`` feeds the script a
+       log with the fallback and one with a disagreeing gain; both fail.
+   * - R10
+     - The datasheet gave an input common mode of 1.5 to 1.8 V, but every bench drove
+       1.65 V; S1's tails have the least headroom at 1.5 V, code 0, ss_hot (DR9).
+     - moderate
+     - Every chain deck takes its input common mode as the parameter incm, and ``make incm``
+       runs ac and cm, and hd3 at codes 0 and 27, at 1.5 and 1.8 V at the five corners.
+     - The datasheet's input common-mode table, from ``make incm`` on the present design.
+   * - R11
+     - The model bench's output common-mode line compared two operating points of the same
+       buffer at the same setting, so its agreement held by construction.
+     - minor
+     - The model's note says so; model_gain and the band edges and noise, which the model
+       takes from block runs and the bench compares with the whole chain, are the lines that
+       test it.
+     - Reading; the model's note.
+   * - R12
+     - The chain drew 0.795 to 0.967 mA at tt over the codes against the plan's split of
+       0.65 mA, and no table showed where the current went.
+     - minor
+     - A bench copies the chain net for net with a 0 V source in every block's VDD pin
+       (``benches/blocks/current_tb.sp``, ``make current``), and the datasheet gives each
+       block's current at codes 0 and 27 beside the split, and says where the excess lies.
+       Nothing was cut: the excess is the stages' PMOS bias legs and dumped groups, which the
+       gain steps and the common mode need.
+     - The datasheet's supply-current table, from ``make current`` on the present design.
+   * - R13
+     - The layout fault pair_unit_side moves one unit to the other side, a count change that
+       LVS catches, while nothing checked the layout's centroid claims themselves.
+     - minor
+     - The stage's note says what LVS checks, which unit orders were read in the script, and
+       that the positions and the wiring's symmetry are not checked by any run.
+     - Reading; the stage's note, Layout.

@@ -26,7 +26,7 @@ with its sizes, its own benches and the design failures met on the way.
 | cell | view | ports |
 |---|---|---|
 | nakiva_stage | xschem, Magic layout | VDD VSS INP INN OUTP OUTN IB H SG1 SG2 SG3 GS1 GS2 GS3 GB1 GB2 GB3 |
-| nakiva_order | xschem | VDD VSS R1 R1B R2 R2B R3 R3B GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 |
+| nakiva_order | xschem | VDD VSS R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 |
 | nakiva_att | xschem | VDD VSS INP INN OUTP OUTN IB T0 T0B T1 T1B T2 T2B T3 T3B |
 | nakiva_buf | xschem | VDD VSS INP INN OUTP OUTN IB |
 | nakiva_ls | xschem | VDD VDDL VSS IN OUT OUTB |
@@ -41,24 +41,24 @@ until the first reset, each attenuator selects tap 3, so no stage input floats.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/nakiva.toml` and one of
-`signoff run signoff/nakiva_stage.toml`, made by CI (`make test` through `.ci/run`) on a
-clean clone of commit 0294654. In the chain benches the stage is its extracted layout
-(`nakiva_stage` drawn by `layout/nakiva_stage.tcl`, extracted with capacitance only); the
-attenuators, buffer, level shifters, order cells, bias and the decoder's buffers are
-schematics. The sign-off labels these figures "on the schematic" because not every cell
-is drawn. Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) unless the row says otherwise, and the range is the least and greatest value that
-the run saw.
+`signoff run signoff/nakiva_stage.toml`, made by CI (`make test` through `.ci/run`, with an
+empty HOME) on a clean clone of commit 2bda32c. In the chain benches the stage is its
+extracted layout (`nakiva_stage` drawn by `layout/nakiva_stage.tcl`, extracted with
+capacitance only); the attenuators, buffer, level shifters, order cells, bias and the
+decoder's buffers are schematics. The sign-off labels these figures "on the schematic"
+because not every cell is drawn. Each figure is the worst over the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) unless the row says otherwise, and the range is the least
+and greatest value that the run saw.
 
 | row | limit | worst | at | range | source | status |
 |---|---|---|---|---|---|---|
 | gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.802 dB | ss_cold | 0.226 to 0.802 | extracted stage | met |
-| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 7.03 mV | ss_cold | 2.77 to 7.03 | extracted stage | met |
-| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 10.42 mV | sample 14 | 3.06 to 10.42 | extracted stage | met |
-| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.61 MHz | ss_hot | 3.61 to 4.61 | extracted stage | met |
+| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.85 mV | ss_cold | 2.72 to 6.85 | extracted stage | met |
+| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 12.98 mV | sample 7 | 2.57 to 12.98 | extracted stage | met |
+| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.56 MHz | ss_hot | 3.56 to 4.48 | extracted stage | met |
 | bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 101.8 kHz | ff_hot | 38.1 to 101.8 | extracted stage | met |
-| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 14.20 nV/rtHz | ss_hot | 9.47 to 14.20 | extracted stage | met |
-| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.41 dBc | ff_hot, code 0 | -80.3 to -47.41 | extracted stage | met |
+| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.63 nV/rtHz | ss_hot | 9.47 to 13.63 | extracted stage | met |
+| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.41 dBc | ff_hot, code 0 | -80.17 to -47.41 | extracted stage | met |
 | idd: supply current, tt only (ramp) | at most 1.2 mA | 0.967 mA | tt | | extracted stage | met |
 | function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.355 dB | tt | | extracted stage | met |
 | function: code ramp line error (ramp) | at most 1.5 dB | 0.795 dB | ss_cold | 0.223 to 0.795 | extracted stage | met |
@@ -68,34 +68,38 @@ the run saw.
 | flow_violations: routing and DRC violations after detailed route (flow) | at most 0 | 0 | the flow's own corners | | the kit's stock OpenROAD flow | met |
 | flow_setup_slack: worst setup slack at 20 ns, 5 % derate (flow) | at least 0 ns | 4.074 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
 | flow_hold_slack: worst hold slack, 5 % derate (flow) | at least 0 ns | 0.139 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
-| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.071 dB | tt | | extracted stage | met |
+| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.066 dB | tt | | extracted stage | met |
 | noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt | | extracted stage | met |
-| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.79 mV | ss_cold, both starting states | 1.95 to 9.79 | extracted stage | met |
-| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.010 mV | ss_cold | 0.0001 to 0.010 (at the deck's 10 uV node tolerance) | extracted stage | met |
-| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.623 ns | ff_cold | 0.623 to 1.295 | extracted stage | met |
-| stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.37 MHz | ss_cold | 8.37 to 9.65 (tt, ss_cold, ff_hot) | extracted stage | met |
+| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.79 mV | ss_cold, CTL starting low | 1.95 to 9.79 | extracted stage | met |
+| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.0022 mV | ss_cold, CTL starting low | 0.0001 to 0.0022 (near the deck's 10 uV node tolerance) | extracted stage | met |
+| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.545 ns | ff_cold | 0.545 to 1.168 | extracted stage | met |
+| step_out_cm (project): OUT's common-mode excursion within 2.5 us of a code step, up and down across 8/9 and 18/19 (step) | at most 50 mV | 25.29 mV | ss_hot, 18/19 | 2.57 to 25.29 | extracted stage | met |
+| step_stage_cm (project): the same at S1, S2 and S3 (step) | at most 100 mV | 62.13 mV | ss_cold, 8/9 (S2) | 17.24 to 62.13 | extracted stage | met |
+| stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.15 MHz | ss_cold | 8.15 to 9.32 (tt, ss_cold, ff_hot) | extracted stage | met |
+| stage_dump_level (project, nakiva_stage): largest distance of a dumped group's drain from the output (stage) | at most 25 mV | 12.31 mV | ff_hot | 3.71 to 12.31 (tt, ss_cold, ff_hot) | extracted stage | met |
 
-The sign-off noted that the noise bench's operating point at ss_hot converged only by
-ngspice's transient fallback, after gmin and source stepping failed, "so a node may float
-or be unsettled". The figure there (14.20 nV/rtHz) is taken as printed; the noise deck does
-not yet have the chain benches' KLU solver and node shunt, and that run has not been made
-to converge directly.
+Every noise run's operating point converged without ngspice's transient fallback, which
+the noise script would fail on; at ss_hot the first drawn stage's run had needed it and
+printed 14.20 nV/rtHz from a gain 0.36 dB low.
 
 The drawn stage passes DRC with no violation (density and antenna rules are not run by
-the sign-off) and LVS; it takes 314 by 205 um (64438 um2). Four planted faults, each a
-patch that the sign-off applies to a copy, were caught in the same run:
+the sign-off) and LVS (453 devices and 17 ports); it takes 314.2 by 224.6 um (70,561 um2).
+Four planted faults, each a patch that the sign-off applies to a copy, were caught in the
+same run:
 
 | fault | what it plants | caught by |
 |---|---|---|
-| order_line3_swapped | the order cell's line-3 outputs swapped, so group 3 steers to the output while its segment is shorted | cm_shift, 657.89 mV at ss_hot |
+| order_line3_swapped | the order cell's GS3 and SG3 outputs swapped, so the stage's third group and segment take the opposite state at every r | cm_shift, 167.3 mV at ss_hot |
 | pair_unit_side | one unit of the input pair drawn on the wrong side of the common centroid in the layout script | LVS of nakiva_stage |
 | dec_clamp_off_by_one | the decoder's clamp compares CODE with 28 in place of 27, so code 28 reaches the mapping unclamped | logic_bench, 3 failures |
 | chain_line5_swapped | one shifter's true and complement outputs swapped on CTL5 in the chain | model_gain, 5.95 dB at ff_cold |
 
 The verdicts were SIGNOFF PASS for nakiva and SIGNOFF PASS for nakiva_stage. The run took
-4019 s on an 8-core machine (eight runs at a time), against the plan's 30-minute aim (see
-`signoff/pending`). The datasheet (`doc/datasheet.md`) is written from this run by `make
-datasheet`, with the code-step runs of `make codestep` and the model's records.
+56 min 48 s on an 8-core machine (eight runs at a time), and its 106 runs took 19,342 s
+summed, against the plan's 30 minutes and 12,000 s: the open item ci_time in
+`signoff/pending`, with the benches' note (Run time) on where the time goes. The datasheet
+(`doc/datasheet.md`) is written from this run by `make datasheet`, with the runs of `make
+codestep`, `make incm` and `make current` and the model's records.
 
 ## Building and testing
 
@@ -117,7 +121,9 @@ Other targets run parts on their own or outside CI:
 | `make model-records` | the model's gain against input level at codes 0 and 27, and against frequency at every code (build/model/records.txt) |
 | `make hd3-codes` | HD3 at codes 0, 6, 7, 8, 9 and 27 at every corner |
 | `make codestep` | the code-step bench at every corner and in three mismatch samples at tt (`benches/codestep.toml`) |
-| `make datasheet` | the datasheet's tables and plots from a whole sign-off run, the code-step runs and the model's records |
+| `make incm` | the ac and cm benches, and hd3 at codes 0 and 27, with the input common mode at 1.5 and 1.8 V at every corner (build/incm.md) |
+| `make current` | each block's supply current at tt, codes 0 and 27 (`benches/current.toml`, build/current.md) |
+| `make datasheet` | the datasheet's tables and plots from a whole sign-off run, the code-step, input common-mode and current runs, and the model's records |
 
 The project needs these tools: `signoff`, the sign-off command, whose last line is the
 verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that
@@ -128,8 +134,8 @@ IHP SG13G2 kit under `PDK_ROOT`.
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/nakiva.toml | models | every locked row, on the chain with the extracted stage, the model, the decoder's testbench and flow, and the project's rows order_lead, powerup_levels and powerup_att_level |
-| signoff/nakiva_stage.toml | analog | the drawn stage: DRC, LVS, extraction, and the row stage_f_high at tt, ss_cold and ff_hot |
+| signoff/nakiva.toml | models | every locked row, on the chain with the extracted stage, the model, the decoder's testbench and flow, and the project's rows order_lead, powerup_levels, powerup_att_level, step_out_cm and step_stage_cm |
+| signoff/nakiva_stage.toml | analog | the drawn stage: DRC, LVS, extraction, and the rows stage_f_high and stage_dump_level at tt, ss_cold and ff_hot |
 | benches/codestep.toml | models (outside CI) | includes signoff/nakiva.toml and adds the code-step bench with two stretch rows on the plan's 50 mV budget for the glitch at OUT |
 
 `benches/run_deck.py` runs a deck at any process, supply, temperature and passive corner,

@@ -1,6 +1,6 @@
 # Chain benches
 
-The sign-off runs six decks on the whole chain, each at the five corners, and the cm deck
+The sign-off runs seven decks on the whole chain, each at the five corners, and the cm deck
 also in 30 fixed-seed mismatch samples at tt. Every chain bench simulates the drawn stage's
 extraction (capacitance only) in place of its schematic. Every chain deck includes `spice/nakiva_chain.spice`
 and `benches/chain_fixture.inc`, which holds the supplies, IREF (10 uA from VDD in parallel
@@ -27,11 +27,12 @@ every shifter output against the table at every code.
 | bench | what it runs | figures |
 |---|---|---|
 | ac | AC from 1 kHz to 100 MHz at each code | gain_line_err_db, gain_abs_err_db, f_high_mhz, f_low_khz, step_8_9_db, and each code's gain and band edges |
-| cm | one DC sweep that visits every code, each operating point starting from the last | cm_shift_mv, the spread and level of each stage output and OUT, the resistor current of each stage at r = 3, shifter_rail_miss_mv |
+| cm | one DC sweep that visits every code, each operating point starting from the last, or from gmin stepping where Newton does not reach it (Failures met) | cm_shift_mv, the spread and level of each stage output and OUT, the resistor current of each stage at r = 3, shifter_rail_miss_mv |
 | noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
 | hd3 | AC at 500 kHz for a first input level, a short trim transient, then the real transient with the input trimmed for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output, and the echoed input_guess_v, trim_vout_vpp and input_peak_v |
 | ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code, the clock in bursts | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
 | powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 40 us, the clock gives three periods from 60 us, where the reset that RST_N holds acts, and three from 140 us, where RST_N is released with CODE at 27 (the run ends at 220 us); until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
+| step | no signal; every CTL line moves on one 0.2 ns edge through the kit's buffers, from code 18 to 19 at 1 us and back at 4 us, or from 8 to 9 (the parameter boundary), and the run ends at 7 us | out_cm_mv, stage_cm_mv, and the excursion of S1, S2, S3 and OUT on each step, up and down, with its sign |
 
 Three command benches run in the chain's configuration besides the decks:
 
@@ -91,6 +92,12 @@ Some definitions, so that the figures can be checked:
   until the output stays within 10 % of its amplitude of the steady tone that it holds in
   the window. glitch_mv is the largest excursion of the output common mode within 1.5 us
   of a code's edge, from its mean over the microsecond before.
+
+- In the step bench, each excursion is the largest distance of a common mode from its
+  mean over the 0.5 us before the edge, within 2.5 us after it, with its sign. The script
+  first checks that the CTL lines hold the first code's word 20 ns before the edge and the
+  second's 20 ns after it, so a step that did not happen fails. out_cm_mv is the largest at
+  OUT over both edges, and stage_cm_mv the largest at S1, S2 and S3.
 
 `tests/test_measure.py` and `tests/test_posts.py` hold each of these to signals with known
 answers and to missing or garbled input.
@@ -165,3 +172,99 @@ answers and to missing or garbled input.
   (`python3 benches/run_deck.py benches/powerup.sp --netlist
   nakiva_stage=build/extracted/nakiva_stage.spice` at ff_cold, which stopped before the
   change and ran through after it); a VDDL ramp four times slower did too.
+- **The cm sweep's continuation lost to the dump path.** On the first drawn stage each
+  point of the cm sweep converged from the last, and a run took 16 s at tt. With the
+  stage's dump path, 22 of the 27 steps at tt are out of Newton's reach from the previous
+  point, ngspice starts each of them over with gmin stepping, and a run takes 123 to 159 s
+  at tt. In a DC sweep of one r line on the order cell and the extracted stage (a copy of
+  the order bench, outside the project), Newton failed whenever the step moved current
+  between a group's dump path and the output. None of these restored it: a shunt on the
+  dump path's inner node, VGX held by a source, RH shorted, a node shunt of 1 GOhm or
+  1 TOhm, ngspice's node damping, a larger iteration limit for the sweep's points, and node
+  sets from the previous point. A 100 MOhm node shunt restored it in that block sweep but
+  not in the chain, and with MX's gate at VDD every step converged. Cause: not found
+  beyond that the cascode MX is in the loop. Fix: none yet; the deck keeps its order and
+  its gmin stepping, whose factor of 5 between steps (from 20) took 15 % off the
+  iterations with the figures unchanged to 1e-8.
+
+## Run time
+
+The plan gives CI 12,000 s of run time, summed over every bench run that the sign-off makes
+(the planted faults' reruns included), and 30 minutes on an 8-core machine, so that a
+2-core machine still ends within CI's 120-minute limit. `benches/run_times.py` prints each
+run's wall time, from the sign-off's start file to its log, and the sum as its last line;
+`make test` ends with it. No run was dropped to save time: every row keeps its corners,
+codes and mismatch samples, and every fault stays.
+
+| bench | runs | CI on commit 611cbd1: sum (s) | longest (s) | CI on commit 2bda32c: sum (s) | longest (s) |
+|---|---|---|---|---|---|
+| cm | 35, and 5 for order_line3_swapped | 6,069 (the 35) | 222 | 6,715 | 201 |
+| model | 5, and 5 for chain_line5_swapped | 5,837 each five | 1,695 | 4,549 | 517 |
+| ramp | 5 | 4,360 | 895 | 2,580 | 527 |
+| hd3 | 10 | 3,593 | 421 | 2,048 | 236 |
+| powerup | 10 | 6,000 | 632 | 1,455 | 161 |
+| ac | 5 | 668 | 149 | 1,067 | 232 |
+| step | 10 | (not yet a bench) | | 333 | 36 |
+| order | 5 | 1,002 | 231 | 282 | 59 |
+| noise | 5 | 1,767 | 989 (ss_hot, transient fallback) | 162 | 40 |
+| flow, logic, stage | 1, 2 and 3 | | | 154 | 61 |
+| all | | about 26,000 | | 19,342 | |
+
+The first columns are those of the CI run on a clean clone of commit 611cbd1, which took
+about 67 minutes while other runs shared the machine, so they read about 1.3 times high.
+The last columns are the CI run on a clean clone of commit 2bda32c (`.ci/run` with an empty
+HOME), which took 56 min 48 s with the machine to itself. Both budgets are missed, and the
+item stays open as ci_time in `signoff/pending`.
+
+Three attempts were made, each recorded in its commit:
+
+1. Cheaper runs, on the first drawn stage (commits e1f0cdc, bfe7dda and 3f454f0). The cm
+   deck became one DC sweep in which each code starts from the last; the noise deck got the
+   node shunt, so that its operating point needs no transient fallback; the ramp and the
+   power-up bench run their clock in bursts with a longer step limit between events;
+   Icarus sees one rising edge per clock edge; HD3 runs on an 8 ns step, which gives the
+   figures of a 4 ns one; the order bench limits its step to 100 ps; and the model's decks
+   take no operating points beyond the AC analyses' own. At ss_cold, one run at a time on
+   that stage, these took cm from 151 to 61 s (16 s at tt), powerup from 1097 to 338 s,
+   ramp from 573 to 303 s, hd3 from 696 to 398 s, order from 137 to 37 s and ac from 153 to
+   91 s (runs in /tmp/speed, outside the project). The model bench was left at 820 s.
+2. The model's block noise with the node shunt (commit 2bda32c): each block's noise
+   operating point took about 25 s of gmin stepping at tt, and about 5 s with the shunt,
+   with the tables unchanged; the model bench at tt went from 663 to about 420 s.
+3. The cm sweep on the present stage (commit 2bda32c). The dump path took away the
+   continuation that the first attempt had bought (Failures met, above), so each cm run
+   went back to about 160 s. The ways tried to restore it are listed there; none worked.
+   A gmin factor of 5 between steps in place of 20 took 15 % off the iterations of every
+   gmin-stepped operating point, in the cm, ac and hd3 decks and the model's block decks,
+   with the figures unchanged.
+
+The time-step limits of the first attempt were checked on the present design: each deck of
+the CI run on commit 2bda32c at tt was run again from its own run folder with the finer
+limit that it had before (copies in /tmp/ci/before, the same cells and corner, ngspice
+alone; the post scripts read both). The row figures:
+
+| deck | step limit before, after | figure | before | after |
+|---|---|---|---|---|
+| hd3, code 0 | 4 ns, 8 ns | hd3_dbc, vout_vpp | -52.39 dBc, 0.5004 V | -52.39 dBc, 0.5004 V |
+| hd3, code 27 | 4 ns, 8 ns | hd3_dbc, vout_vpp | -80.19 dBc, 0.5005 V | -80.17 dBc, 0.5004 V |
+| ramp | 20 ns, 40 ns | line_err_db, idd_ma, settle_us, glitch_mv | 0.3545, 0.9667, 0.124, 14.68 | 0.3545, 0.9667, 0.124, 14.68 |
+| powerup, CTL starting low | 100 ns, 250 ns | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma | 3.538, 0.0010, 0.965, 0.7955 | 3.537, 0.0010, 0.965, 0.7955 |
+| order | 20 ps, 100 ps | lead_min_ns, edge_max_ns, kick_max_mv | 0.819, 0.554, 204.7 | 0.8195, 0.556, 205.2 |
+
+Figures that moved by more than their printed resolution: in hd3 at code 27, hd3_dbc by
+0.02 dB, vout_vpp by 0.1 mV and each block's own HD3 by up to 0.02 dB (S1's, near
+-127 dBc, by 0.53 dB); in hd3 at code 0, S2's and S3's own HD3 by 0.01 dB; in the ramp,
+23 of the 28 gains by 0.001 to 0.002 dB, the fitted line's offset, and glitch_mv at code 9
+by 0.01 mV; in the
+power-up, stage_cm_spread_mv by 0.001 mV; in the order bench, 60 of its 67 figures, by up to
+0.5 ps in a lead, 2 ps in an edge, 1.0 mV in a kick (GS2: 114.2 mV before, 113.2 mV after) and
+0.22 mV in a common-mode excursion. The least lead, which the row order_lead reads, moved
+by 0.5 ps against its 300 ps limit.
+
+Where the time goes now: the cm deck is 35 % of the sum, and nearly all of it is gmin
+stepping at the 22 codes of 27 that Newton does not reach from the previous code. With its
+continuation back, at the 16 s a run of the first drawn stage, the sum would be about
+13,600 s, still over the budget by the model bench's fault reruns: the model bench, at
+about 455 s a run, runs ten times, and 150 to 180 s of each (at tt, one run at a time) is
+its own AC run of the transistor chain. The budget therefore needs both the cm continuation and a cheaper model bench; the
+cause of the lost continuation is the first thing to find.

@@ -103,6 +103,8 @@ From `make codestep JOBS=3`, run on 2026-12-24 on the design of commit 003c3e5 (
 with the dump replica, the slowed degeneration switch and the VGX shield, extracted; the
 order cell that hands each group over on GB; other cells schematic), runs in
 build/codestep. The two tables are the target's own output, build/codestep.md.
+`make codestep JOBS=2` run again on a clean clone of commit 2bda32c (the same cells) wrote
+the same tables to the last digit.
 
 The worst of each corner and sample, over all ten steps:
 

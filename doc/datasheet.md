@@ -58,7 +58,7 @@ for a short while. The code-step table below gives both.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 0294654 (signoff run signoff/nakiva.toml through make test), unless its table names another run. The chain's
+Every figure below comes from the CI run on a clean clone of commit 2bda32c, unless its table names another run. The chain's
 figures simulate the drawn stage, extracted with capacitance only, and the other cells
 (attenuators, buffer, shifters, order cells, bias) as schematics with estimated wire loads.
 Typical is tt (3.3 V, 27 C, VDDL 1.2 V). The slow corners are ss at 3.0 V with high
@@ -72,27 +72,29 @@ samples at tt for cm_shift_mismatch).
 
 | row | least | tt | greatest | unit | runs | simulates |
 |---|---|---|---|---|---|---|
-| gain_line | 0.2264 | 0.3593 | 0.8019 | dB | 5 runs | extracted stage, other cells schematic |
-| cm_shift | 2.77 | 3.7 | 7.03 | mV | 5 runs | extracted stage, other cells schematic |
-| cm_shift_mismatch | 3.06 |  | 10.42 | mV | 30 runs | extracted stage, other cells schematic |
-| bw_high | 3.613 | 4.049 | 4.61 | MHz | 5 runs | extracted stage, other cells schematic |
+| gain_line | 0.2261 | 0.3593 | 0.8016 | dB | 5 runs | extracted stage, other cells schematic |
+| cm_shift | 2.724 | 3.55 | 6.854 | mV | 5 runs | extracted stage, other cells schematic |
+| cm_shift_mismatch | 2.572 |  | 12.97 | mV | 30 runs | extracted stage, other cells schematic |
+| bw_high | 3.556 | 3.952 | 4.484 | MHz | 5 runs | extracted stage, other cells schematic |
 | bw_low | 38.08 | 60.56 | 101.8 | kHz | 5 runs | extracted stage, other cells schematic |
-| noise | 9.472 | 11.58 | 14.2 | nV/rtHz | 5 runs | extracted stage, other cells schematic |
-| hd3 | -80.3 |  | -47.41 | dBc | 10 runs | extracted stage, other cells schematic |
-| idd | 0.9668 | 0.9668 | 0.9668 | mA | 1 runs | extracted stage, other cells schematic |
-| function_tt | 0.3549 | 0.3549 | 0.3549 | dB | 1 runs | extracted stage, other cells schematic |
-| function | 0.223 | 0.3549 | 0.7954 | dB | 5 runs | extracted stage, other cells schematic |
-| model_gain | 0.0171 | 0.0374 | 0.1096 | dB | 5 runs | model against the chain (extracted stage) |
+| noise | 9.472 | 11.58 | 13.63 | nV/rtHz | 5 runs | extracted stage, other cells schematic |
+| hd3 | -80.17 |  | -47.41 | dBc | 10 runs | extracted stage, other cells schematic |
+| idd | 0.9667 | 0.9667 | 0.9667 | mA | 1 runs | extracted stage, other cells schematic |
+| function_tt | 0.3545 | 0.3545 | 0.3545 | dB | 1 runs | extracted stage, other cells schematic |
+| function | 0.2225 | 0.3545 | 0.795 | dB | 5 runs | extracted stage, other cells schematic |
+| model_gain | 0.0172 | 0.0372 | 0.1096 | dB | 5 runs | model against the chain (extracted stage) |
 | logic_bench | 0 | 0 | 0 |  | 1 runs | decoder RTL and model, Icarus |
 | logic_reset | 0 | 0 | 0 |  | 1 runs | decoder RTL, Icarus |
 | flow_violations | 0 | 0 | 0 |  | 1 runs | decoder through the kit's OpenROAD flow |
 | flow_setup_slack | 4.074 | 4.074 | 4.074 | ns | 1 runs | decoder through the kit's OpenROAD flow |
 | flow_hold_slack | 0.1393 | 0.1393 | 0.1393 | ns | 1 runs | decoder through the kit's OpenROAD flow |
-| gain_abs | 1.071 | 1.071 | 1.071 | dB | 1 runs | extracted stage, other cells schematic |
+| gain_abs | 1.066 | 1.066 | 1.066 | dB | 1 runs | extracted stage, other cells schematic |
 | noise_low | 11.58 | 11.58 | 11.58 | nV/rtHz | 1 runs | extracted stage, other cells schematic |
-| powerup_levels | 1.948 |  | 9.79 | mV | 10 runs | extracted stage, other cells schematic |
-| powerup_att_level | 0.0001 |  | 0.0101 | mV | 10 runs | extracted stage, other cells schematic |
-| order_lead | 0.623 | 0.9183 | 1.295 | ns | 5 runs | extracted stage, other cells schematic |
+| powerup_levels | 1.948 |  | 9.788 | mV | 10 runs | extracted stage, other cells schematic |
+| powerup_att_level | 0.0001 |  | 0.0022 | mV | 10 runs | extracted stage, other cells schematic |
+| order_lead | 0.5453 | 0.8195 | 1.168 | ns | 5 runs | extracted stage, other cells schematic |
+| step_out_cm | 2.57 |  | 25.29 | mV | 10 runs | extracted stage, other cells schematic |
+| step_stage_cm | 17.24 |  | 62.13 | mV | 10 runs | extracted stage, other cells schematic |
 
 ### Absolute gain
 
@@ -102,35 +104,35 @@ includes 1/gm at a fixed IREF, while the steps between codes hold.
 | code | plan (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | 0 | -6 | -5.21 | -3.13 | -6.20 | -4.21 | -7.59 |
-| 1 | -3 | -2.22 | -0.14 | -3.22 | -1.23 | -4.62 |
-| 2 | 0 | 0.72 | 2.81 | -0.27 | 1.72 | -1.68 |
+| 1 | -3 | -2.23 | -0.14 | -3.22 | -1.23 | -4.62 |
+| 2 | 0 | 0.72 | 2.81 | -0.28 | 1.72 | -1.69 |
 | 3 | 3 | 3.63 | 5.73 | 2.62 | 4.64 | 1.21 |
-| 4 | 6 | 6.62 | 8.72 | 5.61 | 7.62 | 4.19 |
+| 4 | 6 | 6.61 | 8.71 | 5.60 | 7.62 | 4.18 |
 | 5 | 9 | 9.55 | 11.66 | 8.54 | 10.56 | 7.11 |
-| 6 | 12 | 12.63 | 14.74 | 11.62 | 13.64 | 10.21 |
+| 6 | 12 | 12.63 | 14.73 | 11.62 | 13.64 | 10.20 |
 | 7 | 15 | 15.57 | 17.68 | 14.56 | 16.58 | 13.13 |
-| 8 | 18 | 18.48 | 20.59 | 17.45 | 19.50 | 16.02 |
-| 9 | 21 | 22.07 | 24.82 | 20.86 | 23.31 | 18.94 |
-| 10 | 24 | 25.05 | 27.81 | 23.84 | 26.29 | 21.92 |
-| 11 | 27 | 27.99 | 30.76 | 26.77 | 29.23 | 24.84 |
-| 12 | 30 | 30.90 | 33.67 | 29.66 | 32.15 | 27.73 |
-| 13 | 33 | 34.01 | 36.78 | 32.79 | 35.25 | 30.86 |
-| 14 | 36 | 36.92 | 39.69 | 35.69 | 38.16 | 33.76 |
-| 15 | 39 | 40.03 | 42.80 | 38.81 | 41.27 | 36.88 |
-| 16 | 42 | 42.94 | 45.70 | 41.70 | 44.19 | 39.77 |
-| 17 | 45 | 46.05 | 48.82 | 44.84 | 47.29 | 42.91 |
-| 18 | 48 | 48.96 | 51.73 | 47.73 | 50.21 | 45.80 |
-| 19 | 51 | 51.94 | 54.72 | 50.70 | 53.19 | 48.77 |
-| 20 | 54 | 54.87 | 57.66 | 53.63 | 56.12 | 51.68 |
-| 21 | 57 | 57.77 | 60.57 | 56.53 | 59.03 | 54.57 |
-| 22 | 60 | 60.89 | 63.67 | 59.65 | 62.14 | 57.70 |
-| 23 | 63 | 63.80 | 66.59 | 62.55 | 65.05 | 60.59 |
-| 24 | 66 | 66.91 | 69.69 | 65.67 | 68.16 | 63.72 |
-| 25 | 69 | 69.81 | 72.61 | 68.57 | 71.07 | 66.61 |
-| 26 | 72 | 72.93 | 75.72 | 71.69 | 74.18 | 69.74 |
-| 27 | 75 | 75.84 | 78.64 | 74.59 | 77.09 | 72.63 |
-| line error |  | 0.359 | 0.802 | 0.226 | 0.512 | 0.499 |
-| from -6 + 3k |  | 1.071 | 3.824 | 0.548 | 2.310 | 2.433 |
+| 8 | 18 | 18.47 | 20.59 | 17.45 | 19.49 | 16.02 |
+| 9 | 21 | 22.07 | 24.82 | 20.85 | 23.31 | 18.94 |
+| 10 | 24 | 25.05 | 27.80 | 23.83 | 26.29 | 21.91 |
+| 11 | 27 | 27.99 | 30.75 | 26.77 | 29.23 | 24.84 |
+| 12 | 30 | 30.89 | 33.66 | 29.66 | 32.14 | 27.73 |
+| 13 | 33 | 34.01 | 36.77 | 32.79 | 35.25 | 30.86 |
+| 14 | 36 | 36.91 | 39.68 | 35.68 | 38.16 | 33.75 |
+| 15 | 39 | 40.02 | 42.79 | 38.81 | 41.27 | 36.88 |
+| 16 | 42 | 42.93 | 45.70 | 41.70 | 44.18 | 39.77 |
+| 17 | 45 | 46.05 | 48.81 | 44.83 | 47.29 | 42.90 |
+| 18 | 48 | 48.95 | 51.72 | 47.72 | 50.20 | 45.79 |
+| 19 | 51 | 51.93 | 54.71 | 50.70 | 53.18 | 48.76 |
+| 20 | 54 | 54.86 | 57.65 | 53.62 | 56.11 | 51.67 |
+| 21 | 57 | 57.77 | 60.56 | 56.52 | 59.02 | 54.56 |
+| 22 | 60 | 60.88 | 63.67 | 59.64 | 62.13 | 57.69 |
+| 23 | 63 | 63.79 | 66.58 | 62.54 | 65.04 | 60.58 |
+| 24 | 66 | 66.90 | 69.69 | 65.66 | 68.15 | 63.71 |
+| 25 | 69 | 69.81 | 72.60 | 68.56 | 71.06 | 66.60 |
+| 26 | 72 | 72.92 | 75.71 | 71.69 | 74.18 | 69.74 |
+| 27 | 75 | 75.83 | 78.63 | 74.58 | 77.09 | 72.62 |
+| line error |  | 0.359 | 0.802 | 0.226 | 0.512 | 0.503 |
+| from -6 + 3k |  | 1.066 | 3.818 | 0.555 | 2.307 | 2.442 |
 
 ### Band edges
 
@@ -139,34 +141,34 @@ its sweep, over the five corners.
 
 | code | lower edge min (kHz) | typ | max | upper edge min (MHz) | typ | max |
 |---|---|---|---|---|---|---|
-| 0 | 38.1 | 60.6 | 101.8 | 20.50 | 24.24 | 28.38 |
-| 1 | 38.0 | 60.4 | 101.4 | 15.48 | 17.98 | 20.84 |
-| 2 | 37.9 | 60.1 | 100.7 | 10.66 | 12.16 | 13.96 |
-| 3 | 37.7 | 59.7 | 99.8 | 7.08 | 7.98 | 9.11 |
-| 4 | 37.6 | 59.6 | 99.5 | 6.62 | 7.46 | 8.51 |
-| 5 | 37.5 | 59.4 | 99.1 | 5.81 | 6.53 | 7.44 |
-| 6 | 37.6 | 59.6 | 99.5 | 6.40 | 7.21 | 8.21 |
-| 7 | 37.5 | 59.4 | 99.1 | 5.66 | 6.36 | 7.24 |
-| 8 | 37.4 | 59.1 | 98.3 | 4.69 | 5.25 | 5.97 |
-| 9 | 37.7 | 59.7 | 99.7 | 6.92 | 7.81 | 8.91 |
-| 10 | 37.6 | 59.6 | 99.5 | 6.50 | 7.32 | 8.36 |
-| 11 | 37.5 | 59.4 | 99.1 | 5.73 | 6.44 | 7.34 |
-| 12 | 37.4 | 59.1 | 98.4 | 4.73 | 5.30 | 6.04 |
-| 13 | 37.5 | 59.4 | 99.0 | 5.59 | 6.28 | 7.15 |
-| 14 | 37.4 | 59.1 | 98.3 | 4.65 | 5.21 | 5.92 |
-| 15 | 37.5 | 59.4 | 99.0 | 5.41 | 6.08 | 6.91 |
-| 16 | 37.4 | 59.1 | 98.3 | 4.54 | 5.09 | 5.78 |
-| 17 | 37.5 | 59.4 | 99.1 | 5.77 | 6.50 | 7.43 |
-| 18 | 37.4 | 59.1 | 98.4 | 4.76 | 5.35 | 6.09 |
-| 19 | 37.4 | 59.1 | 98.3 | 4.59 | 5.16 | 5.88 |
-| 20 | 37.4 | 59.0 | 98.1 | 4.24 | 4.76 | 5.43 |
-| 21 | 37.3 | 58.9 | 97.7 | 3.70 | 4.15 | 4.73 |
-| 22 | 37.4 | 59.0 | 98.1 | 4.19 | 4.70 | 5.35 |
-| 23 | 37.3 | 58.9 | 97.7 | 3.66 | 4.11 | 4.68 |
-| 24 | 37.4 | 59.0 | 98.1 | 4.11 | 4.61 | 5.26 |
-| 25 | 37.3 | 58.8 | 97.7 | 3.61 | 4.05 | 4.61 |
-| 26 | 37.4 | 59.0 | 98.1 | 4.27 | 4.79 | 5.47 |
-| 27 | 37.3 | 58.9 | 97.8 | 3.72 | 4.17 | 4.76 |
+| 0 | 38.1 | 60.6 | 101.8 | 20.62 | 24.38 | 28.54 |
+| 1 | 38.0 | 60.4 | 101.4 | 15.36 | 17.78 | 20.57 |
+| 2 | 37.9 | 60.1 | 100.7 | 10.52 | 11.92 | 13.64 |
+| 3 | 37.7 | 59.7 | 99.7 | 6.97 | 7.79 | 8.86 |
+| 4 | 37.6 | 59.6 | 99.5 | 6.51 | 7.27 | 8.27 |
+| 5 | 37.5 | 59.4 | 99.0 | 5.71 | 6.36 | 7.22 |
+| 6 | 37.6 | 59.6 | 99.4 | 6.30 | 7.04 | 7.99 |
+| 7 | 37.5 | 59.4 | 99.0 | 5.57 | 6.20 | 7.04 |
+| 8 | 37.4 | 59.1 | 98.3 | 4.61 | 5.12 | 5.80 |
+| 9 | 37.7 | 59.7 | 99.7 | 6.82 | 7.63 | 8.68 |
+| 10 | 37.6 | 59.6 | 99.5 | 6.39 | 7.15 | 8.13 |
+| 11 | 37.5 | 59.4 | 99.0 | 5.63 | 6.28 | 7.13 |
+| 12 | 37.4 | 59.1 | 98.3 | 4.65 | 5.17 | 5.86 |
+| 13 | 37.5 | 59.4 | 99.0 | 5.50 | 6.13 | 6.96 |
+| 14 | 37.4 | 59.1 | 98.3 | 4.57 | 5.08 | 5.75 |
+| 15 | 37.5 | 59.4 | 99.0 | 5.33 | 5.94 | 6.74 |
+| 16 | 37.4 | 59.1 | 98.2 | 4.47 | 4.97 | 5.63 |
+| 17 | 37.5 | 59.4 | 99.0 | 5.68 | 6.34 | 7.21 |
+| 18 | 37.4 | 59.1 | 98.3 | 4.68 | 5.21 | 5.92 |
+| 19 | 37.4 | 59.1 | 98.2 | 4.51 | 5.02 | 5.71 |
+| 20 | 37.4 | 59.0 | 98.0 | 4.17 | 4.64 | 5.27 |
+| 21 | 37.3 | 58.8 | 97.7 | 3.64 | 4.04 | 4.59 |
+| 22 | 37.4 | 59.0 | 98.0 | 4.12 | 4.58 | 5.20 |
+| 23 | 37.3 | 58.8 | 97.6 | 3.60 | 4.00 | 4.54 |
+| 24 | 37.4 | 59.0 | 98.0 | 4.05 | 4.50 | 5.11 |
+| 25 | 37.3 | 58.8 | 97.6 | 3.56 | 3.95 | 4.48 |
+| 26 | 37.4 | 59.0 | 98.1 | 4.19 | 4.67 | 5.31 |
+| 27 | 37.3 | 58.8 | 97.7 | 3.66 | 4.07 | 4.62 |
 
 ![Frequency response at tt](datasheet_response.png)
 
@@ -177,40 +179,125 @@ codes (cm bench, operating points):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S1 output (V) | 2.450 | 2.088 | 2.068 | 2.829 | 2.815 |
+| S1 output (V) | 2.450 | 2.088 | 2.068 | 2.828 | 2.815 |
 | S2 output (V) | 2.450 | 2.085 | 2.066 | 2.831 | 2.817 |
 | S3 output (V) | 2.450 | 2.085 | 2.066 | 2.831 | 2.817 |
-| OUT (V) | 1.510 | 1.123 | 1.120 | 1.910 | 1.906 |
-| largest spread over the codes (mV) | 3.70 | 7.03 | 5.81 | 3.74 | 2.77 |
+| OUT (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
+| largest spread over the codes (mV) | 3.55 | 6.85 | 5.55 | 3.65 | 2.72 |
 
 Input-referred noise at code 27, with noiseless source resistors (noise bench):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| input-referred at 500 kHz, code 27 (nV/rtHz) | 11.58 | 10.54 | 14.20 | 9.47 | 12.35 |
+| input-referred at 500 kHz, code 27 (nV/rtHz) | 11.58 | 10.54 | 13.63 | 9.47 | 12.35 |
 
 HD3 at 0.5 Vpp differential output, codes 0 and 27, in dBc (hd3 bench, input trimmed for
 the output level in the same run):
 
 | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | -52.4 | -56.6 | -52.4 | -52.6 | -47.4 |
-| 27 | -80.3 | -77.6 | -78.4 | -79.6 | -74.6 |
+| 0 | -52.4 | -56.6 | -52.3 | -52.6 | -47.4 |
+| 27 | -80.2 | -77.1 | -77.5 | -79.7 | -74.6 |
 
 HD3 at the middle codes 6 to 9, where S1 changes its degeneration, is recorded in the
-stage's design note from `make hd3-codes` (worst -47.34 dBc, ff_hot, code 9, extracted
+stage's design note from `make hd3-codes` (worst -47.32 dBc, ff_hot, code 9, extracted
 stage).
+
+### Input common-mode range
+
+The rows that the input's level can move were run again with the input common mode at both
+ends of its range, 1.5 V and 1.8 V, at the five corners: the ac and cm benches, and the hd3
+bench at codes 0 and 27 (`make incm` on commit 2bda32c, without the mismatch samples). The
+stage is extracted and the other cells are schematics. Every row holds over the whole
+range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and
+0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the common-mode
+shift grows, from 6.85 mV to 9.55 mV (ss_cold, 1.5 V).
+
+From `signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=1.5,1.8` and `signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=1.5,1.8` at every sign-off corner, runs in build/incm.
+
+| corner | input CM (V) | gain line (dB) | CM shift (mV) | upper -3 dB (MHz) | lower -3 dB (kHz) | HD3, code 0 (dBc) | HD3, code 27 (dBc) |
+|---|---|---|---|---|---|---|---|
+| limit | | at most 1.5 | at most 40 | at least 1.2 | at most 150 | at most -40 | at most -40 |
+| tt | 1.5 | 0.365 | 5.59 | 3.951 | 60.6 | -52.55 | -80.24 |
+| tt | 1.8 | 0.350 | 3.55 | 3.952 | 60.6 | -52.35 | -80.20 |
+| ss_cold | 1.5 | 0.807 | 9.55 | 3.613 | 38.1 | -56.92 | -77.04 |
+| ss_cold | 1.8 | 0.789 | 5.06 | 3.615 | 38.1 | -56.47 | -77.03 |
+| ss_hot | 1.5 | 0.237 | 7.61 | 3.555 | 50.6 | -52.92 | -77.54 |
+| ss_hot | 1.8 | 0.207 | 4.51 | 3.557 | 50.6 | -52.03 | -77.57 |
+| ff_cold | 1.5 | 0.514 | 4.04 | 4.484 | 76.8 | -52.63 | -79.64 |
+| ff_cold | 1.8 | 0.507 | 3.65 | 4.484 | 76.8 | -52.56 | -79.72 |
+| ff_hot | 1.5 | 0.498 | 2.87 | 4.416 | 101.8 | -47.48 | -74.61 |
+| ff_hot | 1.8 | 0.512 | 2.72 | 4.417 | 101.8 | -47.41 | -74.63 |
+
+| row | figure | limit | worst | at | status |
+|---|---|---|---|---|---|
+| gain_line | ac.gain_line_err_db | at most 1.5 dB | 0.807 | ss_cold, 1.5 V | met |
+| cm_shift | cm.cm_shift_mv | at most 40 mV | 9.55 | ss_cold, 1.5 V | met |
+| bw_high | ac.f_high_mhz | at least 1.2 MHz | 3.555 | ss_hot, 1.5 V | met |
+| bw_low | ac.f_low_khz | at most 150 kHz | 101.8 | ff_hot, 1.5 V | met |
+| hd3, code 0 | hd3.hd3_dbc | at most -40 dBc | -47.41 | ff_hot, 1.8 V, code 0 | met |
+| hd3, code 27 | hd3.hd3_dbc | at most -40 dBc | -74.61 | ff_hot, 1.5 V, code 27 | met |
+
+The case with the least headroom in S1's tails is code 0 at 1.5 V, where S1 takes its
+largest input (0.52 V peak, differential, at ss_hot) at the lowest common mode. S1's own
+HD3 there is -77.0 dBc, and the output's -52.9 dBc comes from S3 (-53.0 dBc at its own
+output).
 
 ### Supply current
 
 Supply current from VDD over the code ramp (ramp bench: the decoder acting, a 500 kHz tone
-at each code). It rises with the code because the groups that a stage dumps still draw.
+at each code). It is highest at the low codes, where the stages dump their current groups
+into VSS, and lowest at code 27, where every group is steered into its stage's output.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least over the codes (mA) | 0.795 | 0.785 | 0.781 | 0.814 | 0.806 |
+| least over the codes (mA) | 0.794 | 0.784 | 0.781 | 0.814 | 0.806 |
 | greatest over the codes (mA) | 0.967 | 0.954 | 0.951 | 0.988 | 0.980 |
-| code ramp, line error (dB) | 0.355 | 0.795 | 0.223 | 0.506 | 0.436 |
+| code ramp, line error (dB) | 0.354 | 0.795 | 0.223 | 0.506 | 0.448 |
+
+Each block's share comes from a testbench that copies the chain net for net and feeds
+every block's VDD pin through a 0 V source of its own (`benches/blocks/current_tb.sp`, run
+by `make current`), with the stage extracted and the other cells as schematics. It takes an
+operating point at tt for codes 0 and 27, and the branches must add up to the VDD source's
+current within 0.1 %. IREF is the branch of the 10 uA reference and its 10 MOhm, which come
+from outside the IP. The budget is the one the chain was planned with.
+
+From `signoff sim benches/current.toml current --corner tt`, run in build/current.
+
+| block | code 0 (uA) | code 27 (uA) |
+|---|---|---|
+| S1 | 195.8 | 138.3 |
+| S2 | 195.8 | 138.3 |
+| S3 | 195.8 | 138.3 |
+| S1's order cell | 0.0 | 0.0 |
+| S2's order cell | 0.0 | 0.0 |
+| S3's order cell | 0.0 | 0.0 |
+| A1 | 77.7 | 77.7 |
+| A2 | 77.7 | 77.7 |
+| buffer | 139.1 | 141.8 |
+| bias cell | 73.1 | 73.1 |
+| 20 level shifters | 0.0 | 0.0 |
+| IREF, from outside the IP | 10.2 | 10.2 |
+| sum of the branches | 965.1 | 795.6 |
+| VDD source | 965.1 | 795.6 |
+
+| budget item | blocks | budget (uA) | code 0 (uA) | code 27 (uA) |
+|---|---|---|---|---|
+| stages | S1, S2, S3 | 252 | 587.3 | 415.0 |
+| attenuators | A1, A2 | 140 | 155.4 | 155.4 |
+| buffer | buffer | 130 | 139.1 | 141.8 |
+| bias, replicas and shifters | bias cell, 20 level shifters, S1's order cell, S2's order cell, S3's order cell | 80 | 73.2 | 73.2 |
+| IREF | IREF, from outside the IP | 10 | 10.2 | 10.2 |
+| in all | | 650 | 965.1 | 795.6 |
+
+The stages carry all of the excess. Each stage's two tails take 85 uA by design, which is
+the budget's 84 uA, but the PMOS leg that biases the current groups (42.5 uA by design) and
+the replica string that sets the dump level and the cascode gate (5 uA) draw beside them, so a stage takes 138 uA even when every
+group is steered into its output, as at code 27. At code 0 every stage is at r = 0 and
+dumps its three groups into VSS, which adds 57 uA a stage (55 uA by design). The
+attenuators and the buffer are 8 to 12 uA a block above their budgets, and the bias cell,
+the order cells and the level shifters stay under theirs, the shifters and order cells
+drawing leakage only. Note that the budget's items add up to 612 uA of its 650 uA.
 
 ### Code-change transient
 
@@ -222,22 +309,22 @@ within 10 % of the tone fitted in a window 22 us after the edge, and each common
 excursion is the largest distance from the level in that window. The bench and its
 definitions are described in the code-step bench's note.
 
-- The output settles within 3.91 us (ss_cold, 9 to 8) at every corner and sample, and
-  within 0.4 us on every step other than 9 to 8.
-- The common mode of OUT jumps for a few nanoseconds when S3 takes up a load step: up to
-  +181 mV at ss_hot on 18 to 19, +87 mV at tt, and up to 89 mV in the mismatch samples,
-  more than 20 mV off its level for 12 to 17 ns. It exceeds the plan's 50 mV budget on
-  18 to 19 at every run but ff_hot, on 19 to 18 at tt, ss_hot, ff_hot and in the samples
-  (50.2 to 64.9 mV), and on 26 to 27 at ss_cold and ss_hot. It is the stage's switch
-  order at work (the load current is steered in before the load segment opens, so that no
-  device leaves saturation) and is stated here, not cut. On the steps across 5/6, 8/9 and
-  17/18 OUT moves by at most 38.6 mV.
-- Inside the chain, S1 and S2 move by up to 380 mV on 8 to 9 and 9 to 8; they reach the
-  next stage only through the attenuators' couplings.
+- The common mode of OUT moves by at most 21.9 mV on any step (ss_hot, 18 to 19), and by
+  at most 15.2 mV in the mismatch samples, within the plan's 50 mV budget at every step,
+  corner and sample. Each stage dumps a group that is not steered into its output at the
+  output's own level, set by a replica of the load drop, so steering it in moves no
+  charge (the stage's note, Dump level and Code changes).
+- Inside the chain, each stage output moves by at most 60.8 mV (S2, ff_cold, 9 to 8),
+  where S1's degeneration and S2's three load steps change together; they reach the next
+  stage only through the attenuators' couplings.
+- The output settles within 0.91 us on every step other than 9 to 8. On 9 to 8 it takes
+  3.11 to 6.07 us at the corners (5.67 us at ss_cold, 6.07 us at ff_hot) and 0.25 to
+  3.99 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
+  enters as S1's degeneration opens decays through the couplings. This is an open item.
 
-The tables below are from `make codestep JOBS=3`, run on 2026-12-23 on the cells committed
-as 9b08bfe (unchanged at the commit of the sign-off run above), with the extracted stage
-and the other cells as schematics. The plot is the tt run across 18/19.
+The tables below are from `make codestep JOBS=2`, run on a clean clone of commit 2bda32c
+(the cells of the sign-off run above), with the extracted stage and the other cells as
+schematics. The plot is the tt run across 18/19.
 
 # Code steps across the stage boundaries, extracted stage, other cells schematic
 
@@ -245,97 +332,97 @@ From `signoff sim benches/codestep.toml codestep --at boundary=5,8,17,18,26` at 
 
 | run | step | settle (us) | S1 (mV) | S2 (mV) | S3 (mV) | OUT (mV) | step (dB) | step error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 5 to 6 | 0.02 | +0.7 | +45.3 | -1.6 | -1.3 | +3.066 | +0.066 |
-| ff_cold | 6 to 5 | 0.01 | -1.4 | -72.0 | +2.1 | +2.0 | -3.065 | -0.065 |
-| ff_cold | 8 to 9 | 0.14 | +327.5 | +137.9 | -6.0 | -5.3 | +3.774 | +0.774 |
-| ff_cold | 9 to 8 | 2.39 | -376.2 | -180.6 | -9.8 | -9.0 | -3.773 | -0.773 |
-| ff_cold | 17 to 18 | 0.03 | -0.2 | -50.7 | -1.9 | -1.5 | +2.904 | -0.096 |
-| ff_cold | 18 to 17 | 0.02 | +0.1 | +24.8 | -0.3 | -0.4 | -2.903 | +0.097 |
-| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.0 | -88.0 | -78.7 | +2.979 | -0.021 |
-| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.0 | +49.8 | +44.1 | -2.978 | +0.022 |
-| ff_cold | 26 to 27 | 0.02 | -0.0 | -0.2 | -49.9 | -41.8 | +2.911 | -0.089 |
-| ff_cold | 27 to 26 | 0.02 | +0.0 | +0.1 | +24.1 | +18.8 | -2.909 | +0.091 |
-| ff_hot | 5 to 6 | 0.02 | +0.8 | +58.9 | -2.7 | -2.4 | +3.081 | +0.081 |
-| ff_hot | 6 to 5 | 0.02 | -1.5 | -47.8 | -2.6 | -2.4 | -3.081 | -0.081 |
-| ff_hot | 8 to 9 | 0.37 | +301.6 | +178.4 | -8.4 | -7.5 | +2.893 | -0.107 |
-| ff_hot | 9 to 8 | 1.87 | -350.9 | +137.4 | -15.9 | -14.7 | -2.893 | +0.107 |
-| ff_hot | 17 to 18 | 0.03 | -0.1 | -33.5 | -3.6 | -3.2 | +2.886 | -0.114 |
-| ff_hot | 18 to 17 | 0.02 | +0.1 | +31.1 | -1.1 | -1.0 | -2.885 | +0.115 |
-| ff_hot | 18 to 19 | 0.01 | -0.0 | +0.0 | -44.7 | -38.6 | +2.967 | -0.033 |
-| ff_hot | 19 to 18 | 0.01 | -0.0 | +0.1 | +73.0 | +64.9 | -2.967 | +0.033 |
-| ff_hot | 26 to 27 | 0.02 | -0.0 | -0.1 | -32.7 | +28.0 | +2.885 | -0.115 |
-| ff_hot | 27 to 26 | 0.02 | +0.0 | +0.1 | +30.1 | +24.2 | -2.884 | +0.116 |
-| ss_cold | 5 to 6 | 0.03 | -0.6 | +34.0 | -1.4 | -1.1 | +3.061 | +0.061 |
-| ss_cold | 6 to 5 | 0.03 | -0.8 | +103.2 | -10.7 | -9.7 | -3.061 | -0.061 |
-| ss_cold | 8 to 9 | 0.05 | +208.9 | +101.6 | -5.0 | -4.2 | +4.193 | +1.193 |
-| ss_cold | 9 to 8 | 3.91 | -255.5 | +300.9 | -36.7 | -33.6 | -4.193 | -1.193 |
-| ss_cold | 17 to 18 | 0.04 | +0.1 | +69.1 | -8.4 | -7.4 | +2.901 | -0.099 |
-| ss_cold | 18 to 17 | 0.03 | +0.0 | +14.5 | +0.5 | -0.7 | -2.900 | +0.100 |
-| ss_cold | 18 to 19 | 0.02 | -0.0 | +0.1 | +147.3 | +133.8 | +2.984 | -0.016 |
-| ss_cold | 19 to 18 | 0.01 | -0.0 | -0.1 | +40.5 | +35.8 | -2.983 | +0.017 |
-| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.1 | +63.1 | +58.7 | +2.911 | -0.089 |
-| ss_cold | 27 to 26 | 0.02 | +0.0 | +0.0 | +14.0 | +10.5 | -2.906 | +0.094 |
-| ss_hot | 5 to 6 | 0.03 | -0.9 | +51.4 | -2.9 | -2.5 | +3.073 | +0.073 |
-| ss_hot | 6 to 5 | 0.03 | -0.8 | +139.6 | -13.9 | -12.6 | -3.073 | -0.073 |
-| ss_hot | 8 to 9 | 0.05 | +189.7 | +156.3 | -8.3 | -7.3 | +3.382 | +0.382 |
-| ss_hot | 9 to 8 | 3.03 | -236.2 | +380.5 | -42.5 | -38.6 | -3.382 | -0.382 |
-| ss_hot | 17 to 18 | 0.04 | +0.1 | +88.5 | -10.2 | -9.1 | +2.885 | -0.115 |
-| ss_hot | 18 to 17 | 0.03 | +0.1 | +23.2 | -0.9 | -0.8 | -2.885 | +0.115 |
-| ss_hot | 18 to 19 | 0.02 | -0.0 | +0.1 | +199.5 | +181.0 | +2.976 | -0.024 |
-| ss_hot | 19 to 18 | 0.01 | -0.0 | +0.1 | +69.7 | +61.8 | -2.975 | +0.025 |
-| ss_hot | 26 to 27 | 0.04 | +0.0 | +0.1 | +81.7 | +75.9 | +2.892 | -0.108 |
-| ss_hot | 27 to 26 | 0.02 | +0.0 | +0.0 | +22.4 | +17.7 | -2.887 | +0.113 |
-| tt | 5 to 6 | 0.03 | +0.6 | +47.3 | -2.2 | -1.8 | +3.069 | +0.069 |
-| tt | 6 to 5 | 0.02 | -1.3 | +67.1 | -6.6 | -6.0 | -3.068 | -0.068 |
-| tt | 8 to 9 | 0.04 | +254.6 | +141.8 | -6.9 | -6.0 | +3.562 | +0.562 |
-| tt | 9 to 8 | 2.71 | -298.9 | +218.7 | -25.9 | -23.8 | -3.561 | -0.561 |
-| tt | 17 to 18 | 0.03 | +0.1 | +50.8 | -6.0 | -5.3 | +2.898 | -0.102 |
-| tt | 18 to 17 | 0.03 | +0.1 | +22.4 | -0.5 | -0.5 | -2.897 | +0.103 |
-| tt | 18 to 19 | 0.02 | -0.0 | +0.1 | +95.3 | +87.1 | +2.979 | -0.021 |
-| tt | 19 to 18 | 0.01 | -0.0 | +0.1 | +57.9 | +51.4 | -2.978 | +0.022 |
-| tt | 26 to 27 | 0.03 | +0.0 | +0.1 | +46.7 | +44.0 | +2.904 | -0.096 |
-| tt | 27 to 26 | 0.02 | +0.0 | +0.1 | +21.6 | +16.9 | -2.901 | +0.099 |
-| tt, sample 1 | 5 to 6 | 0.03 | +0.6 | +47.5 | -2.1 | -1.9 | +3.080 | +0.080 |
-| tt, sample 1 | 6 to 5 | 0.02 | -1.2 | +63.8 | -6.5 | -6.0 | -3.079 | -0.079 |
-| tt, sample 1 | 8 to 9 | 0.05 | +253.7 | +140.5 | -6.8 | -6.0 | +3.553 | +0.553 |
-| tt, sample 1 | 9 to 8 | 0.12 | -297.9 | +211.4 | -25.4 | -23.6 | -3.552 | -0.552 |
-| tt, sample 1 | 17 to 18 | 0.04 | +0.1 | +49.2 | -5.9 | -5.3 | +2.897 | -0.103 |
-| tt, sample 1 | 18 to 17 | 0.03 | +0.1 | +22.9 | -0.5 | -0.8 | -2.896 | +0.104 |
-| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | +0.1 | +94.3 | +86.1 | +2.983 | -0.017 |
-| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | -0.1 | +56.7 | +50.2 | -2.982 | +0.018 |
-| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | +0.1 | +45.9 | +43.5 | +2.903 | -0.097 |
-| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | +0.1 | +22.0 | +17.3 | -2.900 | +0.100 |
-| tt, sample 2 | 5 to 6 | 0.02 | +0.6 | +45.3 | -2.1 | -1.8 | +3.073 | +0.073 |
-| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | +60.0 | -6.1 | -5.5 | -3.072 | -0.072 |
-| tt, sample 2 | 8 to 9 | 0.45 | +255.0 | +141.1 | -6.8 | -6.0 | +3.554 | +0.554 |
-| tt, sample 2 | 9 to 8 | 3.07 | -300.1 | +204.4 | -24.3 | -22.4 | -3.553 | -0.553 |
-| tt, sample 2 | 17 to 18 | 0.03 | +0.1 | +47.4 | -5.5 | -4.9 | +2.901 | -0.099 |
-| tt, sample 2 | 18 to 17 | 0.03 | +0.1 | +22.7 | -0.6 | -0.7 | -2.900 | +0.100 |
-| tt, sample 2 | 18 to 19 | 0.02 | +0.0 | +0.1 | +87.5 | +80.5 | +2.978 | -0.022 |
-| tt, sample 2 | 19 to 18 | 0.01 | +0.0 | -0.1 | +58.5 | +51.6 | -2.976 | +0.024 |
-| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | +0.1 | +43.9 | +41.1 | +2.904 | -0.096 |
-| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | +0.1 | +21.7 | +16.3 | -2.901 | +0.099 |
-| tt, sample 3 | 5 to 6 | 0.03 | -0.6 | +49.0 | -2.2 | -1.8 | +3.063 | +0.063 |
-| tt, sample 3 | 6 to 5 | 0.02 | -1.2 | +67.5 | -6.9 | -6.3 | -3.062 | -0.062 |
-| tt, sample 3 | 8 to 9 | 0.05 | +253.9 | +144.8 | -6.9 | -6.0 | +3.595 | +0.595 |
-| tt, sample 3 | 9 to 8 | 2.87 | -299.0 | +221.8 | -26.6 | -24.4 | -3.594 | -0.594 |
-| tt, sample 3 | 17 to 18 | 0.03 | +0.1 | +50.5 | -6.2 | -5.4 | +2.897 | -0.103 |
-| tt, sample 3 | 18 to 17 | 0.03 | +0.1 | +24.2 | -0.5 | -0.4 | -2.896 | +0.104 |
-| tt, sample 3 | 18 to 19 | 0.02 | +0.0 | -0.1 | +97.2 | +88.8 | +2.978 | -0.022 |
-| tt, sample 3 | 19 to 18 | 0.01 | +0.0 | -0.1 | +57.7 | +51.3 | -2.977 | +0.023 |
-| tt, sample 3 | 26 to 27 | 0.02 | +0.0 | +0.1 | +47.5 | +44.6 | +2.903 | -0.097 |
-| tt, sample 3 | 27 to 26 | 0.02 | +0.0 | +0.1 | +22.6 | +16.8 | -2.900 | +0.100 |
+| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.2 | +0.3 | +0.5 | +3.066 | +0.066 |
+| ff_cold | 6 to 5 | 0.01 | -1.5 | -21.0 | +0.6 | +0.6 | -3.065 | -0.065 |
+| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.6 | -1.3 | -0.9 | +3.775 | +0.775 |
+| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -4.8 | -4.6 | -3.774 | -0.774 |
+| ff_cold | 17 to 18 | 0.03 | -0.1 | -20.6 | -1.3 | -1.0 | +2.903 | -0.097 |
+| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +0.9 | -2.902 | +0.098 |
+| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -17.9 | -15.8 | +2.979 | -0.021 |
+| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.1 | -2.978 | +0.022 |
+| ff_cold | 26 to 27 | 0.02 | +0.0 | -0.1 | -19.7 | -16.5 | +2.910 | -0.090 |
+| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.5 | -6.9 | -2.908 | +0.092 |
+| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.9 | -0.3 | +0.3 | +3.082 | +0.082 |
+| ff_hot | 6 to 5 | 0.01 | -1.6 | -20.6 | +0.6 | +0.6 | -3.082 | -0.082 |
+| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.6 | -1.6 | -1.3 | +2.895 | -0.105 |
+| ff_hot | 9 to 8 | 6.07 | -52.3 | -57.2 | -3.4 | -3.1 | -2.894 | +0.106 |
+| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.3 | -1.1 | -0.9 | +2.885 | -0.115 |
+| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.3 | +0.7 | +0.7 | -2.884 | +0.116 |
+| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -18.8 | -17.2 | +2.966 | -0.034 |
+| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +17.0 | +15.1 | -2.966 | +0.034 |
+| ff_hot | 26 to 27 | 0.03 | -0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
+| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.9 | -8.0 | -2.883 | +0.117 |
+| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.5 | +0.7 | +3.062 | +0.062 |
+| ss_cold | 6 to 5 | 0.02 | -0.8 | -16.8 | -0.6 | -0.6 | -3.061 | -0.061 |
+| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.4 | -1.1 | +1.2 | +4.194 | +1.194 |
+| ss_cold | 9 to 8 | 5.67 | -25.0 | +56.9 | -6.3 | -7.2 | -4.193 | -1.193 |
+| ss_cold | 17 to 18 | 0.04 | +0.0 | +18.7 | -2.2 | -1.7 | +2.900 | -0.100 |
+| ss_cold | 18 to 17 | 0.03 | -0.0 | -10.7 | +1.5 | +1.3 | -2.899 | +0.101 |
+| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.2 | -13.3 | +2.984 | -0.016 |
+| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.3 | +11.1 | -2.983 | +0.017 |
+| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.7 | +16.5 | +2.910 | -0.090 |
+| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.3 | -9.4 | -2.905 | +0.095 |
+| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.9 | -0.3 | +0.4 | +3.074 | +0.074 |
+| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.5 | +0.4 | -3.073 | -0.073 |
+| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.3 | -1.6 | -1.2 | +3.383 | +0.383 |
+| ss_hot | 9 to 8 | 4.11 | -32.4 | +42.1 | -4.4 | -4.3 | -3.382 | -0.382 |
+| ss_hot | 17 to 18 | 0.04 | +0.0 | +16.6 | -1.9 | -1.6 | +2.884 | -0.116 |
+| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.0 | +1.1 | +1.1 | -2.884 | +0.116 |
+| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -24.3 | -21.9 | +2.976 | -0.024 |
+| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.6 | +17.6 | -2.975 | +0.025 |
+| ss_hot | 26 to 27 | 0.03 | +0.0 | +0.0 | +15.0 | +15.2 | +2.890 | -0.110 |
+| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.9 | -7.5 | -2.886 | +0.114 |
+| tt | 5 to 6 | 0.03 | +0.7 | +13.4 | +0.4 | +0.5 | +3.070 | +0.070 |
+| tt | 6 to 5 | 0.02 | -1.3 | -17.3 | +0.5 | +0.5 | -3.069 | -0.069 |
+| tt | 8 to 9 | 0.12 | +18.2 | +43.5 | -1.3 | -0.9 | +3.563 | +0.563 |
+| tt | 9 to 8 | 3.67 | -35.9 | +46.8 | -5.0 | -4.8 | -3.562 | -0.562 |
+| tt | 17 to 18 | 0.04 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
+| tt | 18 to 17 | 0.02 | -0.0 | -8.4 | +1.1 | +1.0 | -2.896 | +0.104 |
+| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -16.2 | -14.6 | +2.978 | -0.022 |
+| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.9 | +13.4 | -2.977 | +0.023 |
+| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +12.9 | +2.903 | -0.097 |
+| tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.7 | -2.900 | +0.100 |
+| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +16.0 | +0.4 | +0.5 | +3.064 | +0.064 |
+| tt, sample 1 | 6 to 5 | 0.02 | -1.4 | -17.1 | -0.4 | -0.5 | -3.063 | -0.063 |
+| tt, sample 1 | 8 to 9 | 0.14 | +18.1 | +49.4 | -1.1 | +1.3 | +3.561 | +0.561 |
+| tt, sample 1 | 9 to 8 | 0.25 | -35.7 | -49.1 | -5.6 | -5.6 | -3.560 | -0.560 |
+| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -18.7 | -1.7 | -1.4 | +2.894 | -0.106 |
+| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -6.7 | +1.1 | +1.1 | -2.893 | +0.107 |
+| tt, sample 1 | 18 to 19 | 0.02 | +0.0 | -0.1 | -15.9 | -14.2 | +2.979 | -0.021 |
+| tt, sample 1 | 19 to 18 | 0.01 | +0.0 | -0.1 | +15.1 | +13.5 | -2.978 | +0.022 |
+| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.6 | -12.7 | +2.899 | -0.101 |
+| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.8 | -2.896 | +0.104 |
+| tt, sample 2 | 5 to 6 | 0.02 | +0.7 | +13.5 | +0.3 | +0.5 | +3.072 | +0.072 |
+| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -15.9 | +0.5 | +0.5 | -3.071 | -0.071 |
+| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +42.8 | -1.5 | -1.1 | +3.535 | +0.535 |
+| tt, sample 2 | 9 to 8 | 3.87 | -35.6 | +48.1 | -4.8 | -4.4 | -3.534 | -0.534 |
+| tt, sample 2 | 17 to 18 | 0.04 | -0.1 | -15.7 | -1.6 | -1.2 | +2.897 | -0.103 |
+| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -8.5 | +1.0 | +1.0 | -2.896 | +0.104 |
+| tt, sample 2 | 18 to 19 | 0.02 | +0.0 | +0.1 | -17.1 | -15.2 | +2.977 | -0.023 |
+| tt, sample 2 | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.6 | +13.0 | -2.976 | +0.024 |
+| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | -0.1 | -18.2 | -14.7 | +2.908 | -0.092 |
+| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.8 | -2.904 | +0.096 |
+| tt, sample 3 | 5 to 6 | 0.02 | +0.7 | +13.3 | +0.4 | -0.5 | +3.066 | +0.066 |
+| tt, sample 3 | 6 to 5 | 0.02 | -1.4 | -16.7 | +0.5 | -0.6 | -3.065 | -0.065 |
+| tt, sample 3 | 8 to 9 | 0.91 | +18.2 | +43.2 | -1.3 | -1.0 | +3.556 | +0.556 |
+| tt, sample 3 | 9 to 8 | 3.99 | -35.8 | +47.8 | -5.1 | -5.5 | -3.555 | -0.555 |
+| tt, sample 3 | 17 to 18 | 0.04 | -0.1 | -15.9 | -1.6 | -1.5 | +2.892 | -0.108 |
+| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -8.3 | +1.1 | +0.9 | -2.892 | +0.108 |
+| tt, sample 3 | 18 to 19 | 0.02 | +0.0 | -0.1 | -16.0 | -14.5 | +2.980 | -0.020 |
+| tt, sample 3 | 19 to 18 | 0.01 | +0.0 | -0.1 | +14.7 | +13.2 | -2.980 | +0.020 |
+| tt, sample 3 | 26 to 27 | 0.03 | +0.0 | -0.1 | -14.6 | +12.9 | +2.899 | -0.101 |
+| tt, sample 3 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.6 | -8.3 | -2.898 | +0.102 |
 
 | run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at | largest step error (dB) | at | largest vout (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | -376.2 | S1, 9 to 8 | -78.7 | 18 to 19 | 2.39 | 9 to 8 | +0.774 | 8 to 9 | 0.453 |
-| ff_hot | -350.9 | S1, 9 to 8 | +64.9 | 19 to 18 | 1.87 | 9 to 8 | +0.116 | 27 to 26 | 0.284 |
-| ss_cold | +300.9 | S2, 9 to 8 | +133.8 | 18 to 19 | 3.91 | 9 to 8 | +1.193 | 8 to 9 | 0.540 |
-| ss_hot | +380.5 | S2, 9 to 8 | +181.0 | 18 to 19 | 3.03 | 9 to 8 | +0.382 | 8 to 9 | 0.343 |
-| tt | -298.9 | S1, 9 to 8 | +87.1 | 18 to 19 | 2.71 | 9 to 8 | +0.562 | 8 to 9 | 0.394 |
-| tt, sample 1 | -297.9 | S1, 9 to 8 | +86.1 | 18 to 19 | 0.12 | 9 to 8 | +0.553 | 8 to 9 | 0.387 |
-| tt, sample 2 | -300.1 | S1, 9 to 8 | +80.5 | 18 to 19 | 3.07 | 9 to 8 | +0.554 | 8 to 9 | 0.384 |
-| tt, sample 3 | -299.0 | S1, 9 to 8 | +88.8 | 18 to 19 | 2.87 | 9 to 8 | +0.595 | 8 to 9 | 0.394 |
+| ff_cold | -60.8 | S2, 9 to 8 | -16.5 | 26 to 27 | 3.11 | 9 to 8 | +0.775 | 8 to 9 | 0.453 |
+| ff_hot | -57.2 | S2, 9 to 8 | -17.2 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
+| ss_cold | +56.9 | S2, 9 to 8 | +16.5 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
+| ss_hot | +44.3 | S2, 8 to 9 | -21.9 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
+| tt | +46.8 | S2, 9 to 8 | -14.6 | 18 to 19 | 3.67 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
+| tt, sample 1 | +49.4 | S2, 8 to 9 | -14.2 | 18 to 19 | 0.25 | 9 to 8 | +0.561 | 8 to 9 | 0.392 |
+| tt, sample 2 | +48.1 | S2, 9 to 8 | -15.2 | 18 to 19 | 3.87 | 9 to 8 | +0.535 | 8 to 9 | 0.384 |
+| tt, sample 3 | +47.8 | S2, 9 to 8 | -14.5 | 18 to 19 | 3.99 | 9 to 8 | +0.556 | 8 to 9 | 0.395 |
 
 ![Code step](datasheet_codestep.png)
 
@@ -383,14 +470,14 @@ model_gain):
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | model against transistors, largest gain difference (dB) | 0.037 | 0.017 | 0.024 | 0.088 | 0.110 |
-| lower edge, model (kHz) | 60.1 | 38.0 | 49.9 | 75.9 | 99.7 |
-| lower edge, transistors (kHz) | 59.0 | 37.4 | 49.2 | 74.6 | 97.8 |
-| upper edge, model (MHz) | 4.21 | 3.92 | 3.75 | 4.81 | 4.61 |
-| upper edge, transistors (MHz) | 4.17 | 3.80 | 3.71 | 4.75 | 4.67 |
-| output common mode, model (V) | 1.510 | 1.123 | 1.120 | 1.910 | 1.906 |
-| output common mode, transistors (V) | 1.510 | 1.123 | 1.120 | 1.910 | 1.906 |
+| lower edge, model (kHz) | 60.1 | 37.9 | 49.9 | 75.9 | 99.7 |
+| lower edge, transistors (kHz) | 59.0 | 37.4 | 49.2 | 74.5 | 97.8 |
+| upper edge, model (MHz) | 4.12 | 3.82 | 3.67 | 4.63 | 4.46 |
+| upper edge, transistors (MHz) | 4.06 | 3.72 | 3.65 | 4.62 | 4.54 |
+| output common mode, model (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
+| output common mode, transistors (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
 | input noise, model (nV/rtHz) | 11.58 | 10.54 | 13.63 | 9.47 | 12.35 |
-| input noise, transistors (nV/rtHz) | 11.58 | 10.54 | 14.20 | 9.47 | 12.35 |
+| input noise, transistors (nV/rtHz) | 11.58 | 10.54 | 13.63 | 9.47 | 12.35 |
 
 The model's gain against input level at codes 0 and 27, at 500 kHz, from `make
 model-records` (tt table). Only the stages limit in the model, so the attenuators' and
@@ -405,18 +492,18 @@ buffer's own compression is left out.
 | 0 | 157.7 | -5.22 | -0.04 |
 | 0 | 498.8 | -5.54 | -0.35 |
 | 0 | 1577 | -7.84 | -2.65 |
-| 27 | 0.0001406 | 75.88 | 0.00 |
-| 27 | 0.0004446 | 75.87 | -0.00 |
-| 27 | 0.001406 | 75.87 | -0.00 |
-| 27 | 0.004446 | 75.87 | -0.00 |
-| 27 | 0.01406 | 75.87 | -0.01 |
-| 27 | 0.04446 | 75.85 | -0.03 |
-| 27 | 0.1406 | 75.61 | -0.27 |
+| 27 | 0.0001406 | 75.87 | 0.00 |
+| 27 | 0.0004446 | 75.86 | -0.00 |
+| 27 | 0.001406 | 75.86 | -0.00 |
+| 27 | 0.004446 | 75.86 | -0.00 |
+| 27 | 0.01406 | 75.86 | -0.01 |
+| 27 | 0.04446 | 75.84 | -0.03 |
+| 27 | 0.1406 | 75.60 | -0.27 |
 
 ## Layout
 
 The stage is drawn by `layout/nakiva_stage.tcl` in Magic and passes DRC and LVS in
-`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 205.12 um (0.064 mm2), read
+`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 224.61 um (0.071 mm2), read
 with KLayout from `build/layout/nakiva_stage.gds` as `make layout` draws it. The other
 cells are schematics, and the decoder's standard-cell block from the kit's stock flow is
 140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note); neither is placed

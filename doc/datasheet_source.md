@@ -103,24 +103,25 @@ the output level in the same run):
 {{hd3}}
 
 HD3 at the middle codes 6 to 9, where S1 changes its degeneration, is recorded in the
-stage's design note from `make hd3-codes` (worst -47.34 dBc, ff_hot, code 9, extracted
+stage's design note from `make hd3-codes` (worst -47.32 dBc, ff_hot, code 9, extracted
 stage).
 
 ### Input common-mode range
 
 The rows that the input's level can move were run again with the input common mode at both
 ends of its range, 1.5 V and 1.8 V, at the five corners: the ac and cm benches, and the hd3
-bench at codes 0 and 27 (`make incm`, without the mismatch samples). The stage is extracted
-and the other cells are schematics. Every row holds over the whole range. The worst gain
-line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and 0.1 dB of the worst at
-1.65 V in the CI run on commit 0294654, and only the common-mode shift grows, from 7.03 mV
-to 9.73 mV (ss_cold, 1.5 V).
+bench at codes 0 and 27 (`make incm` on commit 2bda32c, without the mismatch samples). The
+stage is extracted and the other cells are schematics. Every row holds over the whole
+range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and
+0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the common-mode
+shift grows, from 6.85 mV to 9.55 mV (ss_cold, 1.5 V).
 
 {{incm}}
 
 The case with the least headroom in S1's tails is code 0 at 1.5 V, where S1 takes its
 largest input (0.52 V peak, differential, at ss_hot) at the lowest common mode. S1's own
-HD3 there is -77 dBc, and the output's -52.9 dBc comes from S3.
+HD3 there is -77.0 dBc, and the output's -52.9 dBc comes from S3 (-53.0 dBc at its own
+output).
 
 ### Supply current
 
@@ -141,7 +142,7 @@ from outside the IP. The budget is the one the chain was planned with.
 
 The stages carry all of the excess. Each stage's two tails take 85 uA by design, which is
 the budget's 84 uA, but the PMOS leg that biases the current groups (42.5 uA by design) and
-the cascode's bias bar (5 uA) draw beside them, so a stage takes 138 uA even when every
+the replica string that sets the dump level and the cascode gate (5 uA) draw beside them, so a stage takes 138 uA even when every
 group is steered into its output, as at code 27. At code 0 every stage is at r = 0 and
 dumps its three groups into VSS, which adds 57 uA a stage (55 uA by design). The
 attenuators and the buffer are 8 to 12 uA a block above their budgets, and the bias cell,
@@ -158,22 +159,22 @@ within 10 % of the tone fitted in a window 22 us after the edge, and each common
 excursion is the largest distance from the level in that window. The bench and its
 definitions are described in the code-step bench's note.
 
-- The output settles within 3.91 us (ss_cold, 9 to 8) at every corner and sample, and
-  within 0.4 us on every step other than 9 to 8.
-- The common mode of OUT jumps for a few nanoseconds when S3 takes up a load step: up to
-  +181 mV at ss_hot on 18 to 19, +87 mV at tt, and up to 89 mV in the mismatch samples,
-  more than 20 mV off its level for 12 to 17 ns. It exceeds the plan's 50 mV budget on
-  18 to 19 at every run but ff_hot, on 19 to 18 at tt, ss_hot, ff_hot and in the samples
-  (50.2 to 64.9 mV), and on 26 to 27 at ss_cold and ss_hot. It is the stage's switch
-  order at work (the load current is steered in before the load segment opens, so that no
-  device leaves saturation) and is stated here, not cut. On the steps across 5/6, 8/9 and
-  17/18 OUT moves by at most 38.6 mV.
-- Inside the chain, S1 and S2 move by up to 380 mV on 8 to 9 and 9 to 8; they reach the
-  next stage only through the attenuators' couplings.
+- The common mode of OUT moves by at most 21.9 mV on any step (ss_hot, 18 to 19), and by
+  at most 15.2 mV in the mismatch samples, within the plan's 50 mV budget at every step,
+  corner and sample. Each stage dumps a group that is not steered into its output at the
+  output's own level, set by a replica of the load drop, so steering it in moves no
+  charge (the stage's note, Dump level and Code changes).
+- Inside the chain, each stage output moves by at most 60.8 mV (S2, ff_cold, 9 to 8),
+  where S1's degeneration and S2's three load steps change together; they reach the next
+  stage only through the attenuators' couplings.
+- The output settles within 0.91 us on every step other than 9 to 8. On 9 to 8 it takes
+  3.11 to 6.07 us at the corners (5.67 us at ss_cold, 6.07 us at ff_hot) and 0.25 to
+  3.99 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
+  enters as S1's degeneration opens decays through the couplings. This is an open item.
 
-The tables below are from `make codestep JOBS=3`, run on 2026-12-23 on the cells committed
-as 9b08bfe (unchanged at the commit of the sign-off run above), with the extracted stage
-and the other cells as schematics. The plot is the tt run across 18/19.
+The tables below are from `make codestep JOBS=2`, run on a clean clone of commit 2bda32c
+(the cells of the sign-off run above), with the extracted stage and the other cells as
+schematics. The plot is the tt run across 18/19.
 
 {{codestep}}
 
@@ -231,7 +232,7 @@ buffer's own compression is left out.
 ## Layout
 
 The stage is drawn by `layout/nakiva_stage.tcl` in Magic and passes DRC and LVS in
-`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 205.12 um (0.064 mm2), read
+`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 224.61 um (0.071 mm2), read
 with KLayout from `build/layout/nakiva_stage.gds` as `make layout` draws it. The other
 cells are schematics, and the decoder's standard-cell block from the kit's stock flow is
 140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note); neither is placed

@@ -112,8 +112,18 @@ GB2 (GB3 194 to 204 mV, GS3 195 mV, SG lines 23 mV at most); the gate lines' cou
 the stage's note (Layout). The stage's common mode moves by 15.7 mV at most on any edge,
 against +92 to +206 mV on R1 with the first cell and the first drawn stage (below).
 
-The sign-off runs this bench at the five corners in CI with the row order_lead; its
-figures are in the CI run's report.
+The sign-off runs this bench at the five corners with the row order_lead. In the CI run on
+a clean clone of commit 2bda32c (the same cells as above), each corner's worst:
+
+| corner | least lead (ns) | on | GB lag behind SG (ns) | largest stage CM excursion (mV) | largest kick (mV) |
+|---|---|---|---|---|---|
+| tt | 0.820 | R3 up | 0.10 to 0.18 | 15.7 | 205 |
+| ss_cold | 0.814 | R3 up | 0.10 to 0.20 | 21.6 | 213 |
+| ss_hot | 1.168 | R3 up | 0.15 to 0.27 | 23.6 | 191 |
+| ff_cold | 0.545 | R3 up | 0.07 to 0.12 | 17.3 | 222 |
+| ff_hot | 0.814 | R3 up | 0.10 to 0.17 | 18.4 | 204 |
+
+The least lead, 0.545 ns at ff_cold, is 1.8 times the row's 0.3 ns.
 
 ### The first cell
 
