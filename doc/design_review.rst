@@ -87,14 +87,16 @@ stood in for its schematic.
        solver's pivoting at -40 C made necessary.
      - Each bench's time is printed by CI (``make test``), the command benches (model,
        logic, flow) too. With the model, the decoder's bench and flow and two more planted
-       faults added, the CI run of the README's results (commit 0294654, eight runs at a
-       time on an 8-core machine) took 4019 s, over the 30-minute aim: the chain's spec
+       faults added, the CI run on a clean clone of commit 0294654 (eight runs at a time
+       on an 8-core machine) took 4019 s, over the 30-minute aim: the chain's spec
        rows 2525 s and its three planted faults 1440 s (the model fault reruns the model
        bench at all five corners). A model corner took 459 to 1066 s, a ramp 527 to 554 s,
        a power-up run 403 to 486 s, an hd3 run 173 to 249 s, a cm run 100 to 137 s.
        The first cut, on the schematic stage, took about 8 and a half minutes.
-       Cutting the time (the model fault at one corner, fewer power-up runs, a shorter ramp
-       dwell) is open and listed in ``signoff/pending`` (ci_time).
+       The plan now gives CI 12,000 s summed over its runs and 30 minutes; the CI run on a
+       clean clone of commit 2bda32c took 19,342 s and 56 min 48 s with no run dropped
+       (the benches' note, Run time), and the budget is open in ``signoff/pending``
+       (ci_time).
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.

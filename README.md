@@ -96,8 +96,10 @@ same run:
 
 The verdicts were SIGNOFF PASS for nakiva and SIGNOFF PASS for nakiva_stage. The run took
 56 min 48 s on an 8-core machine (eight runs at a time), and its 106 runs took 19,342 s
-summed, against the plan's 30 minutes and 12,000 s: the open item ci_time in
-`signoff/pending`, with the benches' note (Run time) on where the time goes. The datasheet
+summed. CI on a clean clone of commit 755ab79, with the same cells and decks, gave every
+figure above again and both verdicts SIGNOFF PASS, in 47 min 5 s and 16,114 s. Both runs
+are over the plan's 30 minutes and 12,000 s: the open item ci_time in `signoff/pending`,
+with the benches' note (Run time) on where the time goes. The datasheet
 (`doc/datasheet.md`) is written from this run by `make datasheet`, with the runs of `make
 codestep`, `make incm` and `make current` and the model's records.
 

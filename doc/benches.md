@@ -196,25 +196,29 @@ run's wall time, from the sign-off's start file to its log, and the sum as its l
 `make test` ends with it. No run was dropped to save time: every row keeps its corners,
 codes and mismatch samples, and every fault stays.
 
-| bench | runs | CI on commit 611cbd1: sum (s) | longest (s) | CI on commit 2bda32c: sum (s) | longest (s) |
-|---|---|---|---|---|---|
-| cm | 35, and 5 for order_line3_swapped | 6,069 (the 35) | 222 | 6,715 | 201 |
-| model | 5, and 5 for chain_line5_swapped | 5,837 each five | 1,695 | 4,549 | 517 |
-| ramp | 5 | 4,360 | 895 | 2,580 | 527 |
-| hd3 | 10 | 3,593 | 421 | 2,048 | 236 |
-| powerup | 10 | 6,000 | 632 | 1,455 | 161 |
-| ac | 5 | 668 | 149 | 1,067 | 232 |
-| step | 10 | (not yet a bench) | | 333 | 36 |
-| order | 5 | 1,002 | 231 | 282 | 59 |
-| noise | 5 | 1,767 | 989 (ss_hot, transient fallback) | 162 | 40 |
-| flow, logic, stage | 1, 2 and 3 | | | 154 | 61 |
-| all | | about 26,000 | | 19,342 | |
+| bench | runs | CI on commit 611cbd1: sum (s) | longest (s) | CI on commit 2bda32c: sum (s) | longest (s) | CI on commit 755ab79: sum (s) |
+|---|---|---|---|---|---|---|
+| cm | 35, and 5 for order_line3_swapped | 6,069 (the 35) | 222 | 6,715 | 201 | 5,691 |
+| model | 5, and 5 for chain_line5_swapped | 5,837 for each five | 1,695 | 4,549 | 517 | 3,777 |
+| ramp | 5 | 4,360 | 895 | 2,580 | 527 | 2,132 |
+| hd3 | 10 | 3,593 | 421 | 2,048 | 236 | 1,621 |
+| powerup | 10 | 6,000 | 632 | 1,455 | 161 | 1,265 |
+| ac | 5 | 668 | 149 | 1,067 | 232 | 884 |
+| step | 10 | (not yet a bench) | | 333 | 36 | 288 |
+| order | 5 | 1,002 | 231 | 282 | 59 | 218 |
+| noise | 5 | 1,767 | 989 (ss_hot, transient fallback) | 162 | 40 | 107 |
+| flow, logic, stage | 1, 2 and 3 | | | 154 | 61 | 129 |
+| all | | about 26,000 | | 19,342 | | 16,114 |
 
 The first columns are those of the CI run on a clean clone of commit 611cbd1, which took
 about 67 minutes while other runs shared the machine, so they read about 1.3 times high.
 The last columns are the CI run on a clean clone of commit 2bda32c (`.ci/run` with an empty
-HOME), which took 56 min 48 s with the machine to itself. Both budgets are missed, and the
-item stays open as ci_time in `signoff/pending`.
+HOME), which took 56 min 48 s with the machine to itself. The last column is the CI run on
+a clean clone of commit 755ab79, whose cells and decks are those of 2bda32c (it added
+documents, the model's tables from that run and a log reader shared by two scripts): every
+figure came out the same, and it took 47 min 5 s, with the machine to itself as well, so
+the same runs vary by about 17 % from one CI run to the next. Both budgets are missed, and
+the item stays open as ci_time in `signoff/pending`.
 
 Three attempts were made, each recorded in its commit:
 
@@ -224,8 +228,8 @@ Three attempts were made, each recorded in its commit:
    power-up bench run their clock in bursts with a longer step limit between events;
    Icarus sees one rising edge per clock edge; HD3 runs on an 8 ns step, which gives the
    figures of a 4 ns one; the order bench limits its step to 100 ps; and the model's decks
-   take no operating points beyond the AC analyses' own. At ss_cold, one run at a time on
-   that stage, these took cm from 151 to 61 s (16 s at tt), powerup from 1097 to 338 s,
+   take no operating points beyond the AC analyses' own. At ss_cold on that stage, these
+   took cm from 151 to 61 s (16 s at tt), powerup from 1097 to 338 s,
    ramp from 573 to 303 s, hd3 from 696 to 398 s, order from 137 to 37 s and ac from 153 to
    91 s (runs in /tmp/speed, outside the project). The model bench was left at 820 s.
 2. The model's block noise with the node shunt (commit 2bda32c): each block's noise
@@ -234,14 +238,14 @@ Three attempts were made, each recorded in its commit:
 3. The cm sweep on the present stage (commit 2bda32c). The dump path took away the
    continuation that the first attempt had bought (Failures met, above), so each cm run
    went back to about 160 s. The ways tried to restore it are listed there; none worked.
-   A gmin factor of 5 between steps in place of 20 took 15 % off the iterations of every
-   gmin-stepped operating point, in the cm, ac and hd3 decks and the model's block decks,
-   with the figures unchanged.
+   A gmin factor of 5 between steps in place of 20, in the cm, ac and hd3 decks and the
+   model's block and chain decks, took 15 % off the cm deck's iterations at tt, with its
+   figures unchanged to 1e-8.
 
 The time-step limits of the first attempt were checked on the present design: each deck of
 the CI run on commit 2bda32c at tt was run again from its own run folder with the finer
 limit that it had before (copies in /tmp/ci/before, the same cells and corner, ngspice
-alone; the post scripts read both). The row figures:
+run without the sign-off; the post scripts read both). The row figures:
 
 | deck | step limit before, after | figure | before | after |
 |---|---|---|---|---|
@@ -255,16 +259,18 @@ Figures that moved by more than their printed resolution: in hd3 at code 27, hd3
 0.02 dB, vout_vpp by 0.1 mV and each block's own HD3 by up to 0.02 dB (S1's, near
 -127 dBc, by 0.53 dB); in hd3 at code 0, S2's and S3's own HD3 by 0.01 dB; in the ramp,
 23 of the 28 gains by 0.001 to 0.002 dB, the fitted line's offset, and glitch_mv at code 9
-by 0.01 mV; in the
-power-up, stage_cm_spread_mv by 0.001 mV; in the order bench, 60 of its 67 figures, by up to
-0.5 ps in a lead, 2 ps in an edge, 1.0 mV in a kick (GS2: 114.2 mV before, 113.2 mV after) and
-0.22 mV in a common-mode excursion. The least lead, which the row order_lead reads, moved
-by 0.5 ps against its 300 ps limit.
+by 0.01 mV; in the power-up, stage_cm_spread_mv by 0.001 mV; in the order bench, 60 of its
+67 figures, by up to 0.5 ps in a lead, 2 ps in an edge, 1.0 mV in a kick (GS2: 114.2 mV
+before, 113.2 mV after) and 0.22 mV in a common-mode excursion. The least lead, which the
+row order_lead reads, moved by 0.5 ps against its 300 ps limit.
 
 Where the time goes now: the cm deck is 35 % of the sum, and nearly all of it is gmin
 stepping at the 22 codes of 27 that Newton does not reach from the previous code. With its
-continuation back, at the 16 s a run of the first drawn stage, the sum would be about
-13,600 s, still over the budget by the model bench's fault reruns: the model bench, at
-about 455 s a run, runs ten times, and 150 to 180 s of each (at tt, one run at a time) is
-its own AC run of the transistor chain. The budget therefore needs both the cm continuation and a cheaper model bench; the
-cause of the lost continuation is the first thing to find.
+continuation back, at the first drawn stage's 16 s a run at tt (61 s at ss_cold), the sum
+would be about 13,600 s on the timing of the run on 2bda32c and about 11,200 s on that of
+755ab79:
+just under the budget at best, with no room for the spread between runs or for the cells
+still to come. The model bench is the next: at 378 to 455 s a run it runs ten times, and
+150 to 180 s of each (at tt, one run at a time) is its own AC run of the transistor chain.
+The budget therefore needs both the cm continuation and a cheaper model bench; the cause
+of the lost continuation is the first thing to find.
