@@ -20,19 +20,27 @@ SETTLE_TOLERANCE = 0.1
 CTL_MARGIN_S = 20e-9
 
 
+def echoed_step(log, prefix):
+    """The two codes, the timing and the two CTL words that a step deck echoes into its log
+    as PREFIX_codes, PREFIX_timing (three times) and PREFIX_words; the codes must be
+    neighbours and the words two different 20-bit words."""
+    values = echoed_values(log, {f"{prefix}_codes": 2, f"{prefix}_timing": 3, f"{prefix}_words": 2})
+    (low, high), timing, words = values[f"{prefix}_codes"], values[f"{prefix}_timing"], values[f"{prefix}_words"]
+    if high != low + 1 or low != int(low):
+        raise MeasureError(f"{prefix}_codes gives {low:g} and {high:g}, not two neighbouring codes")
+    if any(word != int(word) or not 0 <= word < 2**20 for word in words) or words[0] == words[1]:
+        raise MeasureError(f"{prefix}_words gives {words}, not two different 20-bit words")
+    return int(low), int(high), timing, [int(word) for word in words]
+
+
 def echoed(folder):
     """The codes, timing and CTL words that the deck echoes into its log."""
-    values = echoed_values(folder / "run.log", {"codestep_codes": 2, "codestep_timing": 3, "codestep_words": 2})
-    (low, high), (lead, dwell, switch), words = values["codestep_codes"], values["codestep_timing"], values["codestep_words"]
-    if high != low + 1 or low != int(low):
-        raise MeasureError(f"codestep_codes gives {low:g} and {high:g}, not two neighbouring codes")
+    low, high, (lead, dwell, switch), words = echoed_step(folder / "run.log", "codestep")
     if not 0 < switch < dwell or lead < WINDOW_PERIODS / IF_HZ:
         raise MeasureError(f"codestep_timing gives a lead of {lead:g} s, a dwell of {dwell:g} s and a switch delay of {switch:g} s")
     if dwell - WINDOW_PERIODS / IF_HZ < WINDOW_AFTER_S:
         raise MeasureError(f"a dwell of {dwell:g} s leaves no final window {WINDOW_AFTER_S:g} s after the edge")
-    if any(word != int(word) or not 0 <= word < 2**20 for word in words) or words[0] == words[1]:
-        raise MeasureError(f"codestep_words gives {words}, not two different 20-bit words")
-    return int(low), int(high), lead, dwell, switch, [int(word) for word in words]
+    return low, high, lead, dwell, switch, words
 
 
 def ctl_word(time, low_half, high_half, when):

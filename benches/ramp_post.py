@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import CODES, IF_HZ, MeasureError, glitch, line_error, read_table, run, settle_time, tone, window_mean
+from measure import CODES, IF_HZ, MeasureError, echoed_values, glitch, line_error, read_table, run, settle_time, tone, window_mean
 
 # each code's gain is read from 2 us after CTL moves
 READ_AFTER_S = 2e-6
@@ -18,15 +18,7 @@ WATCHED = (6, 9, 27)
 
 def timing(folder):
     """The dwell and the delay from a code's edge to CTL, as the deck echoes them."""
-    log = folder / "run.log"
-    lines = [line.split() for line in log.read_text(errors="replace").splitlines()] if log.exists() else []
-    found = [words[1:] for words in lines if words and words[0] == "ramp_timing"]
-    if len(found) != 1 or len(found[0]) != 2:
-        raise MeasureError(f"{log} holds no single ramp_timing line")
-    try:
-        dwell, switch = (float(word) for word in found[0])
-    except ValueError:
-        raise MeasureError(f"garbled ramp_timing line in {log}") from None
+    dwell, switch = echoed_values(folder / "run.log", {"ramp_timing": 2})["ramp_timing"]
     if not 0 < switch < dwell:
         raise MeasureError(f"ramp_timing gives a dwell of {dwell:g} s and a switch delay of {switch:g} s")
     return dwell, switch

@@ -5,28 +5,21 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from codestep_post import ctl_word, excursion, largest
-from measure import MeasureError, echoed_values, read_table, run, window_mean
+from codestep_post import CTL_MARGIN_S, NODES, ctl_word, echoed_step, excursion, largest
+from measure import MeasureError, read_table, run, window_mean
 
-NODES = ("s1", "s2", "s3", "out")
 COLUMNS = (*(f"cm_{node}" for node in NODES), "word_low", "word_high")
 # the settled level ahead of each edge, and how long after it an excursion is looked for
 BASE_S = 0.5e-6
 AFTER_S = 2.5e-6
-CTL_MARGIN_S = 20e-9
 
 
 def echoed(log):
     """The codes, edge times and CTL words that the deck echoes into its log."""
-    values = echoed_values(log, {"step_codes": 2, "step_timing": 3, "step_words": 2})
-    (low, high), (up, down, stop), words = values["step_codes"], values["step_timing"], values["step_words"]
-    if high != low + 1 or low != int(low):
-        raise MeasureError(f"step_codes gives {low:g} and {high:g}, not two neighbouring codes")
+    low, high, (up, down, stop), words = echoed_step(log, "step")
     if not (BASE_S <= up and up + AFTER_S <= down and down + AFTER_S <= stop):
         raise MeasureError(f"step_timing gives edges at {up:g} and {down:g} s and an end at {stop:g} s, too close")
-    if any(word != int(word) or not 0 <= word < 2**20 for word in words) or words[0] == words[1]:
-        raise MeasureError(f"step_words gives {words}, not two different 20-bit words")
-    return int(low), int(high), up, down, stop, [int(word) for word in words]
+    return low, high, up, down, stop, words
 
 
 def main(folder):
