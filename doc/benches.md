@@ -220,7 +220,7 @@ figure came out the same, and it took 47 min 5 s, with the machine to itself as 
 the same runs vary by about 17 % from one CI run to the next. Both budgets are missed, and
 the item stays open as ci_time in `signoff/pending`.
 
-Three attempts were made, each recorded in its commit:
+Four attempts were made, the first three recorded in their commits:
 
 1. Cheaper runs, on the first drawn stage (commits e1f0cdc, bfe7dda and 3f454f0). The cm
    deck became one DC sweep in which each code starts from the last; the noise deck got the
@@ -241,6 +241,26 @@ Three attempts were made, each recorded in its commit:
    A gmin factor of 5 between steps in place of 20, in the cm, ac and hd3 decks and the
    model's block and chain decks, took 15 % off the cm deck's iterations at tt, with its
    figures unchanged to 1e-8.
+4. The cm sweep's control inputs ramped between codes (no commit: copies of the cm deck of
+   `signoff sim signoff/nakiva.toml cm --corner tt` on commit 8f7431d, in /tmp/cmx outside
+   the project, run with ngspice alone, one at a time or three together). In this order
+   the step from code 27 to 26 turns one line, CTL10, and it already needs gmin stepping, so
+   it is not the number of lines that a step turns. A sweep in steps of 0.01 code over codes
+   27 to 24, with the buffers' inputs ramped linearly between codes, all together or one
+   line after the other, still started each step over with gmin stepping (4 and 5 times
+   against 4 for the plain sweep) and took 29 and 35 s against 21 s: the level shifter
+   flips from rail to rail at one point of the ramp, however fine the ramp, so the stage's
+   switch gates still step by 3.3 V. A sweep from code 27 started from node sets at its own
+   solution converged there by Newton alone and then failed at code 26 with no fallback.
+   Over the whole sweep at tt the sweep's iteration limit at 70, 100 and 150 (50 by
+   default) took 104.5, 105.4 and 134.3 s against 106.3 s, with 22 gmin steppings each; a
+   node shunt of 1 GOhm and 10 GOhm took 95.6 s and 112.7 s with 22 and 21; source
+   stepping and the older fixed gmin stepping, in place of the dynamic one, did not find
+   the first point. ngspice's counters (`rusage all`) over codes 27 to 24 give 1,709
+   iterations, about 430 for each point that starts over, and 85 % of the analysis time
+   in loading the devices: each iteration of the chain costs about 11.5 ms. Nothing was
+   changed. The model bench's chain AC runs are the same kind of work: each of its 28
+   codes is an operating point found from nothing.
 
 The time-step limits of the first attempt were checked on the present design: each deck of
 the CI run on commit 2bda32c at tt was run again from its own run folder with the finer
@@ -273,4 +293,8 @@ just under the budget at best, with no room for the spread between runs or for t
 still to come. The model bench is the next: at 378 to 455 s a run it runs ten times, and
 150 to 180 s of each (at tt, one run at a time) is its own AC run of the transistor chain.
 The budget therefore needs both the cm continuation and a cheaper model bench; the cause
-of the lost continuation is the first thing to find.
+of the lost continuation is the first thing to find. The fourth attempt shows that no ramp
+of the bench's inputs brings it back, since the shifters make every step a rail-to-rail
+one at the stage's switch gates: what is left is the stage's own response (the cascode MX
+is in the loop) or a cheaper iteration of the chain, which would pay back in the cm, model,
+ac and hd3 decks alike.
