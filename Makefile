@@ -27,7 +27,7 @@ build/rtl/nakiva_dec.vvp: rtl/nakiva_dec.sv
 
 # the drawn stage: Magic writes the GDS, and the rppd bodies get the EXTBlock that Magic leaves out
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/nakiva_stage.gds
+layout: build/layout/nakiva_stage.gds build/layout/nakiva_stage_pex.spice
 
 build/layout/nakiva_stage.gds: layout/nakiva_stage.tcl layout/extblock.py
 	@mkdir -p build/layout/magic
@@ -35,6 +35,16 @@ build/layout/nakiva_stage.gds: layout/nakiva_stage.tcl layout/extblock.py
 	  < /dev/null > build/layout/magic.log 2>&1
 	@! grep -i 'error' build/layout/magic.log || { echo "magic failed, see build/layout/magic.log"; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/magic/nakiva_stage.gds $@
+
+# the netlist that every chain bench simulates: Magic's extraction of the built GDS, capacitance
+# only, with each set of unit transistors joined into one kit transistor of m units
+build/layout/nakiva_stage_pex.spice: build/layout/nakiva_stage.gds layout/extract.tcl layout/pex.py build/xschem/nakiva_stage.spice
+	@rm -rf build/layout/pex && mkdir -p build/layout/pex
+	cd build/layout/pex && PEX_GDS=../nakiva_stage.gds PEX_OUT=raw.spice magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	@grep -q 'extraction finished' build/layout/pex/extract.log && ! grep -i 'error' build/layout/pex/extract.log \
+	  || { echo "extraction failed, see build/layout/pex/extract.log"; exit 1; }
+	$(PYTHON) layout/pex.py build/layout/pex/raw.spice build/xschem/nakiva_stage.spice $@
 
 # the stage's picture in its design note, from the built GDS
 pictures: doc/nakiva_stage_layout.png

@@ -2,7 +2,8 @@
 
 The sign-off runs seven decks on the whole chain, each at the five corners, and the cm deck
 also in 30 fixed-seed mismatch samples at tt. Every chain bench simulates the drawn stage's
-extraction (capacitance only) in place of its schematic. Every chain deck includes `spice/nakiva_chain.spice`
+extraction (capacitance only, its units joined, as the stage's note describes) in place of
+its schematic. Every chain deck includes `spice/nakiva_chain.spice`
 and `benches/chain_fixture.inc`, which holds the supplies, IREF (10 uA from VDD in parallel
 with 10 MOhm), the twenty kit buffers `sg13g2_buf_1` at VDDL that drive CTL0 to CTL19, the
 chain itself, and the load of 2 pF in parallel with 10 kOhm between OUTP and OUTN. The input
@@ -220,7 +221,7 @@ figure came out the same, and it took 47 min 5 s, with the machine to itself as 
 the same runs vary by about 17 % from one CI run to the next. Both budgets are missed, and
 the item stays open as ci_time in `signoff/pending`.
 
-Four attempts were made, the first three recorded in their commits:
+Five attempts were made, the first three and the fifth recorded in their commits:
 
 1. Cheaper runs, on the first drawn stage (commits e1f0cdc, bfe7dda and 3f454f0). The cm
    deck became one DC sweep in which each code starts from the last; the noise deck got the
@@ -261,6 +262,15 @@ Four attempts were made, the first three recorded in their commits:
    in loading the devices: each iteration of the chain costs about 11.5 ms. Nothing was
    changed. The model bench's chain AC runs are the same kind of work: each of its 28
    codes is an operating point found from nothing.
+5. A cheaper iteration of the chain. The three extracted stages held 1,152 of the chain's
+   1,756 transistors, one line for each drawn unit. The chain benches now simulate the
+   extraction with each set of identical units joined into one kit transistor of m units,
+   and each net's junction area kept (the stage's note, Simulation netlist): 141
+   transistors for the three stages. A copy of the cm deck at tt on commit 8f7431d, run with
+   ngspice alone and the sign-off's own extraction joined the same way, took 65.5 s
+   against 106 s. `signoff sim
+   signoff/nakiva.toml cm --corner tt` took 2,566 s over its 31 runs against 3,778 s, and
+   its figures are in the stage's note. This cut pays back in every chain bench.
 
 The time-step limits of the first attempt were checked on the present design: each deck of
 the CI run on commit 2bda32c at tt was run again from its own run folder with the finer

@@ -219,6 +219,34 @@ are the wiring capacitances that matter most, summed per net from
 | VGX | 90, of it 0.4 to GB3 | the dump level of every group; 9.7 fF to GB3 before the VDD line between them |
 | HS | 12 | MH's gate behind RH |
 
+## Simulation netlist
+
+The chain benches simulate the stage through `build/layout/nakiva_stage_pex.spice`, which
+`make layout` writes. Magic extracts the built GDS flat, with capacitance only and every
+transistor on its own line (`layout/extract.tcl`), and `layout/pex.py` joins the units of
+each array into one kit transistor with m units wherever they share model, size, gate, bulk
+and the same pair of nets. The stage's 384 transistors become 47, and the three stages of
+the chain 141 in place of 1,152, which were two thirds of the chain's transistors and most
+of each Newton iteration's device evaluation. Capacitors and resistors pass as extracted.
+The sign-off's pex check holds this netlist to an LVS match against the schematic and to at
+least half of Magic's own capacitance. `signoff/nakiva_stage.toml` still simulates the
+sign-off's own extraction, which keeps the schematic's net names that the stage bench
+probes.
+
+Magic puts a net's whole diffusion area and perimeter on one of its transistors and zero on
+the others, so `pex.py` sums each net's area and perimeter over the set and spreads them
+evenly over its m units. Each net keeps its junction total (to 2e-15 m2 in 6.55e-9 m2 on the
+present GDS). Mismatch changes slightly. The kit scales a transistor's threshold and
+mobility spread by one over the square root of m, as for the mean of m independent units,
+but gives the whole set one unit's width and length spread, so that term reads high.
+
+On the cm bench at tt (`signoff sim signoff/nakiva.toml cm --corner tt`, the nominal run
+and 30 fixed-seed mismatch samples, eight at a time) the merged netlist took 2,566 s over
+the 31 runs against 3,778 s with one line per unit (commit 152f1da's cells and decks).
+cm_shift at tt read 3.538 mV against 3.550 mV, and every stage level agreed to 0.1 mV. The
+mismatch samples draw differently now, so their worst moved from 12.98 mV (sample 7, CI on
+commit 2bda32c) to 12.50 mV (sample 14), with the range 2.70 to 12.50 mV.
+
 ## Schematic against extraction in the chain
 
 These runs were made on the first drawn stage and have not been repeated. The same benches on the chain with the stage's schematic (`--schematic`) and with its
@@ -433,3 +461,9 @@ on 8/9 is the three groups and segments moving at once with S1's degeneration.
   VDSsat of 0.258 V.
 - **Dummy on a strap.** The last RS_small dummy first reached VSS on Metal1 straight down,
   through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
+- **Magic's own unit merge.** Magic can join parallel units itself (`ext2spice merge
+  conservative`), but it keeps the one unit's lumped junction area and multiplies it by M.
+  On the present GDS the transistors' summed drain and source area came to 2.34e-7 m2
+  against 6.55e-9 m2 with one line per unit, 68 times too much on MC's source net and 0.72
+  of it on MH's. Fix: Magic writes every unit (`merge none`) and `layout/pex.py` joins them
+  with each net's area summed (Simulation netlist).
