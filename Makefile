@@ -73,10 +73,16 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# every configuration in signoff/, whole; then the open items and each bench run's time
+# every configuration in signoff/, whole and side by side, since the planted faults' reruns leave
+# cores idle; each run's output follows once all have ended, then the open items and each
+# bench run's time
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	@status=0; runs=""; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & runs="$$runs $$!"; done; \
+	set -- $$runs; for config in $(SIGNOFF_CONFIGS); do wait $$1 || status=1; shift; \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench run times"; $(PYTHON) benches/run_times.py build/signoff || status=1; \
 	exit $$status

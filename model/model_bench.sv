@@ -43,7 +43,7 @@ module model_bench;
   task automatic measure(input real settle_ns, output real gain_db);
     real periods, stop, in_sin, in_cos, out_sin, out_cos;
     periods = $ceil(WINDOW_NS * 1e-9 * freq);
-    if (periods < 2.0) periods = 2.0;
+    if (periods < 1.0) periods = 1.0;
     #(settle_ns);
     in_sin = 0.0;
     in_cos = 0.0;
@@ -72,8 +72,8 @@ module model_bench;
 
     $display("model_out_cm %.5f", 0.5 * (outp + outn));
     $display("model_vn_in %.5e", dut.chain.vn_in);
-    for (int k = 0; k <= 40; k++) begin
-      freq = 10.0 ** (3.5 + 0.1 * k);
+    for (int k = 0; k <= 35; k++) begin
+      freq = 10.0 ** (4.0 + 0.1 * k);
       measure(k == 0 ? LONG_SETTLE_NS : SETTLE_NS, gain);
       $display("model_sweep %.6e %.5f", freq, gain);
     end

@@ -110,7 +110,7 @@ runs the chain's AC bench at tt, which prints the gain table. `make layout` draw
 alone (Magic, then `layout/extblock.py`) into `build/layout/nakiva_stage.gds`, and `make
 pictures` draws its picture in `doc/`. `make test` is the test command, and CI runs it
 through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
-scripts, then `signoff run` on every configuration in `signoff/`, and prints the open items
+scripts, then `signoff run` on every configuration in `signoff/`, side by side, and prints the open items
 and each bench run's time.
 
 Other targets run parts on their own or outside CI:

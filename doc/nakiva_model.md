@@ -50,7 +50,8 @@ cell, the shifters and the second stage are counted apart.
 
 The model bench (`model/bench.py`, the sign-off's command bench `model`) simulates the
 blocks at its corner, writes the table, runs the model at every code with a 500 kHz tone
-and at code 27 over frequency (`model/model_bench.sv`), and simulates the transistor chain
+and at code 27 over frequency from 10 kHz to 31.6 MHz in tenths of a decade, each point
+over at least one whole period (`model/model_bench.sv`), and simulates the transistor chain
 again: AC at 500 kHz at every code, a sweep and an operating point at code 27
 (`model/chain.sp`), and `benches/noise.sp`. It prints gain_err_db, the largest difference of
 the 28 gains, and beside it both band edges, the output common mode and the noise at code
