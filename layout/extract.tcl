@@ -1,4 +1,4 @@
-# NAKIVA stage: Magic's extraction of the built GDS, capacitance only, flat, one device a line
+# NAKIVA stage: Magic's extraction of the built GDS, flattened, capacitance only, one device a line
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/extract.tcl     (reads $env(PEX_GDS), writes $env(PEX_OUT); layout/pex.py goes on)
@@ -11,6 +11,13 @@ if {[catch {
   load nakiva_stage
   select top cell
   expand
+  # flat before extraction: through the generators' subcells Magic sums the junction areas
+  # of a net wrongly (the stage's note, Design failures)
+  flatten nakiva_stage_flat
+  load nakiva_stage_flat
+  cellname delete nakiva_stage
+  cellname rename nakiva_stage_flat nakiva_stage
+  select top cell
   extract do local
   extract no resistance
   extract do aliases

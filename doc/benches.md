@@ -221,7 +221,7 @@ figure came out the same, and it took 47 min 5 s, with the machine to itself as 
 the same runs vary by about 17 % from one CI run to the next. Both budgets are missed, and
 the item stays open as ci_time in `signoff/pending`.
 
-Five attempts were made, the first three and the fifth recorded in their commits:
+Six attempts were made:
 
 1. Cheaper runs, on the first drawn stage (commits e1f0cdc, bfe7dda and 3f454f0). The cm
    deck became one DC sweep in which each code starts from the last; the noise deck got the
@@ -262,15 +262,28 @@ Five attempts were made, the first three and the fifth recorded in their commits
    in loading the devices: each iteration of the chain costs about 11.5 ms. Nothing was
    changed. The model bench's chain AC runs are the same kind of work: each of its 28
    codes is an operating point found from nothing.
-5. A cheaper iteration of the chain. The three extracted stages held 1,152 of the chain's
-   1,756 transistors, one line for each drawn unit. The chain benches now simulate the
-   extraction with each set of identical units joined into one kit transistor of m units,
-   and each net's junction area kept (the stage's note, Simulation netlist): 141
-   transistors for the three stages. A copy of the cm deck at tt on commit 8f7431d, run with
-   ngspice alone and the sign-off's own extraction joined the same way, took 65.5 s
-   against 106 s. `signoff sim
-   signoff/nakiva.toml cm --corner tt` took 2,566 s over its 31 runs against 3,778 s, and
-   its figures are in the stage's note. This cut pays back in every chain bench.
+5. A cheaper iteration of the chain (commit 7bf30a7). The three extracted stages held
+   1,152 of the chain's 1,756 transistors, one line for each drawn unit. The chain benches
+   now simulate the extraction with each set of identical units joined into one kit
+   transistor of m units, and each net's junction area kept (the stage's note, Simulation
+   netlist): 141 transistors for the three stages. A copy of the cm deck at tt on commit
+   8f7431d, run with ngspice alone and the sign-off's own extraction joined the same way,
+   took 65.5 s against 106 s, and `signoff sim signoff/nakiva.toml cm --corner tt` took
+   2,566 s over its 31 runs against 3,778 s. The CI run on a clean clone of commit 7bf30a7
+   took 10,546 s summed and 33 min 56 s, with both verdicts SIGNOFF PASS. The sum was met
+   and the 30 minutes were not.
+6. The configurations side by side and a shorter model sweep (commit 3fd034e). The
+   sign-off gives each planted fault an equal share of the cores, two of eight for the
+   chain's three faults, so the model bench's five reruns for chain_line5_swapped took three
+   rounds of one model run each (793 s) while other cores stood idle. `make signoff` now
+   starts both configurations together, so that the stage's configuration runs in that
+   time, and the model's own sweep in Icarus starts at 10 kHz instead of 3.2 kHz, with at
+   least one whole period a point instead of two (44 s to 32 s alone at tt, the band edges
+   within 0.1 %). The CI run on a clean clone of commit 3fd034e took 9,783 s summed and
+   29 min 21 s, with both verdicts SIGNOFF PASS. That run also showed the joined netlist's
+   junction areas to be wrong (the stage's note, Design failures), and the extraction is
+   now flattened first, which put bw_high at ss_hot back at 3.556 MHz (`signoff sim
+   signoff/nakiva.toml ac --corner ss_hot`).
 
 The time-step limits of the first attempt were checked on the present design: each deck of
 the CI run on commit 2bda32c at tt was run again from its own run folder with the finer

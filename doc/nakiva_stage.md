@@ -222,30 +222,34 @@ are the wiring capacitances that matter most, summed per net from
 ## Simulation netlist
 
 The chain benches simulate the stage through `build/layout/nakiva_stage_pex.spice`, which
-`make layout` writes. Magic extracts the built GDS flat, with capacitance only and every
-transistor on its own line (`layout/extract.tcl`), and `layout/pex.py` joins the units of
-each array into one kit transistor with m units wherever they share model, size, gate, bulk
-and the same pair of nets. The stage's 384 transistors become 47, and the three stages of
-the chain 141 in place of 1,152, which were two thirds of the chain's transistors and most
-of each Newton iteration's device evaluation. Capacitors and resistors pass as extracted.
-The sign-off's pex check holds this netlist to an LVS match against the schematic and to at
-least half of Magic's own capacitance. `signoff/nakiva_stage.toml` still simulates the
-sign-off's own extraction, which keeps the schematic's net names that the stage bench
-probes.
+`make layout` writes. Magic flattens the built GDS and extracts it with capacitance only and
+every transistor on its own line (`layout/extract.tcl`), and `layout/pex.py` joins the units
+of each array into one kit transistor with m units wherever they share model, size, gate,
+bulk and the same pair of nets. The stage's 384 transistors become 47, and the three stages
+of the chain 141 in place of 1,152, which were two thirds of the chain's transistors and
+most of each Newton iteration's device evaluation. Capacitors and resistors pass as
+extracted. `signoff/nakiva_stage.toml` simulates the sign-off's own extraction of the same
+GDS, which keeps the schematic's net names that the stage bench probes, and holds the GDS to
+LVS there. The chain's configuration takes the joined netlist as it is, so its match with
+the schematic rests on that LVS, on the port check in `pex.py` and on its tests.
 
-Magic puts a net's whole diffusion area and perimeter on one of its transistors and zero on
-the others, so `pex.py` sums each net's area and perimeter over the set and spreads them
-evenly over its m units. Each net keeps its junction total (to 2e-15 m2 in 6.55e-9 m2 on the
-present GDS). Mismatch changes slightly. The kit scales a transistor's threshold and
-mobility spread by one over the square root of m, as for the mean of m independent units,
-but gives the whole set one unit's width and length spread, so that term reads high.
+Flat, Magic gives nearly every unit its own drain and source area. Where two units share a
+diffusion, one of them carries it and the other zero, and the bulk ties' area sits on one
+transistor of VDD and of VSS. `pex.py` therefore sums each net's area and perimeter over the
+set and spreads them evenly over its m units, so each net keeps its junction total. On the
+present GDS the joined netlist has the sign-off's own extraction's junction total (5.795e-9
+m2) and its capacitance (3.534 pF). Mismatch changes slightly. The kit scales a transistor's
+threshold and mobility spread by one over the square root of m, as for the mean of m
+independent units, but gives the whole set one unit's width and length spread, so that term
+reads high.
 
 On the cm bench at tt (`signoff sim signoff/nakiva.toml cm --corner tt`, the nominal run
-and 30 fixed-seed mismatch samples, eight at a time) the merged netlist took 2,566 s over
+and 30 fixed-seed mismatch samples, eight at a time) the joined netlist took 2,566 s over
 the 31 runs against 3,778 s with one line per unit (commit 152f1da's cells and decks).
-cm_shift at tt read 3.538 mV against 3.550 mV, and every stage level agreed to 0.1 mV. The
-mismatch samples draw differently now, so their worst moved from 12.98 mV (sample 7, CI on
-commit 2bda32c) to 12.50 mV (sample 14), with the range 2.70 to 12.50 mV.
+cm_shift at tt read 3.538 mV against 3.550 mV. The mismatch samples draw differently now, so
+their worst moved from 12.98 mV (sample 7, CI on commit 2bda32c) to 12.50 mV (sample 14),
+with the range 2.70 to 12.50 mV. cm is a DC bench, so these figures do not depend on the
+junction areas of the next failure below.
 
 ## Schematic against extraction in the chain
 
@@ -461,9 +465,17 @@ on 8/9 is the three groups and segments moving at once with S1's degeneration.
   VDSsat of 0.258 V.
 - **Dummy on a strap.** The last RS_small dummy first reached VSS on Metal1 straight down,
   through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
+- **Junction areas through the generators' subcells.** The first joined netlist came from
+  Magic's extraction of the GDS as drawn, with each device in its generator's subcell. Magic
+  then summed some nets' diffusion wrongly: 820 um2 on pb, the PMOS array's bias net,
+  against 72.6 um2 in the sign-off's extraction, and 27.1 and 14.8 um2 on OUTN and OUTP
+  against 12.6 um2 each. In the CI run on commit 3fd034e that took bw_high from 3.56 to
+  3.15 MHz at ss_hot and step_out_cm from 25.3 to 34.4 mV, with both rows still met. Fix:
+  flatten the cell before extraction, which gives the sign-off's junction areas and
+  capacitance to the printed digit.
 - **Magic's own unit merge.** Magic can join parallel units itself (`ext2spice merge
-  conservative`), but it keeps the one unit's lumped junction area and multiplies it by M.
-  On the present GDS the transistors' summed drain and source area came to 2.34e-7 m2
-  against 6.55e-9 m2 with one line per unit, 68 times too much on MC's source net and 0.72
-  of it on MH's. Fix: Magic writes every unit (`merge none`) and `layout/pex.py` joins them
-  with each net's area summed (Simulation netlist).
+  conservative`), but it keeps one unit's junction area and multiplies it by M. On the
+  flattened GDS the transistors' summed drain and source area came to 5.73e-8 m2 against
+  5.79e-9 m2 with one line per unit, 11 times too much on VDD and VSS and 7 to 28 % too much
+  on three signal nets, among them the pair's source. Fix: Magic writes every unit (`merge
+  none`) and `layout/pex.py` joins them with each net's area summed (Simulation netlist).
