@@ -94,9 +94,10 @@ stood in for its schematic.
        a power-up run 403 to 486 s, an hd3 run 173 to 249 s, a cm run 100 to 137 s.
        The first cut, on the schematic stage, took about 8 and a half minutes.
        The plan now gives CI 12,000 s summed over its runs and 30 minutes; the CI run on a
-       clean clone of commit 2bda32c took 19,342 s and 56 min 48 s with no run dropped
-       (the benches' note, Run time), and the budget is open in ``signoff/pending``
-       (ci_time).
+       clean clone of commit 2bda32c took 19,342 s and 56 min 48 s with no run dropped.
+       With the stage's units joined in the chain benches and the configurations run side
+       by side, the CI run on a clean clone of commit 8c6cb2e took 9,932 s and 28 min 26 s,
+       within both, with 94 s to spare on the 30 minutes (the benches' note, Run time).
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.
@@ -226,7 +227,7 @@ survey was run at ss_hot. No locked row failed, and no limit was eased. The same
 found that CI took about 67 minutes on 8 cores, with about 26,000 s of run time summed over
 its runs, and the review of the AGC plan that followed (its finding A3) asked for about 2.5
 times less time a run, never fewer runs. The run-time work is in the benches' note, Run
-time, and its open row ``ci_time`` in ``signoff/pending``.
+time: the CI run on a clean clone of commit 8c6cb2e took 9,932 s summed and 28 min 26 s.
 
 .. list-table::
    :header-rows: 1
@@ -248,10 +249,10 @@ time, and its open row ``ci_time`` in ``signoff/pending``.
        an rhigh resistor; the steering switch is smaller; VGX is shielded from GB3. Each
        cause and its fix is in the stage's note, Code changes.
      - Rows step_out_cm (50 mV) and step_stage_cm (100 mV) of ``signoff/nakiva.toml`` at the
-       five corners on 8/9 and 18/19, up and down, with the extracted stage: in the CI run on a clean clone of commit 2bda32c, at most
-       25.29 mV at OUT (ss_hot, 18/19) and 62.13 mV at S2 (ss_cold, 8/9). ``make codestep``
+       five corners on 8/9 and 18/19, up and down, with the extracted stage: in the CI run on a clean clone of commit 8c6cb2e, at most
+       22.61 mV at OUT (ss_hot, 18/19) and 64.67 mV at S2 (ss_cold, 8/9). ``make codestep``
        (the code-step bench's note) at the five corners and in three mismatch samples: at
-       most 21.9 mV at OUT and 60.8 mV at S2. Its settling on 9 to 8 misses the plan's
+       most 21.3 mV at OUT and 60.8 mV at S2 (on a checkout of commit 8c6cb2e). Its settling on 9 to 8 misses the plan's
        4 us at ss_cold (5.67 us), which stays open as ``codestep_settle``.
    * - R9
      - The noise deck had neither KLU nor the node shunt; at ss_hot its operating point ended
@@ -261,8 +262,8 @@ time, and its open row ``ci_time`` in ``signoff/pending``.
      - The noise deck shunts every node as the other chain decks do (on the sparse solver,
        since KLU breaks ``.noise``), and ``noise_post.py`` fails on the fallback and on an ac
        point of the same deck that disagrees with the noise analysis.
-     - Row noise at every corner in CI: in the CI run on a clean clone of commit 2bda32c every
-       operating point converged without the fallback, 13.63 nV/rtHz at ss_hot.
+     - Row noise at every corner in CI: in the CI runs on clean clones of commits 2bda32c and
+       8c6cb2e every operating point converged without the fallback, 13.63 nV/rtHz at ss_hot.
        ``tests/test_posts.py`` feeds the script a
        log with the fallback and one with a disagreeing gain; both fail.
    * - R10

@@ -42,9 +42,9 @@ until the first reset, each attenuator selects tap 3, so no stage input floats.
 
 Every figure below comes from one run of `signoff run signoff/nakiva.toml` and one of
 `signoff run signoff/nakiva_stage.toml`, made by CI (`make test` through `.ci/run`, with an
-empty HOME) on a clean clone of commit 2bda32c. In the chain benches the stage is its
+empty HOME) on a clean clone of commit 8c6cb2e. In the chain benches the stage is its
 extracted layout (`nakiva_stage` drawn by `layout/nakiva_stage.tcl`, extracted with
-capacitance only); the attenuators, buffer, level shifters, order cells, bias and the
+capacitance only, its units joined as the stage's note describes); the attenuators, buffer, level shifters, order cells, bias and the
 decoder's buffers are schematics. The sign-off labels these figures "on the schematic"
 because not every cell is drawn. Each figure is the worst over the five corners (tt,
 ss_cold, ss_hot, ff_cold, ff_hot) unless the row says otherwise, and the range is the least
@@ -53,14 +53,14 @@ and greatest value that the run saw.
 | row | limit | worst | at | range | source | status |
 |---|---|---|---|---|---|---|
 | gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.802 dB | ss_cold | 0.226 to 0.802 | extracted stage | met |
-| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.85 mV | ss_cold | 2.72 to 6.85 | extracted stage | met |
-| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 12.98 mV | sample 7 | 2.57 to 12.98 | extracted stage | met |
+| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.84 mV | ss_cold | 2.72 to 6.84 | extracted stage | met |
+| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 13.56 mV | sample 27 | 3.43 to 13.56 | extracted stage | met |
 | bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.56 MHz | ss_hot | 3.56 to 4.48 | extracted stage | met |
 | bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 101.8 kHz | ff_hot | 38.1 to 101.8 | extracted stage | met |
 | noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.63 nV/rtHz | ss_hot | 9.47 to 13.63 | extracted stage | met |
-| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.41 dBc | ff_hot, code 0 | -80.17 to -47.41 | extracted stage | met |
+| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.42 dBc | ff_hot, code 0 | -80.23 to -47.42 | extracted stage | met |
 | idd: supply current, tt only (ramp) | at most 1.2 mA | 0.967 mA | tt | | extracted stage | met |
-| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.355 dB | tt | | extracted stage | met |
+| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.3545 dB | tt | | extracted stage | met |
 | function: code ramp line error (ramp) | at most 1.5 dB | 0.795 dB | ss_cold | 0.223 to 0.795 | extracted stage | met |
 | model_gain: largest gain difference of the model from the transistor chain over the 28 codes (model) | at most 0.3 dB | 0.110 dB | ff_hot | 0.017 to 0.110 | model against the chain with the extracted stage | met |
 | logic_bench: failures of the decoder's self-checking testbench (logic) | at most 0 | 0 | Icarus, no corner | | decoder RTL and the model | met |
@@ -68,13 +68,13 @@ and greatest value that the run saw.
 | flow_violations: routing and DRC violations after detailed route (flow) | at most 0 | 0 | the flow's own corners | | the kit's stock OpenROAD flow | met |
 | flow_setup_slack: worst setup slack at 20 ns, 5 % derate (flow) | at least 0 ns | 4.074 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
 | flow_hold_slack: worst hold slack, 5 % derate (flow) | at least 0 ns | 0.139 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
-| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.066 dB | tt | | extracted stage | met |
+| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.0665 dB | tt | | extracted stage | met |
 | noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt | | extracted stage | met |
 | powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.79 mV | ss_cold, CTL starting low | 1.95 to 9.79 | extracted stage | met |
 | powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.0022 mV | ss_cold, CTL starting low | 0.0001 to 0.0022 (near the deck's 10 uV node tolerance) | extracted stage | met |
 | order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.545 ns | ff_cold | 0.545 to 1.168 | extracted stage | met |
-| step_out_cm (project): OUT's common-mode excursion within 2.5 us of a code step, up and down across 8/9 and 18/19 (step) | at most 50 mV | 25.29 mV | ss_hot, 18/19 | 2.57 to 25.29 | extracted stage | met |
-| step_stage_cm (project): the same at S1, S2 and S3 (step) | at most 100 mV | 62.13 mV | ss_cold, 8/9 (S2) | 17.24 to 62.13 | extracted stage | met |
+| step_out_cm (project): OUT's common-mode excursion within 2.5 us of a code step, up and down across 8/9 and 18/19 (step) | at most 50 mV | 22.61 mV | ss_hot, 18/19 | 2.93 to 22.61 | extracted stage | met |
+| step_stage_cm (project): the same at S1, S2 and S3 (step) | at most 100 mV | 64.67 mV | ss_cold, 8/9 (S2) | 14.91 to 64.67 | extracted stage | met |
 | stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.15 MHz | ss_cold | 8.15 to 9.32 (tt, ss_cold, ff_hot) | extracted stage | met |
 | stage_dump_level (project, nakiva_stage): largest distance of a dumped group's drain from the output (stage) | at most 25 mV | 12.31 mV | ff_hot | 3.71 to 12.31 (tt, ss_cold, ff_hot) | extracted stage | met |
 
@@ -95,20 +95,19 @@ same run:
 | chain_line5_swapped | one shifter's true and complement outputs swapped on CTL5 in the chain | model_gain, 5.95 dB at ff_cold |
 
 The verdicts were SIGNOFF PASS for nakiva and SIGNOFF PASS for nakiva_stage. The run took
-56 min 48 s on an 8-core machine (eight runs at a time), and its 106 runs took 19,342 s
-summed. CI on a clean clone of commit 755ab79, with the same cells and decks, gave every
-figure above again and both verdicts SIGNOFF PASS, in 47 min 5 s and 16,114 s. Both runs
-are over the plan's 30 minutes and 12,000 s: the open item ci_time in `signoff/pending`,
-with the benches' note (Run time) on where the time goes. The datasheet
-(`doc/datasheet.md`) is written from this run by `make datasheet`, with the runs of `make
-codestep`, `make incm` and `make current` and the model's records.
+28 min 26 s on an 8-core machine with the machine to itself, and its 106 runs took 9,932 s
+summed, within the plan's 30 minutes and 12,000 s (the benches' note, Run time, on where
+the time goes and how thin the 94 s margin is). The datasheet (`doc/datasheet.md`) is
+written from this run by `make datasheet`, with the runs of `make codestep`, `make incm`
+and `make current` and the model's records.
 
 ## Building and testing
 
 `make` netlists the cells, draws the stage, writes the decoder's table for the benches, and
 runs the chain's AC bench at tt, which prints the gain table. `make layout` draws the stage
-alone (Magic, then `layout/extblock.py`) into `build/layout/nakiva_stage.gds`, and `make
-pictures` draws its picture in `doc/`. `make test` is the test command, and CI runs it
+alone (Magic, then `layout/extblock.py`) into `build/layout/nakiva_stage.gds`, and the
+netlist of it that the chain benches simulate (`layout/extract.tcl`, `layout/pex.py`) into
+`build/layout/nakiva_stage_pex.spice`. `make pictures` draws its picture in `doc/`. `make test` is the test command, and CI runs it
 through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
 scripts, then `signoff run` on every configuration in `signoff/`, side by side, and prints the open items
 and each bench run's time.

@@ -213,13 +213,33 @@ codes and mismatch samples, and every fault stays.
 
 The first columns are those of the CI run on a clean clone of commit 611cbd1, which took
 about 67 minutes while other runs shared the machine, so they read about 1.3 times high.
-The last columns are the CI run on a clean clone of commit 2bda32c (`.ci/run` with an empty
-HOME), which took 56 min 48 s with the machine to itself. The last column is the CI run on
-a clean clone of commit 755ab79, whose cells and decks are those of 2bda32c (it added
-documents, the model's tables from that run and a log reader shared by two scripts): every
-figure came out the same, and it took 47 min 5 s, with the machine to itself as well, so
-the same runs vary by about 17 % from one CI run to the next. Both budgets are missed, and
-the item stays open as ci_time in `signoff/pending`.
+The next are the CI run on a clean clone of commit 2bda32c (`.ci/run` with an empty HOME),
+which took 56 min 48 s with the machine to itself. The last column is the CI run on a
+clean clone of commit 755ab79, whose cells and decks are those of 2bda32c: every figure
+came out the same, and it took 47 min 5 s, with the machine to itself as well, so the same
+runs vary by about 17 % from one CI run to the next. Both budgets were missed there.
+
+The fifth and sixth attempts below brought both within the budget. The same benches in the
+CI runs on clean clones of the three commits that made them, each with the machine to
+itself:
+
+| bench | CI on commit 7bf30a7: sum (s) | longest (s) | CI on commit 3fd034e: sum (s) | longest (s) | CI on commit 8c6cb2e: sum (s) | longest (s) |
+|---|---|---|---|---|---|---|
+| cm | 3,749 | 130 | 3,644 | 130 | 3,897 | 139 |
+| model | 2,847 | 340 | 2,399 | 317 | 2,061 | 259 |
+| ramp | 1,246 | 259 | 1,070 | 228 | 1,056 | 223 |
+| hd3 | 883 | 105 | 818 | 94 | 1,029 | 125 |
+| powerup | 734 | 81 | 668 | 77 | 701 | 84 |
+| ac | 565 | 155 | 654 | 155 | 603 | 138 |
+| step | 174 | 21 | 165 | 19 | 184 | 21 |
+| order | 107 | 23 | 105 | 24 | 114 | 25 |
+| noise | 75 | 18 | 68 | 15 | 89 | 21 |
+| flow, logic, stage | 167 | 74 | 195 | 60 | 193 | 63 |
+| all | 10,546 | | 9,783 | | 9,932 | |
+| `.ci/run` | 33 min 56 s | | 29 min 21 s | | 28 min 26 s | |
+
+The run on commit 8c6cb2e is the one that the README's results and the datasheet come
+from. Its sum is 2,068 s under the 12,000 s, and it ended 94 s inside the 30 minutes.
 
 Six attempts were made:
 
@@ -282,8 +302,9 @@ Six attempts were made:
    within 0.1 %). The CI run on a clean clone of commit 3fd034e took 9,783 s summed and
    29 min 21 s, with both verdicts SIGNOFF PASS. That run also showed the joined netlist's
    junction areas to be wrong (the stage's note, Design failures), and the extraction is
-   now flattened first, which put bw_high at ss_hot back at 3.556 MHz (`signoff sim
-   signoff/nakiva.toml ac --corner ss_hot`).
+   now flattened first (commit 8c6cb2e), which put bw_high at ss_hot back at 3.556 MHz
+   (`signoff sim signoff/nakiva.toml ac --corner ss_hot`). The CI run on a clean clone of
+   that commit took 9,932 s summed and 28 min 26 s, with both verdicts SIGNOFF PASS.
 
 The time-step limits of the first attempt were checked on the present design: each deck of
 the CI run on commit 2bda32c at tt was run again from its own run folder with the finer
@@ -307,17 +328,14 @@ by 0.01 mV; in the power-up, stage_cm_spread_mv by 0.001 mV; in the order bench,
 before, 113.2 mV after) and 0.22 mV in a common-mode excursion. The least lead, which the
 row order_lead reads, moved by 0.5 ps against its 300 ps limit.
 
-Where the time goes now: the cm deck is 35 % of the sum, and nearly all of it is gmin
-stepping at the 22 codes of 27 that Newton does not reach from the previous code. With its
-continuation back, at the first drawn stage's 16 s a run at tt (61 s at ss_cold), the sum
-would be about 13,600 s on the timing of the run on 2bda32c and about 11,200 s on that of
-755ab79:
-just under the budget at best, with no room for the spread between runs or for the cells
-still to come. The model bench is the next: at 378 to 455 s a run it runs ten times, and
-150 to 180 s of each (at tt, one run at a time) is its own AC run of the transistor chain.
-The budget therefore needs both the cm continuation and a cheaper model bench; the cause
-of the lost continuation is the first thing to find. The fourth attempt shows that no ramp
-of the bench's inputs brings it back, since the shifters make every step a rail-to-rail
-one at the stage's switch gates: what is left is the stage's own response (the cascode MX
-is in the loop) or a cheaper iteration of the chain, which would pay back in the cm, model,
-ac and hd3 decks alike.
+Where the time goes now. The cm deck is 39 % of the sum, and nearly all of it is still gmin
+stepping at the 22 codes of 27 that Newton does not reach from the previous code. The
+continuation that the dump path took away (Failures met on the benches) has not come back, and finding
+its cause would pay back most in that deck. The 30 minutes are the tighter budget. In the
+run on 8c6cb2e the chain's rows took 1,113 s at eight runs at a time, and its three planted
+faults 564 s after them, because each fault gets two of the eight cores and the model
+bench's five reruns take three rounds of one model run each. The margin of 94 s is less
+than the 17 % by which two CI runs of one commit differed before, so a CI run on a busier
+machine can exceed it. A cell or mode added to CI must pay for its own time, and a
+cheaper model run (its chain AC at 28 codes, each an operating point found by gmin
+stepping) is the next place to find it.

@@ -99,119 +99,120 @@ on an 8-core machine that other runs shared (the run of the results below).
 
 ## Results
 
-From `make codestep JOBS=3`, run on 2026-12-24 on the design of commit 003c3e5 (the stage
-with the dump replica, the slowed degeneration switch and the VGX shield, extracted; the
-order cell that hands each group over on GB; other cells schematic), runs in
-build/codestep. The two tables are the target's own output, build/codestep.md.
-`make codestep JOBS=2` run again on a clean clone of commit 2bda32c (the same cells) wrote
-the same tables to the last digit.
+From `make codestep JOBS=4`, run on 2026-12-25 on a checkout of commit 8c6cb2e (the stage
+with the dump replica, the slowed degeneration switch and the VGX shield, extracted with its
+units joined; the order cell that hands each group over on GB; other cells schematic), runs
+in build/codestep. The two tables are the target's own output, build/codestep.md. The same
+target on commit 2bda32c, with the stage's extraction at one line a unit, gave each corner's
+worst figures within 1.2 mV and 0.04 us of these; the mismatch samples draw differently now.
 
 The worst of each corner and sample, over all ten steps:
 
 | run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at | largest step error (dB) | at | largest vout (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_cold | -60.8 | S2, 9 to 8 | -16.5 | 26 to 27 | 3.11 | 9 to 8 | +0.775 | 8 to 9 | 0.453 |
-| ff_hot | -57.2 | S2, 9 to 8 | -17.2 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
-| ss_cold | +56.9 | S2, 9 to 8 | +16.5 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
-| ss_hot | +44.3 | S2, 8 to 9 | -21.9 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
-| tt | +46.8 | S2, 9 to 8 | -14.6 | 18 to 19 | 3.67 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
-| tt, sample 1 | +49.4 | S2, 8 to 9 | -14.2 | 18 to 19 | 0.25 | 9 to 8 | +0.561 | 8 to 9 | 0.392 |
-| tt, sample 2 | +48.1 | S2, 9 to 8 | -15.2 | 18 to 19 | 3.87 | 9 to 8 | +0.535 | 8 to 9 | 0.384 |
-| tt, sample 3 | +47.8 | S2, 9 to 8 | -14.5 | 18 to 19 | 3.99 | 9 to 8 | +0.556 | 8 to 9 | 0.395 |
+| ff_hot | -57.2 | S2, 9 to 8 | -16.5 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
+| ss_cold | +57.6 | S2, 9 to 8 | +16.7 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
+| ss_hot | +44.2 | S2, 8 to 9 | -21.3 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
+| tt | +48.0 | S2, 9 to 8 | -13.9 | 18 to 19 | 3.63 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
+| tt, sample 1 | -48.7 | S2, 9 to 8 | -16.4 | 18 to 19 | 12.47 | 9 to 8 | +0.523 | 8 to 9 | 0.387 |
+| tt, sample 2 | -48.3 | S2, 9 to 8 | -16.4 | 18 to 19 | 3.79 | 9 to 8 | +0.570 | 8 to 9 | 0.386 |
+| tt, sample 3 | +54.9 | S2, 9 to 8 | +15.2 | 26 to 27 | 3.43 | 9 to 8 | +0.595 | 8 to 9 | 0.399 |
 
 Every step of every run:
 
 | run | step | settle (us) | S1 (mV) | S2 (mV) | S3 (mV) | OUT (mV) | step (dB) | step error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.2 | +0.3 | +0.5 | +3.066 | +0.066 |
+| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.0 | +0.4 | +0.5 | +3.066 | +0.066 |
 | ff_cold | 6 to 5 | 0.01 | -1.5 | -21.0 | +0.6 | +0.6 | -3.065 | -0.065 |
-| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.6 | -1.3 | -0.9 | +3.775 | +0.775 |
-| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -4.8 | -4.6 | -3.774 | -0.774 |
+| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.5 | -1.3 | -0.9 | +3.775 | +0.775 |
+| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -5.0 | -4.6 | -3.774 | -0.774 |
 | ff_cold | 17 to 18 | 0.03 | -0.1 | -20.6 | -1.3 | -1.0 | +2.903 | -0.097 |
-| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +0.9 | -2.902 | +0.098 |
+| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +1.0 | -2.902 | +0.098 |
 | ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -17.9 | -15.8 | +2.979 | -0.021 |
-| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.1 | -2.978 | +0.022 |
+| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.0 | -2.978 | +0.022 |
 | ff_cold | 26 to 27 | 0.02 | +0.0 | -0.1 | -19.7 | -16.5 | +2.910 | -0.090 |
-| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.5 | -6.9 | -2.908 | +0.092 |
-| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.9 | -0.3 | +0.3 | +3.082 | +0.082 |
+| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.6 | -6.9 | -2.908 | +0.092 |
+| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.8 | -0.2 | +0.3 | +3.082 | +0.082 |
 | ff_hot | 6 to 5 | 0.01 | -1.6 | -20.6 | +0.6 | +0.6 | -3.082 | -0.082 |
-| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.6 | -1.6 | -1.3 | +2.895 | -0.105 |
+| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.4 | -1.6 | -1.3 | +2.895 | -0.105 |
 | ff_hot | 9 to 8 | 6.07 | -52.3 | -57.2 | -3.4 | -3.1 | -2.894 | +0.106 |
-| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.3 | -1.1 | -0.9 | +2.885 | -0.115 |
-| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.3 | +0.7 | +0.7 | -2.884 | +0.116 |
-| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -18.8 | -17.2 | +2.966 | -0.034 |
-| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +17.0 | +15.1 | -2.966 | +0.034 |
-| ff_hot | 26 to 27 | 0.03 | -0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
-| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.9 | -8.0 | -2.883 | +0.117 |
-| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.5 | +0.7 | +3.062 | +0.062 |
+| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.2 | -1.1 | -0.9 | +2.885 | -0.115 |
+| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.4 | +0.8 | +0.7 | -2.884 | +0.116 |
+| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.0 | -18.1 | -16.5 | +2.966 | -0.034 |
+| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +16.7 | +14.9 | -2.966 | +0.034 |
+| ff_hot | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
+| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.0 | -8.0 | -2.883 | +0.117 |
+| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.6 | +0.7 | +3.062 | +0.062 |
 | ss_cold | 6 to 5 | 0.02 | -0.8 | -16.8 | -0.6 | -0.6 | -3.061 | -0.061 |
-| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.4 | -1.1 | +1.2 | +4.194 | +1.194 |
-| ss_cold | 9 to 8 | 5.67 | -25.0 | +56.9 | -6.3 | -7.2 | -4.193 | -1.193 |
-| ss_cold | 17 to 18 | 0.04 | +0.0 | +18.7 | -2.2 | -1.7 | +2.900 | -0.100 |
+| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.2 | -1.1 | +1.1 | +4.194 | +1.194 |
+| ss_cold | 9 to 8 | 5.67 | -25.0 | +57.6 | -6.4 | -7.2 | -4.193 | -1.193 |
+| ss_cold | 17 to 18 | 0.04 | +0.1 | +18.9 | -2.2 | -1.7 | +2.900 | -0.100 |
 | ss_cold | 18 to 17 | 0.03 | -0.0 | -10.7 | +1.5 | +1.3 | -2.899 | +0.101 |
-| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.2 | -13.3 | +2.984 | -0.016 |
-| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.3 | +11.1 | -2.983 | +0.017 |
-| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.7 | +16.5 | +2.910 | -0.090 |
-| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.3 | -9.4 | -2.905 | +0.095 |
-| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.9 | -0.3 | +0.4 | +3.074 | +0.074 |
-| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.5 | +0.4 | -3.073 | -0.073 |
-| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.3 | -1.6 | -1.2 | +3.383 | +0.383 |
-| ss_hot | 9 to 8 | 4.11 | -32.4 | +42.1 | -4.4 | -4.3 | -3.382 | -0.382 |
-| ss_hot | 17 to 18 | 0.04 | +0.0 | +16.6 | -1.9 | -1.6 | +2.884 | -0.116 |
-| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.0 | +1.1 | +1.1 | -2.884 | +0.116 |
-| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -24.3 | -21.9 | +2.976 | -0.024 |
-| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.6 | +17.6 | -2.975 | +0.025 |
-| ss_hot | 26 to 27 | 0.03 | +0.0 | +0.0 | +15.0 | +15.2 | +2.890 | -0.110 |
-| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.9 | -7.5 | -2.886 | +0.114 |
-| tt | 5 to 6 | 0.03 | +0.7 | +13.4 | +0.4 | +0.5 | +3.070 | +0.070 |
+| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.8 | -13.0 | +2.984 | -0.016 |
+| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.2 | +11.0 | -2.983 | +0.017 |
+| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.9 | +16.7 | +2.910 | -0.090 |
+| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.4 | -9.4 | -2.905 | +0.095 |
+| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.8 | -0.3 | +0.4 | +3.074 | +0.074 |
+| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.4 | +0.4 | -3.073 | -0.073 |
+| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.2 | -1.6 | -1.2 | +3.383 | +0.383 |
+| ss_hot | 9 to 8 | 4.11 | -32.4 | +43.3 | -4.4 | -4.4 | -3.382 | -0.382 |
+| ss_hot | 17 to 18 | 0.04 | +0.0 | +17.1 | -1.9 | -1.6 | +2.884 | -0.116 |
+| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.1 | +1.2 | +1.1 | -2.884 | +0.116 |
+| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -23.6 | -21.3 | +2.976 | -0.024 |
+| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.5 | +17.5 | -2.975 | +0.025 |
+| ss_hot | 26 to 27 | 0.04 | +0.0 | +0.0 | +15.4 | +15.7 | +2.890 | -0.110 |
+| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.6 | -2.886 | +0.114 |
+| tt | 5 to 6 | 0.03 | +0.7 | +13.3 | +0.4 | +0.5 | +3.070 | +0.070 |
 | tt | 6 to 5 | 0.02 | -1.3 | -17.3 | +0.5 | +0.5 | -3.069 | -0.069 |
-| tt | 8 to 9 | 0.12 | +18.2 | +43.5 | -1.3 | -0.9 | +3.563 | +0.563 |
-| tt | 9 to 8 | 3.67 | -35.9 | +46.8 | -5.0 | -4.8 | -3.562 | -0.562 |
-| tt | 17 to 18 | 0.04 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
+| tt | 8 to 9 | 0.12 | +18.2 | +43.3 | -1.4 | -1.0 | +3.563 | +0.563 |
+| tt | 9 to 8 | 3.63 | -35.9 | +48.0 | -5.0 | -4.8 | -3.562 | -0.562 |
+| tt | 17 to 18 | 0.03 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
 | tt | 18 to 17 | 0.02 | -0.0 | -8.4 | +1.1 | +1.0 | -2.896 | +0.104 |
-| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -16.2 | -14.6 | +2.978 | -0.022 |
-| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.9 | +13.4 | -2.977 | +0.023 |
-| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +12.9 | +2.903 | -0.097 |
+| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.6 | -13.9 | +2.978 | -0.022 |
+| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.8 | +13.2 | -2.977 | +0.023 |
+| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +13.3 | +2.903 | -0.097 |
 | tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.7 | -2.900 | +0.100 |
-| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +16.0 | +0.4 | +0.5 | +3.064 | +0.064 |
-| tt, sample 1 | 6 to 5 | 0.02 | -1.4 | -17.1 | -0.4 | -0.5 | -3.063 | -0.063 |
-| tt, sample 1 | 8 to 9 | 0.14 | +18.1 | +49.4 | -1.1 | +1.3 | +3.561 | +0.561 |
-| tt, sample 1 | 9 to 8 | 0.25 | -35.7 | -49.1 | -5.6 | -5.6 | -3.560 | -0.560 |
-| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -18.7 | -1.7 | -1.4 | +2.894 | -0.106 |
-| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -6.7 | +1.1 | +1.1 | -2.893 | +0.107 |
-| tt, sample 1 | 18 to 19 | 0.02 | +0.0 | -0.1 | -15.9 | -14.2 | +2.979 | -0.021 |
-| tt, sample 1 | 19 to 18 | 0.01 | +0.0 | -0.1 | +15.1 | +13.5 | -2.978 | +0.022 |
-| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.6 | -12.7 | +2.899 | -0.101 |
-| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.8 | -2.896 | +0.104 |
-| tt, sample 2 | 5 to 6 | 0.02 | +0.7 | +13.5 | +0.3 | +0.5 | +3.072 | +0.072 |
-| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -15.9 | +0.5 | +0.5 | -3.071 | -0.071 |
-| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +42.8 | -1.5 | -1.1 | +3.535 | +0.535 |
-| tt, sample 2 | 9 to 8 | 3.87 | -35.6 | +48.1 | -4.8 | -4.4 | -3.534 | -0.534 |
-| tt, sample 2 | 17 to 18 | 0.04 | -0.1 | -15.7 | -1.6 | -1.2 | +2.897 | -0.103 |
-| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -8.5 | +1.0 | +1.0 | -2.896 | +0.104 |
-| tt, sample 2 | 18 to 19 | 0.02 | +0.0 | +0.1 | -17.1 | -15.2 | +2.977 | -0.023 |
-| tt, sample 2 | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.6 | +13.0 | -2.976 | +0.024 |
-| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | -0.1 | -18.2 | -14.7 | +2.908 | -0.092 |
-| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.8 | -2.904 | +0.096 |
-| tt, sample 3 | 5 to 6 | 0.02 | +0.7 | +13.3 | +0.4 | -0.5 | +3.066 | +0.066 |
-| tt, sample 3 | 6 to 5 | 0.02 | -1.4 | -16.7 | +0.5 | -0.6 | -3.065 | -0.065 |
-| tt, sample 3 | 8 to 9 | 0.91 | +18.2 | +43.2 | -1.3 | -1.0 | +3.556 | +0.556 |
-| tt, sample 3 | 9 to 8 | 3.99 | -35.8 | +47.8 | -5.1 | -5.5 | -3.555 | -0.555 |
-| tt, sample 3 | 17 to 18 | 0.04 | -0.1 | -15.9 | -1.6 | -1.5 | +2.892 | -0.108 |
-| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -8.3 | +1.1 | +0.9 | -2.892 | +0.108 |
-| tt, sample 3 | 18 to 19 | 0.02 | +0.0 | -0.1 | -16.0 | -14.5 | +2.980 | -0.020 |
-| tt, sample 3 | 19 to 18 | 0.01 | +0.0 | -0.1 | +14.7 | +13.2 | -2.980 | +0.020 |
-| tt, sample 3 | 26 to 27 | 0.03 | +0.0 | -0.1 | -14.6 | +12.9 | +2.899 | -0.101 |
-| tt, sample 3 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.6 | -8.3 | -2.898 | +0.102 |
+| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +14.5 | +0.3 | +0.6 | +3.092 | +0.092 |
+| tt, sample 1 | 6 to 5 | 0.02 | -1.3 | -18.4 | +0.4 | +0.5 | -3.091 | -0.091 |
+| tt, sample 1 | 8 to 9 | 1.47 | +18.2 | +43.9 | -1.3 | +1.0 | +3.523 | +0.523 |
+| tt, sample 1 | 9 to 8 | 12.47 | -36.0 | -48.7 | -4.9 | -4.3 | -3.522 | -0.522 |
+| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -17.2 | -1.7 | -1.2 | +2.894 | -0.106 |
+| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -7.6 | +0.9 | +1.0 | -2.893 | +0.107 |
+| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | +0.1 | -18.9 | -16.4 | +2.980 | -0.020 |
+| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.9 | +12.1 | -2.978 | +0.022 |
+| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.5 | -15.4 | +2.909 | -0.091 |
+| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | +6.2 | -7.4 | -2.904 | +0.096 |
+| tt, sample 2 | 5 to 6 | 0.03 | +0.7 | +15.2 | +0.5 | +0.5 | +3.076 | +0.076 |
+| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -18.1 | +0.6 | +0.5 | -3.076 | -0.076 |
+| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +45.4 | -1.2 | +1.1 | +3.570 | +0.570 |
+| tt, sample 2 | 9 to 8 | 3.79 | -35.9 | -48.3 | -5.0 | -5.1 | -3.569 | -0.569 |
+| tt, sample 2 | 17 to 18 | 0.03 | -0.1 | -16.7 | -1.6 | -1.3 | +2.899 | -0.101 |
+| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -7.6 | +1.1 | +1.0 | -2.898 | +0.102 |
+| tt, sample 2 | 18 to 19 | 0.02 | -0.0 | +0.1 | -17.9 | -16.4 | +2.979 | -0.021 |
+| tt, sample 2 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.2 | +11.9 | -2.978 | +0.022 |
+| tt, sample 2 | 26 to 27 | 0.03 | -0.0 | -0.1 | -16.2 | -13.0 | +2.906 | -0.094 |
+| tt, sample 2 | 27 to 26 | 0.02 | -0.0 | -0.0 | -6.9 | -7.6 | -2.903 | +0.097 |
+| tt, sample 3 | 5 to 6 | 0.03 | -0.6 | +11.6 | -0.3 | -0.5 | +3.070 | +0.070 |
+| tt, sample 3 | 6 to 5 | 0.02 | -1.3 | -15.5 | +0.4 | -0.6 | -3.069 | -0.069 |
+| tt, sample 3 | 8 to 9 | 0.12 | +18.2 | +40.0 | -1.7 | -1.3 | +3.595 | +0.595 |
+| tt, sample 3 | 9 to 8 | 3.43 | -35.9 | +54.9 | -5.1 | -5.1 | -3.594 | -0.594 |
+| tt, sample 3 | 17 to 18 | 0.03 | -0.1 | +17.9 | -1.8 | -1.5 | +2.896 | -0.104 |
+| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -9.5 | +0.9 | +0.8 | -2.895 | +0.105 |
+| tt, sample 3 | 18 to 19 | 0.02 | -0.0 | -0.1 | -14.6 | -13.5 | +2.972 | -0.028 |
+| tt, sample 3 | 19 to 18 | 0.01 | -0.0 | -0.1 | +14.6 | +13.4 | -2.972 | +0.028 |
+| tt, sample 3 | 26 to 27 | 0.02 | -0.0 | -0.1 | +16.5 | +15.2 | +2.893 | -0.107 |
+| tt, sample 3 | 27 to 26 | 0.02 | -0.0 | -0.0 | -9.5 | -9.0 | -2.893 | +0.107 |
 
 Every run settled, and every CTL word was right in each window and moved at its moment.
 
 - **Common mode at OUT.** The plan's budget is a 50 mV glitch at OUT on every step. It is
-  met on every step at every corner and sample: the largest is -21.9 mV, at ss_hot on 18 to
-  19, and 15.24 mV in the samples. The stretch rows print it: `row codestep_cm, met on the
-  schematic: 21.86 mV (at most 50) at ss_hot boundary=18.0` and `row codestep_cm_mismatch,
-  met on the schematic: 15.24 mV (at most 50) at tt boundary=18.0 sample 2` (the sign-off calls every chain figure "on the schematic"
-  because not every cell is drawn; the stage is extracted).
+  met on every step at every corner and sample: the largest is -21.3 mV, at ss_hot on 18 to
+  19, and 16.45 mV in the samples. The stretch rows print it: `row codestep_cm, met on the
+  schematic: 21.29 mV (at most 50) at ss_hot boundary=18.0` and `row codestep_cm_mismatch,
+  met on the schematic: 16.45 mV (at most 50) at tt boundary=18.0 sample 1` (the sign-off
+  calls every chain figure "on the schematic" because not every cell is drawn; the stage is
+  extracted).
 - **Common mode inside.** The largest stage excursion is -60.8 mV, at S2 on 9 to 8 at
   ff_cold, where S1's degeneration and S2's three lines change together. S1 moves by at
   most 52.3 mV (ff_hot, 9 to 8). Every stage output stays within the 100 mV that the
@@ -219,18 +220,20 @@ Every run settled, and every CTL word was right in each window and moved at its 
 - **Gain step.** Every step lies within 0.12 dB of 3 dB except 8 to 9, where the
   degeneration step reads 2.89 dB at ff_hot to 4.19 dB at ss_cold (the gain line's known
   term, design review DR5), as before.
-- **Settling.** Every step other than 9 to 8 settles within 0.91 us (8 to 9 in sample 3). On 9 to 8 it takes
-  3.11 to 6.07 us at the corners, 5.67 us at ss_cold and 6.07 us at ff_hot, and 0.25 to
-  3.99 us in the samples. The plan's budget is 4 us at ss_cold (architecture, Budgets), so
-  it is missed at ss_cold, ss_hot and ff_hot, where the first drawn stage settled in 3.91,
-  3.03 and 1.87 us. The records show why the settling is slow, though not yet what starts
-  it: after 9 to 8 the differential output carries an offset that decays over several
-  microseconds, -53 mV at OUT in the first microsecond after CTL at ss_cold against a tone
-  of 166 mV peak, -27 mV two microseconds later and -11 mV after four (means over 2 us
-  windows of OUTP - OUTN in codestep_wave.txt of the run, read with numpy). That is the
-  decay of the couplings (4 to 6.4 us, the plan's code-change row), so the step enters as
-  a differential offset at S1 or S2 when S1's degeneration opens. The miss stands in the
-  pending list (codestep_settle), with these figures.
+- **Settling.** Every step other than 9 to 8 settles within 1.47 us (8 to 9 in sample 1).
+  On 9 to 8 it takes 3.11 to 6.07 us at the corners, 5.67 us at ss_cold and 6.07 us at
+  ff_hot, and 3.43 to 12.47 us in the samples (12.47 us in sample 1, which on commit
+  2bda32c's draws had settled in 0.25 us). The plan's budget is 4 us at ss_cold
+  (architecture, Budgets), so it is missed at ss_cold, ss_hot and ff_hot, where the first
+  drawn stage settled in 3.91, 3.03 and 1.87 us. The records of the run on 2bda32c show why
+  the settling is slow, though not yet what starts it: after 9 to 8 the differential
+  output carries an offset that decays over several microseconds, -53 mV at OUT in the
+  first microsecond after CTL at ss_cold against a tone of 166 mV peak, -27 mV two
+  microseconds later and -11 mV after four (means over 2 us windows of OUTP - OUTN in
+  codestep_wave.txt of the run, read with numpy). That is the decay of the couplings (4 to
+  6.4 us, the plan's code-change row), so the step enters as a differential offset at S1 or
+  S2 when S1's degeneration opens. The miss stands in the pending list (codestep_settle),
+  with these figures. Sample 1's 12.47 us was not read further.
 
 ## Before the dump replica
 

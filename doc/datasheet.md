@@ -58,8 +58,8 @@ for a short while. The code-step table below gives both.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 2bda32c, unless its table names another run. The chain's
-figures simulate the drawn stage, extracted with capacitance only, and the other cells
+Every figure below comes from the CI run on a clean clone of commit 8c6cb2e, unless its table names another run. The chain's
+figures simulate the drawn stage, extracted with capacitance only and its units joined, and the other cells
 (attenuators, buffer, shifters, order cells, bias) as schematics with estimated wire loads.
 Typical is tt (3.3 V, 27 C, VDDL 1.2 V). The slow corners are ss at 3.0 V with high
 resistance and capacitance, at -40 C and 85 C, and the fast ones ff at 3.6 V with low
@@ -73,28 +73,28 @@ samples at tt for cm_shift_mismatch).
 | row | least | tt | greatest | unit | runs | simulates |
 |---|---|---|---|---|---|---|
 | gain_line | 0.2261 | 0.3593 | 0.8016 | dB | 5 runs | extracted stage, other cells schematic |
-| cm_shift | 2.724 | 3.55 | 6.854 | mV | 5 runs | extracted stage, other cells schematic |
-| cm_shift_mismatch | 2.572 |  | 12.97 | mV | 30 runs | extracted stage, other cells schematic |
+| cm_shift | 2.718 | 3.538 | 6.844 | mV | 5 runs | extracted stage, other cells schematic |
+| cm_shift_mismatch | 3.434 |  | 13.56 | mV | 30 runs | extracted stage, other cells schematic |
 | bw_high | 3.556 | 3.952 | 4.484 | MHz | 5 runs | extracted stage, other cells schematic |
 | bw_low | 38.08 | 60.56 | 101.8 | kHz | 5 runs | extracted stage, other cells schematic |
 | noise | 9.472 | 11.58 | 13.63 | nV/rtHz | 5 runs | extracted stage, other cells schematic |
-| hd3 | -80.17 |  | -47.41 | dBc | 10 runs | extracted stage, other cells schematic |
-| idd | 0.9667 | 0.9667 | 0.9667 | mA | 1 runs | extracted stage, other cells schematic |
+| hd3 | -80.23 |  | -47.42 | dBc | 10 runs | extracted stage, other cells schematic |
+| idd | 0.9666 | 0.9666 | 0.9666 | mA | 1 runs | extracted stage, other cells schematic |
 | function_tt | 0.3545 | 0.3545 | 0.3545 | dB | 1 runs | extracted stage, other cells schematic |
 | function | 0.2225 | 0.3545 | 0.795 | dB | 5 runs | extracted stage, other cells schematic |
-| model_gain | 0.0172 | 0.0372 | 0.1096 | dB | 5 runs | model against the chain (extracted stage) |
+| model_gain | 0.0172 | 0.0372 | 0.1095 | dB | 5 runs | model against the chain (extracted stage) |
 | logic_bench | 0 | 0 | 0 |  | 1 runs | decoder RTL and model, Icarus |
 | logic_reset | 0 | 0 | 0 |  | 1 runs | decoder RTL, Icarus |
 | flow_violations | 0 | 0 | 0 |  | 1 runs | decoder through the kit's OpenROAD flow |
 | flow_setup_slack | 4.074 | 4.074 | 4.074 | ns | 1 runs | decoder through the kit's OpenROAD flow |
 | flow_hold_slack | 0.1393 | 0.1393 | 0.1393 | ns | 1 runs | decoder through the kit's OpenROAD flow |
-| gain_abs | 1.066 | 1.066 | 1.066 | dB | 1 runs | extracted stage, other cells schematic |
+| gain_abs | 1.067 | 1.067 | 1.067 | dB | 1 runs | extracted stage, other cells schematic |
 | noise_low | 11.58 | 11.58 | 11.58 | nV/rtHz | 1 runs | extracted stage, other cells schematic |
 | powerup_levels | 1.948 |  | 9.788 | mV | 10 runs | extracted stage, other cells schematic |
 | powerup_att_level | 0.0001 |  | 0.0022 | mV | 10 runs | extracted stage, other cells schematic |
-| order_lead | 0.5453 | 0.8195 | 1.168 | ns | 5 runs | extracted stage, other cells schematic |
-| step_out_cm | 2.57 |  | 25.29 | mV | 10 runs | extracted stage, other cells schematic |
-| step_stage_cm | 17.24 |  | 62.13 | mV | 10 runs | extracted stage, other cells schematic |
+| order_lead | 0.5453 | 0.8194 | 1.168 | ns | 5 runs | extracted stage, other cells schematic |
+| step_out_cm | 2.93 |  | 22.61 | mV | 10 runs | extracted stage, other cells schematic |
+| step_stage_cm | 14.91 |  | 64.67 | mV | 10 runs | extracted stage, other cells schematic |
 
 ### Absolute gain
 
@@ -113,12 +113,12 @@ includes 1/gm at a fixed IREF, while the steps between codes hold.
 | 7 | 15 | 15.57 | 17.68 | 14.56 | 16.58 | 13.13 |
 | 8 | 18 | 18.47 | 20.59 | 17.45 | 19.49 | 16.02 |
 | 9 | 21 | 22.07 | 24.82 | 20.85 | 23.31 | 18.94 |
-| 10 | 24 | 25.05 | 27.80 | 23.83 | 26.29 | 21.91 |
+| 10 | 24 | 25.05 | 27.81 | 23.83 | 26.29 | 21.91 |
 | 11 | 27 | 27.99 | 30.75 | 26.77 | 29.23 | 24.84 |
 | 12 | 30 | 30.89 | 33.66 | 29.66 | 32.14 | 27.73 |
 | 13 | 33 | 34.01 | 36.77 | 32.79 | 35.25 | 30.86 |
 | 14 | 36 | 36.91 | 39.68 | 35.68 | 38.16 | 33.75 |
-| 15 | 39 | 40.02 | 42.79 | 38.81 | 41.27 | 36.88 |
+| 15 | 39 | 40.03 | 42.79 | 38.81 | 41.27 | 36.88 |
 | 16 | 42 | 42.93 | 45.70 | 41.70 | 44.18 | 39.77 |
 | 17 | 45 | 46.05 | 48.81 | 44.83 | 47.29 | 42.90 |
 | 18 | 48 | 48.95 | 51.72 | 47.72 | 50.20 | 45.79 |
@@ -132,7 +132,7 @@ includes 1/gm at a fixed IREF, while the steps between codes hold.
 | 26 | 72 | 72.92 | 75.71 | 71.69 | 74.18 | 69.74 |
 | 27 | 75 | 75.83 | 78.63 | 74.58 | 77.09 | 72.62 |
 | line error |  | 0.359 | 0.802 | 0.226 | 0.512 | 0.503 |
-| from -6 + 3k |  | 1.066 | 3.818 | 0.555 | 2.307 | 2.442 |
+| from -6 + 3k |  | 1.067 | 3.818 | 0.555 | 2.307 | 2.442 |
 
 ### Band edges
 
@@ -183,7 +183,7 @@ codes (cm bench, operating points):
 | S2 output (V) | 2.450 | 2.085 | 2.066 | 2.831 | 2.817 |
 | S3 output (V) | 2.450 | 2.085 | 2.066 | 2.831 | 2.817 |
 | OUT (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
-| largest spread over the codes (mV) | 3.55 | 6.85 | 5.55 | 3.65 | 2.72 |
+| largest spread over the codes (mV) | 3.54 | 6.84 | 5.54 | 3.64 | 2.72 |
 
 Input-referred noise at code 27, with noiseless source resistors (noise bench):
 
@@ -207,36 +207,36 @@ stage).
 
 The rows that the input's level can move were run again with the input common mode at both
 ends of its range, 1.5 V and 1.8 V, at the five corners: the ac and cm benches, and the hd3
-bench at codes 0 and 27 (`make incm` on commit 2bda32c, without the mismatch samples). The
+bench at codes 0 and 27 (`make incm` on a checkout of commit 8c6cb2e, without the mismatch samples). The
 stage is extracted and the other cells are schematics. Every row holds over the whole
 range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and
 0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the common-mode
-shift grows, from 6.85 mV to 9.55 mV (ss_cold, 1.5 V).
+shift grows, from 6.84 mV to 9.54 mV (ss_cold, 1.5 V).
 
 From `signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=1.5,1.8` and `signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=1.5,1.8` at every sign-off corner, runs in build/incm.
 
 | corner | input CM (V) | gain line (dB) | CM shift (mV) | upper -3 dB (MHz) | lower -3 dB (kHz) | HD3, code 0 (dBc) | HD3, code 27 (dBc) |
 |---|---|---|---|---|---|---|---|
 | limit | | at most 1.5 | at most 40 | at least 1.2 | at most 150 | at most -40 | at most -40 |
-| tt | 1.5 | 0.365 | 5.59 | 3.951 | 60.6 | -52.55 | -80.24 |
-| tt | 1.8 | 0.350 | 3.55 | 3.952 | 60.6 | -52.35 | -80.20 |
-| ss_cold | 1.5 | 0.807 | 9.55 | 3.613 | 38.1 | -56.92 | -77.04 |
-| ss_cold | 1.8 | 0.789 | 5.06 | 3.615 | 38.1 | -56.47 | -77.03 |
-| ss_hot | 1.5 | 0.237 | 7.61 | 3.555 | 50.6 | -52.92 | -77.54 |
-| ss_hot | 1.8 | 0.207 | 4.51 | 3.557 | 50.6 | -52.03 | -77.57 |
-| ff_cold | 1.5 | 0.514 | 4.04 | 4.484 | 76.8 | -52.63 | -79.64 |
-| ff_cold | 1.8 | 0.507 | 3.65 | 4.484 | 76.8 | -52.56 | -79.72 |
-| ff_hot | 1.5 | 0.498 | 2.87 | 4.416 | 101.8 | -47.48 | -74.61 |
-| ff_hot | 1.8 | 0.512 | 2.72 | 4.417 | 101.8 | -47.41 | -74.63 |
+| tt | 1.5 | 0.365 | 5.58 | 3.951 | 60.6 | -52.55 | -80.29 |
+| tt | 1.8 | 0.350 | 3.54 | 3.952 | 60.6 | -52.36 | -80.21 |
+| ss_cold | 1.5 | 0.807 | 9.54 | 3.613 | 38.1 | -56.92 | -77.09 |
+| ss_cold | 1.8 | 0.789 | 5.05 | 3.615 | 38.1 | -56.47 | -77.05 |
+| ss_hot | 1.5 | 0.237 | 7.60 | 3.555 | 50.6 | -52.91 | -77.50 |
+| ss_hot | 1.8 | 0.207 | 4.50 | 3.557 | 50.6 | -52.03 | -77.60 |
+| ff_cold | 1.5 | 0.514 | 4.02 | 4.484 | 76.8 | -52.63 | -79.70 |
+| ff_cold | 1.8 | 0.507 | 3.64 | 4.484 | 76.8 | -52.57 | -79.64 |
+| ff_hot | 1.5 | 0.498 | 2.86 | 4.416 | 101.8 | -47.49 | -74.64 |
+| ff_hot | 1.8 | 0.512 | 2.72 | 4.417 | 101.8 | -47.42 | -74.63 |
 
 | row | figure | limit | worst | at | status |
 |---|---|---|---|---|---|
 | gain_line | ac.gain_line_err_db | at most 1.5 dB | 0.807 | ss_cold, 1.5 V | met |
-| cm_shift | cm.cm_shift_mv | at most 40 mV | 9.55 | ss_cold, 1.5 V | met |
+| cm_shift | cm.cm_shift_mv | at most 40 mV | 9.54 | ss_cold, 1.5 V | met |
 | bw_high | ac.f_high_mhz | at least 1.2 MHz | 3.555 | ss_hot, 1.5 V | met |
 | bw_low | ac.f_low_khz | at most 150 kHz | 101.8 | ff_hot, 1.5 V | met |
-| hd3, code 0 | hd3.hd3_dbc | at most -40 dBc | -47.41 | ff_hot, 1.8 V, code 0 | met |
-| hd3, code 27 | hd3.hd3_dbc | at most -40 dBc | -74.61 | ff_hot, 1.5 V, code 27 | met |
+| hd3, code 0 | hd3.hd3_dbc | at most -40 dBc | -47.42 | ff_hot, 1.8 V, code 0 | met |
+| hd3, code 27 | hd3.hd3_dbc | at most -40 dBc | -74.63 | ff_hot, 1.8 V, code 27 | met |
 
 The case with the least headroom in S1's tails is code 0 at 1.5 V, where S1 takes its
 largest input (0.52 V peak, differential, at ss_hot) at the lowest common mode. S1's own
@@ -253,11 +253,11 @@ into VSS, and lowest at code 27, where every group is steered into its stage's o
 |---|---|---|---|---|---|
 | least over the codes (mA) | 0.794 | 0.784 | 0.781 | 0.814 | 0.806 |
 | greatest over the codes (mA) | 0.967 | 0.954 | 0.951 | 0.988 | 0.980 |
-| code ramp, line error (dB) | 0.354 | 0.795 | 0.223 | 0.506 | 0.448 |
+| code ramp, line error (dB) | 0.354 | 0.795 | 0.223 | 0.505 | 0.448 |
 
 Each block's share comes from a testbench that copies the chain net for net and feeds
 every block's VDD pin through a 0 V source of its own (`benches/blocks/current_tb.sp`, run
-by `make current`), with the stage extracted and the other cells as schematics. It takes an
+by `make current` on a checkout of commit 8c6cb2e), with the stage extracted and the other cells as schematics. It takes an
 operating point at tt for codes 0 and 27, and the branches must add up to the VDD source's
 current within 0.1 %. IREF is the branch of the 10 uA reference and its 10 MOhm, which come
 from outside the IP. The budget is the one the chain was planned with.
@@ -278,8 +278,8 @@ From `signoff sim benches/current.toml current --corner tt`, run in build/curren
 | bias cell | 73.1 | 73.1 |
 | 20 level shifters | 0.0 | 0.0 |
 | IREF, from outside the IP | 10.2 | 10.2 |
-| sum of the branches | 965.1 | 795.6 |
-| VDD source | 965.1 | 795.6 |
+| sum of the branches | 965.1 | 795.5 |
+| VDD source | 965.1 | 795.5 |
 
 | budget item | blocks | budget (uA) | code 0 (uA) | code 27 (uA) |
 |---|---|---|---|---|
@@ -288,7 +288,7 @@ From `signoff sim benches/current.toml current --corner tt`, run in build/curren
 | buffer | buffer | 130 | 139.1 | 141.8 |
 | bias, replicas and shifters | bias cell, 20 level shifters, S1's order cell, S2's order cell, S3's order cell | 80 | 73.2 | 73.2 |
 | IREF | IREF, from outside the IP | 10 | 10.2 | 10.2 |
-| in all | | 650 | 965.1 | 795.6 |
+| in all | | 650 | 965.1 | 795.5 |
 
 The stages carry all of the excess. Each stage's two tails take 85 uA by design, which is
 the budget's 84 uA, but the PMOS leg that biases the current groups (42.5 uA by design) and
@@ -309,20 +309,20 @@ within 10 % of the tone fitted in a window 22 us after the edge, and each common
 excursion is the largest distance from the level in that window. The bench and its
 definitions are described in the code-step bench's note.
 
-- The common mode of OUT moves by at most 21.9 mV on any step (ss_hot, 18 to 19), and by
-  at most 15.2 mV in the mismatch samples, within the plan's 50 mV budget at every step,
+- The common mode of OUT moves by at most 21.3 mV on any step (ss_hot, 18 to 19), and by
+  at most 16.4 mV in the mismatch samples, within the plan's 50 mV budget at every step,
   corner and sample. Each stage dumps a group that is not steered into its output at the
   output's own level, set by a replica of the load drop, so steering it in moves no
   charge (the stage's note, Dump level and Code changes).
 - Inside the chain, each stage output moves by at most 60.8 mV (S2, ff_cold, 9 to 8),
   where S1's degeneration and S2's three load steps change together; they reach the next
   stage only through the attenuators' couplings.
-- The output settles within 0.91 us on every step other than 9 to 8. On 9 to 8 it takes
-  3.11 to 6.07 us at the corners (5.67 us at ss_cold, 6.07 us at ff_hot) and 0.25 to
-  3.99 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
+- The output settles within 1.47 us on every step other than 9 to 8. On 9 to 8 it takes
+  3.11 to 6.07 us at the corners (5.67 us at ss_cold, 6.07 us at ff_hot) and 3.43 to
+  12.47 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
   enters as S1's degeneration opens decays through the couplings. This is an open item.
 
-The tables below are from `make codestep JOBS=2`, run on a clean clone of commit 2bda32c
+The tables below are from `make codestep JOBS=4`, run on a checkout of commit 8c6cb2e
 (the cells of the sign-off run above), with the extracted stage and the other cells as
 schematics. The plot is the tt run across 18/19.
 
@@ -332,97 +332,97 @@ From `signoff sim benches/codestep.toml codestep --at boundary=5,8,17,18,26` at 
 
 | run | step | settle (us) | S1 (mV) | S2 (mV) | S3 (mV) | OUT (mV) | step (dB) | step error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.2 | +0.3 | +0.5 | +3.066 | +0.066 |
+| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.0 | +0.4 | +0.5 | +3.066 | +0.066 |
 | ff_cold | 6 to 5 | 0.01 | -1.5 | -21.0 | +0.6 | +0.6 | -3.065 | -0.065 |
-| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.6 | -1.3 | -0.9 | +3.775 | +0.775 |
-| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -4.8 | -4.6 | -3.774 | -0.774 |
+| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.5 | -1.3 | -0.9 | +3.775 | +0.775 |
+| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -5.0 | -4.6 | -3.774 | -0.774 |
 | ff_cold | 17 to 18 | 0.03 | -0.1 | -20.6 | -1.3 | -1.0 | +2.903 | -0.097 |
-| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +0.9 | -2.902 | +0.098 |
+| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +1.0 | -2.902 | +0.098 |
 | ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -17.9 | -15.8 | +2.979 | -0.021 |
-| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.1 | -2.978 | +0.022 |
+| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.0 | -2.978 | +0.022 |
 | ff_cold | 26 to 27 | 0.02 | +0.0 | -0.1 | -19.7 | -16.5 | +2.910 | -0.090 |
-| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.5 | -6.9 | -2.908 | +0.092 |
-| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.9 | -0.3 | +0.3 | +3.082 | +0.082 |
+| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.6 | -6.9 | -2.908 | +0.092 |
+| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.8 | -0.2 | +0.3 | +3.082 | +0.082 |
 | ff_hot | 6 to 5 | 0.01 | -1.6 | -20.6 | +0.6 | +0.6 | -3.082 | -0.082 |
-| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.6 | -1.6 | -1.3 | +2.895 | -0.105 |
+| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.4 | -1.6 | -1.3 | +2.895 | -0.105 |
 | ff_hot | 9 to 8 | 6.07 | -52.3 | -57.2 | -3.4 | -3.1 | -2.894 | +0.106 |
-| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.3 | -1.1 | -0.9 | +2.885 | -0.115 |
-| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.3 | +0.7 | +0.7 | -2.884 | +0.116 |
-| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -18.8 | -17.2 | +2.966 | -0.034 |
-| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +17.0 | +15.1 | -2.966 | +0.034 |
-| ff_hot | 26 to 27 | 0.03 | -0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
-| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.9 | -8.0 | -2.883 | +0.117 |
-| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.5 | +0.7 | +3.062 | +0.062 |
+| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.2 | -1.1 | -0.9 | +2.885 | -0.115 |
+| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.4 | +0.8 | +0.7 | -2.884 | +0.116 |
+| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.0 | -18.1 | -16.5 | +2.966 | -0.034 |
+| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +16.7 | +14.9 | -2.966 | +0.034 |
+| ff_hot | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
+| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.0 | -8.0 | -2.883 | +0.117 |
+| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.6 | +0.7 | +3.062 | +0.062 |
 | ss_cold | 6 to 5 | 0.02 | -0.8 | -16.8 | -0.6 | -0.6 | -3.061 | -0.061 |
-| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.4 | -1.1 | +1.2 | +4.194 | +1.194 |
-| ss_cold | 9 to 8 | 5.67 | -25.0 | +56.9 | -6.3 | -7.2 | -4.193 | -1.193 |
-| ss_cold | 17 to 18 | 0.04 | +0.0 | +18.7 | -2.2 | -1.7 | +2.900 | -0.100 |
+| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.2 | -1.1 | +1.1 | +4.194 | +1.194 |
+| ss_cold | 9 to 8 | 5.67 | -25.0 | +57.6 | -6.4 | -7.2 | -4.193 | -1.193 |
+| ss_cold | 17 to 18 | 0.04 | +0.1 | +18.9 | -2.2 | -1.7 | +2.900 | -0.100 |
 | ss_cold | 18 to 17 | 0.03 | -0.0 | -10.7 | +1.5 | +1.3 | -2.899 | +0.101 |
-| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.2 | -13.3 | +2.984 | -0.016 |
-| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.3 | +11.1 | -2.983 | +0.017 |
-| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.7 | +16.5 | +2.910 | -0.090 |
-| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.3 | -9.4 | -2.905 | +0.095 |
-| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.9 | -0.3 | +0.4 | +3.074 | +0.074 |
-| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.5 | +0.4 | -3.073 | -0.073 |
-| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.3 | -1.6 | -1.2 | +3.383 | +0.383 |
-| ss_hot | 9 to 8 | 4.11 | -32.4 | +42.1 | -4.4 | -4.3 | -3.382 | -0.382 |
-| ss_hot | 17 to 18 | 0.04 | +0.0 | +16.6 | -1.9 | -1.6 | +2.884 | -0.116 |
-| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.0 | +1.1 | +1.1 | -2.884 | +0.116 |
-| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -24.3 | -21.9 | +2.976 | -0.024 |
-| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.6 | +17.6 | -2.975 | +0.025 |
-| ss_hot | 26 to 27 | 0.03 | +0.0 | +0.0 | +15.0 | +15.2 | +2.890 | -0.110 |
-| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.9 | -7.5 | -2.886 | +0.114 |
-| tt | 5 to 6 | 0.03 | +0.7 | +13.4 | +0.4 | +0.5 | +3.070 | +0.070 |
+| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.8 | -13.0 | +2.984 | -0.016 |
+| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.2 | +11.0 | -2.983 | +0.017 |
+| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.9 | +16.7 | +2.910 | -0.090 |
+| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.4 | -9.4 | -2.905 | +0.095 |
+| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.8 | -0.3 | +0.4 | +3.074 | +0.074 |
+| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.4 | +0.4 | -3.073 | -0.073 |
+| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.2 | -1.6 | -1.2 | +3.383 | +0.383 |
+| ss_hot | 9 to 8 | 4.11 | -32.4 | +43.3 | -4.4 | -4.4 | -3.382 | -0.382 |
+| ss_hot | 17 to 18 | 0.04 | +0.0 | +17.1 | -1.9 | -1.6 | +2.884 | -0.116 |
+| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.1 | +1.2 | +1.1 | -2.884 | +0.116 |
+| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -23.6 | -21.3 | +2.976 | -0.024 |
+| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.5 | +17.5 | -2.975 | +0.025 |
+| ss_hot | 26 to 27 | 0.04 | +0.0 | +0.0 | +15.4 | +15.7 | +2.890 | -0.110 |
+| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.6 | -2.886 | +0.114 |
+| tt | 5 to 6 | 0.03 | +0.7 | +13.3 | +0.4 | +0.5 | +3.070 | +0.070 |
 | tt | 6 to 5 | 0.02 | -1.3 | -17.3 | +0.5 | +0.5 | -3.069 | -0.069 |
-| tt | 8 to 9 | 0.12 | +18.2 | +43.5 | -1.3 | -0.9 | +3.563 | +0.563 |
-| tt | 9 to 8 | 3.67 | -35.9 | +46.8 | -5.0 | -4.8 | -3.562 | -0.562 |
-| tt | 17 to 18 | 0.04 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
+| tt | 8 to 9 | 0.12 | +18.2 | +43.3 | -1.4 | -1.0 | +3.563 | +0.563 |
+| tt | 9 to 8 | 3.63 | -35.9 | +48.0 | -5.0 | -4.8 | -3.562 | -0.562 |
+| tt | 17 to 18 | 0.03 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
 | tt | 18 to 17 | 0.02 | -0.0 | -8.4 | +1.1 | +1.0 | -2.896 | +0.104 |
-| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -16.2 | -14.6 | +2.978 | -0.022 |
-| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.9 | +13.4 | -2.977 | +0.023 |
-| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +12.9 | +2.903 | -0.097 |
+| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.6 | -13.9 | +2.978 | -0.022 |
+| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.8 | +13.2 | -2.977 | +0.023 |
+| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +13.3 | +2.903 | -0.097 |
 | tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.7 | -2.900 | +0.100 |
-| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +16.0 | +0.4 | +0.5 | +3.064 | +0.064 |
-| tt, sample 1 | 6 to 5 | 0.02 | -1.4 | -17.1 | -0.4 | -0.5 | -3.063 | -0.063 |
-| tt, sample 1 | 8 to 9 | 0.14 | +18.1 | +49.4 | -1.1 | +1.3 | +3.561 | +0.561 |
-| tt, sample 1 | 9 to 8 | 0.25 | -35.7 | -49.1 | -5.6 | -5.6 | -3.560 | -0.560 |
-| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -18.7 | -1.7 | -1.4 | +2.894 | -0.106 |
-| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -6.7 | +1.1 | +1.1 | -2.893 | +0.107 |
-| tt, sample 1 | 18 to 19 | 0.02 | +0.0 | -0.1 | -15.9 | -14.2 | +2.979 | -0.021 |
-| tt, sample 1 | 19 to 18 | 0.01 | +0.0 | -0.1 | +15.1 | +13.5 | -2.978 | +0.022 |
-| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.6 | -12.7 | +2.899 | -0.101 |
-| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.8 | -2.896 | +0.104 |
-| tt, sample 2 | 5 to 6 | 0.02 | +0.7 | +13.5 | +0.3 | +0.5 | +3.072 | +0.072 |
-| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -15.9 | +0.5 | +0.5 | -3.071 | -0.071 |
-| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +42.8 | -1.5 | -1.1 | +3.535 | +0.535 |
-| tt, sample 2 | 9 to 8 | 3.87 | -35.6 | +48.1 | -4.8 | -4.4 | -3.534 | -0.534 |
-| tt, sample 2 | 17 to 18 | 0.04 | -0.1 | -15.7 | -1.6 | -1.2 | +2.897 | -0.103 |
-| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -8.5 | +1.0 | +1.0 | -2.896 | +0.104 |
-| tt, sample 2 | 18 to 19 | 0.02 | +0.0 | +0.1 | -17.1 | -15.2 | +2.977 | -0.023 |
-| tt, sample 2 | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.6 | +13.0 | -2.976 | +0.024 |
-| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | -0.1 | -18.2 | -14.7 | +2.908 | -0.092 |
-| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.8 | -2.904 | +0.096 |
-| tt, sample 3 | 5 to 6 | 0.02 | +0.7 | +13.3 | +0.4 | -0.5 | +3.066 | +0.066 |
-| tt, sample 3 | 6 to 5 | 0.02 | -1.4 | -16.7 | +0.5 | -0.6 | -3.065 | -0.065 |
-| tt, sample 3 | 8 to 9 | 0.91 | +18.2 | +43.2 | -1.3 | -1.0 | +3.556 | +0.556 |
-| tt, sample 3 | 9 to 8 | 3.99 | -35.8 | +47.8 | -5.1 | -5.5 | -3.555 | -0.555 |
-| tt, sample 3 | 17 to 18 | 0.04 | -0.1 | -15.9 | -1.6 | -1.5 | +2.892 | -0.108 |
-| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -8.3 | +1.1 | +0.9 | -2.892 | +0.108 |
-| tt, sample 3 | 18 to 19 | 0.02 | +0.0 | -0.1 | -16.0 | -14.5 | +2.980 | -0.020 |
-| tt, sample 3 | 19 to 18 | 0.01 | +0.0 | -0.1 | +14.7 | +13.2 | -2.980 | +0.020 |
-| tt, sample 3 | 26 to 27 | 0.03 | +0.0 | -0.1 | -14.6 | +12.9 | +2.899 | -0.101 |
-| tt, sample 3 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.6 | -8.3 | -2.898 | +0.102 |
+| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +14.5 | +0.3 | +0.6 | +3.092 | +0.092 |
+| tt, sample 1 | 6 to 5 | 0.02 | -1.3 | -18.4 | +0.4 | +0.5 | -3.091 | -0.091 |
+| tt, sample 1 | 8 to 9 | 1.47 | +18.2 | +43.9 | -1.3 | +1.0 | +3.523 | +0.523 |
+| tt, sample 1 | 9 to 8 | 12.47 | -36.0 | -48.7 | -4.9 | -4.3 | -3.522 | -0.522 |
+| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -17.2 | -1.7 | -1.2 | +2.894 | -0.106 |
+| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -7.6 | +0.9 | +1.0 | -2.893 | +0.107 |
+| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | +0.1 | -18.9 | -16.4 | +2.980 | -0.020 |
+| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.9 | +12.1 | -2.978 | +0.022 |
+| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.5 | -15.4 | +2.909 | -0.091 |
+| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | +6.2 | -7.4 | -2.904 | +0.096 |
+| tt, sample 2 | 5 to 6 | 0.03 | +0.7 | +15.2 | +0.5 | +0.5 | +3.076 | +0.076 |
+| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -18.1 | +0.6 | +0.5 | -3.076 | -0.076 |
+| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +45.4 | -1.2 | +1.1 | +3.570 | +0.570 |
+| tt, sample 2 | 9 to 8 | 3.79 | -35.9 | -48.3 | -5.0 | -5.1 | -3.569 | -0.569 |
+| tt, sample 2 | 17 to 18 | 0.03 | -0.1 | -16.7 | -1.6 | -1.3 | +2.899 | -0.101 |
+| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -7.6 | +1.1 | +1.0 | -2.898 | +0.102 |
+| tt, sample 2 | 18 to 19 | 0.02 | -0.0 | +0.1 | -17.9 | -16.4 | +2.979 | -0.021 |
+| tt, sample 2 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.2 | +11.9 | -2.978 | +0.022 |
+| tt, sample 2 | 26 to 27 | 0.03 | -0.0 | -0.1 | -16.2 | -13.0 | +2.906 | -0.094 |
+| tt, sample 2 | 27 to 26 | 0.02 | -0.0 | -0.0 | -6.9 | -7.6 | -2.903 | +0.097 |
+| tt, sample 3 | 5 to 6 | 0.03 | -0.6 | +11.6 | -0.3 | -0.5 | +3.070 | +0.070 |
+| tt, sample 3 | 6 to 5 | 0.02 | -1.3 | -15.5 | +0.4 | -0.6 | -3.069 | -0.069 |
+| tt, sample 3 | 8 to 9 | 0.12 | +18.2 | +40.0 | -1.7 | -1.3 | +3.595 | +0.595 |
+| tt, sample 3 | 9 to 8 | 3.43 | -35.9 | +54.9 | -5.1 | -5.1 | -3.594 | -0.594 |
+| tt, sample 3 | 17 to 18 | 0.03 | -0.1 | +17.9 | -1.8 | -1.5 | +2.896 | -0.104 |
+| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -9.5 | +0.9 | +0.8 | -2.895 | +0.105 |
+| tt, sample 3 | 18 to 19 | 0.02 | -0.0 | -0.1 | -14.6 | -13.5 | +2.972 | -0.028 |
+| tt, sample 3 | 19 to 18 | 0.01 | -0.0 | -0.1 | +14.6 | +13.4 | -2.972 | +0.028 |
+| tt, sample 3 | 26 to 27 | 0.02 | -0.0 | -0.1 | +16.5 | +15.2 | +2.893 | -0.107 |
+| tt, sample 3 | 27 to 26 | 0.02 | -0.0 | -0.0 | -9.5 | -9.0 | -2.893 | +0.107 |
 
 | run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at | largest step error (dB) | at | largest vout (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_cold | -60.8 | S2, 9 to 8 | -16.5 | 26 to 27 | 3.11 | 9 to 8 | +0.775 | 8 to 9 | 0.453 |
-| ff_hot | -57.2 | S2, 9 to 8 | -17.2 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
-| ss_cold | +56.9 | S2, 9 to 8 | +16.5 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
-| ss_hot | +44.3 | S2, 8 to 9 | -21.9 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
-| tt | +46.8 | S2, 9 to 8 | -14.6 | 18 to 19 | 3.67 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
-| tt, sample 1 | +49.4 | S2, 8 to 9 | -14.2 | 18 to 19 | 0.25 | 9 to 8 | +0.561 | 8 to 9 | 0.392 |
-| tt, sample 2 | +48.1 | S2, 9 to 8 | -15.2 | 18 to 19 | 3.87 | 9 to 8 | +0.535 | 8 to 9 | 0.384 |
-| tt, sample 3 | +47.8 | S2, 9 to 8 | -14.5 | 18 to 19 | 3.99 | 9 to 8 | +0.556 | 8 to 9 | 0.395 |
+| ff_hot | -57.2 | S2, 9 to 8 | -16.5 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
+| ss_cold | +57.6 | S2, 9 to 8 | +16.7 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
+| ss_hot | +44.2 | S2, 8 to 9 | -21.3 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
+| tt | +48.0 | S2, 9 to 8 | -13.9 | 18 to 19 | 3.63 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
+| tt, sample 1 | -48.7 | S2, 9 to 8 | -16.4 | 18 to 19 | 12.47 | 9 to 8 | +0.523 | 8 to 9 | 0.387 |
+| tt, sample 2 | -48.3 | S2, 9 to 8 | -16.4 | 18 to 19 | 3.79 | 9 to 8 | +0.570 | 8 to 9 | 0.386 |
+| tt, sample 3 | +54.9 | S2, 9 to 8 | +15.2 | 26 to 27 | 3.43 | 9 to 8 | +0.595 | 8 to 9 | 0.399 |
 
 ![Code step](datasheet_codestep.png)
 
@@ -469,10 +469,10 @@ model_gain):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model against transistors, largest gain difference (dB) | 0.037 | 0.017 | 0.024 | 0.088 | 0.110 |
-| lower edge, model (kHz) | 60.1 | 37.9 | 49.9 | 75.9 | 99.7 |
+| model against transistors, largest gain difference (dB) | 0.037 | 0.017 | 0.024 | 0.087 | 0.110 |
+| lower edge, model (kHz) | 60.1 | 38.0 | 49.9 | 75.9 | 99.7 |
 | lower edge, transistors (kHz) | 59.0 | 37.4 | 49.2 | 74.5 | 97.8 |
-| upper edge, model (MHz) | 4.12 | 3.82 | 3.67 | 4.63 | 4.46 |
+| upper edge, model (MHz) | 4.12 | 3.82 | 3.68 | 4.64 | 4.47 |
 | upper edge, transistors (MHz) | 4.06 | 3.72 | 3.65 | 4.62 | 4.54 |
 | output common mode, model (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
 | output common mode, transistors (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
@@ -486,19 +486,19 @@ buffer's own compression is left out.
 | code | input peak, differential (mV) | gain (dB) | compression (dB) |
 |---|---|---|---|
 | 0 | 1.577 | -5.19 | 0.00 |
-| 0 | 4.988 | -5.19 | 0.00 |
-| 0 | 15.77 | -5.19 | 0.00 |
+| 0 | 4.988 | -5.19 | -0.00 |
+| 0 | 15.77 | -5.19 | -0.00 |
 | 0 | 49.88 | -5.19 | -0.00 |
 | 0 | 157.7 | -5.22 | -0.04 |
 | 0 | 498.8 | -5.54 | -0.35 |
 | 0 | 1577 | -7.84 | -2.65 |
-| 27 | 0.0001406 | 75.87 | 0.00 |
-| 27 | 0.0004446 | 75.86 | -0.00 |
-| 27 | 0.001406 | 75.86 | -0.00 |
-| 27 | 0.004446 | 75.86 | -0.00 |
-| 27 | 0.01406 | 75.86 | -0.01 |
-| 27 | 0.04446 | 75.84 | -0.03 |
-| 27 | 0.1406 | 75.60 | -0.27 |
+| 27 | 0.0001406 | 75.89 | 0.00 |
+| 27 | 0.0004446 | 75.86 | -0.03 |
+| 27 | 0.001406 | 75.86 | -0.03 |
+| 27 | 0.004446 | 75.86 | -0.03 |
+| 27 | 0.01406 | 75.86 | -0.03 |
+| 27 | 0.04446 | 75.84 | -0.05 |
+| 27 | 0.1406 | 75.60 | -0.29 |
 
 ## Layout
 

@@ -56,18 +56,20 @@ again: AC at 500 kHz at every code, a sweep and an operating point at code 27
 (`model/chain.sp`), and `benches/noise.sp`. It prints gain_err_db, the largest difference of
 the 28 gains, and beside it both band edges, the output common mode and the noise at code
 27, from the model and from the transistors. `make model-tables` runs it at every corner
-and copies each table into `model/tables/`.
+and copies each table into `model/tables/`. The committed tables are the ones that the
+same bench wrote in the CI run on a clean clone of commit 8c6cb2e, copied from its run
+folders in the same way.
 
 ## Results at tt
 
-From `signoff sim signoff/nakiva.toml model --corner tt` (folder
-build/signoff/nakiva.sim.model/spec/model/tt), extracted stage, other cells schematic:
+From the model bench at tt in the CI run on a clean clone of commit 8c6cb2e, extracted
+stage with its units joined, other cells schematic:
 
 | figure | model | transistors |
 |---|---|---|
-| largest gain difference over the codes | 0.037 dB | |
-| lower band edge, code 27 | 60.14 kHz | 58.99 kHz |
-| upper band edge, code 27 | 4.213 MHz | 4.167 MHz |
+| largest gain difference over the codes | 0.037 dB (code 20) | |
+| lower band edge, code 27 | 60.11 kHz | 58.96 kHz |
+| upper band edge, code 27 | 4.119 MHz | 4.063 MHz |
 | output common mode, code 27 | 1.5095 V | 1.5095 V |
 | input-referred noise, code 27 | 11.58 nV/rtHz | 11.58 nV/rtHz |
 

@@ -245,11 +245,14 @@ reads high.
 
 On the cm bench at tt (`signoff sim signoff/nakiva.toml cm --corner tt`, the nominal run
 and 30 fixed-seed mismatch samples, eight at a time) the joined netlist took 2,566 s over
-the 31 runs against 3,778 s with one line per unit (commit 152f1da's cells and decks).
-cm_shift at tt read 3.538 mV against 3.550 mV. The mismatch samples draw differently now, so
-their worst moved from 12.98 mV (sample 7, CI on commit 2bda32c) to 12.50 mV (sample 14),
-with the range 2.70 to 12.50 mV. cm is a DC bench, so these figures do not depend on the
-junction areas of the next failure below.
+the 31 runs against 3,778 s with one line per unit (commit 152f1da's cells and decks), and
+cm_shift at tt read 3.538 mV against 3.550 mV. The mismatch samples draw differently now:
+in the CI run on a clean clone of commit 8c6cb2e their worst is 13.56 mV (sample 27), with
+the range 3.43 to 13.56 mV, against 12.98 mV (sample 7) and 2.57 to 12.98 mV in the CI run
+on commit 2bda32c with one line per unit. The other rows' worst figures moved by at most one
+in their last printed digit from the run on 2bda32c (cm_shift 6.85 to 6.84 mV, HD3 -47.41
+to -47.42 dBc), HD3 at code 27 from -80.17 to -80.23 dBc, and the two code-step rows from
+25.29 to 22.61 mV (step_out_cm) and from 62.13 to 64.67 mV (step_stage_cm).
 
 ## Schematic against extraction in the chain
 
