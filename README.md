@@ -97,7 +97,9 @@ same run:
 The verdicts were SIGNOFF PASS for nakiva and SIGNOFF PASS for nakiva_stage. The run took
 28 min 26 s on an 8-core machine with the machine to itself, and its 106 runs took 9,932 s
 summed, within the plan's 30 minutes and 12,000 s (the benches' note, Run time, on where
-the time goes and how thin the 94 s margin is). The datasheet (`doc/datasheet.md`) is
+the time goes and how thin the 94 s margin is). CI on a clean clone of commit 1f34105,
+which added only these records and the model's tables, gave every row's worst figure again
+and both verdicts SIGNOFF PASS, in 28 min 23 s and 9,625 s. The datasheet (`doc/datasheet.md`) is
 written from this run by `make datasheet`, with the runs of `make codestep`, `make incm`
 and `make current` and the model's records.
 

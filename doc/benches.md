@@ -239,7 +239,10 @@ itself:
 | `.ci/run` | 33 min 56 s | | 29 min 21 s | | 28 min 26 s | |
 
 The run on commit 8c6cb2e is the one that the README's results and the datasheet come
-from. Its sum is 2,068 s under the 12,000 s, and it ended 94 s inside the 30 minutes.
+from. Its sum is 2,068 s under the 12,000 s, and it ended 94 s inside the 30 minutes. The
+CI run on a clean clone of commit 1f34105, which added only records and the model's tables
+from that run, took 9,625 s summed and 28 min 23 s, with both verdicts SIGNOFF PASS and
+every row's worst figure the same.
 
 Six attempts were made:
 
