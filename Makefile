@@ -36,8 +36,8 @@ build/layout/nakiva_stage.gds: layout/nakiva_stage.tcl layout/extblock.py
 	@! grep -i 'error' build/layout/magic.log || { echo "magic failed, see build/layout/magic.log"; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/magic/nakiva_stage.gds $@
 
-# the netlist that every chain bench simulates: Magic's extraction of the built GDS, capacitance
-# only, with each set of unit transistors joined into one kit transistor of m units
+# the netlist that every chain bench simulates: Magic's extraction of the built GDS, flattened,
+# capacitance only, with each set of unit transistors joined into one kit transistor of m units
 build/layout/nakiva_stage_pex.spice: build/layout/nakiva_stage.gds layout/extract.tcl layout/pex.py build/xschem/nakiva_stage.spice
 	@rm -rf build/layout/pex && mkdir -p build/layout/pex
 	cd build/layout/pex && PEX_GDS=../nakiva_stage.gds PEX_OUT=raw.spice magic -dnull -noconsole \

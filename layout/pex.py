@@ -51,8 +51,8 @@ def ports(text, cell=CELL):
 def merge(devices):
     """One kit transistor of m units for each set of units with the same nets, model and size.
 
-    Magic puts a net's whole diffusion area on one of its devices and zero on the others, so
-    each net's area and perimeter are summed over the set and spread evenly over its units.
+    Where units share a diffusion, Magic gives its area to one of them and zero to the other,
+    so each net's area and perimeter are summed over the set and spread evenly over its units.
     """
     sets = {}
     for words in devices:

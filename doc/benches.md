@@ -301,7 +301,8 @@ Six attempts were made:
    rounds of one model run each (793 s) while other cores stood idle. `make signoff` now
    starts both configurations together, so that the stage's configuration runs in that
    time, and the model's own sweep in Icarus starts at 10 kHz instead of 3.2 kHz, with at
-   least one whole period a point instead of two (44 s to 32 s alone at tt, the band edges
+   least one whole period a point instead of two (the model's Icarus run alone, on the tt
+   table of the CI run on 7bf30a7, took 32 s against 44 s, with the model's band edges
    within 0.1 %). The CI run on a clean clone of commit 3fd034e took 9,783 s summed and
    29 min 21 s, with both verdicts SIGNOFF PASS. That run also showed the joined netlist's
    junction areas to be wrong (the stage's note, Design failures), and the extraction is

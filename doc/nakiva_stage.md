@@ -237,15 +237,16 @@ Flat, Magic gives nearly every unit its own drain and source area. Where two uni
 diffusion, one of them carries it and the other zero, and the bulk ties' area sits on one
 transistor of VDD and of VSS. `pex.py` therefore sums each net's area and perimeter over the
 set and spreads them evenly over its m units, so each net keeps its junction total. On the
-present GDS the joined netlist has the sign-off's own extraction's junction total (5.795e-9
-m2) and its capacitance (3.534 pF). Mismatch changes slightly. The kit scales a transistor's
+present GDS (`make layout` on commit 8c6cb2e, both netlists read with a short Python
+sum) the joined netlist has the sign-off's own extraction's junction total (5.795e-9 m2)
+and its capacitance (3.534 pF). Mismatch changes slightly. The kit scales a transistor's
 threshold and mobility spread by one over the square root of m, as for the mean of m
 independent units, but gives the whole set one unit's width and length spread, so that term
 reads high.
 
 On the cm bench at tt (`signoff sim signoff/nakiva.toml cm --corner tt`, the nominal run
-and 30 fixed-seed mismatch samples, eight at a time) the joined netlist took 2,566 s over
-the 31 runs against 3,778 s with one line per unit (commit 152f1da's cells and decks), and
+and 30 fixed-seed mismatch samples, eight at a time) the joined netlist of commit 7bf30a7
+took 2,566 s over the 31 runs against 3,778 s with one line per unit (commit 152f1da), and
 cm_shift at tt read 3.538 mV against 3.550 mV. The mismatch samples draw differently now:
 in the CI run on a clean clone of commit 8c6cb2e their worst is 13.56 mV (sample 27), with
 the range 3.43 to 13.56 mV, against 12.98 mV (sample 7) and 2.57 to 12.98 mV in the CI run
@@ -470,7 +471,8 @@ on 8/9 is the three groups and segments moving at once with S1's degeneration.
   through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
 - **Junction areas through the generators' subcells.** The first joined netlist came from
   Magic's extraction of the GDS as drawn, with each device in its generator's subcell. Magic
-  then summed some nets' diffusion wrongly: 820 um2 on pb, the PMOS array's bias net,
+  then summed some nets' diffusion wrongly (`make layout` on commit 3fd034e): 820 um2 on
+  pb, the PMOS array's bias net,
   against 72.6 um2 in the sign-off's extraction, and 27.1 and 14.8 um2 on OUTN and OUTP
   against 12.6 um2 each. In the CI run on commit 3fd034e that took bw_high from 3.56 to
   3.15 MHz at ss_hot and step_out_cm from 25.3 to 34.4 mV, with both rows still met. Fix:
@@ -478,7 +480,7 @@ on 8/9 is the three groups and segments moving at once with S1's degeneration.
   capacitance to the printed digit.
 - **Magic's own unit merge.** Magic can join parallel units itself (`ext2spice merge
   conservative`), but it keeps one unit's junction area and multiplies it by M. On the
-  flattened GDS the transistors' summed drain and source area came to 5.73e-8 m2 against
+  flattened GDS of commit 8c6cb2e the transistors' summed drain and source area came to 5.73e-8 m2 against
   5.79e-9 m2 with one line per unit, 11 times too much on VDD and VSS and 7 to 28 % too much
   on three signal nets, among them the pair's source. Fix: Magic writes every unit (`merge
   none`) and `layout/pex.py` joins them with each net's area summed (Simulation netlist).
