@@ -25,16 +25,24 @@ build/rtl/nakiva_dec.vvp: rtl/nakiva_dec.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# the drawn stage: Magic writes the GDS, and the rppd bodies get the EXTBlock that Magic leaves out
+# the drawn cells, one Magic script each in layout/: Magic writes the GDS, the poly resistor
+# bodies get the layers that Magic leaves out, and the LEF abstract is written from the result
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/nakiva_stage.gds build/layout/nakiva_stage_pex.spice
+DRAWN = $(patsubst layout/%.tcl,%,$(wildcard layout/nakiva_*.tcl))
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.lef) build/layout/nakiva_stage_pex.spice
 
-build/layout/nakiva_stage.gds: layout/nakiva_stage.tcl layout/extblock.py
-	@mkdir -p build/layout/magic
-	LAYOUT_OUT=build/layout/magic magic -dnull -noconsole -rcfile $(MAGICRC) layout/nakiva_stage.tcl \
-	  < /dev/null > build/layout/magic.log 2>&1
-	@! grep -i 'error' build/layout/magic.log || { echo "magic failed, see build/layout/magic.log"; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/magic/nakiva_stage.gds $@
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@rm -rf build/layout/magic/$* && mkdir -p build/layout/magic/$*
+	LAYOUT_OUT=build/layout/magic/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > build/layout/magic/$*.log 2>&1
+	@! grep -i 'error' build/layout/magic/$*.log || { echo "magic failed, see build/layout/magic/$*.log"; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/magic/$*/$*.gds $@
+
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	LEF_GDS=$< LEF_CELL=$* LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+	  < /dev/null > build/layout/magic/$*.lef.log 2>&1
+	@grep -q 'lef finished' build/layout/magic/$*.lef.log && ! grep -i 'error' build/layout/magic/$*.lef.log \
+	  || { echo "LEF failed, see build/layout/magic/$*.lef.log"; exit 1; }
 
 # the netlist that every chain bench simulates: Magic's extraction of the built GDS, flattened,
 # capacitance only, with each set of unit transistors joined into one kit transistor of m units
@@ -46,10 +54,10 @@ build/layout/nakiva_stage_pex.spice: build/layout/nakiva_stage.gds layout/extrac
 	  || { echo "extraction failed, see build/layout/pex/extract.log"; exit 1; }
 	$(PYTHON) layout/pex.py build/layout/pex/raw.spice build/xschem/nakiva_stage.spice $@
 
-# the stage's picture in its design note, from the built GDS
-pictures: doc/nakiva_stage_layout.png
+# each drawn cell's picture in its design note, from the built GDS
+pictures: $(DRAWN:%=doc/%_layout.png)
 
-doc/nakiva_stage_layout.png: build/layout/nakiva_stage.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@ 1000 700
 
 # decoder table for the chain benches, taken from the RTL itself

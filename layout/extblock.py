@@ -18,11 +18,9 @@ def main(source, target):
     psd = layout.layer(*PSD)
     nsd = layout.layer(*NSD)
     extblock = layout.layer(*EXTBLOCK)
-    marked = {"rppd": 0, "rhigh": 0}
     for cell in layout.each_cell():
         if cell.name.startswith("rppd_"):
             cell.shapes(extblock).insert(db.Region(cell.shapes(polyres)))
-            marked["rppd"] += 1
         elif cell.name.startswith("rhigh_"):
             # the kit's rhigh has nSD and EXTBlock exactly where it has pSD
             implant = db.Region(cell.shapes(psd))
@@ -30,12 +28,13 @@ def main(source, target):
                 sys.exit(f"extblock: {cell.name} has no pSD in {source}")
             cell.shapes(nsd).insert(implant)
             cell.shapes(extblock).insert(implant)
-            marked["rhigh"] += 1
-    for kind, count in marked.items():
-        if not count:
-            sys.exit(f"extblock: no {kind} cell in {source}")
+        elif not cell.shapes(polyres).is_empty():
+            # a resistor body that no generator cell holds would go out unmarked
+            sys.exit(f"extblock: {cell.name} has a poly resistor body outside an rppd or rhigh cell in {source}")
     layout.write(target)
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: extblock.py SOURCE.gds TARGET.gds")
     main(*sys.argv[1:3])

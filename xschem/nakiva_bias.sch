@@ -82,25 +82,3 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l34 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1020 -170 0 1 {name=l35 sig_type=std_logic lab=IB_BUF}
 C {lab_pin.sym} 1020 -200 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {estimated wire loads of the bias routes} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l37 sig_type=std_logic lab=IB_S1}
-C {lab_pin.sym} 0 30 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 1 {name=l39 sig_type=std_logic lab=IB_S2}
-C {lab_pin.sym} 200 30 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l41 sig_type=std_logic lab=IB_S3}
-C {lab_pin.sym} 400 30 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l43 sig_type=std_logic lab=IB_A1}
-C {lab_pin.sym} 600 30 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l45 sig_type=std_logic lab=IB_A2}
-C {lab_pin.sym} 800 30 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l47 sig_type=std_logic lab=IB_BUF}
-C {lab_pin.sym} 1000 30 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW7 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l49 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1200 30 0 1 {name=l50 sig_type=std_logic lab=VSS}

@@ -16,7 +16,8 @@ voltages, which run from about 0.6 V (the buffer) to 2.2 V (a stage). The NMOS p
 at 5 uA per square and the PMOS at 1.7 uA per square, both near gm/ID 6. An error common to
 all the IB currents scales every block's currents together, so it moves gains by the change
 in gm only and does not move any common mode, since each stage's load drop and its replicas
-scale alike. Each IB route carries an estimated 20 fF of wire.
+scale alike. The chain gives each IB route from the cell to its block an estimated 20 fF of
+wire.
 
 | corner | IB into S1 | IB into A1 | IB into the buffer | IB_S1 pin | IB_BUF pin |
 |---|---|---|---|---|---|
@@ -31,26 +32,34 @@ IREF (0.24 uA) and MN1's higher drain voltage than MN0's.
 
 ## Block testbench
 
-`benches/blocks/bias_tb.sp` runs the cell on its own. IREF is 10 uA from VDD in parallel
-with 10 MOhm, as in the chain fixture, and each IB output feeds the receiving block's own
-input devices at their drawn sizes: for each stage the diode MD (4/2) on top of the diode
-MR (24/11 in eight fingers), for each attenuator its four 4/4 diodes MIB1 to MIB4, and for
-the buffer its IB diode MREF1 (160/20 in two fingers). The mirror gates that hang on those
-pins carry no DC and are left out. VDD ramps from 0 V in 2 us, and every figure is an
-average over 15 to 20 us of the transient, read through a 0 V source in each IB line. The
-deck prints each IB current and pin voltage, IREF with its 10 MOhm share, the cell's own
-supply current, the largest copy error of any output against that IREF, and the least
-VDS - VDSAT of every transistor of the cell. A failed measure or a missing device prints a
+`benches/blocks/bias_fixture.inc` holds the cell on its own. IREF is 10 uA from VDD in
+parallel with 10 MOhm, as in the chain fixture, and each IB output feeds the receiving
+block's own input devices at their drawn sizes: for each stage the diode MD (4/2) on top of
+the diode MR (24/11 in eight fingers), for each attenuator its four 4/4 diodes MIB1 to MIB4,
+and for the buffer its IB diode MREF1 (160/20 in two fingers). The mirror gates that hang on
+those pins carry no DC and are left out. VDD ramps from 0 V in 2 us, and every figure is an
+average over 15 to 20 us of the transient, read through a 0 V source in each IB line.
+
+`benches/blocks/bias_tb.sp` is the sign-off's bench in `signoff/nakiva_bias.toml`. It prints
+each IB current and pin voltage, IREF with its 10 MOhm share, the cell's own supply current
+and the largest copy error of any output against that IREF (`ib_error_pct`, the row
+bias_copy_error, at most 4 %). It probes nets only, so it runs on the extraction as well as
+on the schematic. `benches/blocks/bias_headroom_tb.sp` prints the least VDS - VDSAT of
+every transistor of the cell. It reads the devices by name, which the extraction renumbers,
+so it runs on the schematic only. In both, a failed measure or a missing device prints a
 line starting with "error", which makes the runner fail.
 
 ## Results
 
-Every figure is a schematic figure, from the top of the repository after `make
-build/xschem/nakiva_bias.spice`, with
+Every figure in this section is a schematic figure, from the top of the repository after
+`make build/xschem/nakiva_bias.spice`, with the schematic's route estimates of 20 fF on each
+IB pin still in the cell, with
 
 ```
 python3 benches/run_deck.py benches/blocks/bias_tb.sp --folder /tmp/nakiva-cross/bias_tb/RUN OPTIONS
 ```
+
+and the headroom columns from the same decks before the headroom moved to its own deck.
 
 | run | OPTIONS |
 |---|---|
@@ -100,8 +109,59 @@ MP1 to MP3 the least room. Their least headroom is 0.55 V at ss_cold, so every o
 stays saturated at every run. High VDD gives the largest copy error, 3.2 % at ff_cold,
 because the drain voltages of the copies (MN1 against MN0, each output against MP0) part
 further as VDD rises. The cell has no resistor and its only
-capacitors are wire estimates, so the passive corner changes nothing at DC (x_ss_cold_bcs
+capacitors were wire estimates, so the passive corner changes nothing at DC (x_ss_cold_bcs
 prints what ss_cold prints). The tt, ss_cold
 and ff_hot rows agree with the chain's operating points above within 0.01 uA and 0.01 V.
 
-Not yet simulated: mismatch between the outputs, and noise of the bias on its own.
+Not yet simulated: noise of the bias on its own.
+
+## Layout
+
+![nakiva_bias layout](nakiva_bias_layout.png)
+
+`layout/nakiva_bias.tcl` draws the cell in 80 by 70 um (5,595 um2, the figure
+nakiva_bias.area_um2 of `signoff run signoff/nakiva_bias.toml`). Every transistor is drawn
+as one-finger units of its schematic fingers: MN0 and MN1 as two 4/4 um units each, MP0 to
+MP6 as four 6/4 um units each. Each unit's source drops to its row's tap rail, its drain to
+its net's Metal2 track below the row, and its gate to a Metal1 rail above the row, and a
+shorted dummy ends every row.
+
+The NMOS row holds MN0 (A) and MN1 (B) as D A B B A D, so the copy and the diode share
+their centroid. The PMOS array has four rows of seven units inside one n-well with its
+ring. Every row holds one unit of each of MP0 to MP6:
+
+| row | units, left to right |
+|---|---|
+| 3 | MP6 MP5 MP4 MP0 MP3 MP2 MP1 |
+| 2 | MP4 MP3 MP2 MP1 MP0 MP6 MP5 |
+| 1 | MP5 MP6 MP0 MP1 MP2 MP3 MP4 |
+| 0 | MP1 MP2 MP3 MP0 MP4 MP5 MP6 |
+
+Rows 0 and 3 mirror each other, as do rows 1 and 2, so each device's four units have
+their centroid at the array's centre, common with the diode MP0, and a gradient in either
+direction moves every copy alike. The second pair of rows is shifted so that no device
+keeps one column. The nets leave on Metal3 columns at 0.8 um pitch left of the arrays, and
+the pins IREF and IB_* sit on those columns at the bottom edge, VDD and VSS on the rings.
+
+The extraction (capacitance only, 331 fF of wiring) puts 122 fF between PG and VDD, which
+only steadies the mirror gate, and 17 to 25 fF between neighbouring IB lines, mostly
+between the parallel Metal2 drain tracks of the PMOS rows. Each IB node sits on its block's
+diode (near 17 kOhm), so 25 fF passes a thousandth of a signal at 500 kHz from one block's
+bias into the next, and the nodes carry only common-mode signal. Moving the Metal3 columns
+to 1.6 um pitch lowered that coupling by 2.1 fF at most, so the columns stay at 0.8 um.
+
+| figure | tt schematic | tt extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|
+| IREF (uA) | 10.238 | 10.238 | 10.276 | 10.276 |
+| IB into S1 (uA) | 10.445 | 10.445 | 10.549 | 10.549 |
+| IB into the buffer (uA) | 10.474 | 10.474 | 10.571 | 10.571 |
+| largest copy error (%) | 2.300 | 2.300 | 2.877 | 2.876 |
+| cell current (uA) | 73.19 | 73.19 | 73.88 | 73.88 |
+
+The extracted columns come from `signoff run signoff/nakiva_bias.toml`, the schematic ones
+from `signoff sim signoff/nakiva_bias.toml bias --schematic`, both on `benches/blocks/bias_tb.sp`,
+whose loads carry no route estimate. ff_hot is the row's worst corner (ss_cold: 1.726 % on
+both). At DC the wiring's capacitance changes nothing, as expected. The copy error is the
+systematic one of the drain voltages, since the runs hold no mismatch; the common centroid
+acts on gradients, which the models do not draw, and mismatch between the outputs is still
+not simulated.
