@@ -55,6 +55,14 @@ xw11 OUTP VSS cparasitic c=20f
 xw12 OUTN VSS cparasitic c=20f
 xw13 IREF VSS cparasitic c=20f
 
+* bias routes from the bias cell to each block, about 200 um each
+xwi1 IB_S1 VSS cparasitic c=20f
+xwi2 IB_S2 VSS cparasitic c=20f
+xwi3 IB_S3 VSS cparasitic c=20f
+xwi4 IB_A1 VSS cparasitic c=20f
+xwi5 IB_A2 VSS cparasitic c=20f
+xwi6 IB_BUF VSS cparasitic c=20f
+
 * control routes, about 150 um each; the stages' lines use only the true output of their shifters
 xwc0 C0 VSS cparasitic c=15f
 xwc1 C1 VSS cparasitic c=15f
