@@ -110,22 +110,19 @@ C {lab_pin.sym} 1480 -80 0 0 {name=l50 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1520 -50 2 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -80 2 0 {name=l52 sig_type=std_logic lab=VSS}
 T {triode, its drop rises with temperature and flattens the replica's drift} 1560 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 -350 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2600 -380 2 0 {name=l53 sig_type=std_logic lab=gate_bias}
-C {lab_pin.sym} 2600 -320 2 0 {name=l54 sig_type=std_logic lab=VSS}
-T {wire to both gate resistors} 2640 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=CCP model=cap_cmim w=31.8e-6 l=31.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=CCP1 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=CCP2 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -30 2 0 {name=lccp1a sig_type=std_logic lab=INP}
+C {lab_pin.sym} -300 30 2 0 {name=lccp1b sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CCP3 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -30 2 0 {name=lccp2a sig_type=std_logic lab=INP}
+C {lab_pin.sym} -200 30 2 0 {name=lccp2b sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=CCP4 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -30 2 0 {name=lccp3a sig_type=std_logic lab=INP}
+C {lab_pin.sym} -100 30 2 0 {name=lccp3b sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} -400 -30 2 0 {name=l55 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -400 30 2 0 {name=l56 sig_type=std_logic lab=gate_p}
-T {1.52 pF, top plate on the input} -340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 0 0 0 {name=CBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 -30 2 0 {name=l57 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} -100 30 2 0 {name=l58 sig_type=std_logic lab=VSS}
-T {bottom plate} -60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 0 0 0 {name=CIP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 -30 2 0 {name=l59 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 100 30 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {input wire} 140 -10 0 0 0.2 0.2 {}
+T {1.52 pF as four 15.88 um units, top plate on the input} 20 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -400 150 0 0 {name=RBP1 w=0.5e-6 l=203e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 120 2 0 {name=l61 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} -400 180 2 0 {name=l62 sig_type=std_logic lab=gate_p1}
@@ -153,26 +150,19 @@ C {lab_pin.sym} 80 320 0 0 {name=l74 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 120 350 2 0 {name=l75 sig_type=std_logic lab=tap0_p}
 C {lab_pin.sym} 120 320 2 0 {name=l76 sig_type=std_logic lab=VDD}
 T {35 uA, 13.4 units because its VSD is 0.7 V above the reference} 160 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=CNP model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 290 2 0 {name=l77 sig_type=std_logic lab=tap0_p}
-C {lab_pin.sym} 600 350 2 0 {name=l78 sig_type=std_logic lab=VSS}
-T {follower n-well to substrate} 640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 320 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 290 2 0 {name=l79 sig_type=std_logic lab=tap0_p}
-C {lab_pin.sym} 900 350 2 0 {name=l80 sig_type=std_logic lab=VSS}
-T {string wire} 940 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN model=cap_cmim w=31.8e-6 l=31.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCN1 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CCN2 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 2 0 {name=lccn1a sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1400 30 2 0 {name=lccn1b sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CCN3 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 2 0 {name=lccn2a sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1500 30 2 0 {name=lccn2b sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CCN4 model=cap_cmim w=15.88e-6 l=15.88e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 2 0 {name=lccn3a sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1600 30 2 0 {name=lccn3b sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1300 -30 2 0 {name=l81 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1300 30 2 0 {name=l82 sig_type=std_logic lab=gate_n}
-T {1.52 pF, top plate on the input} 1360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CBN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 2 0 {name=l83 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 1600 30 2 0 {name=l84 sig_type=std_logic lab=VSS}
-T {bottom plate} 1640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CIN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 2 0 {name=l85 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1800 30 2 0 {name=l86 sig_type=std_logic lab=VSS}
-T {input wire} 1840 -10 0 0 0.2 0.2 {}
+T {1.52 pF as four 15.88 um units, top plate on the input} 1720 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 150 0 0 {name=RBN1 w=0.5e-6 l=203e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 120 2 0 {name=l87 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1300 180 2 0 {name=l88 sig_type=std_logic lab=gate_n1}
@@ -200,14 +190,6 @@ C {lab_pin.sym} 1780 320 0 0 {name=l100 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1820 350 2 0 {name=l101 sig_type=std_logic lab=tap0_n}
 C {lab_pin.sym} 1820 320 2 0 {name=l102 sig_type=std_logic lab=VDD}
 T {35 uA, 13.4 units because its VSD is 0.7 V above the reference} 1860 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 320 0 0 {name=CNN model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2300 290 2 0 {name=l103 sig_type=std_logic lab=tap0_n}
-C {lab_pin.sym} 2300 350 2 0 {name=l104 sig_type=std_logic lab=VSS}
-T {follower n-well to substrate} 2340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 320 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2600 290 2 0 {name=l105 sig_type=std_logic lab=tap0_n}
-C {lab_pin.sym} 2600 350 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {string wire} 2640 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 550 0 0 {name=RP1 w=2e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 520 2 0 {name=l107 sig_type=std_logic lab=tap0_p}
 C {lab_pin.sym} -400 580 2 0 {name=l108 sig_type=std_logic lab=string_p1}
@@ -355,32 +337,6 @@ C {lab_pin.sym} 1370 1020 2 0 {name=l199 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1330 1050 0 0 {name=l200 sig_type=std_logic lab=tap3_selb}
 C {lab_pin.sym} 1370 1080 2 0 {name=l201 sig_type=std_logic lab=tap3_n}
 C {lab_pin.sym} 1370 1050 2 0 {name=l202 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1800 900 0 0 {name=COP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 870 2 0 {name=l203 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1800 930 2 0 {name=l204 sig_type=std_logic lab=VSS}
-T {output wire} 1840 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=CON model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 870 2 0 {name=l205 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2100 930 2 0 {name=l206 sig_type=std_logic lab=VSS}
-T {output wire} 2140 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1150 0 0 {name=CT1P model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 1120 2 0 {name=l207 sig_type=std_logic lab=tap1_p}
-C {lab_pin.sym} 1800 1180 2 0 {name=l208 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 1300 0 0 {name=CT1N model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 1270 2 0 {name=l209 sig_type=std_logic lab=tap1_n}
-C {lab_pin.sym} 1800 1330 2 0 {name=l210 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 1150 0 0 {name=CT2P model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 1120 2 0 {name=l211 sig_type=std_logic lab=tap2_p}
-C {lab_pin.sym} 2100 1180 2 0 {name=l212 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 1300 0 0 {name=CT2N model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 1270 2 0 {name=l213 sig_type=std_logic lab=tap2_n}
-C {lab_pin.sym} 2100 1330 2 0 {name=l214 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 1150 0 0 {name=CT3P model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1120 2 0 {name=l215 sig_type=std_logic lab=tap3_p}
-C {lab_pin.sym} 2400 1180 2 0 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 1300 0 0 {name=CT3N model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1270 2 0 {name=l217 sig_type=std_logic lab=tap3_n}
-C {lab_pin.sym} 2400 1330 2 0 {name=l218 sig_type=std_logic lab=VSS}
 T {Default tap 3 while no other tap is selected} -400 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 1600 0 0 {name=MSEL1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -481,13 +437,6 @@ C {lab_pin.sym} 1820 1770 2 0 {name=l279 sig_type=std_logic lab=selb_n2}
 C {lab_pin.sym} 1780 1800 0 0 {name=l280 sig_type=std_logic lab=T2B}
 C {lab_pin.sym} 1820 1830 2 0 {name=l281 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1800 2 0 {name=l282 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 1700 0 0 {name=CSEL model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 1670 2 0 {name=l283 sig_type=std_logic lab=tap3_sel}
-C {lab_pin.sym} 2200 1730 2 0 {name=l284 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 1700 0 0 {name=CSELB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2500 1670 2 0 {name=l285 sig_type=std_logic lab=tap3_selb}
-C {lab_pin.sym} 2500 1730 2 0 {name=l286 sig_type=std_logic lab=VSS}
-T {gate wire to both sides} 2240 1690 0 0 0.2 0.2 {}
 T {upper half of the IB diode, one unit each, gate of the cascode} 100 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -700 0 0 {name=MIBC1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -32,11 +32,7 @@ they carry most of the gain, so they get the width left in the input budget (gm/
 C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CCOUPLEP model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -730 3 0 {name=l81 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1500 -670 1 0 {name=l82 sig_type=std_logic lab=gate_p}
-C {sg13g2_pr/cap_cpara.sym} 1640 -700 0 0 {name=CPLATEP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1640 -730 3 0 {name=l83 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 1640 -670 1 0 {name=l84 sig_type=std_logic lab=VSS}
-T {5.95 pF, 63 x 63 um, top plate on the input
-bottom plate estimate 20 fF} 1500 -850 0 0 0.25 0.25 {}
+T {5.95 pF, 63 x 63 um, top plate on the input} 1500 -850 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1500 -450 0 0 {name=RBIASP1 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -480 3 0 {name=l85 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1500 -420 1 0 {name=l86 sig_type=std_logic lab=bias_p1}
@@ -51,17 +47,6 @@ C {lab_pin.sym} 1920 -480 3 0 {name=l91 sig_type=std_logic lab=bias_p3}
 C {lab_pin.sym} 1920 -420 1 0 {name=l92 sig_type=std_logic lab=replica_gate}
 T {4 x 175/0.5 rhigh, 2.1 MOhm at tt, gate corner 11.5 kHz (tt) to 19.5 kHz (ff_hot)
 split in four so the resistor's substrate capacitance is spread along it as on silicon} 1500 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -700 0 0 {name=CWIREINP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 -730 3 0 {name=l93 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1800 -670 1 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1940 -700 0 0 {name=CWIREGATEP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1940 -730 3 0 {name=l95 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 1940 -670 1 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 -700 0 0 {name=CWIREOUTP model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2080 -730 3 0 {name=l97 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2080 -670 1 0 {name=l98 sig_type=std_logic lab=VSS}
-T {wire estimates: input 30 um, gate 20 um,
-output 50 fF with the PMOS n-well} 1800 -850 0 0 0.25 0.25 {}
 T {side N} 2500 -1000 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=MUPN1 l=0.45u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X as=5.16p ad=4.56p ps=33.16u pd=28.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -83,11 +68,7 @@ they carry most of the gain, so they get the width left in the input budget (gm/
 C {sg13g2_pr/cap_cmim.sym} 4000 -700 0 0 {name=CCOUPLEN model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -730 3 0 {name=l179 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 4000 -670 1 0 {name=l180 sig_type=std_logic lab=gate_n}
-C {sg13g2_pr/cap_cpara.sym} 4140 -700 0 0 {name=CPLATEN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4140 -730 3 0 {name=l181 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 4140 -670 1 0 {name=l182 sig_type=std_logic lab=VSS}
-T {5.95 pF, 63 x 63 um, top plate on the input
-bottom plate estimate 20 fF} 4000 -850 0 0 0.25 0.25 {}
+T {5.95 pF, 63 x 63 um, top plate on the input} 4000 -850 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 4000 -450 0 0 {name=RBIASN1 w=0.5e-6 l=175e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 -480 3 0 {name=l183 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 4000 -420 1 0 {name=l184 sig_type=std_logic lab=bias_n1}
@@ -102,17 +83,6 @@ C {lab_pin.sym} 4420 -480 3 0 {name=l189 sig_type=std_logic lab=bias_n3}
 C {lab_pin.sym} 4420 -420 1 0 {name=l190 sig_type=std_logic lab=replica_gate}
 T {4 x 175/0.5 rhigh, 2.1 MOhm at tt, gate corner 11.5 kHz (tt) to 19.5 kHz (ff_hot)
 split in four so the resistor's substrate capacitance is spread along it as on silicon} 4000 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 -700 0 0 {name=CWIREINN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4300 -730 3 0 {name=l191 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 4300 -670 1 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4440 -700 0 0 {name=CWIREGATEN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4440 -730 3 0 {name=l193 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 4440 -670 1 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4580 -700 0 0 {name=CWIREOUTN model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 4580 -730 3 0 {name=l195 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 4580 -670 1 0 {name=l196 sig_type=std_logic lab=VSS}
-T {wire estimates: input 30 um, gate 20 um,
-output 50 fF with the PMOS n-well} 4300 -850 0 0 0.25 0.25 {}
 T {replica and bias} 5000 -1000 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -700 0 0 {name=MUPR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -128,9 +98,6 @@ C {lab_pin.sym} 5020 -420 0 1 {name=l203 sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 5020 -450 0 1 {name=l204 sig_type=std_logic lab=replica_out}
 T {one finger of each follower at 5 uA
 sets the quiescent current against 12 NMOS and 10 PMOS fingers a side} 4980 -850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 5200 -450 0 0 {name=CWIREREPLICA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5200 -480 3 0 {name=l205 sig_type=std_logic lab=replica_gate}
-C {lab_pin.sym} 5200 -420 1 0 {name=l206 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MREF1 l=20u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=54.4p ad=30.4p ps=321.36u pd=160.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 5020 -230 0 1 {name=l207 sig_type=std_logic lab=IB}

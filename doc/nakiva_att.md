@@ -15,9 +15,10 @@ Figures in the text are schematic figures from the runs listed under Runs, and t
 named in parentheses. Resistances without a run are nominal values from the kit's sheet
 resistance.
 
-Each input is coupled through a 1.52 pF cap_cmim (31.8 um square) into the gate of its
-follower. The top plate faces the input and the bottom plate the follower gate, which
-carries the plate's 10 fF estimate. A chain of four rhigh segments (0.5 um by 203 um,
+Each input is coupled through 1.52 pF of cap_cmim into the gate of its follower, drawn as
+four 15.88 um units in parallel (the kit's generator draws at most 30 um a side, and four
+units of 15.88 um hold the area and perimeter capacitance of one 31.8 um square within
+0.1 %). The top plates face the input and the bottom plates the follower gate. A chain of four rhigh segments (0.5 um by 203 um,
 about 2.7 MOhm in all) ties each gate to `gate_bias`. The coupling capacitor and this
 resistor set the lower band edge at 37.8 kHz (tt). Because rhigh falls at bcs and with
 temperature, the edge rises to 63.0 kHz (ff_hot), still below the 67 kHz that NAKIVA
@@ -138,18 +139,9 @@ estimate of that input with its Miller capacitance, and the upper band edges und
 rest on that estimate. The section With the stage as load repeats
 the small-signal figures with the stage's first cut in its place.
 
-The schematic carries these estimated wire loads (cap_cpara to VSS):
-
-| net | load | reason |
-|---|---|---|
-| gate_p, gate_n | 10 fF | cap_cmim bottom plate |
-| INP, INN | 5 fF | input wire |
-| tap0_p, tap0_n | 30 fF | follower n-well to substrate, which the MOS model leaves out |
-| tap0_p, tap0_n | 20 fF | string wire |
-| tap1 to tap3, each side | 5 fF | tap wire |
-| OUTP, OUTN | 10 fF | output wire |
-| gate_bias | 10 fF | wire to both gate resistors |
-| tap3_sel, tap3_selb | 10 fF | gate wire to both sides |
+The schematic carries no estimated wire loads any more. The extraction of the drawn cell
+(section Layout) gives the wiring, and the routes between blocks stay with the chain's own
+estimates (20 fF on each stage-to-attenuator net).
 
 ## Power-up and reset
 
@@ -254,6 +246,9 @@ that no project corner covers.
 ## Results
 
 All figures are schematic figures from the runs above, and each column names its run.
+These runs were made before the cell was drawn, when the schematic still carried the
+estimated wire loads and one 31.8 um capacitor a side. The section Layout gives the figures
+of the present schematic against the extraction.
 Both followers read the same, since no mismatch is simulated.
 
 | figure | target | tt | ss_cold | ss_hot | ff_cold | ff_hot | x_ss_cold_hv | x_ff_hot_lv | x_ss_cold_bcs | x_ss_hot_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
@@ -309,6 +304,127 @@ and its output common mode. The runs are
 The stage's input loads the attenuator far less than 1 pF, so the upper band edges roughly
 double, and the gains agree with the main runs within 0.01 dB.
 
+## Sign-off bench
+
+`benches/blocks/att_step_tb.sp` is the bench of the cell's own configuration
+`signoff/nakiva_att.toml`. It feeds each input from VDD - 0.8 V through 54 kOhm with 20 fF
+of route, as the stage before it gives at its top gain, and drives T0 to T3B from four
+nakiva_ls cells, each fed by a kit sg13g2_buf_1 at VDDL. The outputs carry the chain's
+20 fF routes and the extracted stage (build/layout/nakiva_stage_pex.spice, as the chain
+benches simulate it) at r = 3, h = 1, whose outputs carry 20 fF and 1 pF. IB is 10 uA with
+10 MOhm beside it. The bench selects tap 0, runs an AC sweep, moves the decoder's line to
+tap 1, and sweeps again. It probes only nets.
+
+| figure | meaning |
+|---|---|
+| out_cm_v | output common mode at the operating point, tap 0 |
+| gain_db_tap0, gain_db_tap1 | OUTP - OUTN over the differential source at 500 kHz |
+| f_high_mhz_tap0, f_high_mhz_tap1 | upper -3 dB frequency at that tap |
+| tap_step_db | gain_db_tap0 - gain_db_tap1 |
+| tap_step_err_db | distance of tap_step_db from 20 log10 2 = 6.02 dB, the row att_tap_step |
+
+Every measure starts at -999. If one of them misses, the bench prints an error line and
+none of the figures, so the row has no value and fails. The row's bound is 0.05 dB, the
+step tolerance of the Results table, which keeps the taps' share of the gain-line budget
+(0.3 dB for all terms other than RS, NAKIVA architecture, section Budgets).
+
+## Layout
+
+![nakiva_att layout](nakiva_att_layout.png)
+
+`layout/nakiva_att.tcl` draws the cell in Magic with the kit's generators and the helpers
+of `layout/draw.tcl`. The cell is about 192 um by 215 um, and the sign-off run gives
+nakiva_att.area_um2 = 41208 and nakiva_att.wiring_fF = 1485. A substrate ring runs round
+the whole cell, and every row has its own substrate or well rail. The tall rhigh chains
+set the height.
+
+| group | place | arrangement |
+|---|---|---|
+| rhigh bias chains RBP1..4, RBN1..4 | left edge, full height | one row of ten 203 um bars, P N N P P N N P between two dummies, so both chains share their centroid; gate_p, gate_n and gate_bias leave at the top |
+| headroom string RH1..4 | beside the rhigh row | one serpentine with a dummy at each end, both ends at the bottom next to MPAIR and MTRIODE |
+| IB diode, cascode, MREF, MREFC, MSINK | bottom rows | 4/4 um units, each row between two dummies |
+| MPAIR, MTRIODE | third NMOS row | gates on the replica rail |
+| MSP, MSN, MPREF, MPREP | one VDD well | nine 14.9/4 um units a side, P N N P P N N P P, MPREF, N N P P N N P P N, with MPREP's two 10/4 um units and a dummy at each end |
+| MFP, MFN | three wells above the sources | two 13/1 um units a side, P N N P; the two N units share the middle well and each P unit has its own, every well tied to its follower's source |
+| MSHIFT | a fourth well | tied to the replica |
+| string RP1..8, RN1..8 | middle | one row of 2 x 35.5 um units, interleaved unit by unit between two dummies |
+| tap switches, default-tap gates | beside the string | one column a device pair, NMOS under PMOS; the switches tap by tap for both sides, then MSEL* and MSELB* |
+| CCP1..4, CCN1..4 | top | two 2 x 2 blocks side by side in a Metal5 ring on VSS, with a bar between them |
+
+The string's halves run in opposite directions: RP1 starts at tap0_p at the left end and
+RN1 at tap0_n at the right end, so each pair RPk, RNk straddles the row's centre. A linear
+gradient along the row then adds the same amount to every pair, and the differential tap
+ratios, which depend only on pair sums, do not move. The two far ends (RP8 and RN8) are
+joined for `mid` on Metal4. The P half's links are on Metal1 straps and the N half's on
+Metal2, so that the interleaved halves cross on one side of the row.
+
+Each tap reaches its switches on a Metal3 riser from its strap and a Metal2 track under the
+NMOS row. A second set of tracks over the PMOS row reaches the PMOS switches, and risers at
+the right end join the two. The select lines run between the two device rows, and T0 to
+T3B and OUTP, OUTN end in pins on Metal2 at the right edge. INP and INN are on Metal3 left
+and right of the capacitor ring, IB on its Metal3 riser left of the NMOS rows, VDD on the
+source row's well rail and VSS on the ring.
+
+The two capacitor blocks keep their top plates on one TopMetal1 sheet each, which leaves
+sideways to its input through a TopVia1. The bottom plates leave on Metal5 tabs to Metal4:
+at the bottom to the follower gates and at the top to the rhigh chains. gate_p and gate_n
+run apart on Metal4 (at least 3.8 um on parallel stretches), because the capacitance
+between them counts twice for the differential signal and adds to the coupling's divider
+(Design failures).
+
+The schematic was changed for the drawing: each coupling capacitor is now its four units
+(CCP1 to CCP4, CCN1 to CCN4), and every cap_cpara is gone. The other devices are drawn as
+units whose parallel sum is the schematic's device (MSP 9 x 14.9 um, MFP 2 x 13 um, MPREP
+2 x 10 um, the switches as two fingers), which the LVS merges.
+
+### Extracted against schematic
+
+The runs are `signoff sim signoff/nakiva_att.toml att_step --schematic --corner
+tt,ss_cold,ff_hot -j 1 --out build/work/nakiva_att/schematic` (schematic) and the same
+without `--schematic` into build/work/nakiva_att/extracted (extracted, Magic's extraction
+of the present layout). ss_cold is the row's worst corner. ff_hot is shown as well, because
+the gain at tap 0 is lowest there.
+
+| figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| tap_step_err_db (row, 0.05 or less) | 0.0035 | 0.0045 | 0.0042 | 0.0055 | 0.0031 | 0.0039 |
+| tap_step_db | 6.0241 | 6.0251 | 6.0248 | 6.0261 | 6.0236 | 6.0245 |
+| gain_db_tap0 (-1.5 within 0.5) | -1.463 | -1.615 | -1.195 | -1.338 | -1.818 | -1.980 |
+| gain_db_tap1 | -7.487 | -7.640 | -7.220 | -7.364 | -7.842 | -8.004 |
+| f_high_mhz_tap0 | 36.7 | 24.7 | 37.8 | 25.5 | 34.9 | 23.6 |
+| f_high_mhz_tap1 (10 or more) | 19.9 | 14.6 | 18.8 | 13.9 | 20.7 | 15.2 |
+| out_cm_v | 1.624 | 1.629 | 1.745 | 1.753 | 1.499 | 1.503 |
+
+The sign-off run `signoff run signoff/nakiva_att.toml -j 2` (extracted) gives the row as
+0.00454 dB at tt, 0.00547 dB at ss_cold and 0.00387 dB at ff_hot, and passes DRC, LVS, the
+extraction and the LEF check. The output level reads about 25 mV under the table of
+section Bias and output common mode, because this bench gives IB as 10.0 uA and those runs
+took about 10.4 uA from nakiva_bias.
+
+The step hardly moves, since the wiring of every tap is alike. The gain at tap 0 falls by
+0.15 dB, almost all of it in the coupling divider: gate_p and gate_n carry 39 fF and 40 fF
+of wiring, 26 fF of it to VSS (bottom plates, ring and Metal4), against the 10 fF that the
+schematic used to estimate. At ff_hot that leaves -1.98 dB, 0.02 dB inside -1.5 within 0.5.
+The upper band edges fall by about a quarter, because every tap now carries 56 fF to 62 fF
+of track (the tap tracks run up to 125 um under the switches and 70 um over them) and OUTP and
+OUTN 56 fF to 64 fF, and tap 1 keeps 13.9 MHz at ss_cold against the 10 MHz target.
+
+| net | extracted wiring (fF) |
+|---|---|
+| INP, INN | 12.2, 12.2 |
+| gate_p, gate_n | 39.4, 40.3 |
+| tap0_p, tap0_n | 96.5, 114.9 |
+| tap1_p .. tap3_p | 62.4, 60.8, 55.9 |
+| tap1_n .. tap3_n | 62.3, 61.3, 56.0 |
+| OUTP, OUTN | 63.8, 55.7 |
+| gate_bias | 27.3 |
+| tap3_sel, tap3_selb | 41.5, 31.3 |
+
+These are sums of every extracted capacitance on the net, from the extraction that the
+sign-off run wrote (build/extracted/nakiva_att.spice). The followers' n-wells appear there
+only as wiring of tap0_p and tap0_n. The 30 fF estimate of each well's junction to the
+substrate, which the schematic used to carry, has no element in the extraction.
+
 ## Design failures
 
 - The follower's PMOS drain and source were drawn swapped on the followers, their current
@@ -331,10 +447,26 @@ double, and the gains agree with the main runs within 0.01 dB.
   2.7 %. At the crossings with the high supply that put the level outside 1.5 to 1.8 V.
   The IB diode and MREF are now cascoded (MIBC1 to MIBC4, MREFC), and MTRIODE was lengthened
   to 2.6 um to balance the remaining spread over temperature.
+- The kit's cap_cmim generator draws at most 30 um a side, so the 31.8 um square came out
+  as a 30 um one. Each coupling is now four 15.88 um units, in the schematic as well.
+- The first extraction did not match: the middle follower well (tap0_n) rose to its Metal3
+  riser, but the source row's tap0_n track stopped short of that riser. The track now
+  reaches it.
+- KLayout's DRC found four M1.b notches where the N followers' gate wires met the via
+  landing 0.08 um above the gate contact. The gate lines were raised by 0.4 um.
+- In the first layout that passed, gate_p and gate_n ran side by side at 0.8 um pitch on
+  Metal4 for about 160 um and carried 17.3 fF between them. For the differential signal
+  that counts twice, and the gain at tap 0 fell 0.29 dB from the schematic (tt, -1.76 dB),
+  to -2.13 dB at ff_hot, outside -1.5 within 0.5. The two routes now run at least 3.8 um
+  apart, the coupling is 2.6 fF, and the loss is 0.15 dB.
 
 ## Not yet simulated
 
 These checks have not been run, so nothing is claimed for them:
+
+- the main bench, the select bench and the stage bench on the extraction (`att_tb.sp`
+  probes devices by name, which the extraction renumbers, and none of them was rerun on
+  the present schematic),
 
 - mismatch, which sets the output offset that the next stage amplifies and the spread of
   the output common mode,

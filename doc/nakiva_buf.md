@@ -8,8 +8,8 @@ output stage of "Low-Power Variable Gain Amplifier Free of Common-Mode Feedback 
 NMOS follower puts OUT near 1.1 V and the PMOS gate then has to sit a few hundred mV
 above VSS. Nothing active may sit on that node (design review of the plan, DR1).
 
-The figures in this note come from the runs listed under Results, Crossings, Design
-failures and Side runs.
+The figures in this note come from the runs listed under Results, Crossings, Layout,
+Design failures and Side runs.
 
 ## Ports
 
@@ -81,9 +81,11 @@ mirror uses 80/20 units (an IB diode of two units, 160/20 in two fingers, and tw
 for the 10 uA copy) so that the rppd copy stays within 1 % up to a 2.9 V drain and MGATE1
 keeps a low VDSAT. The schematic carries the reason for each size beside the device.
 
-Wire loads are estimates (cap_cpara to VSS): 3 fF on each input, 2 fF on each PMOS gate,
-50 fF on each output for the wire and the PMOS n-well, 10 fF on replica_gate, and the
-cap_cmim bottom plate at 20 fF.
+The schematic carries no wire loads, since the cell is drawn and its extraction gives them
+(Layout). Until then it carried estimates as cap_cpara to VSS: 3 fF on each input, 2 fF on
+each PMOS gate, 50 fF on each output for the wire and the PMOS n-well, 10 fF on
+replica_gate, and the cap_cmim bottom plate at 20 fF. The tables under Results and
+Crossings were made with those estimates.
 
 ## Testbench
 
@@ -117,6 +119,17 @@ unity-gain copy of one string and fed each input from an ideal source through a 
 benches/blocks/buf_measure_tb.sp checks the harmonic and windowed-minimum lines on
 signals with known answers.
 
+benches/blocks/buf_signoff_tb.sp is the bench that `signoff/nakiva_buf.toml` runs on the
+extraction. It repeats buf_tb.sp with two changes. The extraction renumbers the devices,
+so it probes nets only (gate_p, replica_in, replica_gate) and has no headroom lines. The
+stand-in's IB share, which buf_tb.sp draws as a transconductance from the bench's IB node,
+is a 6.4 MOhm resistor from each string's lower end to VSS. That end follows VDD as the
+stage's IB pin does, and the resistor draws the same 0.3 to 0.45 uA within 3 %. Against
+buf_tb.sp on the same schematic, the input common mode moved by 0.1 mV and idd_q_ua by
+0.1 uA at most over tt, ss_cold and ff_hot (runs in build/work/nakiva_buf/new_CORNER and
+old_CORNER, `signoff sim ... buf --corner CORNER --schematic -j 1`, with a copy of the
+configuration that names buf_tb.sp for the old ones).
+
 | figure | meaning |
 |---|---|
 | gain_500k_db | OUTP - OUTN over INP - INN at 500 kHz |
@@ -136,7 +149,8 @@ signals with known answers.
 
 ## Results
 
-Every figure below is a schematic figure. The runs were made from the repository root
+Every figure below is a schematic figure, made while the schematic still carried its wire
+estimates (Sizing). The runs were made from the repository root
 after `make build/xschem/nakiva_buf.spice`, with `python3 benches/run_deck.py
 benches/blocks/buf_tb.sp --folder /tmp/nakiva-order/buf_tb/RUN` and these corner options.
 
@@ -251,6 +265,102 @@ same figure. MGATE1 keeps its least headroom at the ss_cold corner (0.16 V). In 
 sf and fs runs sit between the ss and ff corners. HD3 is worst at x_ss_hot_bcs
 (-84.1 dBc), far inside its target.
 
+## Layout
+
+![nakiva_buf layout](nakiva_buf_layout.png)
+
+The cell is 192.3 um by 185.8 um, and the sign-off run gives nakiva_buf.area_um2 =
+35,639 um2 (0.0356 mm2). `make build/layout/nakiva_buf.gds build/layout/nakiva_buf.lef`
+runs `layout/nakiva_buf.tcl` in Magic, which places every device with the kit's generators
+and writes every wire, then adds EXTBlock over the rppd bodies and nSD with EXTBlock over
+the rhigh bodies (`layout/extblock.py`) and writes the LEF abstract. The picture comes from
+`make doc/nakiva_buf_layout.png`. From the bottom up the cell holds:
+
+- the replica load row along the bottom edge, 51 units and a dummy at each end;
+- the mirror row, five 80/20 um units, with a substrate tap rail and the replica tracks
+  below it;
+- right of the mirror, the followers: the NMOS row with its tracks, and above it the three
+  PMOS wells, with the Metal3 columns of the gate-side nets on the left and of the
+  output-side nets on the right;
+- over the mirror, CCOUPLEP and CCOUPLEN side by side, and under them a corridor of Metal4
+  lines that carries both plates of each coupling to the columns;
+- on the left edge, the ten rhigh bars of both bias chains;
+- a substrate ring around everything, on VSS.
+
+| port | metal | place |
+|---|---|---|
+| VSS | Metal1 | substrate ring, lower left corner |
+| VDD | Metal2 | line under the replica row, at unit 1 |
+| IB | Metal1 | mirror gate strap, left end |
+| INP, INN | Metal4 | corridor, under each coupling's top plate tab |
+| OUTP, OUTN | Metal3 | output columns right of the followers |
+
+The matching is drawn as follows:
+
+| devices | arrangement |
+|---|---|
+| MUPP1, MUPN1 against MUPR1 | one row of separate 2/0.45 um fingers, D P N R N P D, where P and N are halves of six fingers of MUPP1 and MUPN1, R is MUPR1 and D a dummy finger on VSS, so both followers are common-centroid about the replica finger |
+| MDOWNP1, MDOWNN1 against MDOWNR1 | three n-wells in one row, side P (ten fingers), the replica (one finger), side N (ten fingers); each well is tied to its own source, so the replica finger sits at the row's centre in a well of its own |
+| RLOAD1 to RLOAD51 | one row of the stage's load unit (rppd 2 x 12.1 um at the stage's 3 um pitch), joined head to head as a serpentine, a dummy on VSS at each end |
+| MREF1, MDROP1, MGATE1 | 80/20 um units DROP REF GATE REF DROP, one centroid for all three |
+| CCOUPLEP, CCOUPLEN | side by side, 6 um apart, both plates led out at the same edge of each |
+| RBIASP1 to RBIASP4, RBIASN1 to RBIASN4 | one row, P N P N P N P N with a dummy on VSS at each end |
+
+LVS checks that every finger and unit exists and is wired to its net. Nothing checks where
+they sit. The orders above were checked by reading the lists in `layout/nakiva_buf.tcl`
+that place them. The replica PMOS finger is alone in a small well, so well-proximity and
+diffusion-length effects differ from those of the ten-finger arrays. The extraction does
+not carry them, so no run shows their size.
+
+`signoff run signoff/nakiva_buf.toml -j 2` ended SIGNOFF PASS in 1 min 32 s (wall): no DRC
+violation in the kit's KLayout deck, 70 devices and 7 ports matched in LVS, the LEF
+checked, and the row buf_idd_q met on the extraction at all three corners (146.82 uA at
+tt, 141.94 uA at ss_cold and 151.51 uA at ff_hot, against at most 160 uA). The extraction
+is capacitance only and gives nakiva_buf.wiring_fF = 1,496 fF. These are the nets that
+matter, summed per net from `build/extracted/nakiva_buf.spice` (`signoff extract
+signoff/nakiva_buf.toml nakiva_buf`):
+
+| net | wiring (fF) | what it does |
+|---|---|---|
+| INP, INN | 32.0, 30.8 | input capacitance; 13.7 and 12.6 fF of it to VSS, 2.0 fF between them, 10.0 and 9.6 fF to the side's gate node |
+| gate_p, gate_n | 65.1, 66.5 | reaches the input through the 6 pF coupling nearly whole; 42.9 and 48.7 fF to VSS, of which about 36 fF is the bottom plate (4,122 um2 of Metal5) |
+| OUTP, OUTN | 28.1, 31.9 | output pole, small against 2 pF |
+| replica_in, replica_gate | 53.4, 54.7 | DC nodes; 19.3 fF between them, two Metal2 tracks under the mirror |
+| IB | 759 | DC node; 711 fF of it is the mirror's 8,000 um2 of gate area counted once more as poly over the substrate |
+
+The kit's Magic extraction rules give every transistor gate its area again as poly to the
+substrate, at 87 aF/um2 (the type list allpoly in `defaultareacap` holds allfets). Only IB
+carries much of it here, and IB is a DC node.
+
+The schematic and the extraction, simulated with the sign-off bench at tt, at ff_hot (the
+row's worst corner) and at ss_cold, give these figures. The schematic runs are `signoff sim
+signoff/nakiva_buf.toml buf --schematic -j 1 --out build/work/nakiva_buf/schematic`, the
+extracted ones the same without `--schematic` and with `--out
+build/work/nakiva_buf/extracted`.
+
+| figure | tt, schematic | tt, extracted | ff_hot, schematic | ff_hot, extracted | ss_cold, schematic | ss_cold, extracted |
+|---|---|---|---|---|---|---|
+| idd_q_ua | 146.82 | 146.82 | 151.51 | 151.51 | 141.94 | 141.94 |
+| idd_signal_ua | 148.09 | 148.06 | 152.68 | 152.65 | 143.37 | 143.33 |
+| gain_500k_db | -1.703 | -1.727 | -1.746 | -1.772 | -1.661 | -1.682 |
+| source_gain_500k_db | -1.903 | -1.927 | -2.020 | -2.046 | -1.812 | -1.835 |
+| f_high_mhz | 34.1 | 20.7 | 34.4 | 22.0 | 34.2 | 19.6 |
+| gate_corner_khz | 11.58 | 11.53 | 19.57 | 19.47 | 7.25 | 7.22 |
+| cin_ff | 74.1 | 130.5 | 76.7 | 132.4 | 72.5 | 129.5 |
+| out_cm_v | 1.524 | 1.524 | 1.925 | 1.925 | 1.132 | 1.132 |
+| replica_gate_v | 0.843 | 0.843 | 1.371 | 1.371 | 0.325 | 0.325 |
+| gate_low_v | 0.693 | 0.693 | 1.220 | 1.221 | 0.176 | 0.176 |
+| hd3_dbc | -86.7 | -88.2 | -86.0 | -87.0 | -86.2 | -87.9 |
+| vout_vpp | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 | 0.500 |
+
+The extraction carries capacitance only, so the quiescent current and every DC level agree
+within 0.01 uA and 1 mV, and the row keeps its margin (8.5 uA at ff_hot). The input
+capacitance nearly doubles, 56 fF over the schematic, and with the stand-in's 54.4 kOhm it
+sets the upper -3 dB frequency, which falls to 19.6 MHz at ss_cold (at least 10 MHz aimed
+at). The gain loses 0.02 to 0.03 dB. The schematic figures are lower in input capacitance
+and higher in f_high than those under Results, because the schematic no longer carries the
+25 fF of estimates on each input side.
+
 ## Design failures
 
 **Replica of bars against a stage of units.** The replica used to be six rppd bars of
@@ -290,6 +400,34 @@ Twelve NMOS fingers give 0.06 dB of margin at ss_hot for 1.7 fF of input capacit
 unchanged. The figures in this failure note come from the earlier bench with the ideal
 source. All five corners and every crossing were rerun on the new schematic, and again
 when the bench got its rppd stand-ins (the tables above).
+
+**Input capacitance of the first drawn cell.** The first layout ran the NMOS gate tracks
+INP, INN and replica_in at 0.6 um pitch, the left columns and the corridor lines at 0.8 um
+with side P and side N alternating, and the two couplings 4 um apart. The extraction gave
+148.9 fF of input capacitance at tt against 74.1 fF on the schematic, f_high 18.2 MHz
+(`signoff sim signoff/nakiva_buf.toml buf --corner tt -j 1 --out
+build/work/nakiva_buf/ext1_tt`). Among the parasitics were 7.4 fF between INP and INN,
+4.7 fF between gate_p and INN and 3.6 fF between gate_p and gate_n, and each of them counts
+twice at an input under differential drive. The fix groups side P's lines apart from side
+N's: replica_in runs between the two input tracks, the DC replica columns stand between the
+sides' columns, the corridor's two pairs of lines are 2 um apart, the gate_n track sits
+1.2 um above gate_p, the couplings are 6 um apart, and each plate's tab sits at the
+coupling's corner nearest the followers. The same run then gave 130.5 fF and 20.7 MHz
+(`--out build/work/nakiva_buf/ext2_tt`), with 2.0, 1.5 and 1.45 fF between the sides.
+
+**Input capacitance left above 100 fF.** The remaining 56 fF over the schematic is not
+mended. The largest part is each coupling's bottom plate, about 36 fF to the substrate by
+the kit's rules (7.1 aF/um2 over 4,122 um2 of Metal5 and its edge), where the schematic's
+estimate was 20 fF. The gate node follows the input within 0.2 dB, so this capacitance
+reaches the input nearly whole. Turning the coupling over would put the plate on the input
+directly. A plate of Metal4 under it, tied to the output, would add about 276 fF plate to plate, and the output's gain of 0.84 against the gate node leaves some 44 fF of it, more than it removes. An n-well under
+each plate tied to its output would bootstrap most of it away, but the kit's Magic rules
+extract no well junction, so the extraction would then read better than silicon.
+
+**cap_cmim clamped to 30 um.** The generator's defaults carry wmax and lmax of 30 um, and a
+coupling asked for at 63 x 63 um came out 30 x 30 um with no message (a probe cell in Magic
+before the cell was drawn). The kit's deck allows a MIM of up to 5,625 um2 (MIM.g), so the
+script passes wmax and lmax of 63 um with w and l.
 
 ## Side runs
 
@@ -337,5 +475,10 @@ dip inside it).
   than the main one, so a replica with matched drain voltage would hold the current closer.
 - Not run yet: noise, mismatch, power-up (the PMOS gates charge through 2.1 MOhm and 6 pF,
   about 12 us a time constant at tt), the response to a code-change glitch, and the chain
-  benches with this schematic. The 50 fF on each output for the n-well is an estimate, not
-  an extraction.
+  benches with this schematic.
+- The drawn input capacitance is 130 fF at tt, against about 100 fF aimed at (Layout). Most
+  of the rise is the couplings' bottom plates, 36 fF each to the substrate, which reach the
+  input through 6 pF nearly whole.
+- The followers' n-wells on OUTP and OUTN (133 um2 each) add their junction capacitance to
+  the outputs. Neither the schematic nor the extraction carries it, since the kit's Magic
+  rules extract no well junction, and it is small against the 2 pF load.
