@@ -122,8 +122,8 @@ C {lab_pin.sym} 1070 -930 0 1 {name=l1025 sig_type=std_logic lab=NX_1}
 C {lab_pin.sym} 1030 -900 0 0 {name=l1026 sig_type=std_logic lab=RD_1}
 C {lab_pin.sym} 1070 -870 0 1 {name=l1027 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 -900 0 1 {name=l1028 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -900 0 0 {name=MSN1 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -900 0 0 {name=MSN1 l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -930 0 1 {name=l1029 sig_type=std_logic lab=SG1}
 C {lab_pin.sym} 1180 -900 0 0 {name=l1030 sig_type=std_logic lab=SGB_1}
@@ -144,8 +144,8 @@ C {lab_pin.sym} 1070 -830 0 1 {name=l1037 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1030 -800 0 0 {name=l1038 sig_type=std_logic lab=RD_1}
 C {lab_pin.sym} 1070 -770 0 1 {name=l1039 sig_type=std_logic lab=SGB_1}
 C {lab_pin.sym} 1070 -800 0 1 {name=l1040 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -800 0 0 {name=MSP1 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=10.2p ad=5.7p ps=61.36u pd=30.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -800 0 0 {name=MSP1 l=0.5u w=30u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=7.95p ad=5.7p ps=47.12u pd=31.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -830 0 1 {name=l1041 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l1042 sig_type=std_logic lab=SGB_1}
@@ -250,8 +250,8 @@ C {lab_pin.sym} 1070 -630 0 1 {name=l1069 sig_type=std_logic lab=NX_2}
 C {lab_pin.sym} 1030 -600 0 0 {name=l1070 sig_type=std_logic lab=RD_2}
 C {lab_pin.sym} 1070 -570 0 1 {name=l1071 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 -600 0 1 {name=l1072 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=MSN2 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=MSN2 l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -630 0 1 {name=l1073 sig_type=std_logic lab=SG2}
 C {lab_pin.sym} 1180 -600 0 0 {name=l1074 sig_type=std_logic lab=SGB_2}
@@ -271,8 +271,8 @@ C {lab_pin.sym} 1070 -530 0 1 {name=l1081 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1030 -500 0 0 {name=l1082 sig_type=std_logic lab=RD_2}
 C {lab_pin.sym} 1070 -470 0 1 {name=l1083 sig_type=std_logic lab=SGB_2}
 C {lab_pin.sym} 1070 -500 0 1 {name=l1084 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MSP2 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=10.2p ad=5.7p ps=61.36u pd=30.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -500 0 0 {name=MSP2 l=0.5u w=30u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=7.95p ad=5.7p ps=47.12u pd=31.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -530 0 1 {name=l1085 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -500 0 0 {name=l1086 sig_type=std_logic lab=SGB_2}
@@ -377,8 +377,8 @@ C {lab_pin.sym} 1070 -330 0 1 {name=l1113 sig_type=std_logic lab=NX_3}
 C {lab_pin.sym} 1030 -300 0 0 {name=l1114 sig_type=std_logic lab=RD_3}
 C {lab_pin.sym} 1070 -270 0 1 {name=l1115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 -300 0 1 {name=l1116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=MSN3 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=MSN3 l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+as=4.08p ad=2.28p ps=25.36u pd=12.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -330 0 1 {name=l1117 sig_type=std_logic lab=SG3}
 C {lab_pin.sym} 1180 -300 0 0 {name=l1118 sig_type=std_logic lab=SGB_3}
@@ -398,41 +398,13 @@ C {lab_pin.sym} 1070 -230 0 1 {name=l1125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1030 -200 0 0 {name=l1126 sig_type=std_logic lab=RD_3}
 C {lab_pin.sym} 1070 -170 0 1 {name=l1127 sig_type=std_logic lab=SGB_3}
 C {lab_pin.sym} 1070 -200 0 1 {name=l1128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MSP3 l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-as=10.2p ad=5.7p ps=61.36u pd=30.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MSP3 l=0.5u w=30u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+as=7.95p ad=5.7p ps=47.12u pd=31.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -230 0 1 {name=l1129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l1130 sig_type=std_logic lab=SGB_3}
 C {lab_pin.sym} 1220 -170 0 1 {name=l1131 sig_type=std_logic lab=SG3}
 C {lab_pin.sym} 1220 -200 0 1 {name=l1132 sig_type=std_logic lab=VDD}
-T {estimated routes to the stage, about 100 um each} 1300 -980 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 -900 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 -930 0 1 {name=l900 sig_type=std_logic lab=GS1}
-C {lab_pin.sym} 1300 -870 0 1 {name=l901 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -900 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -930 0 1 {name=l902 sig_type=std_logic lab=GS2}
-C {lab_pin.sym} 1400 -870 0 1 {name=l903 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -900 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 -930 0 1 {name=l904 sig_type=std_logic lab=GS3}
-C {lab_pin.sym} 1500 -870 0 1 {name=l905 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -900 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 -930 0 1 {name=l906 sig_type=std_logic lab=GB1}
-C {lab_pin.sym} 1600 -870 0 1 {name=l907 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -900 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 -930 0 1 {name=l908 sig_type=std_logic lab=GB2}
-C {lab_pin.sym} 1700 -870 0 1 {name=l909 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -900 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 -930 0 1 {name=l910 sig_type=std_logic lab=GB3}
-C {lab_pin.sym} 1800 -870 0 1 {name=l911 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 -900 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 -930 0 1 {name=l912 sig_type=std_logic lab=SG1}
-C {lab_pin.sym} 1900 -870 0 1 {name=l913 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -900 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 -930 0 1 {name=l914 sig_type=std_logic lab=SG2}
-C {lab_pin.sym} 2000 -870 0 1 {name=l915 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -930 0 1 {name=l916 sig_type=std_logic lab=SG3}
-C {lab_pin.sym} 2100 -870 0 1 {name=l917 sig_type=std_logic lab=VSS}
 T {restores the edges of RD} 180 -862 0 0 0.2 0.2 {}
 T {SGB = R nand RD} 330 -862 0 0 0.2 0.2 {}
 T {GB follows SGB, drives MN} 780 -862 0 0 0.2 0.2 {}

@@ -1,5 +1,12 @@
 * nakiva_ls block testbench, one shifter on each kind of line that the chain has
+.include $ROOT/benches/solver.inc
 .option method=gear reltol=1e-4
+
+* The loads are not cells of the shifter's own sign-off, so they come in here: the drawn
+* stage's extraction and the order cell and attenuator schematics.
+.include $ROOT/build/layout/nakiva_stage_pex.spice
+.include $ROOT/build/xschem/nakiva_order.spice
+.include $ROOT/build/xschem/nakiva_att.spice
 .csparam vdd_level={vdd}
 .csparam vddl_level={vddl}
 
@@ -34,10 +41,10 @@ xwt out_t 0 cparasitic c=15f
 xwtb outb_t 0 cparasitic c=15f
 
 * the gates on each line
-* R: line 1 of an order cell, with lines 2 and 3 held low, so r moves between 0 and 1.
-* H: the degeneration switch of the stage that the order cell drives (HB has no gate in
-* the stage). T: tap 0 of the attenuator behind that stage, with tap 3 held on so that
-* its outputs never float.
+* R: line 1 of an order cell, with lines 2 and 3 held low, so r moves between 0 and 1
+* (R1B has no gate in the order cell). H: the degeneration switch of the stage that the
+* order cell drives (HB has no gate in the stage). T: tap 0 of the attenuator behind that
+* stage, with tap 3 held on so that its outputs never float.
 xorder vdd 0 out_r 0 0 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
 ist vdd ibs 10u
 rst vdd ibs 10meg
@@ -56,7 +63,7 @@ xcatn attn 0 cparasitic c=1p
 set lines = ( r h t )
 save v(in_r) v(out_r) v(outb_r) v(in_h) v(out_h) v(outb_h) v(in_t) v(out_t) v(outb_t)
 save i(vddr) i(vddh) i(vddt) i(vddlr) i(vddlh) i(vddlt)
-tran 10p 400n
+tran 50p 400n
 
 let in_half = vddl_level/2
 let out_half = vdd_level/2
@@ -114,4 +121,23 @@ foreach k $lines
   let {$k}_iddl_low_na = -{$k}_iddl_low*1e9
   print {$k}_idd_high_na {$k}_iddl_high_na {$k}_idd_low_na {$k}_iddl_low_na
 end
+
+* longest of the twelve delays; a failed measure above makes it fail the row
+let delay_max_ns = 0
+let failed = 0
+foreach k $lines
+  foreach name delay_out_rise_ns delay_outb_fall_ns delay_out_fall_ns delay_outb_rise_ns
+    let probe = {$k}_{$name}
+    if probe < 0
+      let failed = 1
+    end
+    if probe > delay_max_ns
+      let delay_max_ns = probe
+    end
+  end
+end
+if failed > 0
+  let delay_max_ns = 1e6
+end
+print delay_max_ns
 .endc

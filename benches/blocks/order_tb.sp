@@ -37,9 +37,20 @@ xwr3 R3 0 cparasitic c=15f
 
 xorder VDD 0 R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
 
-* The stage is meant to be the extraction, passed to the runner with
-* --netlist nakiva_stage=build/extracted/nakiva_stage.spice, so that the gate lines
-* carry the drawn wires. Without it the schematic stage is simulated.
+* gate routes from the order cell to the stage, as the chain estimates them
+xwgs1 GS1 0 cparasitic c=10f
+xwgs2 GS2 0 cparasitic c=10f
+xwgs3 GS3 0 cparasitic c=10f
+xwgb1 GB1 0 cparasitic c=10f
+xwgb2 GB2 0 cparasitic c=10f
+xwgb3 GB3 0 cparasitic c=10f
+xwsg1 SG1 0 cparasitic c=10f
+xwsg2 SG2 0 cparasitic c=10f
+xwsg3 SG3 0 cparasitic c=10f
+
+* The stage is meant to be the extraction, which the chain's sign-off takes from its
+* layout key, so that the gate lines carry the drawn wires; benches/run_deck.py needs
+* --netlist nakiva_stage=build/layout/nakiva_stage_pex.spice for the same.
 vip INPS 0 1.65
 vin INNS 0 1.65
 rsp INPS INP 500

@@ -78,7 +78,12 @@ other rail still sees VDD from drain to gate, MN1 and MN2 included, and that thi
 ## Testbenches
 
 The decks are run through `benches/run_deck.py` from the top of the repository, after
-`make netlists`, since ls_tb also needs the order cell, the stage and the attenuator.
+`make netlists`. ls_tb also needs the order cell, the drawn stage and the attenuator, and it
+includes their netlists itself (`build/xschem/nakiva_order.spice`, the stage's extraction
+`build/layout/nakiva_stage_pex.spice` from `make layout`, `build/xschem/nakiva_att.spice`), so
+that the shifter's own sign-off, where they are not cells, can run it. With `run_deck.py` it
+takes `--netlist nakiva_stage=build/layout/nakiva_stage_pex.spice`, which keeps the runner from
+adding the stage's schematic beside the included extraction.
 
 `benches/blocks/ls_tb.sp` is a transient with three shifters, one on each kind of line
 in the chain. One pulse with 0.2 ns edges drives a kit sg13g2_buf_1 for each shifter, the
@@ -88,7 +93,7 @@ for its route, as the chain estimates it, and the real gates of its line:
 
 | shifter | OUT drives | OUTB drives |
 |---|---|---|
-| r | R1 of a nakiva_order (R2 and R3 held low) | R1B of the same cell |
+| r | R1 of a nakiva_order (R2 and R3 held low) | nothing, since the order cell has no R1B input |
 | h | H of a nakiva_stage, the gate of MH (40/0.6 um) | nothing in the stage |
 | t | T0 of a nakiva_att, two NMOS of 8/0.6 um | T0B, two PMOS of 16/0.5 um |
 
@@ -104,6 +109,14 @@ read at 215 ns and 395 ns as the distance of each output from the rail it should
 Idle currents are averaged from 120 to 215 ns (IN high) and from 320 to 395 ns (IN low).
 Every figure carries the shifter's letter in front (r_skew_in_rise_ns, for example). A
 measure that fails prints a line starting with "error", which makes the runner fail.
+delay_max_ns is the longest of the twelve delays, and a failed delay measure sets it to
+1e6, so that the sign-off row fails with it. The deck uses the chain benches' solver settings
+(`benches/solver.inc`), without which the extracted stage's operating point was not found
+at 3.3 and 3.6 V (Design failures).
+
+The order cell's outputs carry no route estimates in this deck and drive the stage's gates
+directly. They reach the shifter only through the order cell's input gates, so this changes
+the r line's figures little; the order cell's own bench carries them.
 
 `benches/blocks/ls_fight.sp` is an operating point with IN held at VDDL and then at VSS.
 Two ideal sources hold LATCHB and LATCH through their flattened names (`xls.latchb`,
@@ -113,7 +126,9 @@ the pull-down and of the opposing PMOS (the PSP `ids` of each device) and their 
 ## Schematic figures
 
 Every figure here comes from the schematic netlists (shifter, order cell, stage and
-attenuator), with no layout parasitics, on the sizes of the table above. The three decks
+attenuator), with no layout parasitics, on the sizes of the table above. These runs predate
+the drawn stage and its RH, and the order cell then had an R1B input, so they differ from
+the runs under Layout, which use the present loads. The three decks
 ran at the five corners and once at each crossing that the specification's ranges allow,
 from the top of the repository after `make netlists`, on 2026-12-23:
 
@@ -295,6 +310,112 @@ clean clone of commit 0294654, extracted stage).
 Mismatch has not been simulated in this deck. MN6's W/L is 2.8 times MN5's, and we expect that no threshold mismatch of the size that such small
 devices have reverses that, but no run shows it.
 
+## Layout
+
+![nakiva_ls layout](nakiva_ls_layout.png)
+
+The cell is 17.9 um wide and 12.97 um tall in its LEF abstract, and `signoff run
+signoff/nakiva_ls.toml` gives nakiva_ls.area_um2 = 230.37 and nakiva_ls.wiring_fF = 20.6.
+`layout/nakiva_ls.tcl` places every device with the kit's generators and draws every wire,
+and `make build/layout/nakiva_ls.gds build/layout/nakiva_ls.lef` builds it (the cell has no
+poly resistor, so `layout/extblock.py` passes it through). Every device is drawn as the
+schematic has it, one finger each.
+
+The cell is meant to stand in a row of twenty. Three Metal1 rails run the whole width, so
+that neighbours share them: VSS at the bottom over the substrate tap, VDD over the HV n-well's
+tap, and VDDL at the top. The substrate tap stops 0.2 um short of each edge, so that its
+implant stays inside the cell and neighbours meet on the metal alone. IN is a Metal3 pin at
+the left end of its track, and OUT and OUTB are Metal2 pins on the output columns' drain
+lines. A row of three cells with the third mirrored passes the kit's KLayout deck (a check
+run outside the sign-off, from a GDS that places the built cell three times at its 17.9 um
+pitch).
+
+From left to right:
+
+- the LV inverter MLN and MLP in a column, MLP in an n-well of its own at VDDL, tapped under
+  the VDDL rail; MLP's source crosses the VDD rail on Metal2;
+- the keepers MN5 and MN6, NMOS only, in the 1.8 um (NW.b1) between the LV and the HV n-well;
+- four columns in the HV n-well: MN1 under MP1 (LATCHB), MN2 under MP2 (LATCH), MN3 under MP3
+  (OUT) and MN4 under MP4 (OUTB). Each column's drains are joined by one Metal2 line.
+
+The HV n-well stops 0.97 um short of the right edge and the LV n-well starts 0.9 um from the
+left edge, so that a neighbour's LV well keeps the 1.8 um from this cell's HV well. The LV
+devices keep 1.96 um of Activ from the thick-oxide marker that the generators put
+around the HV devices, so the marker never reaches them (TGO.b asks 0.27 um).
+
+Every drain leaves on Metal2 and every gate on Metal1, into a channel between the NMOS and
+the PMOS row, where IN, INB, LATCH and LATCHB run on Metal3 at 1.2 um pitch. The latch nodes'
+lines are kept short: the keepers and MN3 stand as high as their gate's track, and the
+pull-downs take their drain cut at the top of the strip (Design failures).
+
+Wiring capacitance of each net from the sign-off's extraction
+(`build/signoff/nakiva_ls/netlists/nakiva_ls.spice`, final layout):
+
+| net | total (fF) | to VSS (fF) | largest coupling (fF) |
+|---|---|---|---|
+| IN | 3.01 | 1.48 | 0.52 to INB |
+| INB | 3.67 | 1.77 | 0.77 to LATCHB |
+| LATCH | 5.67 | 2.95 | 0.95 to LATCHB |
+| LATCHB | 5.67 | 2.41 | 0.95 to LATCH |
+| OUT | 1.39 | 0.58 | 0.29 to LATCHB |
+| OUTB | 1.54 | 0.85 | 0.27 to LATCH |
+
+### Sign-off
+
+`signoff run signoff/nakiva_ls.toml -j 2` ended SIGNOFF PASS in 2 min 29 s of wall time:
+DRC clean in the kit's KLayout deck, LVS matched, the extraction, the LEF check and the row.
+The row ls_delay asks for a delay of at most 10 ns, the cell's own target. Each of tt,
+ss_cold and ff_hot runs at VDD of 3.0, 3.3 and 3.6 V with the corner's own VDDL, so the
+hardest flip (ss, -40 C, VDD 3.6 V, VDDL 1.08 V) and the slowest supply (ff_hot at 3.0 V with
+VDDL 1.32 V) are both run. delay_max_ns on the extraction:
+
+| corner | VDD 3.0 V | VDD 3.3 V | VDD 3.6 V |
+|---|---|---|---|
+| tt (VDDL 1.2 V) | 1.729 | 1.584 | 1.480 |
+| ss_cold (VDDL 1.08 V) | 1.840 | 1.756 | 1.713 |
+| ff_hot (VDDL 1.32 V) | 1.782 | 1.614 | 1.487 |
+
+The longest delay is 1.840 ns at ss_cold and 3.0 V, 5.4 times inside the target, on the r
+line's falling OUT. The deck's transient runs with a 50 ps step, so ngspice takes at most
+50 ps between points and the runs cost about 25 s each. With a 10 ps step, as the other
+tables of this section were run, each run took about 110 s and the figures moved by 3 ps
+at most (1.839 ns at ss_cold and 3.0 V, 9 min 20 s for the sign-off run on two cores). The skew at tt and 3.3 V is 0.990 ns at most (r line, IN fall), inside
+the 1 ns target. Over the other runs it reaches 1.321 ns (r line, IN fall, ff_hot at 3.0 V),
+which stays inside the 4 ns that the stages' switch order allows.
+
+### Schematic against extraction
+
+From `signoff sim signoff/nakiva_ls.toml ls --corner tt --at vdd=3.3 --schematic -j 1 --out
+build/work/nakiva_ls/schematic_tt` against the same without `--schematic` (`--out
+build/work/nakiva_ls/extracted`), and the same pair at ss_cold with `--at vdd=3.0`, the worst
+case of the row (folders `schematic_ss_cold` and `extracted_ss_cold`). The extracted runs
+give the sign-off run's figures. The loads are the same in both: the drawn stage's
+extraction and the order cell and attenuator schematics. Delays and skews in ns.
+
+| figure | tt schematic | tt extracted | ss_cold 3.0 V schematic | ss_cold 3.0 V extracted |
+|---|---|---|---|---|
+| delay_max_ns (the row) | 1.354 | 1.584 | 1.556 | 1.839 |
+| r_delay_out_fall_ns | 1.354 | 1.584 | 1.556 | 1.839 |
+| h_delay_out_fall_ns | 1.210 | 1.426 | 1.433 | 1.703 |
+| t_delay_outb_fall_ns | 1.229 | 1.436 | 1.441 | 1.695 |
+| r_skew_in_rise_ns | -0.004 | 0.146 | -0.093 | 0.064 |
+| r_skew_in_fall_ns | 0.816 | 0.990 | 0.734 | 0.917 |
+| h_skew_in_fall_ns | 0.673 | 0.832 | 0.611 | 0.782 |
+| t_skew_in_rise_ns | 0.422 | 0.587 | 0.344 | 0.516 |
+
+The wiring lengthens the slow edges by 0.2 to 0.3 ns. Each slow edge waits for a latch node
+that a 0.3/1 um PMOS pulls up, and each latch node carries 5.67 fF of wiring. The row keeps
+a margin of 5.4 and the skew at tt stays inside its target, 0.010 ns short of it. The
+settled levels and the idle currents are the same in both runs within 0.03 nA.
+
+At tt the h shifter draws 839 nA from VDD in the window with IN high, and its OUT sits
+4.3 mV below VDD, in both runs. That is MH's gate still charging through the stage's RH
+(three rhigh bars) at 120 to 215 ns, not a leak: an operating point of the extracted stage
+alone with H held at 3.3 V draws 36 pA from H (a small deck run through
+`benches/run_deck.py`, not kept among the benches). The r and t shifters draw 0.10 and
+1.4 nA there. As the deck measures it, the idle-current target of 10 nA is therefore missed
+on the h line since the stage gained RH.
+
 ## Design failures
 
 **Skew on the real loads.** The output inverters were first sized with 0.5 pF on each
@@ -343,8 +464,35 @@ worked, but its gates (3 um2 of MN5 on LATCH) slowed the latch. Of the pairs run
 one has the least skew; it keeps MN6 at the gate-rating minimum L of 0.6 um and MN5 at
 2.8 times less W/L.
 
+**Latch wiring in the first drawn cell.** The first layout had the keepers MN5 and MN6
+and every NMOS at the foot of the row, and the pull-downs' drain cuts under their strips.
+In ls_tb at tt and 3.3 V on its extraction the r line's skew at IN fall was 1.070 ns against
+0.816 ns on the schematic, over the 1 ns target, and delay_max_ns 1.678 ns (`signoff sim
+signoff/nakiva_ls.toml ls --corner tt --at vdd=3.3`). Cause: 6.7 fF of wiring on each latch
+node, 1.38 fF of it between LATCH and LATCHB, which a flip sees twice. The same deck through
+`benches/run_deck.py` on that extraction with the latch nodes' wiring capacitors deleted gave
+0.642 ns, and with those of IN and INB deleted instead 1.011 ns, so the latch nodes were the
+ones to shorten. Fix: the keepers and MN3 stand as high as their gate's track, and the
+pull-downs take their drain cut at the top of the strip, which brought each latch node to
+5.67 fF (0.95 fF between them), the skew to 0.990 ns and delay_max_ns to 1.584 ns in the same
+run on the new extraction.
+
+**Rails that did not abut.** In the first drawn cell the substrate tap ran to both edges, and
+its implant, which the GDS grows 0.03 um past the Activ, made the cell 17.96 um wide. Three
+cells placed at that width failed M1.b, Act.b and pSD.b at the joints. Fix: the tap stops
+0.2 um short of each edge and the Metal1 rail alone reaches it, so the cell is 17.9 um wide
+and the row passes.
+
+**No operating point on the extracted stage.** With the stage's extraction as the h line's
+load, ls_tb stopped at tt with 3.3 and 3.6 V ('Transient op failed, timestep too small')
+and ran only at 3.0 V. Fix: the deck includes `benches/solver.inc`, the KLU solver with a
+1 TOhm shunt on every node that the chain benches use.
+
 ## Not yet covered
 
-Mismatch and layout parasitics have not been simulated for this cell. The loads in ls_tb
-are schematics with the chain's route estimates, so the extracted wires of the stage's H
-line are not in them.
+The idle-current window of ls_tb (120 to 215 ns) ends before the h line's load has settled
+behind the stage's RH, so the h shifter's idle current reads 839 nA at tt; the window has
+not been moved. Mismatch has not been simulated for this cell. ls_fight probes the latch devices by name,
+which the extraction renumbers, so it runs on the schematic only, and ls_novddl has not been
+run on the extraction. The order cell and the attenuator in ls_tb are schematics, so only the
+stage's wires of the three loads are in the figures.
