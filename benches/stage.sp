@@ -31,6 +31,16 @@ xls3 VDD VDDL 0 L3 H HB nakiva_ls
 xls4 VDD VDDL 0 L4 T0 T0B nakiva_ls
 xls5 VDD VDDL 0 L5 TOFF TON nakiva_ls
 xorder VDD 0 R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 nakiva_order
+* the order cell's lines to the stage's gates, about 100 um each as the chain has them
+xwgs1 GS1 0 cparasitic c=10f
+xwgs2 GS2 0 cparasitic c=10f
+xwgs3 GS3 0 cparasitic c=10f
+xwgb1 GB1 0 cparasitic c=10f
+xwgb2 GB2 0 cparasitic c=10f
+xwgb3 GB3 0 cparasitic c=10f
+xwsg1 SG1 0 cparasitic c=10f
+xwsg2 SG2 0 cparasitic c=10f
+xwsg3 SG3 0 cparasitic c=10f
 
 * the chain's input: 500 Ohm a side from 1.65 V
 vip SIP 0 dc 1.65 ac 0.5

@@ -62,3 +62,27 @@ xwzp ZP 0 cparasitic c=20f
 xwzn ZN 0 cparasitic c=20f
 xwop OUTP 0 cparasitic c=20f
 xwon OUTN 0 cparasitic c=20f
+
+* the bias routes and the order cells' lines to their stage's gates, as the chain has them
+xwi1 IB_S1 0 cparasitic c=20f
+xwi2 IB_S2 0 cparasitic c=20f
+xwi3 IB_A1 0 cparasitic c=20f
+xwi4 IB_BUF 0 cparasitic c=20f
+xwoxgs1 XGS1 0 cparasitic c=10f
+xwoxgs2 XGS2 0 cparasitic c=10f
+xwoxgs3 XGS3 0 cparasitic c=10f
+xwoxgb1 XGB1 0 cparasitic c=10f
+xwoxgb2 XGB2 0 cparasitic c=10f
+xwoxgb3 XGB3 0 cparasitic c=10f
+xwoxsg1 XSG1 0 cparasitic c=10f
+xwoxsg2 XSG2 0 cparasitic c=10f
+xwoxsg3 XSG3 0 cparasitic c=10f
+xwozgs1 ZGS1 0 cparasitic c=10f
+xwozgs2 ZGS2 0 cparasitic c=10f
+xwozgs3 ZGS3 0 cparasitic c=10f
+xwozgb1 ZGB1 0 cparasitic c=10f
+xwozgb2 ZGB2 0 cparasitic c=10f
+xwozgb3 ZGB3 0 cparasitic c=10f
+xwozsg1 ZSG1 0 cparasitic c=10f
+xwozsg2 ZSG2 0 cparasitic c=10f
+xwozsg3 ZSG3 0 cparasitic c=10f

@@ -93,4 +93,33 @@ xwb17 C17B VSS cparasitic c=15f
 xwb18 C18B VSS cparasitic c=15f
 xwb19 C19B VSS cparasitic c=15f
 
+* order cells' lines to their stage's gates, about 100 um each
+xwo1gs1 O1_GS1 VSS cparasitic c=10f
+xwo1gs2 O1_GS2 VSS cparasitic c=10f
+xwo1gs3 O1_GS3 VSS cparasitic c=10f
+xwo1gb1 O1_GB1 VSS cparasitic c=10f
+xwo1gb2 O1_GB2 VSS cparasitic c=10f
+xwo1gb3 O1_GB3 VSS cparasitic c=10f
+xwo1sg1 O1_SG1 VSS cparasitic c=10f
+xwo1sg2 O1_SG2 VSS cparasitic c=10f
+xwo1sg3 O1_SG3 VSS cparasitic c=10f
+xwo2gs1 O2_GS1 VSS cparasitic c=10f
+xwo2gs2 O2_GS2 VSS cparasitic c=10f
+xwo2gs3 O2_GS3 VSS cparasitic c=10f
+xwo2gb1 O2_GB1 VSS cparasitic c=10f
+xwo2gb2 O2_GB2 VSS cparasitic c=10f
+xwo2gb3 O2_GB3 VSS cparasitic c=10f
+xwo2sg1 O2_SG1 VSS cparasitic c=10f
+xwo2sg2 O2_SG2 VSS cparasitic c=10f
+xwo2sg3 O2_SG3 VSS cparasitic c=10f
+xwo3gs1 O3_GS1 VSS cparasitic c=10f
+xwo3gs2 O3_GS2 VSS cparasitic c=10f
+xwo3gs3 O3_GS3 VSS cparasitic c=10f
+xwo3gb1 O3_GB1 VSS cparasitic c=10f
+xwo3gb2 O3_GB2 VSS cparasitic c=10f
+xwo3gb3 O3_GB3 VSS cparasitic c=10f
+xwo3sg1 O3_SG1 VSS cparasitic c=10f
+xwo3sg2 O3_SG2 VSS cparasitic c=10f
+xwo3sg3 O3_SG3 VSS cparasitic c=10f
+
 .ends nakiva_chain

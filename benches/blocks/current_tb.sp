@@ -106,6 +106,14 @@ xw11 OUTP 0 cparasitic c=20f
 xw12 OUTN 0 cparasitic c=20f
 xw13 IREF 0 cparasitic c=20f
 
+* bias routes from the bias cell to each block, about 200 um each
+xwi1 IB_S1 0 cparasitic c=20f
+xwi2 IB_S2 0 cparasitic c=20f
+xwi3 IB_S3 0 cparasitic c=20f
+xwi4 IB_A1 0 cparasitic c=20f
+xwi5 IB_A2 0 cparasitic c=20f
+xwi6 IB_BUF 0 cparasitic c=20f
+
 * control routes, about 150 um each
 xwc0 C0 0 cparasitic c=15f
 xwc1 C1 0 cparasitic c=15f
@@ -135,6 +143,35 @@ xwb16 C16B 0 cparasitic c=15f
 xwb17 C17B 0 cparasitic c=15f
 xwb18 C18B 0 cparasitic c=15f
 xwb19 C19B 0 cparasitic c=15f
+
+* order cells' lines to their stage's gates, about 100 um each
+xwo1gs1 O1_GS1 0 cparasitic c=10f
+xwo1gs2 O1_GS2 0 cparasitic c=10f
+xwo1gs3 O1_GS3 0 cparasitic c=10f
+xwo1gb1 O1_GB1 0 cparasitic c=10f
+xwo1gb2 O1_GB2 0 cparasitic c=10f
+xwo1gb3 O1_GB3 0 cparasitic c=10f
+xwo1sg1 O1_SG1 0 cparasitic c=10f
+xwo1sg2 O1_SG2 0 cparasitic c=10f
+xwo1sg3 O1_SG3 0 cparasitic c=10f
+xwo2gs1 O2_GS1 0 cparasitic c=10f
+xwo2gs2 O2_GS2 0 cparasitic c=10f
+xwo2gs3 O2_GS3 0 cparasitic c=10f
+xwo2gb1 O2_GB1 0 cparasitic c=10f
+xwo2gb2 O2_GB2 0 cparasitic c=10f
+xwo2gb3 O2_GB3 0 cparasitic c=10f
+xwo2sg1 O2_SG1 0 cparasitic c=10f
+xwo2sg2 O2_SG2 0 cparasitic c=10f
+xwo2sg3 O2_SG3 0 cparasitic c=10f
+xwo3gs1 O3_GS1 0 cparasitic c=10f
+xwo3gs2 O3_GS2 0 cparasitic c=10f
+xwo3gs3 O3_GS3 0 cparasitic c=10f
+xwo3gb1 O3_GB1 0 cparasitic c=10f
+xwo3gb2 O3_GB2 0 cparasitic c=10f
+xwo3gb3 O3_GB3 0 cparasitic c=10f
+xwo3sg1 O3_SG1 0 cparasitic c=10f
+xwo3sg2 O3_SG2 0 cparasitic c=10f
+xwo3sg3 O3_SG3 0 cparasitic c=10f
 
 * the specification's load
 rload OUTP OUTN 10k
