@@ -102,7 +102,7 @@ HD3_CODES = 0,6,7,8,9,27
 .PHONY: hd3-codes
 hd3-codes: build
 	@status=0; signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES) -j 2 --out build/hd3-codes || status=1; \
-	{ echo "# HD3 at codes $(HD3_CODES), 0.5 Vpp out, extracted stage, other cells schematic"; echo; \
+	{ echo "# HD3 at codes $(HD3_CODES), 0.5 Vpp out, every analog cell extracted"; echo; \
 	  echo "From \`signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES)\` at every sign-off corner, runs in build/hd3-codes."; \
 	  echo; $(PYTHON) benches/hd3_post.py --table build/hd3-codes || status=1; } > build/hd3_codes.md; \
 	cat build/hd3_codes.md; exit $$status
@@ -117,7 +117,7 @@ CODESTEP_BOUNDARIES = 5,8,17,18,26
 .PHONY: codestep
 codestep: build
 	@status=0; signoff sim benches/codestep.toml codestep --at boundary=$(CODESTEP_BOUNDARIES) -j $(JOBS) --out build/codestep || status=1; \
-	{ echo "# Code steps across the stage boundaries, extracted stage, other cells schematic"; echo; \
+	{ echo "# Code steps across the stage boundaries, every analog cell extracted"; echo; \
 	  echo "From \`signoff sim benches/codestep.toml codestep --at boundary=$(CODESTEP_BOUNDARIES)\` at every sign-off corner and in samples 1 to 3 at tt, runs in build/codestep."; \
 	  echo; $(PYTHON) benches/codestep_post.py --table build/codestep || status=1; } > build/codestep.md; \
 	cat build/codestep.md; exit $$status
@@ -133,7 +133,7 @@ COMMA = ,
 incm: build
 	@status=0; signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS) -j 2 --out build/incm/chain || status=1; \
 	signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS) -j 2 --out build/incm/hd3 || status=1; \
-	{ echo "# Input common mode at $(subst $(COMMA), and ,$(INCM_LEVELS)) V, extracted stage, other cells schematic"; echo; \
+	{ echo "# Input common mode at $(subst $(COMMA), and ,$(INCM_LEVELS)) V, every analog cell extracted"; echo; \
 	  echo "From \`signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS)\` and \`signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS)\` at every sign-off corner, runs in build/incm."; \
 	  echo; $(PYTHON) benches/incm_table.py build/incm $(INCM_LEVELS) || status=1; } > build/incm.md; \
 	cat build/incm.md; exit $$status
@@ -143,7 +143,7 @@ incm: build
 .PHONY: current
 current: build
 	@status=0; signoff sim benches/current.toml current --corner tt -j 1 --out build/current || status=1; \
-	{ echo "# Supply current by block at tt, extracted stage, other cells schematic"; echo; \
+	{ echo "# Supply current by block at tt, every analog cell extracted"; echo; \
 	  echo "From \`signoff sim benches/current.toml current --corner tt\`, run in build/current."; \
 	  echo; $(PYTHON) benches/blocks/current_post.py --table build/current || status=1; } > build/current.md; \
 	cat build/current.md; exit $$status

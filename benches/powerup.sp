@@ -1,6 +1,6 @@
 * NAKIVA power-up: VDD, then VDDL late, reset held low and released, no initial conditions
 .include $ROOT/spice/nakiva_chain.spice
-.param rise=5u vdd_on=1u vddl_on=40u clock_on=60u release=140u stop=220u clock=500n
+.param rise=5u vdd_on=1u vddl_on=60u clock_on=80u release=160u stop=240u clock=500n
 .param ctl_start=0
 .param start_state={ctl_start}
 .func bit(mask, k) = floor(mask / pwr(2, k)) - 2 * floor(mask / pwr(2, k + 1))
@@ -127,7 +127,7 @@ echo "powerup_timing $&powerup_vdd_up $&powerup_vddl_on $&powerup_vddl_up $&powe
 echo "powerup_vdd $&powerup_supply"
 
 save v(vdd) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.s3p) v(xdut.s3n) v(outp) v(outn)
-+ v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.xa1.mid) v(xdut.xa2.mid) i(vvdd)
++ v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.xa1.tap0_p) v(xdut.xa1.tap0_n) v(xdut.xa2.tap0_p) v(xdut.xa2.tap0_n) i(vvdd)
 + v(xdut.c0) v(xdut.c0b) v(xdut.c1) v(xdut.c1b) v(xdut.c2) v(xdut.c2b) v(xdut.c3) v(xdut.c3b) v(xdut.c4) v(xdut.c4b) v(xdut.c5) v(xdut.c5b) v(xdut.c6) v(xdut.c6b) v(xdut.c7) v(xdut.c7b) v(xdut.c8) v(xdut.c8b) v(xdut.c9) v(xdut.c9b)
 + v(xdut.c10) v(xdut.c10b) v(xdut.c11) v(xdut.c11b) v(xdut.c12) v(xdut.c12b) v(xdut.c13) v(xdut.c13b) v(xdut.c14) v(xdut.c14b) v(xdut.c15) v(xdut.c15b) v(xdut.c16) v(xdut.c16b) v(xdut.c17) v(xdut.c17b) v(xdut.c18) v(xdut.c18b) v(xdut.c19) v(xdut.c19b)
 run
@@ -136,7 +136,11 @@ let s2 = (v(xdut.s2p) + v(xdut.s2n)) / 2
 let s3 = (v(xdut.s3p) + v(xdut.s3n)) / 2
 let out = (v(outp) + v(outn)) / 2
 let idd = -i(vvdd)
-wrdata powerup_wave.txt s1 s2 s3 out idd v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.xa1.mid) v(xdut.xa2.mid)
+* Each string's centre is the mean of its two follower ends, since its halves are equal and
+* the taps drive only gates; the centre node itself is merged away in the extraction.
+let centre1 = (v(xdut.xa1.tap0_p) + v(xdut.xa1.tap0_n)) / 2
+let centre2 = (v(xdut.xa2.tap0_p) + v(xdut.xa2.tap0_n)) / 2
+wrdata powerup_wave.txt s1 s2 s3 out idd v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) centre1 centre2
 + v(xdut.c0) v(xdut.c0b) v(xdut.c1) v(xdut.c1b) v(xdut.c2) v(xdut.c2b) v(xdut.c3) v(xdut.c3b) v(xdut.c4) v(xdut.c4b) v(xdut.c5) v(xdut.c5b) v(xdut.c6) v(xdut.c6b) v(xdut.c7) v(xdut.c7b) v(xdut.c8) v(xdut.c8b) v(xdut.c9) v(xdut.c9b)
 + v(xdut.c10) v(xdut.c10b) v(xdut.c11) v(xdut.c11b) v(xdut.c12) v(xdut.c12b) v(xdut.c13) v(xdut.c13b) v(xdut.c14) v(xdut.c14b) v(xdut.c15) v(xdut.c15b) v(xdut.c16) v(xdut.c16b) v(xdut.c17) v(xdut.c17b) v(xdut.c18) v(xdut.c18b) v(xdut.c19) v(xdut.c19b)
 

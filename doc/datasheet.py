@@ -9,6 +9,7 @@ and each bench run's log and data), the code-step runs of `make codestep`, the t
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -102,10 +103,11 @@ def rows_of_values(top):
     return found
 
 
-# what each row's figure simulates, in the project's terms: the sign-off calls the chain
-# "schematic" because not every cell is drawn, and the command benches "configured"
+# what each row's figure simulates, in the project's terms: the sign-off calls the chain's
+# netlists "configured" (each cell's extraction, set in the configuration), and so the
+# command benches' too
 SOURCES = {
-    "model_gain": "model against the chain (extracted stage)",
+    "model_gain": "model against the chain (every analog cell extracted)",
     "logic_bench": "decoder RTL and model, Icarus",
     "logic_reset": "decoder RTL, Icarus",
     "flow_violations": "decoder through the kit's OpenROAD flow",
@@ -116,10 +118,10 @@ SOURCES = {
 
 def source(row, netlist):
     """What a row's figure simulates: its entry in SOURCES, the chain for the sign-off's
-    "schematic", and the sign-off's own word otherwise."""
+    "configured", and the sign-off's own word otherwise."""
     if row in SOURCES:
         return SOURCES[row]
-    return "extracted stage, other cells schematic" if netlist == "schematic" else netlist
+    return "every analog cell extracted" if netlist == "configured" else netlist
 
 
 def summary(top):
@@ -181,6 +183,27 @@ def at_code(folder, corner, code):
     """Whether a run folder's name (CORNER_code_N, as the sign-off writes an at key) is that corner and code."""
     match = re.fullmatch(r"(\w+?)_code_(-?[\d.]+)", folder)
     return bool(match) and match[1] == corner and float(match[2]) == code
+
+
+DRAWN = ["nakiva_stage", "nakiva_att", "nakiva_buf", "nakiva_bias", "nakiva_ls", "nakiva_order"]
+
+
+def layout_table(top):
+    """Each drawn cell's area and wiring from its own sign-off run, a folder beside the chain's."""
+    rows = []
+    for cell in DRAWN:
+        path = Path(top).parent / cell / "report.json"
+        if not path.exists():
+            raise MeasureError(f"{path} is missing")
+        try:
+            report = json.loads(path.read_text())
+            found = report["figures"]
+            area, wiring = found[f"{cell}.area_um2"], found[f"{cell}.wiring_fF"]
+            verdict = report["verdict"]
+        except (ValueError, KeyError, TypeError):
+            raise MeasureError(f"{path}: no area, wiring or verdict of {cell}") from None
+        rows.append([cell, f"{float(area):,.0f}", f"{float(wiring):,.0f}", verdict])
+    return table(["cell", "area (um2)", "wiring (fF)", "sign-off of its own configuration"], rows)
 
 
 def model_table(top):
@@ -256,7 +279,7 @@ def plots(top, codestep, out):
         axis.plot(range(CODES), [value(runs, corner, f"gain_code{code:02d}_db") for code in range(CODES)],
                   marker=".", label=corner)
     axis.plot(range(CODES), [-6 + 3 * code for code in range(CODES)], "k:", label="-6 + 3k dB")
-    axis.set(xlabel="code", ylabel="gain at 500 kHz (dB)", title="Gain against code (extracted stage)")
+    axis.set(xlabel="code", ylabel="gain at 500 kHz (dB)", title="Gain against code (every analog cell extracted)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -267,7 +290,7 @@ def plots(top, codestep, out):
     for code in (0, 9, 18, 27):
         freq, (gain,) = read_table(Path(top) / "spec/ac/tt" / f"ac_{code}.txt", 1)
         axis.semilogx(freq, gain, label=f"code {code}")
-    axis.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="Frequency response at tt (extracted stage)")
+    axis.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="Frequency response at tt (every analog cell extracted)")
     axis.set_ylim(-40, 85)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
@@ -280,7 +303,7 @@ def plots(top, codestep, out):
         time, columns = read_table(folder / "codestep_wave.txt", 8)
         figure, (top_axis, bottom_axis) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
         top_axis.plot(time * 1e6, columns[0], lw=0.6)
-        top_axis.set(ylabel="OUT, differential (V)", title=f"Code step, {folder.name} (extracted stage)")
+        top_axis.set(ylabel="OUT, differential (V)", title=f"Code step, {folder.name} (every analog cell extracted)")
         for index, node in enumerate(("S1", "S2", "S3", "OUT")):
             bottom_axis.plot(time * 1e6, columns[2 + index] - columns[2 + index][-1], lw=0.8, label=node)
         bottom_axis.set(xlabel="time (us)", ylabel="common mode from final (V)")
@@ -323,6 +346,7 @@ def main():
             "incm": incm_table(args.incm),
             "current": current_table(args.current),
             "model": model_table(top),
+            "layout": layout_table(top),
             "levels": records_table(args.records),
             "codestep": Path(args.codestep).read_text().strip() if args.codestep else "Not run for this datasheet.",
         }

@@ -1,5 +1,6 @@
 """Tests of the datasheet generator's reading of sign-off run folders."""
 
+import json
 import sys
 import tempfile
 import unittest
@@ -53,17 +54,18 @@ class Reading(unittest.TestCase):
         with tempfile.TemporaryDirectory() as top:
             (Path(top) / "spec").mkdir()
             (Path(top) / "spec/values.csv").write_text(
-                "row,where,value,unit,netlist\nnoise,ss_cold,9.5,nV/rtHz,schematic\nnoise,tt,11.6,nV/rtHz,schematic\n"
-                "noise,ss_hot,13.6,nV/rtHz,schematic\nlogic_bench,tt,0,,configured\n")
+                "row,where,value,unit,netlist\nnoise,ss_cold,9.5,nV/rtHz,configured\nnoise,tt,11.6,nV/rtHz,configured\n"
+                "noise,ss_hot,13.6,nV/rtHz,configured\nlogic_bench,tt,0,,configured\nbw_high,tt,3.9,MHz,schematic\n")
             text = datasheet.summary(top)
             self.assertIn("| logic_bench | 0 | 0 | 0 |  | 1 runs | decoder RTL and model, Icarus |", text)
-            self.assertIn("| noise | 9.5 | 11.6 | 13.6 | nV/rtHz | 3 runs | extracted stage, other cells schematic |", text)
+            self.assertIn("| noise | 9.5 | 11.6 | 13.6 | nV/rtHz | 3 runs | every analog cell extracted |", text)
+            self.assertIn("| bw_high | 3.9 | 3.9 | 3.9 | MHz | 1 runs | schematic |", text)
             (Path(top) / "spec/values.csv").write_text("row,where,value,unit,netlist\nnoise,tt,eleven,nV/rtHz,schematic\n")
             with self.assertRaises(MeasureError):
                 datasheet.summary(top)
 
 
-INCM = """# Input common mode at 1.5 and 1.8 V, extracted stage, other cells schematic
+INCM = """# Input common mode at 1.5 and 1.8 V, every analog cell extracted
 
 From `signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=1.5,1.8` at every sign-off corner, runs in build/incm.
 
@@ -73,7 +75,7 @@ From `signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=1.5,1.8` at ev
 | tt | 1.5 | 5.75 |
 """
 
-CURRENT = """# Supply current by block at tt, extracted stage, other cells schematic
+CURRENT = """# Supply current by block at tt, every analog cell extracted
 
 From `signoff sim benches/current.toml current --corner tt`, run in build/current.
 
@@ -120,6 +122,34 @@ class TargetTables(unittest.TestCase):
             self.read(datasheet.current_table, CURRENT.replace("| in all | | 650 | 965.2 | 795.8 |\n", ""))
         with self.assertRaises(MeasureError):
             self.read(datasheet.current_table, INCM)
+
+
+class LayoutTable(unittest.TestCase):
+    def reports(self, top, skip=None, garble=None):
+        for k, cell in enumerate(datasheet.DRAWN):
+            if cell == skip:
+                continue
+            folder = Path(top) / cell
+            folder.mkdir(parents=True)
+            found = {f"{cell}.area_um2": 1000.0 * (k + 1) + 0.4, f"{cell}.wiring_fF": 10.0 * (k + 1)}
+            if cell == garble:
+                del found[f"{cell}.wiring_fF"]
+            (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": found}))
+        return Path(top) / "nakiva"
+
+    def test_each_cell_from_its_own_folder(self):
+        with tempfile.TemporaryDirectory() as top:
+            text = datasheet.layout_table(self.reports(top))
+            self.assertIn("| nakiva_stage | 1,000 | 10 | PASS |", text)
+            self.assertIn("| nakiva_order | 6,000 | 60 | PASS |", text)
+
+    def test_missing_report_or_figure_fails(self):
+        with tempfile.TemporaryDirectory() as top:
+            with self.assertRaises(MeasureError):
+                datasheet.layout_table(self.reports(top, skip="nakiva_buf"))
+        with tempfile.TemporaryDirectory() as top:
+            with self.assertRaises(MeasureError):
+                datasheet.layout_table(self.reports(top, garble="nakiva_ls"))
 
 
 if __name__ == "__main__":

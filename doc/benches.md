@@ -1,9 +1,10 @@
 # Chain benches
 
 The sign-off runs seven decks on the whole chain, each at the five corners, and the cm deck
-also in 30 fixed-seed mismatch samples at tt. Every chain bench simulates the drawn stage's
-extraction (capacitance only, its units joined, as the stage's note describes) in place of
-its schematic. Every chain deck includes `spice/nakiva_chain.spice`
+also in 30 fixed-seed mismatch samples at tt. Every chain bench simulates every analog cell
+as extracted layout, capacitance only: the drawn stage as its units joined (the stage's
+note), the attenuator, buffer, bias cell, shifters and order cells as the sign-off's own
+extraction of each, and the kit's buffers on CTL0 to CTL19 as the kit's layout extracted. Every chain deck includes `spice/nakiva_chain.spice`
 and `benches/chain_fixture.inc`, which holds the supplies, IREF (10 uA from VDD in parallel
 with 10 MOhm), the twenty kit buffers `sg13g2_buf_1` at VDDL that drive CTL0 to CTL19, the
 chain itself, and the load of 2 pF in parallel with 10 kOhm between OUTP and OUTN. The input
@@ -11,11 +12,20 @@ comes from sources at 1.65 V through 500 Ohm a side. Each deck writes its data w
 `wrdata`, and a Python script (`benches/*_post.py`, on the functions of
 `benches/measure.py`) turns that data into the figures.
 
-Two block benches run in the sign-off as well. `benches/blocks/order_tb.sp` (in the chain's
+Block benches run in the sign-off as well. `benches/blocks/order_tb.sp` (in the chain's
 configuration) steps the switch order cells' lines up and down on the extracted stage's
 gates and prints each line's lead of the group over its segment (the order cell's note).
-`benches/stage.sp` (in `signoff/nakiva_stage.toml`) holds the drawn stage alone (the stage's
-note).
+Each drawn cell's own configuration runs one block bench on that cell's extraction at tt,
+ss_cold and ff_hot, and each is described in its cell's note:
+
+| configuration | bench | row |
+|---|---|---|
+| `signoff/nakiva_stage.toml` | `benches/stage.sp` | stage_f_high, stage_dump_level |
+| `signoff/nakiva_att.toml` | `benches/blocks/att_step_tb.sp` | att_tap_step |
+| `signoff/nakiva_buf.toml` | `benches/blocks/buf_signoff_tb.sp` | buf_idd_q |
+| `signoff/nakiva_bias.toml` | `benches/blocks/bias_tb.sp` | bias_copy_error |
+| `signoff/nakiva_ls.toml` | `benches/blocks/ls_tb.sp`, at VDD of 3.0, 3.3 and 3.6 V | ls_delay |
+| `signoff/nakiva_order.toml` | `benches/blocks/order_cell_tb.sp` | order_lead |
 
 The benches that hold a code, ac, noise and hd3, set the buffers' inputs with
 `benches/ctl_levels.inc`. It reads the decoder's table from `build/ctl_table.inc`, which
@@ -32,7 +42,7 @@ every shifter output against the table at every code.
 | noise | `.noise` at code 27, source resistors noiseless, sparse solver | vn_in_nv, and the twelve largest contributions referred to the input |
 | hd3 | AC at 500 kHz for a first input level, a short trim transient, then the real transient with the input trimmed for 0.5 Vpp differential out, at the code that the row gives | hd3_dbc, vout_vpp, HD3 and swing at every block's output, and the echoed input_guess_v, trim_vout_vpp and input_peak_v |
 | ramp | the decoder in d_cosim under Icarus, 1 ns edges on CLK and CODE, a code ramp from 0 to 27 with the tone's level stepping 3 dB a code, the clock in bursts | line_err_db, idd_ma, settle_us, glitch_mv, each code's gain |
-| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 40 us, the clock gives three periods from 60 us, where the reset that RST_N holds acts, and three from 140 us, where RST_N is released with CODE at 27 (the run ends at 220 us); until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
+| powerup | a transient from all supplies at 0 with no initial conditions: VDD ramps in 5 us from 1 us through 1 Ohm, VDDL in 5 us from 60 us, the clock gives three periods from 80 us, where the reset that RST_N holds acts, and three from 160 us, where RST_N is released with CODE at 27 (the run ends at 240 us); until the first clock edge the CTL lines hold the state that the parameter ctl_start gives (bit k for CTL k) | stage_cm_spread_mv, att_level_miss_mv, shifter_rail_miss_mv, idd_ma (code 27, idle), att_level_min_v, att_level_max_v, and every stage's and OUT's common mode and the supply current over the last 5 us before VDDL rises, the first clock edge, the release and the end |
 | step | no signal; every CTL line moves on one 0.2 ns edge through the kit's buffers, from code 18 to 19 at 1 us and back at 4 us, or from 8 to 9 (the parameter boundary), and the run ends at 7 us | out_cm_mv, stage_cm_mv, and the excursion of S1, S2, S3 and OUT on each step, up and down, with its sign |
 
 Three command benches run in the chain's configuration besides the decks:
@@ -51,8 +61,9 @@ Some definitions, so that the figures can be checked:
   offset is fitted by least squares.
 - The power-up bench's stage_cm_spread_mv is the largest spread of the three stages' output
   common modes, each a mean over a phase's last 5 us, over the four phases; att_level_miss_mv
-  is the largest distance of an attenuator output from the centre of its own string over
-  the same windows; shifter_rail_miss_mv is the largest distance of a shifter output from
+  is the largest distance of an attenuator output from the centre of its own string (the
+  mean of the string's two follower ends, since its halves are equal and the taps drive
+  only gates) over the same windows; shifter_rail_miss_mv is the largest distance of a shifter output from
   its nearer rail after the reset and after the release.
 - Band edges are the frequencies where the gain has fallen 3 dB below the largest gain of the
   sweep, searched outward from that maximum and interpolated on a log axis. A sweep that does
@@ -163,7 +174,26 @@ answers and to missing or garbled input.
   constants at ss_cold) after VDD is up. `signoff sim signoff/nakiva.toml powerup` with
   the later events read 9.79 mV at ss_cold (both starting states), 7.54 mV at ss_hot,
   3.54 mV at tt and 2.60 mV at ff_cold (CTL starting low), and 1.95 mV at ff_hot (CTL
-  starting high); what remains at ss_cold is the stages' settled spread in that phase. The row and its limit are unchanged.
+  starting high). The row and its limit are unchanged.
+- **Levels read before the attenuators had settled, again.** With every cell extracted,
+  powerup_levels read 9.998 mV at ss_cold (CTL starting low) against its 10 mV, from 9.79 mV
+  with only the stage drawn. The VDDL-low window still fell inside the attenuators' power-up
+  settling: at ss_cold their outputs came down from 2.3 V towards their 1.776 V level with a
+  time constant of about 8 us (the gate bias through the rhigh chains), were still 14 mV
+  high at 40 us, and S3, whose tails sit on A2's level, was still rising by 0.35 mV/us.
+  The spread that the previous entry took for the stages' settled spread was this tail.
+  Fix: every event after VDD is 20 us later again, so the window ends 54 us (about 6.5 time
+  constants) after VDD is up. `signoff sim signoff/nakiva.toml powerup --corner ss_cold --at
+  ctl_start=0` with every cell extracted then read 5.84 mV, and each run takes about 5 %
+  longer. The row and its limit are unchanged.
+- **A probe on a node that the extraction merges.** The deck read each string's centre
+  `mid`, the node between the two halves' last units. The sign-off names an extracted
+  cell's nets after the schematic where its LVS matches them, and the LVS merges series
+  resistors, so `mid` had no name in the extracted attenuator and the run stopped on a
+  missing vector. A label on the layout gave the name back but made `mid` a pin of the LEF,
+  which the sign-off's LEF check refuses. The deck now takes the centre as the mean of the
+  two follower ends, tap0_p and tap0_n, which is the same node voltage for equal halves with
+  no current drawn at the taps (0.0207 mV for att_level_miss_mv with either at ss_cold).
 - **Timestep too small as VDDL rises.** At ff_cold the power-up transient stopped at
   22.3 us with ngspice's timestep too small at node vdd, while all twenty shifters flip
   together. A node tolerance of 10 uV and a current tolerance of 10 pA (`vntol`, `abstol`)

@@ -231,11 +231,34 @@ buffer's own compression is left out.
 
 ## Layout
 
-The stage is drawn by `layout/nakiva_stage.tcl` in Magic and passes DRC and LVS in
-`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 224.61 um (0.071 mm2), read
-with KLayout from `build/layout/nakiva_stage.gds` as `make layout` draws it. The other
-cells are schematics, and the decoder's standard-cell block from the kit's stock flow is
-140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note); neither is placed
-into one chip layout here. The picture is the drawn stage, from `make pictures`.
+Every analog cell is drawn by its own Magic script in `layout/` and signed off in its own
+configuration (`signoff/CELL.toml`: DRC at zero in the kit's KLayout deck, LVS matched, the
+extraction and the LEF abstract, and one row on the cell alone at tt, ss_cold and ff_hot).
+Every chain bench simulates the six cells as extracted layout, capacitance only. Areas and
+wiring come from those configurations' runs beside {{run}}:
+
+{{layout}}
+
+The shifter is placed twenty times and the order cell and the stage three times by the
+level above, the attenuator twice. No top-level layout joins the cells yet, so the chain
+keeps estimates of about 200 um of wire on each route between blocks (20 fF on a signal or
+bias route, 15 fF on a control line). The decoder's standard-cell block from the kit's stock
+flow is 140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note). The
+picture is the drawn stage, from `make pictures`. Each cell's note has its own.
 
 ![Stage layout](nakiva_stage_layout.png)
+
+| cell | schematic | layout | extracted netlist | LEF | model |
+|---|---|---|---|---|---|
+| nakiva_stage | `xschem/nakiva_stage.sch` | `build/layout/nakiva_stage.gds` | `build/layout/nakiva_stage_pex.spice` (units joined, for the chain) | `build/layout/nakiva_stage.lef` | its `stage` entries in `model/tables/CORNER.tab` |
+| nakiva_att | `xschem/nakiva_att.sch` | `build/layout/nakiva_att.gds` | `build/extracted/nakiva_att.spice` | `build/layout/nakiva_att.lef` | its `att` entries there |
+| nakiva_buf | `xschem/nakiva_buf.sch` | `build/layout/nakiva_buf.gds` | `build/extracted/nakiva_buf.spice` | `build/layout/nakiva_buf.lef` | its `buf` entry there |
+| nakiva_bias | `xschem/nakiva_bias.sch` | `build/layout/nakiva_bias.gds` | `build/extracted/nakiva_bias.spice` | `build/layout/nakiva_bias.lef` | none, its currents are inside the blocks' entries |
+| nakiva_ls | `xschem/nakiva_ls.sch` | `build/layout/nakiva_ls.gds` | `build/extracted/nakiva_ls.spice` | `build/layout/nakiva_ls.lef` | none, the model's control lines are logic |
+| nakiva_order | `xschem/nakiva_order.sch` | `build/layout/nakiva_order.gds` | `build/extracted/nakiva_order.spice` | `build/layout/nakiva_order.lef` | none, the model's control lines are logic |
+
+`make layout` builds every GDS and LEF and the stage's joined netlist. `signoff extract
+signoff/CELL.toml` writes the sign-off's own extraction of a cell into `build/extracted/`,
+the netlist that the chain simulates for every cell but the stage. The schematics are
+netlisted into `build/xschem/` by `make netlists`. The real-number model of the whole IP is
+`model/nakiva_vga_model.sv` (section Model).

@@ -68,7 +68,11 @@ PMOS leg and groups of 3/8 um, and the pair as four units of two 30/1 um fingers
 `benches/stage.sp` drives the stage through 500 Ohm a side from 1.65 V, sets r and h through
 the kit's buffers, level shifters and an order cell, and loads the outputs with an
 attenuator on tap 0. `benches/stage_post.py` prints the gain at 500 kHz and the upper -3 dB
-frequency, taken 3 dB below the largest gain of the sweep. The row stage_f_high of
+frequency, taken 3 dB below the largest gain of the sweep. The shifters, the order cell
+and the attenuator come in as their schematics, because the stage's configuration lists the
+stage alone; the order cell's lines carry the chain's 10 fF route estimates, and the
+attenuator's inputs lack the 12 fF a side of wiring that its extraction gives (the
+attenuator's note, Layout). The row stage_f_high of
 `signoff/nakiva_stage.toml` holds the upper edge at h = 1, r = 3 to at least 6 MHz, the stage
 pole that the plan's bandwidth budget rests on.
 
