@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -110,13 +111,8 @@ def gain_error(model, chain):
     return float(abs(model[worst] - chain[worst])), worst
 
 
-def main(folder):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            raise MeasureError(f"{name} is not set")
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-
-    # blocks and the table
+def model_path(folder, corner):
+    """The blocks at the corner, the model's table from them, and the model at every code."""
     spice(folder, "blocks", ROOT / "model/blocks.sp")
     spice(folder, "blocks_noise", ROOT / "model/blocks_noise.sp")
     for name in ("blocks", "blocks_noise"):
@@ -125,14 +121,16 @@ def main(folder):
     make_table.write(make_table.rows(folder), table, corner,
                      f"signoff sim signoff/nakiva.toml model --corner {corner}")
 
-    # the model at every code and its band at code 27
     log = model_run(folder, table)
     model_gains = numbered(log, "model_gain", CODES)
     model_low, model_high = band_edges(*sweep(log, "model_sweep"))
     model_cm, = single(log, "model_out_cm")
     model_vn, = single(log, "model_vn_in")
+    return model_gains, model_low, model_high, model_cm, model_vn
 
-    # the transistor chain
+
+def transistor_chain(folder):
+    """The chain's gains and band at the 28 codes, and its input-referred noise at code 27."""
     log = spice(folder, "chain", ROOT / "model/chain.sp")
     chain_gains = numbered(log, "chain_gain", CODES)
     outp, outn = single(log, "chain_out_cm", 2)
@@ -142,6 +140,26 @@ def main(folder):
     magnitude, _ = noise_check(folder, folder / "noise.log")
     out_freq, (density,) = read_table(folder / "noise_out.txt", 1)
     chain_vn = float(density[np.argmin(abs(out_freq - 500e3))]) / magnitude
+    return chain_gains, outp, outn, chain_low, chain_high, chain_vn
+
+
+def main(folder):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} is not set")
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+    # The blocks, their table and the model run in the run folder while the transistor chain
+    # and its noise run in a folder of their own beside it: the two paths share nothing, and
+    # side by side the bench takes about half as long.
+    chain_folder = folder / "chain"
+    chain_folder.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        chain_path = pool.submit(transistor_chain, chain_folder)
+        model = model_path(folder, corner)
+        chain = chain_path.result()
+    model_gains, model_low, model_high, model_cm, model_vn = model
+    chain_gains, outp, outn, chain_low, chain_high, chain_vn = chain
 
     error, code = gain_error(model_gains, chain_gains)
     for c in range(CODES):

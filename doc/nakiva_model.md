@@ -55,7 +55,10 @@ over at least one whole period (`model/model_bench.sv`), and simulates the trans
 again: AC at 500 kHz at every code, a sweep and an operating point at code 27
 (`model/chain.sp`), and `benches/noise.sp`. It prints gain_err_db, the largest difference of
 the 28 gains, and beside it both band edges, the output common mode and the noise at code
-27, from the model and from the transistors. `make model-tables` runs it at every corner
+27, from the model and from the transistors. The transistor chain and its noise run in a
+folder of their own (`chain/` in the run folder) beside the blocks and the model, so a run
+takes about 160 s at tt where the two paths one after the other took about 230 s (`signoff
+sim signoff/nakiva.toml model --corner tt`, with the same figures). `make model-tables` runs it at every corner
 and copies each table into `model/tables/`. The committed tables are the ones that the
 same bench wrote in the CI run on a clean clone of commit 8c6cb2e, copied from its run
 folders in the same way.
