@@ -32,6 +32,11 @@ proc vwire {layer x y1 y2 {width 0.3}} {
   rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2) - $width / 2}] [expr {$x + $width / 2}] [expr {max($y1, $y2) + $width / 2}]
 }
 
+# a Metal2 track at y through a list of x positions
+proc track {y xs} {
+  hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+}
+
 # one device from the kit's generator, its bounding box's lower left corner at x y
 proc device {type name x y args} {
   set params [sg13g2::${type}_defaults]

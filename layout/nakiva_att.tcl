@@ -39,10 +39,6 @@ proc topvia {x y} {
   rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
-# Metal2 track through a list of x positions
-proc track {y xs} {
-  hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
-}
 
 # One row of one-finger units on a rail at yb: a unit is D (a dummy, all on the rail) or
 # {name drain source}, with the rail's net given as RAIL. Drains and sources drop to their

@@ -18,10 +18,6 @@ proc topvia {x y} {
   rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# a span of Metal2 from the lowest to the highest of xs
-proc track {xs y} {
-  hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
-}
 
 # cell outline
 set W 192.0
@@ -200,44 +196,44 @@ proc rxc {net} {
 foreach net {OUTP OUTN replica_out} {
   set yn [dict get $ntrack $net]
   set yp [dict get $ptrack $net]
-  track [concat [dict get $nreach $net] [rxc $net]] $yn
-  track [concat [dict get $preach $net] [rxc $net]] $yp
+  track $yn [concat [dict get $nreach $net] [rxc $net]]
+  track $yp [concat [dict get $preach $net] [rxc $net]]
   via 2 [rxc $net] $yn
   via 2 [rxc $net] $yp
   vwire m3 [rxc $net] $yn $yp
 }
-track [concat [dict get $nreach VDD] [rxc VDD]] [dict get $ntrack VDD]
+track [dict get $ntrack VDD] [concat [dict get $nreach VDD] [rxc VDD]]
 via 2 [rxc VDD] [dict get $ntrack VDD]
 vwire m3 [rxc VDD] $yvdd [dict get $ntrack VDD]
 via 2 [rxc VDD] $yvdd
 hwire m2 [rx RL 1] [rxc VDD] $yvdd
-track [concat [dict get $preach VSS] [rxc VSS]] [dict get $ptrack VSS]
+track [dict get $ptrack VSS] [concat [dict get $preach VSS] [rxc VSS]]
 via 2 [rxc VSS] [dict get $ptrack VSS]
 vwire m3 [rxc VSS] [expr {$nrail + 0.3}] [dict get $ptrack VSS]
 stack 1 3 [rxc VSS] [expr {$nrail + 0.3}]
 
 # replica nets from the mirror's tracks up to the block
-track [concat [dict get $mreach replica_in] [rx RL 51] [lx replica_in]] $yrin
+track $yrin [concat [dict get $mreach replica_in] [rx RL 51] [lx replica_in]]
 rextension RL 51 1
 via 1 [rx RL 51] [expr {[redge RL 1] + 0.3}]
 vwire m2 [rx RL 51] [expr {[redge RL 1] + 0.3}] $yrin
 via 2 [lx replica_in] $yrin
 vwire m3 [lx replica_in] $yrin [dict get $ngate replica_in]
 via 2 [lx replica_in] [dict get $ngate replica_in]
-track [concat [dict get $greach replica_in] [lx replica_in]] [dict get $ngate replica_in]
+track [dict get $ngate replica_in] [concat [dict get $greach replica_in] [lx replica_in]]
 set ypgate [dict get $ptrack replica_gate]
 via 2 [lx replica_gate] $yrgate
 vwire m3 [lx replica_gate] $yrgate $ypgate
 via 2 [lx replica_gate] $ypgate
-track [concat [dict get $preach replica_gate] [lx replica_gate]] $ypgate
+track $ypgate [concat [dict get $preach replica_gate] [lx replica_gate]]
 
 # input and gate lines
 foreach net {INP INN} {
-  track [concat [dict get $greach $net] [lx $net]] [dict get $ngate $net]
+  track [dict get $ngate $net] [concat [dict get $greach $net] [lx $net]]
   via 2 [lx $net] [dict get $ngate $net]
 }
 foreach net {gate_p gate_n} {
-  track [concat [dict get $greach $net] [lx $net]] [dict get $pgate $net]
+  track [dict get $pgate $net] [concat [dict get $greach $net] [lx $net]]
   via 2 [lx $net] [dict get $pgate $net]
 }
 
@@ -302,7 +298,7 @@ hwire m2 [rx RH 8] $xrg $ystrap2
 via 2 $xrg $ystrap2
 vwire m3 $xrg $yrgate $ystrap2
 via 2 $xrg $yrgate
-track [concat [dict get $mreach replica_gate] $xrg [lx replica_gate]] $yrgate
+track $yrgate [concat [dict get $mreach replica_gate] $xrg [lx replica_gate]]
 
 # gate_p from bar 1 over the chains, down beside CCOUPLEP into its plate's left edge
 set xgp 27.0

@@ -18,19 +18,21 @@ and cap_cmim, and the decoder in the kit's 1.2 V standard cells.
 ```
 
 S1 to S3 are three copies of `nakiva_stage`, each with a `nakiva_order` beside it that
-orders its load switches, and A1 and A2 are two copies of `nakiva_att`. The stage is drawn
-in Magic (`layout/nakiva_stage.tcl`), and every chain bench simulates its extraction; the
-other cells are schematics with estimated wire loads. Each cell has a design note in `doc/`
-with its sizes, its own benches and the design failures met on the way.
+orders its load switches, and A1 and A2 are two copies of `nakiva_att`. Every analog cell
+is drawn in Magic by its own script in `layout/`, with a LEF abstract, and every chain bench
+simulates the six cells as extracted layout. Only the routes between the blocks keep
+estimated wire loads, since no top-level layout joins the cells yet. Each cell has a design
+note in `doc/` with its sizes, its layout, its own benches and the design failures met on
+the way.
 
 | cell | view | ports |
 |---|---|---|
-| nakiva_stage | xschem, Magic layout | VDD VSS INP INN OUTP OUTN IB H SG1 SG2 SG3 GS1 GS2 GS3 GB1 GB2 GB3 |
-| nakiva_order | xschem | VDD VSS R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 |
-| nakiva_att | xschem | VDD VSS INP INN OUTP OUTN IB T0 T0B T1 T1B T2 T2B T3 T3B |
-| nakiva_buf | xschem | VDD VSS INP INN OUTP OUTN IB |
-| nakiva_ls | xschem | VDD VDDL VSS IN OUT OUTB |
-| nakiva_bias | xschem | VDD VSS IREF IB_S1 IB_S2 IB_S3 IB_A1 IB_A2 IB_BUF |
+| nakiva_stage | xschem, Magic layout, LEF | VDD VSS INP INN OUTP OUTN IB H SG1 SG2 SG3 GS1 GS2 GS3 GB1 GB2 GB3 |
+| nakiva_order | xschem, Magic layout, LEF | VDD VSS R1 R2 R3 GS1 GS2 GS3 GB1 GB2 GB3 SG1 SG2 SG3 |
+| nakiva_att | xschem, Magic layout, LEF | VDD VSS INP INN OUTP OUTN IB T0 T0B T1 T1B T2 T2B T3 T3B |
+| nakiva_buf | xschem, Magic layout, LEF | VDD VSS INP INN OUTP OUTN IB |
+| nakiva_ls | xschem, Magic layout, LEF | VDD VDDL VSS IN OUT OUTB |
+| nakiva_bias | xschem, Magic layout, LEF | VDD VSS IREF IB_S1 IB_S2 IB_S3 IB_A1 IB_A2 IB_BUF |
 | nakiva_chain | SPICE | VDD VDDL VSS INP INN OUTP OUTN IREF CTL0 ... CTL19 |
 | nakiva_dec | SystemVerilog | CLK RST_N CODE[4:0] CTL[19:0] |
 
@@ -105,11 +107,14 @@ and `make current` and the model's records.
 
 ## Building and testing
 
-`make` netlists the cells, draws the stage, writes the decoder's table for the benches, and
-runs the chain's AC bench at tt, which prints the gain table. `make layout` draws the stage
-alone (Magic, then `layout/extblock.py`) into `build/layout/nakiva_stage.gds`, and the
-netlist of it that the chain benches simulate (`layout/extract.tcl`, `layout/pex.py`) into
-`build/layout/nakiva_stage_pex.spice`. `make pictures` draws its picture in `doc/`. `make test` is the test command, and CI runs it
+`make` netlists the cells, draws them, writes the decoder's table for the benches, and
+runs the chain's AC bench at tt, which prints the gain table. `make layout` draws every
+cell that has a script `layout/nakiva_*.tcl` (Magic, then `layout/extblock.py`) into
+`build/layout/CELL.gds`, writes its LEF abstract (`layout/lef.tcl`) into
+`build/layout/CELL.lef`, and writes the stage's netlist with its units joined, which the
+chain benches simulate (`layout/extract.tcl`, `layout/pex.py`), into
+`build/layout/nakiva_stage_pex.spice`. The chain simulates the other cells as the
+sign-off's own extraction of each. `make pictures` draws each cell's picture in `doc/`. `make test` is the test command, and CI runs it
 through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
 scripts, then `signoff run` on every configuration in `signoff/`, side by side, and prints the open items
 and each bench run's time.
@@ -137,8 +142,13 @@ IHP SG13G2 kit under `PDK_ROOT`.
 
 | configuration | kind | holds |
 |---|---|---|
-| signoff/nakiva.toml | models | every locked row, on the chain with the extracted stage, the model, the decoder's testbench and flow, and the project's rows order_lead, powerup_levels, powerup_att_level, step_out_cm and step_stage_cm |
-| signoff/nakiva_stage.toml | analog | the drawn stage: DRC, LVS, extraction, and the rows stage_f_high and stage_dump_level at tt, ss_cold and ff_hot |
+| signoff/nakiva.toml | models | every locked row, on the chain with every analog cell extracted, the model, the decoder's testbench and flow, and the project's rows order_lead, powerup_levels, powerup_att_level, step_out_cm and step_stage_cm |
+| signoff/nakiva_stage.toml | analog | the drawn stage: DRC, LVS, extraction, LEF, and the rows stage_f_high and stage_dump_level at tt, ss_cold and ff_hot |
+| signoff/nakiva_att.toml | analog | the drawn attenuator: DRC, LVS, extraction, LEF, and the row att_tap_step at tt, ss_cold and ff_hot |
+| signoff/nakiva_buf.toml | analog | the drawn buffer: the same checks and the row buf_idd_q |
+| signoff/nakiva_bias.toml | analog | the drawn bias cell: the same checks and the row bias_copy_error |
+| signoff/nakiva_ls.toml | analog | the drawn level shifter: the same checks and the row ls_delay, each corner at VDD of 3.0, 3.3 and 3.6 V |
+| signoff/nakiva_order.toml | analog | the drawn switch order cell: the same checks and the row order_lead |
 | benches/codestep.toml | models (outside CI) | includes signoff/nakiva.toml and adds the code-step bench with two stretch rows on the plan's 50 mV budget for the glitch at OUT |
 
 `benches/run_deck.py` runs a deck at any process, supply, temperature and passive corner,
@@ -152,12 +162,12 @@ signoff/nakiva_stage.toml`). Its runs are outside CI.
 | folder | contents |
 |---|---|
 | xschem | leaf cells |
-| layout | the stage's Magic script, the EXTBlock fix for its GDS, the picture script |
+| layout | one Magic script a drawn cell and their shared helpers, the EXTBlock fix for the GDS, the LEF and extraction scripts, the picture script |
 | spice | the chain |
 | rtl, tb | the decoder, its self-checking testbench and reset test, and the testbench that writes its table for the benches |
 | model | the real-number model, its corner tables, the block decks and scripts that make them, the model bench |
 | flow | the decoder's OpenROAD configuration, constraints, run script and report reader |
 | benches | chain benches, their measurement scripts, block benches |
 | signoff | the sign-off configurations, the copy of the locked limits, the open items |
-| doc | the datasheet with its source, generator and plots, design notes, the reviews, the stage's picture |
+| doc | the datasheet with its source, generator and plots, design notes, the reviews, each drawn cell's picture |
 | tests | unit tests with their cases, planted faults |
