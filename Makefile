@@ -81,15 +81,19 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# every configuration in signoff/, whole and side by side, since the planted faults' reruns leave
-# cores idle; each run's output follows once all have ended, then the open items and each
-# bench run's time
-SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/, whole: the drawn cells' configurations side by side, then
+# the chain's alone. Run side by side with the chain, every run of both took two to four
+# times as long and the sum of run times went over its budget. Each run's output follows
+# once all have ended, then the open items and each bench run's time.
+CHAIN_CONFIG = signoff/nakiva.toml
+CELL_CONFIGS = $(filter-out $(CHAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: build
-	@status=0; runs=""; for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; runs=""; for config in $(CELL_CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & runs="$$runs $$!"; done; \
-	set -- $$runs; for config in $(SIGNOFF_CONFIGS); do wait $$1 || status=1; shift; \
+	for run in $$runs; do wait $$run || status=1; done; \
+	signoff run $(CHAIN_CONFIG) > build/$$(basename $(CHAIN_CONFIG) .toml).signoff.log 2>&1 || status=1; \
+	for config in $(CHAIN_CONFIG) $(CELL_CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench run times"; $(PYTHON) benches/run_times.py build/signoff || status=1; \

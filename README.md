@@ -116,8 +116,8 @@ chain benches simulate (`layout/extract.tcl`, `layout/pex.py`), into
 `build/layout/nakiva_stage_pex.spice`. The chain simulates the other cells as the
 sign-off's own extraction of each. `make pictures` draws each cell's picture in `doc/`. `make test` is the test command, and CI runs it
 through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
-scripts, then `signoff run` on every configuration in `signoff/`, side by side, and prints the open items
-and each bench run's time.
+scripts, then `signoff run` on every configuration in `signoff/` (the drawn cells' side by
+side, then the chain's), and prints the open items and each bench run's time.
 
 Other targets run parts on their own or outside CI:
 
