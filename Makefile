@@ -1,7 +1,7 @@
 # NAKIVA build and checks
 
 PYTHON ?= python3
-# parallel runs for the long targets outside CI (codestep, model-tables), one ngspice thread each
+# parallel runs for the long targets outside CI (hd3-codes, codestep, incm, model-tables), one ngspice thread each
 JOBS ?= 2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = nakiva_stage nakiva_order nakiva_att nakiva_buf nakiva_ls nakiva_bias
@@ -105,7 +105,7 @@ HD3_CODES = 0,6,7,8,9,27
 
 .PHONY: hd3-codes
 hd3-codes: build
-	@status=0; signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES) -j 2 --out build/hd3-codes || status=1; \
+	@status=0; signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES) -j $(JOBS) --out build/hd3-codes || status=1; \
 	{ echo "# HD3 at codes $(HD3_CODES), 0.5 Vpp out, every analog cell extracted"; echo; \
 	  echo "From \`signoff sim signoff/nakiva.toml hd3 --at code=$(HD3_CODES)\` at every sign-off corner, runs in build/hd3-codes."; \
 	  echo; $(PYTHON) benches/hd3_post.py --table build/hd3-codes || status=1; } > build/hd3_codes.md; \
@@ -135,8 +135,8 @@ COMMA = ,
 
 .PHONY: incm
 incm: build
-	@status=0; signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS) -j 2 --out build/incm/chain || status=1; \
-	signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS) -j 2 --out build/incm/hd3 || status=1; \
+	@status=0; signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS) -j $(JOBS) --out build/incm/chain || status=1; \
+	signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS) -j $(JOBS) --out build/incm/hd3 || status=1; \
 	{ echo "# Input common mode at $(subst $(COMMA), and ,$(INCM_LEVELS)) V, every analog cell extracted"; echo; \
 	  echo "From \`signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=$(INCM_LEVELS)\` and \`signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=$(INCM_LEVELS)\` at every sign-off corner, runs in build/incm."; \
 	  echo; $(PYTHON) benches/incm_table.py build/incm $(INCM_LEVELS) || status=1; } > build/incm.md; \

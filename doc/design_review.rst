@@ -98,6 +98,9 @@ stood in for its schematic.
        With the stage's units joined in the chain benches and the configurations run side
        by side, the CI run on a clean clone of commit 8c6cb2e took 9,932 s and 28 min 26 s,
        within both, with 94 s to spare on the 30 minutes (the benches' note, Run time).
+       With every analog cell drawn, each in its own configuration, and those run before
+       the chain's, the CI run on a clean clone of commit eab3fc9 took 10,038 s and
+       24 min 23 s.
    * - DR9
      - S1 at code 0, ss_cold, input common mode 1.5 V: the tail leaves saturation at the
        input peak.
@@ -228,6 +231,9 @@ found that CI took about 67 minutes on 8 cores, with about 26,000 s of run time 
 its runs, and the review of the AGC plan that followed (its finding A3) asked for about 2.5
 times less time a run, never fewer runs. The run-time work is in the benches' note, Run
 time: the CI run on a clean clone of commit 8c6cb2e took 9,932 s summed and 28 min 26 s.
+The other analog cells were drawn after this review, and the figures below name the CI run
+on a clean clone of commit eab3fc9, in which every chain bench simulates every analog cell
+as extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +255,10 @@ time: the CI run on a clean clone of commit 8c6cb2e took 9,932 s summed and 28 m
        an rhigh resistor; the steering switch is smaller; VGX is shielded from GB3. Each
        cause and its fix is in the stage's note, Code changes.
      - Rows step_out_cm (50 mV) and step_stage_cm (100 mV) of ``signoff/nakiva.toml`` at the
-       five corners on 8/9 and 18/19, up and down, with the extracted stage: in the CI run on a clean clone of commit 8c6cb2e, at most
-       22.61 mV at OUT (ss_hot, 18/19) and 64.67 mV at S2 (ss_cold, 8/9). ``make codestep``
+       five corners on 8/9 and 18/19, up and down, with every analog cell extracted: in the
+       CI run on a clean clone of commit eab3fc9, at most 20.87 mV at OUT (ss_hot, 18/19)
+       and 69.81 mV at S2 (ss_cold, 9 to 8); with only the stage drawn (commit 8c6cb2e),
+       22.61 and 64.67 mV. ``make codestep``
        (the code-step bench's note) at the five corners and in three mismatch samples: at
        most 21.3 mV at OUT and 60.8 mV at S2 (on a checkout of commit 8c6cb2e). Its settling on 9 to 8 misses the plan's
        4 us at ss_cold (5.67 us), which stays open as ``codestep_settle``.
@@ -263,7 +271,8 @@ time: the CI run on a clean clone of commit 8c6cb2e took 9,932 s summed and 28 m
        since KLU breaks ``.noise``), and ``noise_post.py`` fails on the fallback and on an ac
        point of the same deck that disagrees with the noise analysis.
      - Row noise at every corner in CI: in the CI runs on clean clones of commits 2bda32c and
-       8c6cb2e every operating point converged without the fallback, 13.63 nV/rtHz at ss_hot.
+       8c6cb2e, and on eab3fc9 with every cell extracted, every operating point converged
+       without the fallback, 13.63 nV/rtHz at ss_hot.
        ``tests/test_posts.py`` feeds the script a
        log with the fallback and one with a disagreeing gain; both fail.
    * - R10

@@ -42,51 +42,78 @@ until the first reset, each attenuator selects tap 3, so no stage input floats.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/nakiva.toml` and one of
-`signoff run signoff/nakiva_stage.toml`, made by CI (`make test` through `.ci/run`, with an
-empty HOME) on a clean clone of commit 8c6cb2e. In the chain benches the stage is its
-extracted layout (`nakiva_stage` drawn by `layout/nakiva_stage.tcl`, extracted with
-capacitance only, its units joined as the stage's note describes); the attenuators, buffer, level shifters, order cells, bias and the
-decoder's buffers are schematics. The sign-off labels these figures "on the schematic"
-because not every cell is drawn. Each figure is the worst over the five corners (tt,
+Every figure below comes from one run of `signoff run` on each configuration in `signoff/`,
+made by CI (`make test` through `.ci/run`, with an empty HOME) on a clean clone of commit
+eab3fc9. In the chain benches every analog cell is its extracted layout, capacitance only:
+the stage as drawn by `layout/nakiva_stage.tcl` with its units joined (the stage's note),
+the attenuators, buffer, bias cell, shifters and order cells as the sign-off's own
+extraction of each, and the kit's buffers on CTL0 to CTL19 as the kit's layout extracted.
+The sign-off calls these netlists "configured", since the configuration sets each one, and
+its notes name no cell as simulated from the SPICE netlist. The rows of the cells' own
+configurations come from their block benches on the extracted cell at tt, ss_cold and
+ff_hot. Each chain figure is the worst over the five corners (tt,
 ss_cold, ss_hot, ff_cold, ff_hot) unless the row says otherwise, and the range is the least
 and greatest value that the run saw.
 
 | row | limit | worst | at | range | source | status |
 |---|---|---|---|---|---|---|
-| gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.802 dB | ss_cold | 0.226 to 0.802 | extracted stage | met |
-| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.84 mV | ss_cold | 2.72 to 6.84 | extracted stage | met |
-| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 13.56 mV | sample 27 | 3.43 to 13.56 | extracted stage | met |
-| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.56 MHz | ss_hot | 3.56 to 4.48 | extracted stage | met |
-| bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 101.8 kHz | ff_hot | 38.1 to 101.8 | extracted stage | met |
-| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.63 nV/rtHz | ss_hot | 9.47 to 13.63 | extracted stage | met |
-| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.42 dBc | ff_hot, code 0 | -80.23 to -47.42 | extracted stage | met |
-| idd: supply current, tt only (ramp) | at most 1.2 mA | 0.967 mA | tt | | extracted stage | met |
-| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.3545 dB | tt | | extracted stage | met |
-| function: code ramp line error (ramp) | at most 1.5 dB | 0.795 dB | ss_cold | 0.223 to 0.795 | extracted stage | met |
-| model_gain: largest gain difference of the model from the transistor chain over the 28 codes (model) | at most 0.3 dB | 0.110 dB | ff_hot | 0.017 to 0.110 | model against the chain with the extracted stage | met |
+| gain_line: distance from a fitted 3 dB-per-code line (ac) | at most 1.5 dB | 0.801 dB | ss_cold | 0.226 to 0.801 | every cell extracted | met |
+| cm_shift: common-mode spread over the codes (cm) | at most 40 mV | 6.84 mV | ss_cold | 2.70 to 6.84 | every cell extracted | met |
+| cm_shift_mismatch: the same, 30 samples at tt (cm) | at most 40 mV | 12.44 mV | sample 8 | 3.04 to 12.44 | every cell extracted | met |
+| bw_high: lowest upper -3 dB frequency (ac) | at least 1.2 MHz | 3.31 MHz | ss_hot | 3.31 to 4.14 | every cell extracted | met |
+| bw_low: highest lower -3 dB frequency (ac) | at most 150 kHz | 99.7 kHz | ff_hot | 37.5 to 99.7 | every cell extracted | met |
+| noise: input-referred at 500 kHz, code 27 (noise) | at most 30 nV/rtHz | 13.63 nV/rtHz | ss_hot | 9.47 to 13.63 | every cell extracted | met |
+| hd3: at 0.5 Vpp out, codes 0 and 27 (hd3) | at most -40 dBc | -47.21 dBc | ff_hot, code 0 | -80.52 to -47.21 | every cell extracted | met |
+| idd: supply current, tt only (ramp) | at most 1.2 mA | 0.967 mA | tt |  | every cell extracted | met |
+| function_tt: code ramp line error, tt only (ramp) | at most 1.5 dB | 0.3541 dB | tt |  | every cell extracted | met |
+| function: code ramp line error (ramp) | at most 1.5 dB | 0.795 dB | ss_cold | 0.222 to 0.795 | every cell extracted | met |
+| model_gain: largest gain difference of the model from the transistor chain over the 28 codes (model) | at most 0.3 dB | 0.114 dB | ff_hot | 0.019 to 0.114 | model against the chain with every cell extracted | met |
 | logic_bench: failures of the decoder's self-checking testbench (logic) | at most 0 | 0 | Icarus, no corner | | decoder RTL and the model | met |
 | logic_reset: outputs unknown after reset (logic) | at most 0 | 0 | Icarus, no corner | | decoder RTL | met |
 | flow_violations: routing and DRC violations after detailed route (flow) | at most 0 | 0 | the flow's own corners | | the kit's stock OpenROAD flow | met |
 | flow_setup_slack: worst setup slack at 20 ns, 5 % derate (flow) | at least 0 ns | 4.074 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
 | flow_hold_slack: worst hold slack, 5 % derate (flow) | at least 0 ns | 0.139 ns | the flow's slow and fast corners | | the kit's stock OpenROAD flow | met |
-| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 1.0665 dB | tt | | extracted stage | met |
-| noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt | | extracted stage | met |
-| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 9.79 mV | ss_cold, CTL starting low | 1.95 to 9.79 | extracted stage | met |
-| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.0022 mV | ss_cold, CTL starting low | 0.0001 to 0.0022 (near the deck's 10 uV node tolerance) | extracted stage | met |
-| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.545 ns | ff_cold | 0.545 to 1.168 | extracted stage | met |
-| step_out_cm (project): OUT's common-mode excursion within 2.5 us of a code step, up and down across 8/9 and 18/19 (step) | at most 50 mV | 22.61 mV | ss_hot, 18/19 | 2.93 to 22.61 | extracted stage | met |
-| step_stage_cm (project): the same at S1, S2 and S3 (step) | at most 100 mV | 64.67 mV | ss_cold, 8/9 (S2) | 14.91 to 64.67 | extracted stage | met |
-| stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.15 MHz | ss_cold | 8.15 to 9.32 (tt, ss_cold, ff_hot) | extracted stage | met |
+| gain_abs (stretch): distance from -6 + 3k dB, tt | at most 1.5 dB | 0.8575 dB | tt |  | every cell extracted | met |
+| noise_low (stretch): noise at tt | at most 18 nV/rtHz | 11.58 nV/rtHz | tt |  | every cell extracted | met |
+| powerup_levels (project): spread of the three stages' output common modes in any power-up phase (powerup) | at most 10 mV | 5.84 mV | ss_cold, CTL starting low | 1.01 to 5.84 | every cell extracted | met |
+| powerup_att_level (project): attenuator output from its follower level in any power-up phase (powerup) | at most 10 mV | 0.0207 mV | ss_cold, CTL starting low | 0.0002 to 0.0207 (near the deck's 10 uV node tolerance) | every cell extracted | met |
+| order_lead (project): least lead of a group over its segment, each line (order) | at least 0.3 ns | 0.561 ns | ff_cold | 0.561 to 1.238 | every cell extracted | met |
+| step_out_cm (project): OUT's common-mode excursion within 2.5 us of a code step, up and down across 8/9 and 18/19 (step) | at most 50 mV | 20.87 mV | ss_hot, 18/19 | 3.10 to 20.87 | every cell extracted | met |
+| step_stage_cm (project): the same at S1, S2 and S3 (step) | at most 100 mV | 69.81 mV | ss_cold, 9/8 (S2) | 13.96 to 69.81 | every cell extracted | met |
+| stage_f_high (project, nakiva_stage): upper -3 dB frequency of the stage at h = 1, r = 3 into an attenuator's input (stage) | at least 6 MHz | 8.57 MHz | ss_cold | 8.57 to 9.69 (tt, ss_cold, ff_hot) | extracted stage | met |
 | stage_dump_level (project, nakiva_stage): largest distance of a dumped group's drain from the output (stage) | at most 25 mV | 12.31 mV | ff_hot | 3.71 to 12.31 (tt, ss_cold, ff_hot) | extracted stage | met |
+| att_tap_step (project, nakiva_att): distance of the tap 0 to tap 1 step from 6.02 dB (att_step) | at most 0.05 dB | 0.0055 dB | ss_cold | 0.0039 to 0.0055 (tt, ss_cold, ff_hot) | extracted cell | met |
+| buf_idd_q (project, nakiva_buf): the buffer's quiescent current (buf) | at most 160 uA | 151.5 uA | ff_hot | 141.9 to 151.5 (tt, ss_cold, ff_hot) | extracted cell | met |
+| bias_copy_error (project, nakiva_bias): largest IB copy error against IREF (bias) | at most 4 % | 2.88 % | ff_hot | 1.73 to 2.88 (tt, ss_cold, ff_hot) | extracted cell | met |
+| ls_delay (project, nakiva_ls): longest shifter delay, VDD at 3.0, 3.3 and 3.6 V at each corner (ls) | at most 10 ns | 1.840 ns | ss_cold, 3.0 V | 1.480 to 1.840 | extracted cell | met |
+| order_lead (project, nakiva_order): least lead of a group over its segment, the drawn order cell on the extracted stage (order) | at least 0.3 ns | 0.845 ns | ff_hot | 0.845 to 0.856 (tt, ss_cold, ff_hot) | extracted cell | met |
 
 Every noise run's operating point converged without ngspice's transient fallback, which
 the noise script would fail on; at ss_hot the first drawn stage's run had needed it and
 printed 14.20 nV/rtHz from a gain 0.36 dB low.
 
-The drawn stage passes DRC with no violation (density and antenna rules are not run by
-the sign-off) and LVS (453 devices and 17 ports); it takes 314.2 by 224.6 um (70,561 um2).
-Four planted faults, each a patch that the sign-off applies to a copy, were caught in the
+Every drawn cell passes DRC with no violation in the kit's KLayout deck (density and
+antenna rules are not run by the sign-off), LVS and the sign-off's check of its LEF
+abstract:
+
+| cell | LVS | area (um2) | wiring (fF) |
+|---|---|---|---|
+| nakiva_stage | 453 devices and 17 ports | 70,561 | 3,534 |
+| nakiva_att | 88 devices and 15 ports | 41,208 | 1,485 |
+| nakiva_buf | 70 devices and 7 ports | 35,639 | 1,496 |
+| nakiva_bias | 9 devices and 9 ports | 5,595 | 331 |
+| nakiva_ls | 12 devices and 6 ports | 230 | 21 |
+| nakiva_order | 54 devices and 14 ports | 1,699 | 118 |
+
+Against the previous CI run, with the stage alone drawn, the extraction of the other cells
+moved bw_high from 3.56 to 3.31 MHz at ss_hot, mostly through the buffer's input (130 fF a
+side against 74 fF in its schematic, the two coupling capacitors' bottom plates to
+substrate) and the attenuators' tap tracks (56 to 62 fF a tap), and powerup_levels, once
+the bench read its levels after the attenuators had settled (the benches' note, Failures
+met on the benches), from 9.79 to 5.84 mV. gain_abs came down from 1.07 to 0.86 dB, since
+each attenuator's tap 0 lost 0.15 dB to the wiring on its follower gates (the attenuator's
+note, Layout), and step_stage_cm rose from 64.7 to 69.8 mV (S2 on 9 to 8 at ss_cold), still
+30 mV inside its bound. Every other row moved by less than 10 % of its margin. Four planted faults, each a patch that the sign-off applies to a copy, were caught in the
 same run:
 
 | fault | what it plants | caught by |
@@ -96,14 +123,16 @@ same run:
 | dec_clamp_off_by_one | the decoder's clamp compares CODE with 28 in place of 27, so code 28 reaches the mapping unclamped | logic_bench, 3 failures |
 | chain_line5_swapped | one shifter's true and complement outputs swapped on CTL5 in the chain | model_gain, 5.95 dB at ff_cold |
 
-The verdicts were SIGNOFF PASS for nakiva and SIGNOFF PASS for nakiva_stage. The run took
-28 min 26 s on an 8-core machine with the machine to itself, and its 106 runs took 9,932 s
-summed, within the plan's 30 minutes and 12,000 s (the benches' note, Run time, on where
-the time goes and how thin the 94 s margin is). CI on a clean clone of commit 1f34105,
-which added only these records and the model's tables, gave every row's worst figure again
-and both verdicts SIGNOFF PASS, in 28 min 23 s and 9,625 s. The datasheet (`doc/datasheet.md`) is
-written from this run by `make datasheet`, with the runs of `make codestep`, `make incm`
-and `make current` and the model's records.
+Every configuration ended SIGNOFF PASS: nakiva, nakiva_stage, nakiva_att, nakiva_buf,
+nakiva_bias, nakiva_ls and nakiva_order. The run took 24 min 23 s on an 8-core machine
+with the machine to itself, and its 127 runs took 10,038 s summed, within the plan's 30
+minutes and 12,000 s (the benches' note, Run time, on where the time goes). CI on a clean
+clone of commit 948cb11, with the same cells and benches but every configuration run side
+by side, gave the same figures in 26 min 14 s and 12,079 s, over the sum's budget, which
+is why `make signoff` now runs the cells' configurations first. The datasheet
+(`doc/datasheet.md`) is written from the run on eab3fc9 by `make datasheet`, with the
+model's records and the runs of `make codestep`, `make incm` and `make current` on a
+checkout of the same commit.
 
 ## Building and testing
 

@@ -274,7 +274,7 @@ CI run on a clean clone of commit 1f34105, which added only records and the mode
 from that run, took 9,625 s summed and 28 min 23 s, with both verdicts SIGNOFF PASS and
 every row's worst figure the same.
 
-Six attempts were made:
+Eight attempts were made:
 
 1. Cheaper runs, on the first drawn stage (commits e1f0cdc, bfe7dda and 3f454f0). The cm
    deck became one DC sweep in which each code starts from the last; the noise deck got the
@@ -339,6 +339,47 @@ Six attempts were made:
    now flattened first (commit 8c6cb2e), which put bw_high at ss_hot back at 3.556 MHz
    (`signoff sim signoff/nakiva.toml ac --corner ss_hot`). The CI run on a clean clone of
    that commit took 9,932 s summed and 28 min 26 s, with both verdicts SIGNOFF PASS.
+7. The model bench's two paths side by side (commit 948cb11). The blocks, their table and
+   the model run in the run folder while the transistor chain and its noise run in a folder
+   of their own, in two threads of `model/bench.py`, each with one ngspice at a time. The
+   bench at tt took about 160 s against about 230 s with the same figures, and the faults'
+   phase, which the model fault's reruns set, fell from 563 to 344 s. The same commit drew
+   every analog cell and gave each its own configuration, and `make signoff` ran all seven
+   configurations side by side: the cells' runs then took two to four times as long as
+   alone (the buffer's 45 s runs 132 s, the shifter's 30 s runs up to 127 s), the chain's
+   spec phase grew from 1,061 to 1,189 s, and the sum came to 12,079 s, over its budget,
+   in 26 min 14 s.
+8. The cells' configurations before the chain's (commit eab3fc9). `make signoff` runs the
+   six cell configurations side by side, and then the chain's alone; in CI the cells'
+   runs had all ended 132 s after `.ci/run` started, its build and unit tests included. The CI run on a clean clone of that commit took 10,038 s summed over its 127 runs
+   and 24 min 23 s, with every verdict SIGNOFF PASS and every figure as on 948cb11 (four
+   HD3 figures at code 27 by 0.01 dB).
+
+| bench | CI on commit 948cb11: sum (s) | longest (s) | CI on commit eab3fc9: sum (s) | longest (s) |
+|---|---|---|---|---|
+| cm | 3,924 | 166 | 3,456 | 122 |
+| ramp | 1,589 | 330 | 1,401 | 294 |
+| model | 1,407 | 176 | 1,349 | 179 |
+| hd3 | 930 | 109 | 826 | 96 |
+| powerup | 812 | 100 | 841 | 98 |
+| ac | 976 | 219 | 525 | 120 |
+| step | 183 | 21 | 167 | 19 |
+| order (chain) | 121 | | 117 | |
+| noise | 61 | 16 | 65 | 16 |
+| flow, logic | 140 | 114 | 121 | 97 |
+| stage (nakiva_stage) | 234 | 117 | 137 | 62 |
+| att_step (nakiva_att) | 36 | 14 | 33 | 12 |
+| buf (nakiva_buf) | 397 | 134 | 239 | 81 |
+| bias (nakiva_bias) | 23 | 8 | 19 | 7 |
+| ls (nakiva_ls) | 972 | 127 | 568 | 72 |
+| order (nakiva_order) | 276 | 94 | 172 | 59 |
+| all | 12,079 | | 10,038 | |
+| `.ci/run` | 26 min 14 s | | 24 min 23 s | |
+
+The run on commit eab3fc9 is the one that the README's results and the datasheet come
+from. Its sum is 1,962 s under the 12,000 s, and it ended 5 min 37 s inside the 30 minutes.
+Even there the six cell configurations share the cores with each other, so their runs read
+about twice their time alone (the shifter's 9 runs 568 s against about 250 s).
 
 The time-step limits of the first attempt were checked on the present design: each deck of
 the CI run on commit 2bda32c at tt was run again from its own run folder with the finer

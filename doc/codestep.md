@@ -5,9 +5,9 @@ five places where the decoder moves from one block to the next, and watches what
 does in the microseconds after CTL moves. It gives three figures for every step: how long the
 output takes to settle, how far each stage's output common mode moves on the way, and how
 large the gain step really is. It runs outside CI through `make codestep`, on the same chain,
-corners and mismatch draws as the sign-off. The stage is its extracted layout (capacitance
-only), and the attenuators, buffer, level shifters, order cells, bias and the decoder's
-buffers are schematics, as in every chain bench.
+corners and mismatch draws as the sign-off. Every analog cell is its extracted layout
+(capacitance only), and the decoder's buffers are the kit's layout extracted, as in every
+chain bench.
 
 ## What the bench runs
 
@@ -99,141 +99,140 @@ on an 8-core machine that other runs shared (the run of the results below).
 
 ## Results
 
-From `make codestep JOBS=4`, run on 2026-12-25 on a checkout of commit 8c6cb2e (the stage
-with the dump replica, the slowed degeneration switch and the VGX shield, extracted with its
-units joined; the order cell that hands each group over on GB; other cells schematic), runs
-in build/codestep. The two tables are the target's own output, build/codestep.md. The same
-target on commit 2bda32c, with the stage's extraction at one line a unit, gave each corner's
-worst figures within 1.2 mV and 0.04 us of these; the mismatch samples draw differently now.
+From `make codestep JOBS=8`, run on 2026-12-25 on the cells and benches of commit eab3fc9
+(every analog cell extracted: the stage with its units joined, the attenuators, buffer,
+bias cell, shifters and order cells as the sign-off's own extraction of each, and the kit's
+buffers as the kit's layout), runs in build/codestep. The two tables are the target's own
+output, build/codestep.md. The same target on commit 8c6cb2e, with only the stage drawn,
+gave each corner's worst excursion within 5 mV and its longest settling within 0.45 us of
+these; the mismatch samples draw differently with the new netlists.
 
 The worst of each corner and sample, over all ten steps:
 
 | run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at | largest step error (dB) | at | largest vout (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | -60.8 | S2, 9 to 8 | -16.5 | 26 to 27 | 3.11 | 9 to 8 | +0.775 | 8 to 9 | 0.453 |
-| ff_hot | -57.2 | S2, 9 to 8 | -16.5 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
-| ss_cold | +57.6 | S2, 9 to 8 | +16.7 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
-| ss_hot | +44.2 | S2, 8 to 9 | -21.3 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
-| tt | +48.0 | S2, 9 to 8 | -13.9 | 18 to 19 | 3.63 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
-| tt, sample 1 | -48.7 | S2, 9 to 8 | -16.4 | 18 to 19 | 12.47 | 9 to 8 | +0.523 | 8 to 9 | 0.387 |
-| tt, sample 2 | -48.3 | S2, 9 to 8 | -16.4 | 18 to 19 | 3.79 | 9 to 8 | +0.570 | 8 to 9 | 0.386 |
-| tt, sample 3 | +54.9 | S2, 9 to 8 | +15.2 | 26 to 27 | 3.43 | 9 to 8 | +0.595 | 8 to 9 | 0.399 |
+| ff_cold | -61.3 | S2, 9 to 8 | -15.6 | 26 to 27 | 3.19 | 9 to 8 | +0.775 | 8 to 9 | 0.441 |
+| ff_hot | -57.4 | S2, 9 to 8 | -15.4 | 18 to 19 | 5.63 | 9 to 8 | +0.119 | 27 to 26 | 0.276 |
+| ss_cold | +61.2 | S2, 9 to 8 | +15.9 | 26 to 27 | 5.79 | 9 to 8 | +1.196 | 8 to 9 | 0.528 |
+| ss_hot | +47.5 | S2, 9 to 8 | -20.0 | 18 to 19 | 4.23 | 9 to 8 | +0.384 | 8 to 9 | 0.335 |
+| tt | +52.5 | S2, 9 to 8 | -13.1 | 18 to 19 | 3.75 | 9 to 8 | +0.564 | 8 to 9 | 0.384 |
+| tt, sample 1 | +59.7 | S2, 9 to 8 | -13.0 | 18 to 19 | 2.99 | 9 to 8 | +0.574 | 8 to 9 | 0.383 |
+| tt, sample 2 | +63.7 | S2, 9 to 8 | -14.4 | 18 to 19 | 2.75 | 9 to 8 | +0.602 | 8 to 9 | 0.395 |
+| tt, sample 3 | +50.6 | S2, 9 to 8 | -16.3 | 18 to 19 | 3.15 | 9 to 8 | +0.600 | 8 to 9 | 0.386 |
 
 Every step of every run:
 
 | run | step | settle (us) | S1 (mV) | S2 (mV) | S3 (mV) | OUT (mV) | step (dB) | step error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.0 | +0.4 | +0.5 | +3.066 | +0.066 |
-| ff_cold | 6 to 5 | 0.01 | -1.5 | -21.0 | +0.6 | +0.6 | -3.065 | -0.065 |
-| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.5 | -1.3 | -0.9 | +3.775 | +0.775 |
-| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -5.0 | -4.6 | -3.774 | -0.774 |
-| ff_cold | 17 to 18 | 0.03 | -0.1 | -20.6 | -1.3 | -1.0 | +2.903 | -0.097 |
-| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +1.0 | -2.902 | +0.098 |
-| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -17.9 | -15.8 | +2.979 | -0.021 |
-| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.0 | -2.978 | +0.022 |
-| ff_cold | 26 to 27 | 0.02 | +0.0 | -0.1 | -19.7 | -16.5 | +2.910 | -0.090 |
-| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.6 | -6.9 | -2.908 | +0.092 |
-| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.8 | -0.2 | +0.3 | +3.082 | +0.082 |
-| ff_hot | 6 to 5 | 0.01 | -1.6 | -20.6 | +0.6 | +0.6 | -3.082 | -0.082 |
-| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.4 | -1.6 | -1.3 | +2.895 | -0.105 |
-| ff_hot | 9 to 8 | 6.07 | -52.3 | -57.2 | -3.4 | -3.1 | -2.894 | +0.106 |
-| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.2 | -1.1 | -0.9 | +2.885 | -0.115 |
-| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.4 | +0.8 | +0.7 | -2.884 | +0.116 |
-| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.0 | -18.1 | -16.5 | +2.966 | -0.034 |
-| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +16.7 | +14.9 | -2.966 | +0.034 |
-| ff_hot | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
-| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.0 | -8.0 | -2.883 | +0.117 |
-| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.6 | +0.7 | +3.062 | +0.062 |
-| ss_cold | 6 to 5 | 0.02 | -0.8 | -16.8 | -0.6 | -0.6 | -3.061 | -0.061 |
-| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.2 | -1.1 | +1.1 | +4.194 | +1.194 |
-| ss_cold | 9 to 8 | 5.67 | -25.0 | +57.6 | -6.4 | -7.2 | -4.193 | -1.193 |
-| ss_cold | 17 to 18 | 0.04 | +0.1 | +18.9 | -2.2 | -1.7 | +2.900 | -0.100 |
-| ss_cold | 18 to 17 | 0.03 | -0.0 | -10.7 | +1.5 | +1.3 | -2.899 | +0.101 |
-| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.8 | -13.0 | +2.984 | -0.016 |
-| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.2 | +11.0 | -2.983 | +0.017 |
-| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.9 | +16.7 | +2.910 | -0.090 |
-| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.4 | -9.4 | -2.905 | +0.095 |
-| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.8 | -0.3 | +0.4 | +3.074 | +0.074 |
-| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.4 | +0.4 | -3.073 | -0.073 |
-| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.2 | -1.6 | -1.2 | +3.383 | +0.383 |
-| ss_hot | 9 to 8 | 4.11 | -32.4 | +43.3 | -4.4 | -4.4 | -3.382 | -0.382 |
-| ss_hot | 17 to 18 | 0.04 | +0.0 | +17.1 | -1.9 | -1.6 | +2.884 | -0.116 |
-| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.1 | +1.2 | +1.1 | -2.884 | +0.116 |
-| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -23.6 | -21.3 | +2.976 | -0.024 |
-| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.5 | +17.5 | -2.975 | +0.025 |
-| ss_hot | 26 to 27 | 0.04 | +0.0 | +0.0 | +15.4 | +15.7 | +2.890 | -0.110 |
-| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.6 | -2.886 | +0.114 |
-| tt | 5 to 6 | 0.03 | +0.7 | +13.3 | +0.4 | +0.5 | +3.070 | +0.070 |
-| tt | 6 to 5 | 0.02 | -1.3 | -17.3 | +0.5 | +0.5 | -3.069 | -0.069 |
-| tt | 8 to 9 | 0.12 | +18.2 | +43.3 | -1.4 | -1.0 | +3.563 | +0.563 |
-| tt | 9 to 8 | 3.63 | -35.9 | +48.0 | -5.0 | -4.8 | -3.562 | -0.562 |
-| tt | 17 to 18 | 0.03 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
-| tt | 18 to 17 | 0.02 | -0.0 | -8.4 | +1.1 | +1.0 | -2.896 | +0.104 |
-| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.6 | -13.9 | +2.978 | -0.022 |
-| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.8 | +13.2 | -2.977 | +0.023 |
-| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +13.3 | +2.903 | -0.097 |
-| tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.7 | -2.900 | +0.100 |
-| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +14.5 | +0.3 | +0.6 | +3.092 | +0.092 |
-| tt, sample 1 | 6 to 5 | 0.02 | -1.3 | -18.4 | +0.4 | +0.5 | -3.091 | -0.091 |
-| tt, sample 1 | 8 to 9 | 1.47 | +18.2 | +43.9 | -1.3 | +1.0 | +3.523 | +0.523 |
-| tt, sample 1 | 9 to 8 | 12.47 | -36.0 | -48.7 | -4.9 | -4.3 | -3.522 | -0.522 |
-| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -17.2 | -1.7 | -1.2 | +2.894 | -0.106 |
-| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -7.6 | +0.9 | +1.0 | -2.893 | +0.107 |
-| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | +0.1 | -18.9 | -16.4 | +2.980 | -0.020 |
-| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.9 | +12.1 | -2.978 | +0.022 |
-| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.5 | -15.4 | +2.909 | -0.091 |
-| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | +6.2 | -7.4 | -2.904 | +0.096 |
-| tt, sample 2 | 5 to 6 | 0.03 | +0.7 | +15.2 | +0.5 | +0.5 | +3.076 | +0.076 |
-| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -18.1 | +0.6 | +0.5 | -3.076 | -0.076 |
-| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +45.4 | -1.2 | +1.1 | +3.570 | +0.570 |
-| tt, sample 2 | 9 to 8 | 3.79 | -35.9 | -48.3 | -5.0 | -5.1 | -3.569 | -0.569 |
-| tt, sample 2 | 17 to 18 | 0.03 | -0.1 | -16.7 | -1.6 | -1.3 | +2.899 | -0.101 |
-| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -7.6 | +1.1 | +1.0 | -2.898 | +0.102 |
-| tt, sample 2 | 18 to 19 | 0.02 | -0.0 | +0.1 | -17.9 | -16.4 | +2.979 | -0.021 |
-| tt, sample 2 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.2 | +11.9 | -2.978 | +0.022 |
-| tt, sample 2 | 26 to 27 | 0.03 | -0.0 | -0.1 | -16.2 | -13.0 | +2.906 | -0.094 |
-| tt, sample 2 | 27 to 26 | 0.02 | -0.0 | -0.0 | -6.9 | -7.6 | -2.903 | +0.097 |
-| tt, sample 3 | 5 to 6 | 0.03 | -0.6 | +11.6 | -0.3 | -0.5 | +3.070 | +0.070 |
-| tt, sample 3 | 6 to 5 | 0.02 | -1.3 | -15.5 | +0.4 | -0.6 | -3.069 | -0.069 |
-| tt, sample 3 | 8 to 9 | 0.12 | +18.2 | +40.0 | -1.7 | -1.3 | +3.595 | +0.595 |
-| tt, sample 3 | 9 to 8 | 3.43 | -35.9 | +54.9 | -5.1 | -5.1 | -3.594 | -0.594 |
-| tt, sample 3 | 17 to 18 | 0.03 | -0.1 | +17.9 | -1.8 | -1.5 | +2.896 | -0.104 |
-| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -9.5 | +0.9 | +0.8 | -2.895 | +0.105 |
-| tt, sample 3 | 18 to 19 | 0.02 | -0.0 | -0.1 | -14.6 | -13.5 | +2.972 | -0.028 |
-| tt, sample 3 | 19 to 18 | 0.01 | -0.0 | -0.1 | +14.6 | +13.4 | -2.972 | +0.028 |
-| tt, sample 3 | 26 to 27 | 0.02 | -0.0 | -0.1 | +16.5 | +15.2 | +2.893 | -0.107 |
-| tt, sample 3 | 27 to 26 | 0.02 | -0.0 | -0.0 | -9.5 | -9.0 | -2.893 | +0.107 |
+| ff_cold | 5 to 6 | 0.04 | -0.9 | +19.6 | -0.3 | -0.3 | +3.066 | +0.066 |
+| ff_cold | 6 to 5 | 0.05 | -2.1 | -25.2 | +0.7 | +0.8 | -3.065 | -0.065 |
+| ff_cold | 8 to 9 | 0.45 | +22.6 | +43.8 | -1.0 | +0.7 | +3.775 | +0.775 |
+| ff_cold | 9 to 8 | 3.19 | -40.5 | -61.3 | -4.3 | -4.2 | -3.774 | -0.774 |
+| ff_cold | 17 to 18 | 0.03 | -0.1 | -20.0 | -1.1 | -0.8 | +2.904 | -0.096 |
+| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +0.8 | +0.8 | -2.903 | +0.097 |
+| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -16.2 | -14.3 | +2.978 | -0.022 |
+| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +11.4 | +10.2 | -2.977 | +0.023 |
+| ff_cold | 26 to 27 | 0.02 | -0.0 | -0.1 | -18.4 | -15.6 | +2.908 | -0.092 |
+| ff_cold | 27 to 26 | 0.01 | +0.0 | -0.0 | -6.6 | -6.8 | -2.907 | +0.093 |
+| ff_hot | 5 to 6 | 0.05 | -1.1 | +18.9 | -0.4 | -0.2 | +3.081 | +0.081 |
+| ff_hot | 6 to 5 | 0.05 | -1.8 | -24.5 | +0.8 | +0.8 | -3.081 | -0.081 |
+| ff_hot | 8 to 9 | 0.62 | +28.4 | +39.9 | -1.2 | -0.9 | +2.893 | -0.107 |
+| ff_hot | 9 to 8 | 5.63 | -51.9 | -57.4 | -3.1 | -2.9 | -2.893 | +0.107 |
+| ff_hot | 17 to 18 | 0.03 | -0.1 | -18.7 | -1.0 | -0.8 | +2.886 | -0.114 |
+| ff_hot | 18 to 17 | 0.02 | -0.0 | -9.7 | +0.7 | +0.6 | -2.885 | +0.115 |
+| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.0 | -16.9 | -15.4 | +2.966 | -0.034 |
+| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +14.7 | +13.2 | -2.966 | +0.034 |
+| ff_hot | 26 to 27 | 0.03 | -0.0 | -0.1 | -17.8 | -14.9 | +2.882 | -0.118 |
+| ff_hot | 27 to 26 | 0.01 | +0.0 | -0.0 | -8.7 | -8.9 | -2.881 | +0.119 |
+| ss_cold | 5 to 6 | 0.05 | -1.0 | +17.2 | -0.3 | -0.4 | +3.062 | +0.062 |
+| ss_cold | 6 to 5 | 0.05 | -1.5 | -19.2 | +0.2 | -0.5 | -3.061 | -0.061 |
+| ss_cold | 8 to 9 | 0.17 | +11.7 | +29.3 | -1.1 | +1.0 | +4.196 | +1.196 |
+| ss_cold | 9 to 8 | 5.79 | -24.9 | +61.2 | -5.3 | -7.3 | -4.195 | -1.195 |
+| ss_cold | 17 to 18 | 0.04 | +0.0 | +18.5 | -2.0 | -1.6 | +2.900 | -0.100 |
+| ss_cold | 18 to 17 | 0.03 | -0.0 | -9.9 | +1.3 | +1.1 | -2.899 | +0.101 |
+| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.0 | -12.2 | +2.983 | -0.017 |
+| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.2 | +11.2 | -2.982 | +0.018 |
+| ss_cold | 26 to 27 | 0.04 | +0.0 | +0.0 | +16.0 | +15.9 | +2.907 | -0.093 |
+| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.3 | -8.4 | -2.903 | +0.097 |
+| ss_hot | 5 to 6 | 0.05 | -1.3 | +17.1 | -0.5 | -0.3 | +3.074 | +0.074 |
+| ss_hot | 6 to 5 | 0.06 | -1.2 | -19.3 | +0.3 | +0.4 | -3.073 | -0.073 |
+| ss_hot | 8 to 9 | 0.15 | +14.6 | +32.1 | -1.4 | -1.1 | +3.384 | +0.384 |
+| ss_hot | 9 to 8 | 4.23 | -32.1 | +47.5 | -3.9 | -3.9 | -3.383 | -0.383 |
+| ss_hot | 17 to 18 | 0.05 | +0.0 | +16.6 | -1.8 | -1.5 | +2.884 | -0.116 |
+| ss_hot | 18 to 17 | 0.04 | -0.0 | -8.6 | +1.0 | +0.9 | -2.884 | +0.116 |
+| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -22.3 | -20.0 | +2.975 | -0.025 |
+| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +17.7 | +16.1 | -2.974 | +0.026 |
+| ss_hot | 26 to 27 | 0.03 | +0.0 | +0.0 | +14.5 | +14.8 | +2.888 | -0.112 |
+| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.4 | -7.9 | -2.884 | +0.116 |
+| tt | 5 to 6 | 0.05 | -1.1 | +17.6 | -0.3 | -0.3 | +3.069 | +0.069 |
+| tt | 6 to 5 | 0.05 | -1.6 | -21.0 | +0.5 | +0.6 | -3.068 | -0.068 |
+| tt | 8 to 9 | 0.12 | +18.1 | +34.1 | -1.1 | -0.8 | +3.564 | +0.564 |
+| tt | 9 to 8 | 3.75 | -35.6 | +52.5 | -4.4 | -4.3 | -3.563 | -0.563 |
+| tt | 17 to 18 | 0.04 | -0.0 | -15.8 | -1.5 | -1.2 | +2.898 | -0.102 |
+| tt | 18 to 17 | 0.03 | -0.0 | -8.7 | +1.0 | +0.9 | -2.897 | +0.103 |
+| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.6 | -13.1 | +2.978 | -0.022 |
+| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +13.5 | +12.3 | -2.977 | +0.023 |
+| tt | 26 to 27 | 0.03 | +0.0 | -0.0 | -14.6 | +12.5 | +2.901 | -0.099 |
+| tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.7 | -7.9 | -2.898 | +0.102 |
+| tt, sample 1 | 5 to 6 | 0.05 | -1.1 | +16.8 | -0.4 | -0.5 | +3.075 | +0.075 |
+| tt, sample 1 | 6 to 5 | 0.05 | -1.6 | -19.1 | +0.4 | +0.5 | -3.074 | -0.074 |
+| tt, sample 1 | 8 to 9 | 0.14 | +18.2 | +33.3 | -1.4 | -1.1 | +3.574 | +0.574 |
+| tt, sample 1 | 9 to 8 | 2.99 | -35.8 | +59.7 | -4.4 | -3.8 | -3.574 | -0.574 |
+| tt, sample 1 | 17 to 18 | 0.04 | -0.0 | +16.4 | -1.5 | -1.1 | +2.896 | -0.104 |
+| tt, sample 1 | 18 to 17 | 0.03 | -0.0 | -10.2 | +0.8 | +0.9 | -2.895 | +0.105 |
+| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | -0.1 | -14.6 | -13.0 | +2.978 | -0.022 |
+| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | -0.1 | +13.0 | +11.8 | -2.977 | +0.023 |
+| tt, sample 1 | 26 to 27 | 0.03 | -0.0 | -0.0 | -15.1 | +12.6 | +2.900 | -0.100 |
+| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.2 | -8.0 | -2.898 | +0.102 |
+| tt, sample 2 | 5 to 6 | 0.04 | -1.2 | +18.8 | -0.5 | -0.2 | +3.078 | +0.078 |
+| tt, sample 2 | 6 to 5 | 0.04 | -1.5 | -19.2 | -0.2 | -0.3 | -3.077 | -0.077 |
+| tt, sample 2 | 8 to 9 | 0.14 | +18.2 | +37.1 | -1.6 | -1.2 | +3.602 | +0.602 |
+| tt, sample 2 | 9 to 8 | 2.75 | -35.6 | +63.7 | -5.0 | -4.5 | -3.602 | -0.602 |
+| tt, sample 2 | 17 to 18 | 0.04 | +0.0 | +16.8 | -1.7 | -1.3 | +2.897 | -0.103 |
+| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -9.7 | +0.7 | +0.8 | -2.896 | +0.104 |
+| tt, sample 2 | 18 to 19 | 0.02 | -0.0 | -0.1 | -16.3 | -14.4 | +2.981 | -0.019 |
+| tt, sample 2 | 19 to 18 | 0.01 | -0.0 | -0.1 | +13.1 | +11.8 | -2.980 | +0.020 |
+| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | -0.0 | -16.4 | -13.0 | +2.901 | -0.099 |
+| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.2 | -7.8 | -2.898 | +0.102 |
+| tt, sample 3 | 5 to 6 | 0.05 | -1.2 | +19.0 | -0.3 | -0.3 | +3.074 | +0.074 |
+| tt, sample 3 | 6 to 5 | 0.05 | -1.6 | -22.8 | +0.4 | +0.5 | -3.073 | -0.073 |
+| tt, sample 3 | 8 to 9 | 0.13 | +18.1 | +37.4 | -1.0 | +1.0 | +3.600 | +0.600 |
+| tt, sample 3 | 9 to 8 | 3.15 | -35.6 | +50.6 | -4.7 | -4.8 | -3.599 | -0.599 |
+| tt, sample 3 | 17 to 18 | 0.03 | -0.1 | -17.4 | -1.6 | -1.3 | +2.898 | -0.102 |
+| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -7.2 | +1.0 | +0.9 | -2.897 | +0.103 |
+| tt, sample 3 | 18 to 19 | 0.02 | -0.0 | +0.1 | -18.4 | -16.3 | +2.979 | -0.021 |
+| tt, sample 3 | 19 to 18 | 0.01 | -0.0 | +0.1 | +12.2 | +10.9 | -2.977 | +0.023 |
+| tt, sample 3 | 26 to 27 | 0.03 | -0.0 | -0.0 | -17.0 | -13.7 | +2.904 | -0.096 |
+| tt, sample 3 | 27 to 26 | 0.02 | -0.0 | -0.0 | -7.6 | -8.2 | -2.900 | +0.100 |
 
 Every run settled, and every CTL word was right in each window and moved at its moment.
 
 - **Common mode at OUT.** The plan's budget is a 50 mV glitch at OUT on every step. It is
-  met on every step at every corner and sample: the largest is -21.3 mV, at ss_hot on 18 to
-  19, and 16.45 mV in the samples. The stretch rows print it: `row codestep_cm, met on the
-  schematic: 21.29 mV (at most 50) at ss_hot boundary=18.0` and `row codestep_cm_mismatch,
-  met on the schematic: 16.45 mV (at most 50) at tt boundary=18.0 sample 1` (the sign-off
-  calls every chain figure "on the schematic" because not every cell is drawn; the stage is
-  extracted).
-- **Common mode inside.** The largest stage excursion is -60.8 mV, at S2 on 9 to 8 at
-  ff_cold, where S1's degeneration and S2's three lines change together. S1 moves by at
-  most 52.3 mV (ff_hot, 9 to 8). Every stage output stays within the 100 mV that the
-  sign-off's step_stage_cm row asks.
+  met on every step at every corner and sample: the largest is -20.0 mV, at ss_hot on 18 to
+  19, and 16.3 mV in the samples. The stretch rows print it: `row codestep_cm, met: 19.99 mV
+  (at most 50) at ss_hot boundary=18.0` and `row codestep_cm_mismatch, met: 16.27 mV (at
+  most 50) at tt boundary=18.0 sample 3`.
+- **Common mode inside.** The largest stage excursion is 63.7 mV, at S2 on 9 to 8 in
+  sample 2 (61.3 mV at ff_cold among the corners), where S1's degeneration and S2's three
+  lines change together. S1 moves by at most 51.9 mV (ff_hot, 9 to 8). Every stage output
+  stays within the 100 mV that the sign-off's step_stage_cm row asks.
 - **Gain step.** Every step lies within 0.12 dB of 3 dB except 8 to 9, where the
-  degeneration step reads 2.89 dB at ff_hot to 4.19 dB at ss_cold (the gain line's known
+  degeneration step reads 2.89 dB at ff_hot to 4.20 dB at ss_cold (the gain line's known
   term, design review DR5), as before.
-- **Settling.** Every step other than 9 to 8 settles within 1.47 us (8 to 9 in sample 1).
-  On 9 to 8 it takes 3.11 to 6.07 us at the corners, 5.67 us at ss_cold and 6.07 us at
-  ff_hot, and 3.43 to 12.47 us in the samples (12.47 us in sample 1, which on commit
-  2bda32c's draws had settled in 0.25 us). The plan's budget is 4 us at ss_cold
-  (architecture, Budgets), so it is missed at ss_cold, ss_hot and ff_hot, where the first
-  drawn stage settled in 3.91, 3.03 and 1.87 us. The records of the run on 2bda32c show why
-  the settling is slow, though not yet what starts it: after 9 to 8 the differential
-  output carries an offset that decays over several microseconds, -53 mV at OUT in the
-  first microsecond after CTL at ss_cold against a tone of 166 mV peak, -27 mV two
-  microseconds later and -11 mV after four (means over 2 us windows of OUTP - OUTN in
-  codestep_wave.txt of the run, read with numpy). That is the decay of the couplings (4 to
-  6.4 us, the plan's code-change row), so the step enters as a differential offset at S1 or
-  S2 when S1's degeneration opens. The miss stands in the pending list (codestep_settle),
-  with these figures. Sample 1's 12.47 us was not read further.
+- **Settling.** Every step other than 9 to 8 settles within 0.62 us (8 to 9 at ff_hot).
+  On 9 to 8 it takes 3.19 to 5.79 us at the corners, 5.79 us at ss_cold and 5.63 us at
+  ff_hot, and 2.75 to 3.15 us in the samples. With only the stage drawn (commit 8c6cb2e)
+  the corners took 3.11 to 6.07 us and sample 1 of that draw 12.47 us. The plan's budget is
+  4 us at ss_cold (architecture, Budgets), so it is missed at ss_cold, ss_hot (4.23 us) and
+  ff_hot, where the first drawn stage settled in 3.91, 3.03 and 1.87 us. The records of the
+  run on 2bda32c show why the settling is slow, though not yet what starts it: after 9 to 8
+  the differential output carries an offset that decays over several microseconds, -53 mV
+  at OUT in the first microsecond after CTL at ss_cold against a tone of 166 mV peak,
+  -27 mV two microseconds later and -11 mV after four (means over 2 us windows of OUTP -
+  OUTN in codestep_wave.txt of the run, read with numpy). That is the decay of the
+  couplings (4 to 6.4 us, the plan's code-change row), so the step enters as a differential
+  offset at S1 or S2 when S1's degeneration opens. The miss stands in the pending list
+  (codestep_settle), with these figures.
 
 ## Before the dump replica
 

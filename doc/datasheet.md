@@ -58,9 +58,10 @@ for a short while. The code-step table below gives both.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 8c6cb2e, unless its table names another run. The chain's
-figures simulate the drawn stage, extracted with capacitance only and its units joined, and the other cells
-(attenuators, buffer, shifters, order cells, bias) as schematics with estimated wire loads.
+Every figure below comes from the CI run on a clean clone of commit eab3fc9, unless its table names another run. The chain's
+figures simulate every analog cell as extracted layout, capacitance only (the stage with its
+units joined), and the kit's buffers on the control lines as the kit's layout extracted;
+only the routes between the blocks carry estimated wire loads.
 Typical is tt (3.3 V, 27 C, VDDL 1.2 V). The slow corners are ss at 3.0 V with high
 resistance and capacitance, at -40 C and 85 C, and the fast ones ff at 3.6 V with low
 resistance and capacitance, at -40 C and 85 C.
@@ -72,29 +73,29 @@ samples at tt for cm_shift_mismatch).
 
 | row | least | tt | greatest | unit | runs | simulates |
 |---|---|---|---|---|---|---|
-| gain_line | 0.2261 | 0.3593 | 0.8016 | dB | 5 runs | extracted stage, other cells schematic |
-| cm_shift | 2.718 | 3.538 | 6.844 | mV | 5 runs | extracted stage, other cells schematic |
-| cm_shift_mismatch | 3.434 |  | 13.56 | mV | 30 runs | extracted stage, other cells schematic |
-| bw_high | 3.556 | 3.952 | 4.484 | MHz | 5 runs | extracted stage, other cells schematic |
-| bw_low | 38.08 | 60.56 | 101.8 | kHz | 5 runs | extracted stage, other cells schematic |
-| noise | 9.472 | 11.58 | 13.63 | nV/rtHz | 5 runs | extracted stage, other cells schematic |
-| hd3 | -80.23 |  | -47.42 | dBc | 10 runs | extracted stage, other cells schematic |
-| idd | 0.9666 | 0.9666 | 0.9666 | mA | 1 runs | extracted stage, other cells schematic |
-| function_tt | 0.3545 | 0.3545 | 0.3545 | dB | 1 runs | extracted stage, other cells schematic |
-| function | 0.2225 | 0.3545 | 0.795 | dB | 5 runs | extracted stage, other cells schematic |
-| model_gain | 0.0172 | 0.0372 | 0.1095 | dB | 5 runs | model against the chain (extracted stage) |
+| gain_line | 0.2257 | 0.3586 | 0.8014 | dB | 5 runs | every analog cell extracted |
+| cm_shift | 2.697 | 3.538 | 6.843 | mV | 5 runs | every analog cell extracted |
+| cm_shift_mismatch | 3.036 |  | 12.44 | mV | 30 runs | every analog cell extracted |
+| bw_high | 3.313 | 3.667 | 4.143 | MHz | 5 runs | every analog cell extracted |
+| bw_low | 37.5 | 59.49 | 99.68 | kHz | 5 runs | every analog cell extracted |
+| noise | 9.471 | 11.58 | 13.63 | nV/rtHz | 5 runs | every analog cell extracted |
+| hd3 | -80.52 |  | -47.21 | dBc | 10 runs | every analog cell extracted |
+| idd | 0.967 | 0.967 | 0.967 | mA | 1 runs | every analog cell extracted |
+| function_tt | 0.3541 | 0.3541 | 0.3541 | dB | 1 runs | every analog cell extracted |
+| function | 0.2223 | 0.3541 | 0.7951 | dB | 5 runs | every analog cell extracted |
+| model_gain | 0.0191 | 0.0398 | 0.1142 | dB | 5 runs | model against the chain (every analog cell extracted) |
 | logic_bench | 0 | 0 | 0 |  | 1 runs | decoder RTL and model, Icarus |
 | logic_reset | 0 | 0 | 0 |  | 1 runs | decoder RTL, Icarus |
 | flow_violations | 0 | 0 | 0 |  | 1 runs | decoder through the kit's OpenROAD flow |
 | flow_setup_slack | 4.074 | 4.074 | 4.074 | ns | 1 runs | decoder through the kit's OpenROAD flow |
 | flow_hold_slack | 0.1393 | 0.1393 | 0.1393 | ns | 1 runs | decoder through the kit's OpenROAD flow |
-| gain_abs | 1.067 | 1.067 | 1.067 | dB | 1 runs | extracted stage, other cells schematic |
-| noise_low | 11.58 | 11.58 | 11.58 | nV/rtHz | 1 runs | extracted stage, other cells schematic |
-| powerup_levels | 1.948 |  | 9.788 | mV | 10 runs | extracted stage, other cells schematic |
-| powerup_att_level | 0.0001 |  | 0.0022 | mV | 10 runs | extracted stage, other cells schematic |
-| order_lead | 0.5453 | 0.8194 | 1.168 | ns | 5 runs | extracted stage, other cells schematic |
-| step_out_cm | 2.93 |  | 22.61 | mV | 10 runs | extracted stage, other cells schematic |
-| step_stage_cm | 14.91 |  | 64.67 | mV | 10 runs | extracted stage, other cells schematic |
+| gain_abs | 0.8575 | 0.8575 | 0.8575 | dB | 1 runs | every analog cell extracted |
+| noise_low | 11.58 | 11.58 | 11.58 | nV/rtHz | 1 runs | every analog cell extracted |
+| powerup_levels | 1.01 |  | 5.837 | mV | 10 runs | every analog cell extracted |
+| powerup_att_level | 0.0002 |  | 0.0207 | mV | 10 runs | every analog cell extracted |
+| order_lead | 0.5606 | 0.8559 | 1.238 | ns | 5 runs | every analog cell extracted |
+| step_out_cm | 3.1 |  | 20.87 | mV | 10 runs | every analog cell extracted |
+| step_stage_cm | 13.96 |  | 69.81 | mV | 10 runs | every analog cell extracted |
 
 ### Absolute gain
 
@@ -103,36 +104,36 @@ includes 1/gm at a fixed IREF, while the steps between codes hold.
 
 | code | plan (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 0 | -6 | -5.21 | -3.13 | -6.20 | -4.21 | -7.59 |
-| 1 | -3 | -2.23 | -0.14 | -3.22 | -1.23 | -4.62 |
-| 2 | 0 | 0.72 | 2.81 | -0.28 | 1.72 | -1.69 |
-| 3 | 3 | 3.63 | 5.73 | 2.62 | 4.64 | 1.21 |
-| 4 | 6 | 6.61 | 8.71 | 5.60 | 7.62 | 4.18 |
-| 5 | 9 | 9.55 | 11.66 | 8.54 | 10.56 | 7.11 |
-| 6 | 12 | 12.63 | 14.73 | 11.62 | 13.64 | 10.20 |
-| 7 | 15 | 15.57 | 17.68 | 14.56 | 16.58 | 13.13 |
-| 8 | 18 | 18.47 | 20.59 | 17.45 | 19.49 | 16.02 |
-| 9 | 21 | 22.07 | 24.82 | 20.85 | 23.31 | 18.94 |
-| 10 | 24 | 25.05 | 27.81 | 23.83 | 26.29 | 21.91 |
-| 11 | 27 | 27.99 | 30.75 | 26.77 | 29.23 | 24.84 |
-| 12 | 30 | 30.89 | 33.66 | 29.66 | 32.14 | 27.73 |
-| 13 | 33 | 34.01 | 36.77 | 32.79 | 35.25 | 30.86 |
-| 14 | 36 | 36.91 | 39.68 | 35.68 | 38.16 | 33.75 |
-| 15 | 39 | 40.03 | 42.79 | 38.81 | 41.27 | 36.88 |
-| 16 | 42 | 42.93 | 45.70 | 41.70 | 44.18 | 39.77 |
-| 17 | 45 | 46.05 | 48.81 | 44.83 | 47.29 | 42.90 |
-| 18 | 48 | 48.95 | 51.72 | 47.72 | 50.20 | 45.79 |
-| 19 | 51 | 51.93 | 54.71 | 50.70 | 53.18 | 48.76 |
-| 20 | 54 | 54.86 | 57.65 | 53.62 | 56.11 | 51.67 |
-| 21 | 57 | 57.77 | 60.56 | 56.52 | 59.02 | 54.56 |
-| 22 | 60 | 60.88 | 63.67 | 59.64 | 62.13 | 57.69 |
-| 23 | 63 | 63.79 | 66.58 | 62.54 | 65.04 | 60.58 |
-| 24 | 66 | 66.90 | 69.69 | 65.66 | 68.15 | 63.71 |
-| 25 | 69 | 69.81 | 72.60 | 68.56 | 71.06 | 66.60 |
-| 26 | 72 | 72.92 | 75.71 | 71.69 | 74.18 | 69.74 |
-| 27 | 75 | 75.83 | 78.63 | 74.58 | 77.09 | 72.62 |
-| line error |  | 0.359 | 0.802 | 0.226 | 0.512 | 0.503 |
-| from -6 + 3k |  | 1.067 | 3.818 | 0.555 | 2.307 | 2.442 |
+| 0 | -6 | -5.42 | -3.32 | -6.39 | -4.45 | -7.83 |
+| 1 | -3 | -2.44 | -0.33 | -3.40 | -1.46 | -4.85 |
+| 2 | 0 | 0.51 | 2.62 | -0.46 | 1.48 | -1.92 |
+| 3 | 3 | 3.42 | 5.54 | 2.43 | 4.40 | 0.98 |
+| 4 | 6 | 6.40 | 8.53 | 5.42 | 7.38 | 3.95 |
+| 5 | 9 | 9.34 | 11.47 | 8.35 | 10.32 | 6.88 |
+| 6 | 12 | 12.42 | 14.55 | 11.43 | 13.40 | 9.97 |
+| 7 | 15 | 15.36 | 17.49 | 14.37 | 16.34 | 12.90 |
+| 8 | 18 | 18.26 | 20.40 | 17.26 | 19.25 | 15.79 |
+| 9 | 21 | 21.86 | 24.63 | 20.67 | 23.07 | 18.71 |
+| 10 | 24 | 24.84 | 27.62 | 23.65 | 26.05 | 21.68 |
+| 11 | 27 | 27.78 | 30.56 | 26.58 | 28.99 | 24.61 |
+| 12 | 30 | 30.68 | 33.47 | 29.47 | 31.91 | 27.50 |
+| 13 | 33 | 33.80 | 36.58 | 32.60 | 35.01 | 30.63 |
+| 14 | 36 | 36.70 | 39.49 | 35.49 | 37.92 | 33.52 |
+| 15 | 39 | 39.82 | 42.60 | 38.62 | 41.03 | 36.65 |
+| 16 | 42 | 42.72 | 45.51 | 41.51 | 43.94 | 39.54 |
+| 17 | 45 | 45.84 | 48.63 | 44.65 | 47.05 | 42.67 |
+| 18 | 48 | 48.74 | 51.54 | 47.53 | 49.97 | 45.56 |
+| 19 | 51 | 51.72 | 54.52 | 50.51 | 52.95 | 48.53 |
+| 20 | 54 | 54.65 | 57.46 | 53.44 | 55.88 | 51.44 |
+| 21 | 57 | 57.55 | 60.37 | 56.33 | 58.79 | 54.32 |
+| 22 | 60 | 60.67 | 63.48 | 59.45 | 61.90 | 57.46 |
+| 23 | 63 | 63.57 | 66.39 | 62.35 | 64.81 | 60.34 |
+| 24 | 66 | 66.69 | 69.50 | 65.47 | 67.92 | 63.48 |
+| 25 | 69 | 69.59 | 72.41 | 68.37 | 70.82 | 66.36 |
+| 26 | 72 | 72.71 | 75.52 | 71.50 | 73.94 | 69.50 |
+| 27 | 75 | 75.62 | 78.44 | 74.39 | 76.85 | 72.39 |
+| line error |  | 0.359 | 0.801 | 0.226 | 0.511 | 0.500 |
+| from -6 + 3k |  | 0.858 | 3.632 | 0.741 | 2.070 | 2.676 |
 
 ### Band edges
 
@@ -141,34 +142,34 @@ its sweep, over the five corners.
 
 | code | lower edge min (kHz) | typ | max | upper edge min (MHz) | typ | max |
 |---|---|---|---|---|---|---|
-| 0 | 38.1 | 60.6 | 101.8 | 20.62 | 24.38 | 28.54 |
-| 1 | 38.0 | 60.4 | 101.4 | 15.36 | 17.78 | 20.57 |
-| 2 | 37.9 | 60.1 | 100.7 | 10.52 | 11.92 | 13.64 |
-| 3 | 37.7 | 59.7 | 99.7 | 6.97 | 7.79 | 8.86 |
-| 4 | 37.6 | 59.6 | 99.5 | 6.51 | 7.27 | 8.27 |
-| 5 | 37.5 | 59.4 | 99.0 | 5.71 | 6.36 | 7.22 |
-| 6 | 37.6 | 59.6 | 99.4 | 6.30 | 7.04 | 7.99 |
-| 7 | 37.5 | 59.4 | 99.0 | 5.57 | 6.20 | 7.04 |
-| 8 | 37.4 | 59.1 | 98.3 | 4.61 | 5.12 | 5.80 |
-| 9 | 37.7 | 59.7 | 99.7 | 6.82 | 7.63 | 8.68 |
-| 10 | 37.6 | 59.6 | 99.5 | 6.39 | 7.15 | 8.13 |
-| 11 | 37.5 | 59.4 | 99.0 | 5.63 | 6.28 | 7.13 |
-| 12 | 37.4 | 59.1 | 98.3 | 4.65 | 5.17 | 5.86 |
-| 13 | 37.5 | 59.4 | 99.0 | 5.50 | 6.13 | 6.96 |
-| 14 | 37.4 | 59.1 | 98.3 | 4.57 | 5.08 | 5.75 |
-| 15 | 37.5 | 59.4 | 99.0 | 5.33 | 5.94 | 6.74 |
-| 16 | 37.4 | 59.1 | 98.2 | 4.47 | 4.97 | 5.63 |
-| 17 | 37.5 | 59.4 | 99.0 | 5.68 | 6.34 | 7.21 |
-| 18 | 37.4 | 59.1 | 98.3 | 4.68 | 5.21 | 5.92 |
-| 19 | 37.4 | 59.1 | 98.2 | 4.51 | 5.02 | 5.71 |
-| 20 | 37.4 | 59.0 | 98.0 | 4.17 | 4.64 | 5.27 |
-| 21 | 37.3 | 58.8 | 97.7 | 3.64 | 4.04 | 4.59 |
-| 22 | 37.4 | 59.0 | 98.0 | 4.12 | 4.58 | 5.20 |
-| 23 | 37.3 | 58.8 | 97.6 | 3.60 | 4.00 | 4.54 |
-| 24 | 37.4 | 59.0 | 98.0 | 4.05 | 4.50 | 5.11 |
-| 25 | 37.3 | 58.8 | 97.6 | 3.56 | 3.95 | 4.48 |
-| 26 | 37.4 | 59.0 | 98.1 | 4.19 | 4.67 | 5.31 |
-| 27 | 37.3 | 58.8 | 97.7 | 3.66 | 4.07 | 4.62 |
+| 0 | 37.5 | 59.5 | 99.7 | 15.04 | 17.29 | 19.78 |
+| 1 | 37.4 | 59.4 | 99.3 | 12.18 | 13.85 | 15.80 |
+| 2 | 37.3 | 59.1 | 98.8 | 9.01 | 10.12 | 11.49 |
+| 3 | 37.1 | 58.7 | 97.8 | 6.31 | 7.02 | 7.95 |
+| 4 | 37.1 | 58.6 | 97.6 | 5.93 | 6.60 | 7.47 |
+| 5 | 37.0 | 58.4 | 97.2 | 5.26 | 5.84 | 6.60 |
+| 6 | 37.1 | 58.6 | 97.5 | 5.71 | 6.35 | 7.17 |
+| 7 | 37.0 | 58.4 | 97.1 | 5.10 | 5.67 | 6.40 |
+| 8 | 36.9 | 58.1 | 96.4 | 4.28 | 4.74 | 5.35 |
+| 9 | 37.1 | 58.7 | 97.8 | 6.20 | 6.91 | 7.82 |
+| 10 | 37.1 | 58.6 | 97.6 | 5.84 | 6.51 | 7.37 |
+| 11 | 37.0 | 58.4 | 97.2 | 5.20 | 5.78 | 6.54 |
+| 12 | 36.9 | 58.1 | 96.4 | 4.34 | 4.81 | 5.44 |
+| 13 | 37.0 | 58.4 | 97.1 | 5.05 | 5.61 | 6.34 |
+| 14 | 36.9 | 58.1 | 96.4 | 4.25 | 4.71 | 5.32 |
+| 15 | 37.0 | 58.4 | 97.0 | 4.88 | 5.42 | 6.12 |
+| 16 | 36.9 | 58.1 | 96.3 | 4.15 | 4.59 | 5.18 |
+| 17 | 37.0 | 58.5 | 97.2 | 5.27 | 5.86 | 6.64 |
+| 18 | 36.9 | 58.1 | 96.5 | 4.39 | 4.86 | 5.50 |
+| 19 | 36.9 | 58.1 | 96.4 | 4.22 | 4.68 | 5.30 |
+| 20 | 36.8 | 58.0 | 96.2 | 3.90 | 4.32 | 4.88 |
+| 21 | 36.8 | 57.9 | 95.7 | 3.41 | 3.77 | 4.27 |
+| 22 | 36.8 | 58.0 | 96.1 | 3.83 | 4.25 | 4.80 |
+| 23 | 36.8 | 57.8 | 95.7 | 3.37 | 3.73 | 4.21 |
+| 24 | 36.8 | 58.0 | 96.1 | 3.76 | 4.17 | 4.71 |
+| 25 | 36.7 | 57.8 | 95.7 | 3.31 | 3.67 | 4.14 |
+| 26 | 36.8 | 58.0 | 96.2 | 3.93 | 4.36 | 4.93 |
+| 27 | 36.8 | 57.9 | 95.8 | 3.43 | 3.80 | 4.30 |
 
 ![Frequency response at tt](datasheet_response.png)
 
@@ -180,10 +181,10 @@ codes (cm bench, operating points):
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | S1 output (V) | 2.450 | 2.088 | 2.068 | 2.828 | 2.815 |
-| S2 output (V) | 2.450 | 2.085 | 2.066 | 2.831 | 2.817 |
-| S3 output (V) | 2.450 | 2.085 | 2.066 | 2.831 | 2.817 |
-| OUT (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
-| largest spread over the codes (mV) | 3.54 | 6.84 | 5.54 | 3.64 | 2.72 |
+| S2 output (V) | 2.449 | 2.085 | 2.066 | 2.831 | 2.816 |
+| S3 output (V) | 2.449 | 2.085 | 2.066 | 2.831 | 2.816 |
+| OUT (V) | 1.509 | 1.122 | 1.120 | 1.910 | 1.906 |
+| largest spread over the codes (mV) | 3.54 | 6.84 | 5.54 | 3.53 | 2.70 |
 
 Input-referred noise at code 27, with noiseless source resistors (noise bench):
 
@@ -196,8 +197,8 @@ the output level in the same run):
 
 | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | -52.4 | -56.6 | -52.3 | -52.6 | -47.4 |
-| 27 | -80.2 | -77.1 | -77.5 | -79.7 | -74.6 |
+| 0 | -52.2 | -56.5 | -52.2 | -52.4 | -47.2 |
+| 27 | -80.5 | -77.2 | -77.6 | -79.8 | -75.0 |
 
 HD3 at the middle codes 6 to 9, where S1 changes its degeneration, is recorded in the
 stage's design note from `make hd3-codes` (worst -47.32 dBc, ff_hot, code 9, extracted
@@ -207,40 +208,40 @@ stage).
 
 The rows that the input's level can move were run again with the input common mode at both
 ends of its range, 1.5 V and 1.8 V, at the five corners: the ac and cm benches, and the hd3
-bench at codes 0 and 27 (`make incm` on a checkout of commit 8c6cb2e, without the mismatch samples). The
-stage is extracted and the other cells are schematics. Every row holds over the whole
-range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and
-0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the common-mode
-shift grows, from 6.84 mV to 9.54 mV (ss_cold, 1.5 V).
+bench at codes 0 and 27 (`make incm JOBS=8` on the cells and benches of commit eab3fc9,
+without the mismatch samples), with every analog cell extracted. Every row holds over the
+whole range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz
+and 0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the
+common-mode shift grows, from 6.84 mV to 9.54 mV (ss_cold, 1.5 V).
 
 From `signoff sim signoff/nakiva.toml ac cm --samples 0 --at incm=1.5,1.8` and `signoff sim signoff/nakiva.toml hd3 --at code=0,27 --at incm=1.5,1.8` at every sign-off corner, runs in build/incm.
 
 | corner | input CM (V) | gain line (dB) | CM shift (mV) | upper -3 dB (MHz) | lower -3 dB (kHz) | HD3, code 0 (dBc) | HD3, code 27 (dBc) |
 |---|---|---|---|---|---|---|---|
 | limit | | at most 1.5 | at most 40 | at least 1.2 | at most 150 | at most -40 | at most -40 |
-| tt | 1.5 | 0.365 | 5.58 | 3.951 | 60.6 | -52.55 | -80.29 |
-| tt | 1.8 | 0.350 | 3.54 | 3.952 | 60.6 | -52.36 | -80.21 |
-| ss_cold | 1.5 | 0.807 | 9.54 | 3.613 | 38.1 | -56.92 | -77.09 |
-| ss_cold | 1.8 | 0.789 | 5.05 | 3.615 | 38.1 | -56.47 | -77.05 |
-| ss_hot | 1.5 | 0.237 | 7.60 | 3.555 | 50.6 | -52.91 | -77.50 |
-| ss_hot | 1.8 | 0.207 | 4.50 | 3.557 | 50.6 | -52.03 | -77.60 |
-| ff_cold | 1.5 | 0.514 | 4.02 | 4.484 | 76.8 | -52.63 | -79.70 |
-| ff_cold | 1.8 | 0.507 | 3.64 | 4.484 | 76.8 | -52.57 | -79.64 |
-| ff_hot | 1.5 | 0.498 | 2.86 | 4.416 | 101.8 | -47.49 | -74.64 |
-| ff_hot | 1.8 | 0.512 | 2.72 | 4.417 | 101.8 | -47.42 | -74.63 |
+| tt | 1.5 | 0.364 | 5.58 | 3.667 | 59.5 | -52.41 | -80.61 |
+| tt | 1.8 | 0.349 | 3.46 | 3.668 | 59.5 | -52.21 | -80.55 |
+| ss_cold | 1.5 | 0.806 | 9.54 | 3.369 | 37.5 | -56.81 | -77.27 |
+| ss_cold | 1.8 | 0.789 | 4.93 | 3.370 | 37.5 | -56.35 | -77.27 |
+| ss_hot | 1.5 | 0.237 | 7.60 | 3.312 | 49.8 | -52.81 | -77.41 |
+| ss_hot | 1.8 | 0.206 | 4.48 | 3.313 | 49.8 | -51.88 | -77.38 |
+| ff_cold | 1.5 | 0.513 | 4.02 | 4.142 | 75.2 | -52.48 | -80.09 |
+| ff_cold | 1.8 | 0.506 | 3.53 | 4.143 | 75.2 | -52.40 | -80.02 |
+| ff_hot | 1.5 | 0.495 | 2.86 | 4.081 | 99.7 | -47.28 | -74.92 |
+| ff_hot | 1.8 | 0.509 | 2.70 | 4.081 | 99.7 | -47.21 | -74.90 |
 
 | row | figure | limit | worst | at | status |
 |---|---|---|---|---|---|
-| gain_line | ac.gain_line_err_db | at most 1.5 dB | 0.807 | ss_cold, 1.5 V | met |
+| gain_line | ac.gain_line_err_db | at most 1.5 dB | 0.806 | ss_cold, 1.5 V | met |
 | cm_shift | cm.cm_shift_mv | at most 40 mV | 9.54 | ss_cold, 1.5 V | met |
-| bw_high | ac.f_high_mhz | at least 1.2 MHz | 3.555 | ss_hot, 1.5 V | met |
-| bw_low | ac.f_low_khz | at most 150 kHz | 101.8 | ff_hot, 1.5 V | met |
-| hd3, code 0 | hd3.hd3_dbc | at most -40 dBc | -47.42 | ff_hot, 1.8 V, code 0 | met |
-| hd3, code 27 | hd3.hd3_dbc | at most -40 dBc | -74.63 | ff_hot, 1.8 V, code 27 | met |
+| bw_high | ac.f_high_mhz | at least 1.2 MHz | 3.312 | ss_hot, 1.5 V | met |
+| bw_low | ac.f_low_khz | at most 150 kHz | 99.7 | ff_hot, 1.5 V | met |
+| hd3, code 0 | hd3.hd3_dbc | at most -40 dBc | -47.21 | ff_hot, 1.8 V, code 0 | met |
+| hd3, code 27 | hd3.hd3_dbc | at most -40 dBc | -74.90 | ff_hot, 1.8 V, code 27 | met |
 
 The case with the least headroom in S1's tails is code 0 at 1.5 V, where S1 takes its
-largest input (0.52 V peak, differential, at ss_hot) at the lowest common mode. S1's own
-HD3 there is -77.0 dBc, and the output's -52.9 dBc comes from S3 (-53.0 dBc at its own
+largest input (0.53 V peak, differential, at ss_hot) at the lowest common mode. S1's own
+HD3 there is -76.8 dBc, and the output's -52.8 dBc comes from S3 (-52.9 dBc at its own
 output).
 
 ### Supply current
@@ -251,13 +252,14 @@ into VSS, and lowest at code 27, where every group is steered into its stage's o
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| least over the codes (mA) | 0.794 | 0.784 | 0.781 | 0.814 | 0.806 |
-| greatest over the codes (mA) | 0.967 | 0.954 | 0.951 | 0.988 | 0.980 |
-| code ramp, line error (dB) | 0.354 | 0.795 | 0.223 | 0.505 | 0.448 |
+| least over the codes (mA) | 0.795 | 0.784 | 0.781 | 0.814 | 0.806 |
+| greatest over the codes (mA) | 0.967 | 0.955 | 0.952 | 0.988 | 0.980 |
+| code ramp, line error (dB) | 0.354 | 0.795 | 0.222 | 0.505 | 0.447 |
 
 Each block's share comes from a testbench that copies the chain net for net and feeds
 every block's VDD pin through a 0 V source of its own (`benches/blocks/current_tb.sp`, run
-by `make current` on a checkout of commit 8c6cb2e), with the stage extracted and the other cells as schematics. It takes an
+by `make current` on the cells and benches of commit eab3fc9), with every analog cell
+extracted. It takes an
 operating point at tt for codes 0 and 27, and the branches must add up to the VDD source's
 current within 0.1 %. IREF is the branch of the 10 uA reference and its 10 MOhm, which come
 from outside the IP. The budget is the one the chain was planned with.
@@ -272,23 +274,23 @@ From `signoff sim benches/current.toml current --corner tt`, run in build/curren
 | S1's order cell | 0.0 | 0.0 |
 | S2's order cell | 0.0 | 0.0 |
 | S3's order cell | 0.0 | 0.0 |
-| A1 | 77.7 | 77.7 |
-| A2 | 77.7 | 77.7 |
-| buffer | 139.1 | 141.8 |
-| bias cell | 73.1 | 73.1 |
+| A1 | 77.9 | 77.9 |
+| A2 | 77.9 | 77.9 |
+| buffer | 139.1 | 141.7 |
+| bias cell | 73.2 | 73.2 |
 | 20 level shifters | 0.0 | 0.0 |
 | IREF, from outside the IP | 10.2 | 10.2 |
-| sum of the branches | 965.1 | 795.5 |
-| VDD source | 965.1 | 795.5 |
+| sum of the branches | 965.6 | 796.0 |
+| VDD source | 965.5 | 796.0 |
 
 | budget item | blocks | budget (uA) | code 0 (uA) | code 27 (uA) |
 |---|---|---|---|---|
 | stages | S1, S2, S3 | 252 | 587.3 | 415.0 |
-| attenuators | A1, A2 | 140 | 155.4 | 155.4 |
-| buffer | buffer | 130 | 139.1 | 141.8 |
+| attenuators | A1, A2 | 140 | 155.8 | 155.8 |
+| buffer | buffer | 130 | 139.1 | 141.7 |
 | bias, replicas and shifters | bias cell, 20 level shifters, S1's order cell, S2's order cell, S3's order cell | 80 | 73.2 | 73.2 |
 | IREF | IREF, from outside the IP | 10 | 10.2 | 10.2 |
-| in all | | 650 | 965.1 | 795.5 |
+| in all | | 650 | 965.5 | 796.0 |
 
 The stages carry all of the excess. Each stage's two tails take 85 uA by design, which is
 the budget's 84 uA, but the PMOS leg that biases the current groups (42.5 uA by design) and
@@ -309,120 +311,121 @@ within 10 % of the tone fitted in a window 22 us after the edge, and each common
 excursion is the largest distance from the level in that window. The bench and its
 definitions are described in the code-step bench's note.
 
-- The common mode of OUT moves by at most 21.3 mV on any step (ss_hot, 18 to 19), and by
-  at most 16.4 mV in the mismatch samples, within the plan's 50 mV budget at every step,
+- The common mode of OUT moves by at most 20.0 mV on any step (ss_hot, 18 to 19), and by
+  at most 16.3 mV in the mismatch samples, within the plan's 50 mV budget at every step,
   corner and sample. Each stage dumps a group that is not steered into its output at the
   output's own level, set by a replica of the load drop, so steering it in moves no
   charge (the stage's note, Dump level and Code changes).
-- Inside the chain, each stage output moves by at most 60.8 mV (S2, ff_cold, 9 to 8),
+- Inside the chain, each stage output moves by at most 61.3 mV at the corners (S2, ff_cold,
+  9 to 8) and 63.7 mV in the samples,
   where S1's degeneration and S2's three load steps change together; they reach the next
   stage only through the attenuators' couplings.
-- The output settles within 1.47 us on every step other than 9 to 8. On 9 to 8 it takes
-  3.11 to 6.07 us at the corners (5.67 us at ss_cold, 6.07 us at ff_hot) and 3.43 to
-  12.47 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
+- The output settles within 0.62 us on every step other than 9 to 8. On 9 to 8 it takes
+  3.19 to 5.79 us at the corners (5.79 us at ss_cold, 5.63 us at ff_hot) and 2.75 to
+  3.15 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
   enters as S1's degeneration opens decays through the couplings. This is an open item.
 
-The tables below are from `make codestep JOBS=4`, run on a checkout of commit 8c6cb2e
-(the cells of the sign-off run above), with the extracted stage and the other cells as
-schematics. The plot is the tt run across 18/19.
+The tables below are from `make codestep JOBS=8`, run on the cells and benches of commit
+eab3fc9 (those of the sign-off run above), with every analog cell extracted. The plot is
+the tt run across 18/19.
 
-# Code steps across the stage boundaries, extracted stage, other cells schematic
+# Code steps across the stage boundaries, every analog cell extracted
 
 From `signoff sim benches/codestep.toml codestep --at boundary=5,8,17,18,26` at every sign-off corner and in samples 1 to 3 at tt, runs in build/codestep.
 
 | run | step | settle (us) | S1 (mV) | S2 (mV) | S3 (mV) | OUT (mV) | step (dB) | step error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold | 5 to 6 | 0.02 | +0.7 | +17.0 | +0.4 | +0.5 | +3.066 | +0.066 |
-| ff_cold | 6 to 5 | 0.01 | -1.5 | -21.0 | +0.6 | +0.6 | -3.065 | -0.065 |
-| ff_cold | 8 to 9 | 0.45 | +22.7 | +50.5 | -1.3 | -0.9 | +3.775 | +0.775 |
-| ff_cold | 9 to 8 | 3.11 | -40.7 | -60.8 | -5.0 | -4.6 | -3.774 | -0.774 |
-| ff_cold | 17 to 18 | 0.03 | -0.1 | -20.6 | -1.3 | -1.0 | +2.903 | -0.097 |
-| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +1.0 | +1.0 | -2.902 | +0.098 |
-| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -17.9 | -15.8 | +2.979 | -0.021 |
-| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.5 | +11.0 | -2.978 | +0.022 |
-| ff_cold | 26 to 27 | 0.02 | +0.0 | -0.1 | -19.7 | -16.5 | +2.910 | -0.090 |
-| ff_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -6.6 | -6.9 | -2.908 | +0.092 |
-| ff_hot | 5 to 6 | 0.02 | +0.9 | +14.8 | -0.2 | +0.3 | +3.082 | +0.082 |
-| ff_hot | 6 to 5 | 0.01 | -1.6 | -20.6 | +0.6 | +0.6 | -3.082 | -0.082 |
-| ff_hot | 8 to 9 | 0.62 | +28.6 | +50.4 | -1.6 | -1.3 | +2.895 | -0.105 |
-| ff_hot | 9 to 8 | 6.07 | -52.3 | -57.2 | -3.4 | -3.1 | -2.894 | +0.106 |
-| ff_hot | 17 to 18 | 0.03 | -0.1 | -19.2 | -1.1 | -0.9 | +2.885 | -0.115 |
-| ff_hot | 18 to 17 | 0.02 | -0.0 | -8.4 | +0.8 | +0.7 | -2.884 | +0.116 |
-| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.0 | -18.1 | -16.5 | +2.966 | -0.034 |
-| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +16.7 | +14.9 | -2.966 | +0.034 |
-| ff_hot | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.0 | -15.8 | +2.884 | -0.116 |
-| ff_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.0 | -8.0 | -2.883 | +0.117 |
-| ss_cold | 5 to 6 | 0.03 | -0.7 | +12.2 | +0.6 | +0.7 | +3.062 | +0.062 |
-| ss_cold | 6 to 5 | 0.02 | -0.8 | -16.8 | -0.6 | -0.6 | -3.061 | -0.061 |
-| ss_cold | 8 to 9 | 0.17 | +11.7 | +38.2 | -1.1 | +1.1 | +4.194 | +1.194 |
-| ss_cold | 9 to 8 | 5.67 | -25.0 | +57.6 | -6.4 | -7.2 | -4.193 | -1.193 |
-| ss_cold | 17 to 18 | 0.04 | +0.1 | +18.9 | -2.2 | -1.7 | +2.900 | -0.100 |
-| ss_cold | 18 to 17 | 0.03 | -0.0 | -10.7 | +1.5 | +1.3 | -2.899 | +0.101 |
-| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.8 | -13.0 | +2.984 | -0.016 |
-| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.2 | +11.0 | -2.983 | +0.017 |
-| ss_cold | 26 to 27 | 0.03 | +0.0 | +0.0 | +16.9 | +16.7 | +2.910 | -0.090 |
-| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -9.4 | -9.4 | -2.905 | +0.095 |
-| ss_hot | 5 to 6 | 0.03 | -0.9 | +12.8 | -0.3 | +0.4 | +3.074 | +0.074 |
-| ss_hot | 6 to 5 | 0.02 | -0.9 | -16.4 | +0.4 | +0.4 | -3.073 | -0.073 |
-| ss_hot | 8 to 9 | 0.14 | +14.6 | +44.2 | -1.6 | -1.2 | +3.383 | +0.383 |
-| ss_hot | 9 to 8 | 4.11 | -32.4 | +43.3 | -4.4 | -4.4 | -3.382 | -0.382 |
-| ss_hot | 17 to 18 | 0.04 | +0.0 | +17.1 | -1.9 | -1.6 | +2.884 | -0.116 |
-| ss_hot | 18 to 17 | 0.03 | -0.0 | -8.1 | +1.2 | +1.1 | -2.884 | +0.116 |
-| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -23.6 | -21.3 | +2.976 | -0.024 |
-| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +19.5 | +17.5 | -2.975 | +0.025 |
-| ss_hot | 26 to 27 | 0.04 | +0.0 | +0.0 | +15.4 | +15.7 | +2.890 | -0.110 |
-| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.0 | -7.6 | -2.886 | +0.114 |
-| tt | 5 to 6 | 0.03 | +0.7 | +13.3 | +0.4 | +0.5 | +3.070 | +0.070 |
-| tt | 6 to 5 | 0.02 | -1.3 | -17.3 | +0.5 | +0.5 | -3.069 | -0.069 |
-| tt | 8 to 9 | 0.12 | +18.2 | +43.3 | -1.4 | -1.0 | +3.563 | +0.563 |
-| tt | 9 to 8 | 3.63 | -35.9 | +48.0 | -5.0 | -4.8 | -3.562 | -0.562 |
-| tt | 17 to 18 | 0.03 | -0.1 | -16.2 | -1.6 | -1.3 | +2.897 | -0.103 |
-| tt | 18 to 17 | 0.02 | -0.0 | -8.4 | +1.1 | +1.0 | -2.896 | +0.104 |
-| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -15.6 | -13.9 | +2.978 | -0.022 |
-| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +14.8 | +13.2 | -2.977 | +0.023 |
-| tt | 26 to 27 | 0.03 | +0.0 | -0.1 | -15.5 | +13.3 | +2.903 | -0.097 |
-| tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.3 | -7.7 | -2.900 | +0.100 |
-| tt, sample 1 | 5 to 6 | 0.02 | +0.7 | +14.5 | +0.3 | +0.6 | +3.092 | +0.092 |
-| tt, sample 1 | 6 to 5 | 0.02 | -1.3 | -18.4 | +0.4 | +0.5 | -3.091 | -0.091 |
-| tt, sample 1 | 8 to 9 | 1.47 | +18.2 | +43.9 | -1.3 | +1.0 | +3.523 | +0.523 |
-| tt, sample 1 | 9 to 8 | 12.47 | -36.0 | -48.7 | -4.9 | -4.3 | -3.522 | -0.522 |
-| tt, sample 1 | 17 to 18 | 0.03 | -0.1 | -17.2 | -1.7 | -1.2 | +2.894 | -0.106 |
-| tt, sample 1 | 18 to 17 | 0.02 | -0.0 | -7.6 | +0.9 | +1.0 | -2.893 | +0.107 |
-| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | +0.1 | -18.9 | -16.4 | +2.980 | -0.020 |
-| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.9 | +12.1 | -2.978 | +0.022 |
-| tt, sample 1 | 26 to 27 | 0.03 | +0.0 | -0.1 | -19.5 | -15.4 | +2.909 | -0.091 |
-| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | +6.2 | -7.4 | -2.904 | +0.096 |
-| tt, sample 2 | 5 to 6 | 0.03 | +0.7 | +15.2 | +0.5 | +0.5 | +3.076 | +0.076 |
-| tt, sample 2 | 6 to 5 | 0.02 | -1.4 | -18.1 | +0.6 | +0.5 | -3.076 | -0.076 |
-| tt, sample 2 | 8 to 9 | 0.12 | +18.1 | +45.4 | -1.2 | +1.1 | +3.570 | +0.570 |
-| tt, sample 2 | 9 to 8 | 3.79 | -35.9 | -48.3 | -5.0 | -5.1 | -3.569 | -0.569 |
-| tt, sample 2 | 17 to 18 | 0.03 | -0.1 | -16.7 | -1.6 | -1.3 | +2.899 | -0.101 |
-| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -7.6 | +1.1 | +1.0 | -2.898 | +0.102 |
-| tt, sample 2 | 18 to 19 | 0.02 | -0.0 | +0.1 | -17.9 | -16.4 | +2.979 | -0.021 |
-| tt, sample 2 | 19 to 18 | 0.01 | -0.0 | +0.1 | +13.2 | +11.9 | -2.978 | +0.022 |
-| tt, sample 2 | 26 to 27 | 0.03 | -0.0 | -0.1 | -16.2 | -13.0 | +2.906 | -0.094 |
-| tt, sample 2 | 27 to 26 | 0.02 | -0.0 | -0.0 | -6.9 | -7.6 | -2.903 | +0.097 |
-| tt, sample 3 | 5 to 6 | 0.03 | -0.6 | +11.6 | -0.3 | -0.5 | +3.070 | +0.070 |
-| tt, sample 3 | 6 to 5 | 0.02 | -1.3 | -15.5 | +0.4 | -0.6 | -3.069 | -0.069 |
-| tt, sample 3 | 8 to 9 | 0.12 | +18.2 | +40.0 | -1.7 | -1.3 | +3.595 | +0.595 |
-| tt, sample 3 | 9 to 8 | 3.43 | -35.9 | +54.9 | -5.1 | -5.1 | -3.594 | -0.594 |
-| tt, sample 3 | 17 to 18 | 0.03 | -0.1 | +17.9 | -1.8 | -1.5 | +2.896 | -0.104 |
-| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -9.5 | +0.9 | +0.8 | -2.895 | +0.105 |
-| tt, sample 3 | 18 to 19 | 0.02 | -0.0 | -0.1 | -14.6 | -13.5 | +2.972 | -0.028 |
-| tt, sample 3 | 19 to 18 | 0.01 | -0.0 | -0.1 | +14.6 | +13.4 | -2.972 | +0.028 |
-| tt, sample 3 | 26 to 27 | 0.02 | -0.0 | -0.1 | +16.5 | +15.2 | +2.893 | -0.107 |
-| tt, sample 3 | 27 to 26 | 0.02 | -0.0 | -0.0 | -9.5 | -9.0 | -2.893 | +0.107 |
+| ff_cold | 5 to 6 | 0.04 | -0.9 | +19.6 | -0.3 | -0.3 | +3.066 | +0.066 |
+| ff_cold | 6 to 5 | 0.05 | -2.1 | -25.2 | +0.7 | +0.8 | -3.065 | -0.065 |
+| ff_cold | 8 to 9 | 0.45 | +22.6 | +43.8 | -1.0 | +0.7 | +3.775 | +0.775 |
+| ff_cold | 9 to 8 | 3.19 | -40.5 | -61.3 | -4.3 | -4.2 | -3.774 | -0.774 |
+| ff_cold | 17 to 18 | 0.03 | -0.1 | -20.0 | -1.1 | -0.8 | +2.904 | -0.096 |
+| ff_cold | 18 to 17 | 0.02 | -0.0 | -7.6 | +0.8 | +0.8 | -2.903 | +0.097 |
+| ff_cold | 18 to 19 | 0.01 | +0.0 | +0.1 | -16.2 | -14.3 | +2.978 | -0.022 |
+| ff_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +11.4 | +10.2 | -2.977 | +0.023 |
+| ff_cold | 26 to 27 | 0.02 | -0.0 | -0.1 | -18.4 | -15.6 | +2.908 | -0.092 |
+| ff_cold | 27 to 26 | 0.01 | +0.0 | -0.0 | -6.6 | -6.8 | -2.907 | +0.093 |
+| ff_hot | 5 to 6 | 0.05 | -1.1 | +18.9 | -0.4 | -0.2 | +3.081 | +0.081 |
+| ff_hot | 6 to 5 | 0.05 | -1.8 | -24.5 | +0.8 | +0.8 | -3.081 | -0.081 |
+| ff_hot | 8 to 9 | 0.62 | +28.4 | +39.9 | -1.2 | -0.9 | +2.893 | -0.107 |
+| ff_hot | 9 to 8 | 5.63 | -51.9 | -57.4 | -3.1 | -2.9 | -2.893 | +0.107 |
+| ff_hot | 17 to 18 | 0.03 | -0.1 | -18.7 | -1.0 | -0.8 | +2.886 | -0.114 |
+| ff_hot | 18 to 17 | 0.02 | -0.0 | -9.7 | +0.7 | +0.6 | -2.885 | +0.115 |
+| ff_hot | 18 to 19 | 0.02 | +0.0 | +0.0 | -16.9 | -15.4 | +2.966 | -0.034 |
+| ff_hot | 19 to 18 | 0.01 | +0.0 | +0.0 | +14.7 | +13.2 | -2.966 | +0.034 |
+| ff_hot | 26 to 27 | 0.03 | -0.0 | -0.1 | -17.8 | -14.9 | +2.882 | -0.118 |
+| ff_hot | 27 to 26 | 0.01 | +0.0 | -0.0 | -8.7 | -8.9 | -2.881 | +0.119 |
+| ss_cold | 5 to 6 | 0.05 | -1.0 | +17.2 | -0.3 | -0.4 | +3.062 | +0.062 |
+| ss_cold | 6 to 5 | 0.05 | -1.5 | -19.2 | +0.2 | -0.5 | -3.061 | -0.061 |
+| ss_cold | 8 to 9 | 0.17 | +11.7 | +29.3 | -1.1 | +1.0 | +4.196 | +1.196 |
+| ss_cold | 9 to 8 | 5.79 | -24.9 | +61.2 | -5.3 | -7.3 | -4.195 | -1.195 |
+| ss_cold | 17 to 18 | 0.04 | +0.0 | +18.5 | -2.0 | -1.6 | +2.900 | -0.100 |
+| ss_cold | 18 to 17 | 0.03 | -0.0 | -9.9 | +1.3 | +1.1 | -2.899 | +0.101 |
+| ss_cold | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.0 | -12.2 | +2.983 | -0.017 |
+| ss_cold | 19 to 18 | 0.01 | +0.0 | +0.1 | +12.2 | +11.2 | -2.982 | +0.018 |
+| ss_cold | 26 to 27 | 0.04 | +0.0 | +0.0 | +16.0 | +15.9 | +2.907 | -0.093 |
+| ss_cold | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.3 | -8.4 | -2.903 | +0.097 |
+| ss_hot | 5 to 6 | 0.05 | -1.3 | +17.1 | -0.5 | -0.3 | +3.074 | +0.074 |
+| ss_hot | 6 to 5 | 0.06 | -1.2 | -19.3 | +0.3 | +0.4 | -3.073 | -0.073 |
+| ss_hot | 8 to 9 | 0.15 | +14.6 | +32.1 | -1.4 | -1.1 | +3.384 | +0.384 |
+| ss_hot | 9 to 8 | 4.23 | -32.1 | +47.5 | -3.9 | -3.9 | -3.383 | -0.383 |
+| ss_hot | 17 to 18 | 0.05 | +0.0 | +16.6 | -1.8 | -1.5 | +2.884 | -0.116 |
+| ss_hot | 18 to 17 | 0.04 | -0.0 | -8.6 | +1.0 | +0.9 | -2.884 | +0.116 |
+| ss_hot | 18 to 19 | 0.02 | +0.0 | +0.1 | -22.3 | -20.0 | +2.975 | -0.025 |
+| ss_hot | 19 to 18 | 0.01 | +0.0 | +0.1 | +17.7 | +16.1 | -2.974 | +0.026 |
+| ss_hot | 26 to 27 | 0.03 | +0.0 | +0.0 | +14.5 | +14.8 | +2.888 | -0.112 |
+| ss_hot | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.4 | -7.9 | -2.884 | +0.116 |
+| tt | 5 to 6 | 0.05 | -1.1 | +17.6 | -0.3 | -0.3 | +3.069 | +0.069 |
+| tt | 6 to 5 | 0.05 | -1.6 | -21.0 | +0.5 | +0.6 | -3.068 | -0.068 |
+| tt | 8 to 9 | 0.12 | +18.1 | +34.1 | -1.1 | -0.8 | +3.564 | +0.564 |
+| tt | 9 to 8 | 3.75 | -35.6 | +52.5 | -4.4 | -4.3 | -3.563 | -0.563 |
+| tt | 17 to 18 | 0.04 | -0.0 | -15.8 | -1.5 | -1.2 | +2.898 | -0.102 |
+| tt | 18 to 17 | 0.03 | -0.0 | -8.7 | +1.0 | +0.9 | -2.897 | +0.103 |
+| tt | 18 to 19 | 0.02 | +0.0 | +0.1 | -14.6 | -13.1 | +2.978 | -0.022 |
+| tt | 19 to 18 | 0.01 | +0.0 | +0.1 | +13.5 | +12.3 | -2.977 | +0.023 |
+| tt | 26 to 27 | 0.03 | +0.0 | -0.0 | -14.6 | +12.5 | +2.901 | -0.099 |
+| tt | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.7 | -7.9 | -2.898 | +0.102 |
+| tt, sample 1 | 5 to 6 | 0.05 | -1.1 | +16.8 | -0.4 | -0.5 | +3.075 | +0.075 |
+| tt, sample 1 | 6 to 5 | 0.05 | -1.6 | -19.1 | +0.4 | +0.5 | -3.074 | -0.074 |
+| tt, sample 1 | 8 to 9 | 0.14 | +18.2 | +33.3 | -1.4 | -1.1 | +3.574 | +0.574 |
+| tt, sample 1 | 9 to 8 | 2.99 | -35.8 | +59.7 | -4.4 | -3.8 | -3.574 | -0.574 |
+| tt, sample 1 | 17 to 18 | 0.04 | -0.0 | +16.4 | -1.5 | -1.1 | +2.896 | -0.104 |
+| tt, sample 1 | 18 to 17 | 0.03 | -0.0 | -10.2 | +0.8 | +0.9 | -2.895 | +0.105 |
+| tt, sample 1 | 18 to 19 | 0.02 | -0.0 | -0.1 | -14.6 | -13.0 | +2.978 | -0.022 |
+| tt, sample 1 | 19 to 18 | 0.01 | -0.0 | -0.1 | +13.0 | +11.8 | -2.977 | +0.023 |
+| tt, sample 1 | 26 to 27 | 0.03 | -0.0 | -0.0 | -15.1 | +12.6 | +2.900 | -0.100 |
+| tt, sample 1 | 27 to 26 | 0.02 | +0.0 | -0.0 | -8.2 | -8.0 | -2.898 | +0.102 |
+| tt, sample 2 | 5 to 6 | 0.04 | -1.2 | +18.8 | -0.5 | -0.2 | +3.078 | +0.078 |
+| tt, sample 2 | 6 to 5 | 0.04 | -1.5 | -19.2 | -0.2 | -0.3 | -3.077 | -0.077 |
+| tt, sample 2 | 8 to 9 | 0.14 | +18.2 | +37.1 | -1.6 | -1.2 | +3.602 | +0.602 |
+| tt, sample 2 | 9 to 8 | 2.75 | -35.6 | +63.7 | -5.0 | -4.5 | -3.602 | -0.602 |
+| tt, sample 2 | 17 to 18 | 0.04 | +0.0 | +16.8 | -1.7 | -1.3 | +2.897 | -0.103 |
+| tt, sample 2 | 18 to 17 | 0.03 | -0.0 | -9.7 | +0.7 | +0.8 | -2.896 | +0.104 |
+| tt, sample 2 | 18 to 19 | 0.02 | -0.0 | -0.1 | -16.3 | -14.4 | +2.981 | -0.019 |
+| tt, sample 2 | 19 to 18 | 0.01 | -0.0 | -0.1 | +13.1 | +11.8 | -2.980 | +0.020 |
+| tt, sample 2 | 26 to 27 | 0.03 | +0.0 | -0.0 | -16.4 | -13.0 | +2.901 | -0.099 |
+| tt, sample 2 | 27 to 26 | 0.02 | +0.0 | -0.0 | -7.2 | -7.8 | -2.898 | +0.102 |
+| tt, sample 3 | 5 to 6 | 0.05 | -1.2 | +19.0 | -0.3 | -0.3 | +3.074 | +0.074 |
+| tt, sample 3 | 6 to 5 | 0.05 | -1.6 | -22.8 | +0.4 | +0.5 | -3.073 | -0.073 |
+| tt, sample 3 | 8 to 9 | 0.13 | +18.1 | +37.4 | -1.0 | +1.0 | +3.600 | +0.600 |
+| tt, sample 3 | 9 to 8 | 3.15 | -35.6 | +50.6 | -4.7 | -4.8 | -3.599 | -0.599 |
+| tt, sample 3 | 17 to 18 | 0.03 | -0.1 | -17.4 | -1.6 | -1.3 | +2.898 | -0.102 |
+| tt, sample 3 | 18 to 17 | 0.03 | -0.0 | -7.2 | +1.0 | +0.9 | -2.897 | +0.103 |
+| tt, sample 3 | 18 to 19 | 0.02 | -0.0 | +0.1 | -18.4 | -16.3 | +2.979 | -0.021 |
+| tt, sample 3 | 19 to 18 | 0.01 | -0.0 | +0.1 | +12.2 | +10.9 | -2.977 | +0.023 |
+| tt, sample 3 | 26 to 27 | 0.03 | -0.0 | -0.0 | -17.0 | -13.7 | +2.904 | -0.096 |
+| tt, sample 3 | 27 to 26 | 0.02 | -0.0 | -0.0 | -7.6 | -8.2 | -2.900 | +0.100 |
 
 | run | largest CM excursion (mV) | at | largest at OUT (mV) | at | longest settling (us) | at | largest step error (dB) | at | largest vout (Vpp) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | -60.8 | S2, 9 to 8 | -16.5 | 26 to 27 | 3.11 | 9 to 8 | +0.775 | 8 to 9 | 0.453 |
-| ff_hot | -57.2 | S2, 9 to 8 | -16.5 | 18 to 19 | 6.07 | 9 to 8 | +0.117 | 27 to 26 | 0.283 |
-| ss_cold | +57.6 | S2, 9 to 8 | +16.7 | 26 to 27 | 5.67 | 9 to 8 | +1.194 | 8 to 9 | 0.540 |
-| ss_hot | +44.2 | S2, 8 to 9 | -21.3 | 18 to 19 | 4.11 | 9 to 8 | +0.383 | 8 to 9 | 0.342 |
-| tt | +48.0 | S2, 9 to 8 | -13.9 | 18 to 19 | 3.63 | 9 to 8 | +0.563 | 8 to 9 | 0.393 |
-| tt, sample 1 | -48.7 | S2, 9 to 8 | -16.4 | 18 to 19 | 12.47 | 9 to 8 | +0.523 | 8 to 9 | 0.387 |
-| tt, sample 2 | -48.3 | S2, 9 to 8 | -16.4 | 18 to 19 | 3.79 | 9 to 8 | +0.570 | 8 to 9 | 0.386 |
-| tt, sample 3 | +54.9 | S2, 9 to 8 | +15.2 | 26 to 27 | 3.43 | 9 to 8 | +0.595 | 8 to 9 | 0.399 |
+| ff_cold | -61.3 | S2, 9 to 8 | -15.6 | 26 to 27 | 3.19 | 9 to 8 | +0.775 | 8 to 9 | 0.441 |
+| ff_hot | -57.4 | S2, 9 to 8 | -15.4 | 18 to 19 | 5.63 | 9 to 8 | +0.119 | 27 to 26 | 0.276 |
+| ss_cold | +61.2 | S2, 9 to 8 | +15.9 | 26 to 27 | 5.79 | 9 to 8 | +1.196 | 8 to 9 | 0.528 |
+| ss_hot | +47.5 | S2, 9 to 8 | -20.0 | 18 to 19 | 4.23 | 9 to 8 | +0.384 | 8 to 9 | 0.335 |
+| tt | +52.5 | S2, 9 to 8 | -13.1 | 18 to 19 | 3.75 | 9 to 8 | +0.564 | 8 to 9 | 0.384 |
+| tt, sample 1 | +59.7 | S2, 9 to 8 | -13.0 | 18 to 19 | 2.99 | 9 to 8 | +0.574 | 8 to 9 | 0.383 |
+| tt, sample 2 | +63.7 | S2, 9 to 8 | -14.4 | 18 to 19 | 2.75 | 9 to 8 | +0.602 | 8 to 9 | 0.395 |
+| tt, sample 3 | +50.6 | S2, 9 to 8 | -16.3 | 18 to 19 | 3.15 | 9 to 8 | +0.600 | 8 to 9 | 0.386 |
 
 ![Code step](datasheet_codestep.png)
 
@@ -469,13 +472,13 @@ model_gain):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model against transistors, largest gain difference (dB) | 0.037 | 0.017 | 0.024 | 0.087 | 0.110 |
-| lower edge, model (kHz) | 60.1 | 38.0 | 49.9 | 75.9 | 99.7 |
-| lower edge, transistors (kHz) | 59.0 | 37.4 | 49.2 | 74.5 | 97.8 |
-| upper edge, model (MHz) | 4.12 | 3.82 | 3.68 | 4.64 | 4.47 |
-| upper edge, transistors (MHz) | 4.06 | 3.72 | 3.65 | 4.62 | 4.54 |
-| output common mode, model (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
-| output common mode, transistors (V) | 1.510 | 1.122 | 1.120 | 1.910 | 1.906 |
+| model against transistors, largest gain difference (dB) | 0.040 | 0.019 | 0.027 | 0.090 | 0.114 |
+| lower edge, model (kHz) | 59.2 | 37.5 | 49.2 | 74.5 | 97.7 |
+| lower edge, transistors (kHz) | 57.9 | 36.8 | 48.5 | 73.1 | 95.9 |
+| upper edge, model (MHz) | 3.88 | 3.59 | 3.47 | 4.36 | 4.21 |
+| upper edge, transistors (MHz) | 3.79 | 3.49 | 3.42 | 4.29 | 4.21 |
+| output common mode, model (V) | 1.509 | 1.122 | 1.120 | 1.910 | 1.906 |
+| output common mode, transistors (V) | 1.509 | 1.122 | 1.120 | 1.910 | 1.906 |
 | input noise, model (nV/rtHz) | 11.58 | 10.54 | 13.63 | 9.47 | 12.35 |
 | input noise, transistors (nV/rtHz) | 11.58 | 10.54 | 13.63 | 9.47 | 12.35 |
 
@@ -485,28 +488,58 @@ buffer's own compression is left out.
 
 | code | input peak, differential (mV) | gain (dB) | compression (dB) |
 |---|---|---|---|
-| 0 | 1.577 | -5.19 | 0.00 |
-| 0 | 4.988 | -5.19 | -0.00 |
-| 0 | 15.77 | -5.19 | -0.00 |
-| 0 | 49.88 | -5.19 | -0.00 |
-| 0 | 157.7 | -5.22 | -0.04 |
-| 0 | 498.8 | -5.54 | -0.35 |
-| 0 | 1577 | -7.84 | -2.65 |
-| 27 | 0.0001406 | 75.89 | 0.00 |
-| 27 | 0.0004446 | 75.86 | -0.03 |
-| 27 | 0.001406 | 75.86 | -0.03 |
-| 27 | 0.004446 | 75.86 | -0.03 |
-| 27 | 0.01406 | 75.86 | -0.03 |
-| 27 | 0.04446 | 75.84 | -0.05 |
-| 27 | 0.1406 | 75.60 | -0.29 |
+| 0 | 1.577 | -5.40 | 0.00 |
+| 0 | 4.988 | -5.40 | -0.00 |
+| 0 | 15.77 | -5.40 | -0.00 |
+| 0 | 49.88 | -5.40 | -0.00 |
+| 0 | 157.7 | -5.43 | -0.04 |
+| 0 | 498.8 | -5.75 | -0.35 |
+| 0 | 1577 | -8.02 | -2.62 |
+| 27 | 0.0001406 | 75.68 | 0.00 |
+| 27 | 0.0004446 | 75.66 | -0.03 |
+| 27 | 0.001406 | 75.66 | -0.03 |
+| 27 | 0.004446 | 75.66 | -0.03 |
+| 27 | 0.01406 | 75.65 | -0.03 |
+| 27 | 0.04446 | 75.63 | -0.05 |
+| 27 | 0.1406 | 75.40 | -0.28 |
 
 ## Layout
 
-The stage is drawn by `layout/nakiva_stage.tcl` in Magic and passes DRC and LVS in
-`signoff/nakiva_stage.toml`. Its bounding box is 314.15 by 224.61 um (0.071 mm2), read
-with KLayout from `build/layout/nakiva_stage.gds` as `make layout` draws it. The other
-cells are schematics, and the decoder's standard-cell block from the kit's stock flow is
-140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note); neither is placed
-into one chip layout here. The picture is the drawn stage, from `make pictures`.
+Every analog cell is drawn by its own Magic script in `layout/` and signed off in its own
+configuration (`signoff/CELL.toml`: DRC at zero in the kit's KLayout deck, LVS matched, the
+extraction and the LEF abstract, and one row on the cell alone at tt, ss_cold and ff_hot).
+Every chain bench simulates the six cells as extracted layout, capacitance only. Areas and
+wiring come from those configurations' runs beside the CI run on a clean clone of commit eab3fc9:
+
+| cell | area (um2) | wiring (fF) | sign-off of its own configuration |
+|---|---|---|---|
+| nakiva_stage | 70,561 | 3,534 | PASS |
+| nakiva_att | 41,208 | 1,485 | PASS |
+| nakiva_buf | 35,639 | 1,496 | PASS |
+| nakiva_bias | 5,595 | 331 | PASS |
+| nakiva_ls | 230 | 21 | PASS |
+| nakiva_order | 1,699 | 118 | PASS |
+
+The shifter is placed twenty times and the order cell and the stage three times by the
+level above, the attenuator twice. No top-level layout joins the cells yet, so the chain
+keeps estimates of about 200 um of wire on each route between blocks (20 fF on a signal or
+bias route, 15 fF on a control line). The decoder's standard-cell block from the kit's stock
+flow is 140.64 by 144.90 um with 115 cells (`make flow`, the decoder's flow note). The
+picture is the drawn stage, from `make pictures`. Each cell's note has its own.
 
 ![Stage layout](nakiva_stage_layout.png)
+
+| cell | schematic | layout | extracted netlist | LEF | model |
+|---|---|---|---|---|---|
+| nakiva_stage | `xschem/nakiva_stage.sch` | `build/layout/nakiva_stage.gds` | `build/layout/nakiva_stage_pex.spice` (units joined, for the chain) | `build/layout/nakiva_stage.lef` | its `stage` entries in `model/tables/CORNER.tab` |
+| nakiva_att | `xschem/nakiva_att.sch` | `build/layout/nakiva_att.gds` | `build/extracted/nakiva_att.spice` | `build/layout/nakiva_att.lef` | its `att` entries there |
+| nakiva_buf | `xschem/nakiva_buf.sch` | `build/layout/nakiva_buf.gds` | `build/extracted/nakiva_buf.spice` | `build/layout/nakiva_buf.lef` | its `buf` entry there |
+| nakiva_bias | `xschem/nakiva_bias.sch` | `build/layout/nakiva_bias.gds` | `build/extracted/nakiva_bias.spice` | `build/layout/nakiva_bias.lef` | none, its currents are inside the blocks' entries |
+| nakiva_ls | `xschem/nakiva_ls.sch` | `build/layout/nakiva_ls.gds` | `build/extracted/nakiva_ls.spice` | `build/layout/nakiva_ls.lef` | none, the model's control lines are logic |
+| nakiva_order | `xschem/nakiva_order.sch` | `build/layout/nakiva_order.gds` | `build/extracted/nakiva_order.spice` | `build/layout/nakiva_order.lef` | none, the model's control lines are logic |
+
+`make layout` builds every GDS and LEF and the stage's joined netlist. `signoff extract
+signoff/CELL.toml` writes the sign-off's own extraction of a cell into `build/extracted/`,
+the netlist that the chain simulates for every cell but the stage. The schematics are
+netlisted into `build/xschem/` by `make netlists`. The real-number model of the whole IP is
+`model/nakiva_vga_model.sv` (section Model).

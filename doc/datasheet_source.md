@@ -57,8 +57,9 @@ for a short while. The code-step table below gives both.
 ## Results
 
 Every figure below comes from {{run}}, unless its table names another run. The chain's
-figures simulate the drawn stage, extracted with capacitance only and its units joined, and the other cells
-(attenuators, buffer, shifters, order cells, bias) as schematics with estimated wire loads.
+figures simulate every analog cell as extracted layout, capacitance only (the stage with its
+units joined), and the kit's buffers on the control lines as the kit's layout extracted;
+only the routes between the blocks carry estimated wire loads.
 Typical is tt (3.3 V, 27 C, VDDL 1.2 V). The slow corners are ss at 3.0 V with high
 resistance and capacitance, at -40 C and 85 C, and the fast ones ff at 3.6 V with low
 resistance and capacitance, at -40 C and 85 C.
@@ -110,17 +111,17 @@ stage).
 
 The rows that the input's level can move were run again with the input common mode at both
 ends of its range, 1.5 V and 1.8 V, at the five corners: the ac and cm benches, and the hd3
-bench at codes 0 and 27 (`make incm` on a checkout of commit 8c6cb2e, without the mismatch samples). The
-stage is extracted and the other cells are schematics. Every row holds over the whole
-range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz and
-0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the common-mode
-shift grows, from 6.84 mV to 9.54 mV (ss_cold, 1.5 V).
+bench at codes 0 and 27 (`make incm JOBS=8` on the cells and benches of commit eab3fc9,
+without the mismatch samples), with every analog cell extracted. Every row holds over the
+whole range. The worst gain line, band edges and HD3 lie within 0.01 dB, 0.01 MHz, 0.1 kHz
+and 0.1 dB of the worst at 1.65 V in the CI run on the same commit, and only the
+common-mode shift grows, from 6.84 mV to 9.54 mV (ss_cold, 1.5 V).
 
 {{incm}}
 
 The case with the least headroom in S1's tails is code 0 at 1.5 V, where S1 takes its
-largest input (0.52 V peak, differential, at ss_hot) at the lowest common mode. S1's own
-HD3 there is -77.0 dBc, and the output's -52.9 dBc comes from S3 (-53.0 dBc at its own
+largest input (0.53 V peak, differential, at ss_hot) at the lowest common mode. S1's own
+HD3 there is -76.8 dBc, and the output's -52.8 dBc comes from S3 (-52.9 dBc at its own
 output).
 
 ### Supply current
@@ -133,7 +134,8 @@ into VSS, and lowest at code 27, where every group is steered into its stage's o
 
 Each block's share comes from a testbench that copies the chain net for net and feeds
 every block's VDD pin through a 0 V source of its own (`benches/blocks/current_tb.sp`, run
-by `make current` on a checkout of commit 8c6cb2e), with the stage extracted and the other cells as schematics. It takes an
+by `make current` on the cells and benches of commit eab3fc9), with every analog cell
+extracted. It takes an
 operating point at tt for codes 0 and 27, and the branches must add up to the VDD source's
 current within 0.1 %. IREF is the branch of the 10 uA reference and its 10 MOhm, which come
 from outside the IP. The budget is the one the chain was planned with.
@@ -159,22 +161,23 @@ within 10 % of the tone fitted in a window 22 us after the edge, and each common
 excursion is the largest distance from the level in that window. The bench and its
 definitions are described in the code-step bench's note.
 
-- The common mode of OUT moves by at most 21.3 mV on any step (ss_hot, 18 to 19), and by
-  at most 16.4 mV in the mismatch samples, within the plan's 50 mV budget at every step,
+- The common mode of OUT moves by at most 20.0 mV on any step (ss_hot, 18 to 19), and by
+  at most 16.3 mV in the mismatch samples, within the plan's 50 mV budget at every step,
   corner and sample. Each stage dumps a group that is not steered into its output at the
   output's own level, set by a replica of the load drop, so steering it in moves no
   charge (the stage's note, Dump level and Code changes).
-- Inside the chain, each stage output moves by at most 60.8 mV (S2, ff_cold, 9 to 8),
+- Inside the chain, each stage output moves by at most 61.3 mV at the corners (S2, ff_cold,
+  9 to 8) and 63.7 mV in the samples,
   where S1's degeneration and S2's three load steps change together; they reach the next
   stage only through the attenuators' couplings.
-- The output settles within 1.47 us on every step other than 9 to 8. On 9 to 8 it takes
-  3.11 to 6.07 us at the corners (5.67 us at ss_cold, 6.07 us at ff_hot) and 3.43 to
-  12.47 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
+- The output settles within 0.62 us on every step other than 9 to 8. On 9 to 8 it takes
+  3.19 to 5.79 us at the corners (5.79 us at ss_cold, 5.63 us at ff_hot) and 2.75 to
+  3.15 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
   enters as S1's degeneration opens decays through the couplings. This is an open item.
 
-The tables below are from `make codestep JOBS=4`, run on a checkout of commit 8c6cb2e
-(the cells of the sign-off run above), with the extracted stage and the other cells as
-schematics. The plot is the tt run across 18/19.
+The tables below are from `make codestep JOBS=8`, run on the cells and benches of commit
+eab3fc9 (those of the sign-off run above), with every analog cell extracted. The plot is
+the tt run across 18/19.
 
 {{codestep}}
 

@@ -60,20 +60,20 @@ folder of their own (`chain/` in the run folder) beside the blocks and the model
 takes about 160 s at tt where the two paths one after the other took about 230 s (`signoff
 sim signoff/nakiva.toml model --corner tt`, with the same figures). `make model-tables` runs it at every corner
 and copies each table into `model/tables/`. The committed tables are the ones that the
-same bench wrote in the CI run on a clean clone of commit 8c6cb2e, copied from its run
-folders in the same way.
+same bench wrote in the CI run on a clean clone of commit eab3fc9, with every analog cell
+extracted, copied from its run folders in the same way.
 
 ## Results at tt
 
-From the model bench at tt in the CI run on a clean clone of commit 8c6cb2e, extracted
-stage with its units joined, other cells schematic:
+From the model bench at tt in the CI run on a clean clone of commit eab3fc9, every analog
+cell extracted (the stage with its units joined):
 
 | figure | model | transistors |
 |---|---|---|
-| largest gain difference over the codes | 0.037 dB (code 20) | |
-| lower band edge, code 27 | 60.11 kHz | 58.96 kHz |
-| upper band edge, code 27 | 4.119 MHz | 4.063 MHz |
-| output common mode, code 27 | 1.5095 V | 1.5095 V |
+| largest gain difference over the codes | 0.040 dB (code 21) | |
+| lower band edge, code 27 | 59.20 kHz | 57.93 kHz |
+| upper band edge, code 27 | 3.883 MHz | 3.792 MHz |
+| output common mode, code 27 | 1.5094 V | 1.5094 V |
 | input-referred noise, code 27 | 11.58 nV/rtHz | 11.58 nV/rtHz |
 
 The datasheet gives the figures of every corner from the CI run.
@@ -95,7 +95,7 @@ builds them from each block simulated alone and the chain is simulated as a whol
   excursion that the code-step bench shows are not modelled; the output settles only
   through the coupling sections.
 - One stage table serves S1, S2 and S3, taken with an attenuator as load. S3 drives the
-  buffer in the chain, and the difference is inside the 0.037 dB above.
+  buffer in the chain, and the difference is inside the 0.040 dB above.
 
 ## Design failures
 
