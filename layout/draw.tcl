@@ -1,5 +1,22 @@
 # NAKIVA layout helpers for the Magic scripts in layout/, drawn with the kit's generators
 
+# ---------------------------------------------------------------- the cell
+
+# a new top cell of this name, drawn without live DRC on the internal grid
+proc begin_cell {name} {
+  drc off
+  snap internal
+  random seed 1
+  cellname rename (UNNAMED) $name
+}
+
+# the cell's GDS into $LAYOUT_OUT (build/layout by default), and the end of the script
+proc end_cell {name} {
+  set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+  gds write [file join $out $name.gds]
+  quit -noprompt
+}
+
 # ---------------------------------------------------------------- drawing helpers
 
 proc rect {layer x1 y1 x2 y2} {

@@ -3,13 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/nakiva_att.tcl              (writes $env(LAYOUT_OUT)/nakiva_att.gds)
 
-drc off
-snap internal
-random seed 1
-cellname rename (UNNAMED) nakiva_att
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 source [file join [file dirname [info script]] draw.tcl]
+begin_cell nakiva_att
 
 # ---------------------------------------------------------------- local helpers
 
@@ -619,5 +614,4 @@ foreach name {OUTP OUTN} {
   pin $name m2 [expr {$W - 3.0}] [expr {[ylow $name] - 0.15}] [expr {$W - 2.0}] [expr {[ylow $name] + 0.15}]
 }
 
-gds write [file join $out nakiva_att.gds]
-quit -noprompt
+end_cell nakiva_att

@@ -3,13 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/nakiva_bias.tcl             (writes $env(LAYOUT_OUT)/nakiva_bias.gds)
 
-drc off
-snap internal
-random seed 1
-cellname rename (UNNAMED) nakiva_bias
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 source [file join [file dirname [info script]] draw.tcl]
+begin_cell nakiva_bias
 
 # The mirrors are drawn as one-finger units of the schematic's fingers: MN0 and MN1 as two
 # 4/4 um units each, MP0 to MP6 as four 6/4 um units each. Every unit's source drops to its
@@ -136,5 +131,4 @@ foreach net $columns {
 pin VSS m1 $XL 0.0 [expr {$XL + 1.0}] 1.0
 pin VDD m1 [expr {$XL + 0.5}] [expr {$well_top - 1.0}] [expr {$XL + 1.5}] $well_top
 
-gds write [file join $out nakiva_bias.gds]
-quit -noprompt
+end_cell nakiva_bias

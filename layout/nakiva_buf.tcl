@@ -3,13 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/nakiva_buf.tcl              (writes $env(LAYOUT_OUT)/nakiva_buf.gds)
 
-drc off
-snap internal
-random seed 1
-cellname rename (UNNAMED) nakiva_buf
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 source [file join [file dirname [info script]] draw.tcl]
+begin_cell nakiva_buf
 
 # a TopVia1 from Metal5 up to TopMetal1, centred at x y
 proc topvia {x y} {
@@ -344,5 +339,4 @@ foreach net {OUTP OUTN} {
   pin $net m3 [expr {[rxc $net] - 0.15}] [expr {$yn + 1.0}] [expr {[rxc $net] + 0.15}] [expr {$yn + 2.0}]
 }
 
-gds write [file join $out nakiva_buf.gds]
-quit -noprompt
+end_cell nakiva_buf

@@ -3,13 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/nakiva_ls.tcl               (writes $env(LAYOUT_OUT)/nakiva_ls.gds)
 
-drc off
-snap internal
-random seed 1
-cellname rename (UNNAMED) nakiva_ls
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 source [file join [file dirname [info script]] draw.tcl]
+begin_cell nakiva_ls
 
 # Every device has its drain on the left strip and its source on the right one. An NMOS
 # sits with its gate contact up, a PMOS with its gate contact down, so that both gates face
@@ -196,5 +191,4 @@ pin IN m3 [expr {$XA + 0.75}] [expr {[ty IN] - 0.15}] [expr {$XA + 1.55}] [expr 
 pin OUT m2 [expr {$XOUT - 0.15}] 3.0 [expr {$XOUT + 0.15}] 4.0
 pin OUTB m2 [expr {$XOUTB - 0.15}] 3.0 [expr {$XOUTB + 0.15}] 4.0
 
-gds write [file join $out nakiva_ls.gds]
-quit -noprompt
+end_cell nakiva_ls

@@ -3,13 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/nakiva_order.tcl            (writes $env(LAYOUT_OUT)/nakiva_order.gds)
 
-drc off
-snap internal
-random seed 1
-cellname rename (UNNAMED) nakiva_order
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 source [file join [file dirname [info script]] draw.tcl]
+begin_cell nakiva_order
 
 # ---------------------------------------------------------------- device access
 # A device is given the net of each source and drain strip, left to right. A strip on the
@@ -210,5 +205,4 @@ rect nsc [expr {$X0 + 0.82}] [expr {$YVDD + 0.15}] [expr {$xwell_end - 0.82}] [e
 pin VSS m1 0.0 $YVSS $W [expr {$YVSS + 0.6}]
 pin VDD m1 0.0 $YVDD $W [expr {$YVDD + 0.6}]
 
-gds write [file join $out nakiva_order.gds]
-quit -noprompt
+end_cell nakiva_order

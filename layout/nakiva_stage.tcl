@@ -3,13 +3,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #   layout/nakiva_stage.tcl            (writes $env(LAYOUT_OUT)/nakiva_stage.gds)
 
-drc off
-snap internal
-random seed 1
-cellname rename (UNNAMED) nakiva_stage
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 source [file join [file dirname [info script]] draw.tcl]
+begin_cell nakiva_stage
 
 # One row of 3 um units with a shared gate: sources drop to the tap rail at yb, each drain
 # to its net's track, each gate to the rail at ygate; the end units are dummies on the rail.
@@ -646,5 +641,4 @@ foreach name $mgates {
 pin OUTP m3 [expr {$XOUTP - 0.15}] [expr {[ctrack_y OUTP] - 0.15}] [expr {$XOUTP + 0.15}] [expr {[ctrack_y OUTP] + 0.85}]
 pin OUTN m3 [expr {$XOUTN - 0.15}] [expr {[ctrack_y OUTN] - 0.15}] [expr {$XOUTN + 0.15}] [expr {[ctrack_y OUTN] + 0.85}]
 
-gds write [file join $out nakiva_stage.gds]
-quit -noprompt
+end_cell nakiva_stage

@@ -70,7 +70,8 @@ record with `wrdata`, and `benches/blocks/order_post.py` reads it and prints the
 `benches/blocks/order_cell_tb.sp` is the same deck for the cell's own sign-off
 (`signoff/nakiva_order.toml`), where the stage, the shifters and the attenuator are not
 cells. It includes the stage's extraction, `build/layout/nakiva_stage_pex.spice`, and the
-shifter and attenuator schematics itself, and it uses the same post script.
+shifter and attenuator schematics, then `benches/blocks/order_tb.sp` itself, and it uses
+the same post script.
 
 The script finds the two edges of each R line at VDD/2 and reads everything else relative
 to them. The levels are read from 15 to 10 ns before each edge of R, before the shifter's
