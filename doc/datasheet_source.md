@@ -52,7 +52,8 @@ edge from a second register, so all twenty lines move together, one clock period
 code is taken. The design note of the decoder gives its table. The decoder meets its
 timing at 20 ns with a 5 % derate at the kit's slow and fast corners (rows flow_*). After a
 code change the output settles through the coupling capacitors, and the common modes move
-for a short while. The code-step table below gives both.
+for a short while. The code-step table below gives both for changes of one code. A change
+of many codes at once moves the common modes further and settles more slowly.
 
 ## Results
 
@@ -161,16 +162,18 @@ within 10 % of the tone fitted in a window 22 us after the edge, and each common
 excursion is the largest distance from the level in that window. The bench and its
 definitions are described in the code-step bench's note.
 
-- The common mode of OUT moves by at most 20.0 mV on any step (ss_hot, 18 to 19), and by
-  at most 16.3 mV in the mismatch samples, within the plan's 50 mV budget at every step,
-  corner and sample. Each stage dumps a group that is not steered into its output at the
-  output's own level, set by a replica of the load drop, so steering it in moves no
-  charge (the stage's note, Dump level and Code changes).
+- The common mode of OUT moves by at most 20.0 mV on any single-code step (ss_hot, 18 to
+  19), and by at most 16.3 mV in the mismatch samples, within the plan's 50 mV budget at
+  every step, corner and sample. A change of many codes at once moves it further, and a
+  jump from code 0 to 27 at tt exceeds 20 mV. Each stage dumps a group that is not
+  steered into its output at the output's own level, set by a replica of the load drop,
+  so steering it in moves no charge (the stage's note, Dump level and Code changes).
 - Inside the chain, each stage output moves by at most 61.3 mV at the corners (S2, ff_cold,
   9 to 8) and 63.7 mV in the samples,
   where S1's degeneration and S2's three load steps change together; they reach the next
   stage only through the attenuators' couplings.
-- The output settles within 0.62 us on every step other than 9 to 8. On 9 to 8 it takes
+- The output settles within 0.62 us on every single-code step other than 9 to 8. A jump
+  from code 0 to 27 at tt takes longer than 0.62 us. On 9 to 8 it takes
   3.19 to 5.79 us at the corners (5.79 us at ss_cold, 5.63 us at ff_hot) and 2.75 to
   3.15 us in the samples, against the plan's 4 us at ss_cold: a differential offset that
   enters as S1's degeneration opens decays through the couplings. This is an open item.
