@@ -76,7 +76,13 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-test: build unit signoff
+# the kit's latch-up rule LU.b on every part of N+Activ: the kit's deck, as the sign-off runs
+# it, passes a whole active shape once any part of it lies within reach of a tie
+.PHONY: latchup
+latchup: $(DRAWN:%=build/layout/%.gds) layout/latchup.py
+	$(PYTHON) layout/latchup.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds $(cell))
+
+test: build unit latchup signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

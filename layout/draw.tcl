@@ -160,6 +160,12 @@ proc tap_rail {diff contact x1 x2 y} {
   rect $contact [expr {$x1 + 0.2}] [expr {$y + 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.45}]
   rect m1 $x1 $y $x2 [expr {$y + 0.6}]
 }
+# a tap column, 0.6 um wide, from y1 to y2 with its left edge at x
+proc tap_column {diff contact x y1 y2} {
+  rect $diff $x $y1 [expr {$x + 0.6}] $y2
+  rect $contact [expr {$x + 0.15}] [expr {$y1 + 0.2}] [expr {$x + 0.45}] [expr {$y2 - 0.2}]
+  rect m1 $x $y1 [expr {$x + 0.6}] $y2
+}
 proc ring {diff contact x1 y1 x2 y2} {
   foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1.0}]  $x1 [expr {$y2 - 1.0}] $x2 $y2 \
                           $x1 $y1 [expr {$x1 + 1.0}] $y2  [expr {$x2 - 1.0}] $y1 $x2 $y2] {

@@ -42,15 +42,25 @@ vwire m2 [rx RL 1] $yvdd [expr {[redge RL -1] - 0.3}]
 # MREF1 (the IB diode), MDROP1 (the load-drop copy) and MGATE1 (the replica's sink) in
 # units of 80/20 um, DROP REF GATE REF DROP, so that the three share one centroid. The
 # gates join on one Metal1 strap at the top, which MREF1's drains meet; sources drop to the
-# tap rail and the other drains to their tracks below the row.
+# tap rail and the other drains to their tracks below the row. A unit's active is 80 um
+# tall, and the kit's latch-up rule LU.b wants every part of N+Activ within 20 um of a
+# substrate tie, so a tap column rises from the rail beside every unit, 0.6 um from the
+# units' active and so 0.33 um outside their thick oxide.
 
 set XM 30.0
 set YM 27.0
-set PM 21.68
+set PM 22.48
 set ytap 19.6
 set yrin 21.0
 set yrgate 21.6
-tap_rail psd psc 29.0 [expr {$W - 0.5}] $ytap
+tap_rail psd psc 28.6 [expr {$W - 0.5}] $ytap
+# the columns start at the rail's top edge, so that their contacts stay apart from the
+# rail's: Magic cuts no contact where the two contact areas overlap
+set ycolumn [expr {$YM + 79.5}]
+foreach x [list [expr {$XM - 1.2}] {*}[lmap u {1 2 3 4} {expr {$XM + $u * $PM - 1.2}}] \
+    [expr {$XM + 4 * $PM + 21.28}]] {
+  tap_column psd psc $x [expr {$ytap + 0.6}] $ycolumn
+}
 set munits {MDROP1_0 MREF1_0 MGATE1 MREF1_1 MDROP1_1}
 set mdrain {MDROP1_0 replica_in MREF1_0 IB MGATE1 replica_gate MREF1_1 IB MDROP1_1 replica_in}
 set ystrap [expr {$YM + 80.32}]

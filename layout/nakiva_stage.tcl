@@ -327,6 +327,11 @@ vwire m1 42.53 [expr {$ybias + 9.1}] $yib
 via 1 42.53 $yib
 hwire m2 0.0 42.53 $yib
 
+# a substrate tap rail over the pair and the bias devices, joined to the ring's left side:
+# the pair's active reaches 34 um above the rail under the core, and the kit's latch-up
+# rule LU.b wants every part of N+Activ within 20 um of a substrate tie
+tap_rail psd psc [expr {$XA - 11.0}] 146.0 95.6
+
 # NMOS columns up to their last connection
 vwire m3 [ncolumn_x SP] [nlowest SP] $ysp
 vwire m3 [ncolumn_x SN] [ctrack_y SN] $ysn

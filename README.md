@@ -105,6 +105,18 @@ abstract:
 | nakiva_ls | 12 devices and 6 ports | 230 | 21 |
 | nakiva_order | 54 devices and 14 ports | 1,699 | 118 |
 
+The kit's latch-up rule LU.b wants every part of N+Activ outside an n-well within 20 um of
+a substrate tie. The kit's deck, as the sign-off runs it, passes a whole active shape once
+any part of it lies within that reach, so `make latchup` (`layout/latchup.py`) measures
+every part. Since the run above, the buffer has gained a tap column beside each mirror unit
+and the stage a tap rail over its pair, MD and MC. On the present layouts the farthest part
+lies 18.98 um from a tie in nakiva_stage, 17.93 um in nakiva_att, 10.97 um in nakiva_buf,
+6.58 um in nakiva_order, 4.78 um in nakiva_ls and 4.03 um in nakiva_bias. The two cells'
+own configurations, run again on them (`signoff run signoff/nakiva_buf.toml -j 2`, and the
+same for nakiva_stage), ended SIGNOFF PASS with the rows above unchanged at the printed
+digits, and with 1,507 fF of wiring in nakiva_buf and 3,535 fF in nakiva_stage. The chain's
+rows have not been run on these layouts outside CI.
+
 Against the previous CI run, with the stage alone drawn, the extraction of the other cells
 moved bw_high from 3.56 to 3.31 MHz at ss_hot, mostly through the buffer's input (130 fF a
 side against 74 fF in its schematic, the two coupling capacitors' bottom plates to
@@ -145,8 +157,9 @@ chain benches simulate (`layout/extract.tcl`, `layout/pex.py`), into
 `build/layout/nakiva_stage_pex.spice`. The chain simulates the other cells as the
 sign-off's own extraction of each. `make pictures` draws each cell's picture in `doc/`. `make test` is the test command, and CI runs it
 through `.ci/run`: it builds everything, runs the unit tests of the benches' measurement
-scripts, then `signoff run` on every configuration in `signoff/` (the drawn cells' side by
-side, then the chain's), and prints the open items and each bench run's time.
+scripts, measures every drawn cell against LU.b (`make latchup`), then runs `signoff run`
+on every configuration in `signoff/` (the drawn cells' side by side, then the chain's),
+and prints the open items and each bench run's time.
 
 Other targets run parts on their own or outside CI:
 
@@ -191,7 +204,7 @@ signoff/nakiva_stage.toml`). Its runs are outside CI.
 | folder | contents |
 |---|---|
 | xschem | leaf cells |
-| layout | one Magic script a drawn cell and their shared helpers, the EXTBlock fix for the GDS, the LEF and extraction scripts, the picture script |
+| layout | one Magic script a drawn cell and their shared helpers, the EXTBlock fix for the GDS, the LEF and extraction scripts, the latch-up check, the picture script |
 | spice | the chain |
 | rtl, tb | the decoder, its self-checking testbench and reset test, and the testbench that writes its table for the benches |
 | model | the real-number model, its corner tables, the block decks and scripts that make them, the model bench |

@@ -277,8 +277,8 @@ the rhigh bodies (`layout/extblock.py`) and writes the LEF abstract. The picture
 `make doc/nakiva_buf_layout.png`. From the bottom up the cell holds:
 
 - the replica load row along the bottom edge, 51 units and a dummy at each end;
-- the mirror row, five 80/20 um units, with a substrate tap rail and the replica tracks
-  below it;
+- the mirror row, five 80/20 um units with a substrate tap column on each side of every
+  unit, and below it the tap rail that the columns rise from and the replica tracks;
 - right of the mirror, the followers: the NMOS row with its tracks, and above it the three
   PMOS wells, with the Metal3 columns of the gate-side nets on the left and of the
   output-side nets on the right;
@@ -312,21 +312,26 @@ that place them. The replica PMOS finger is alone in a small well, so well-proxi
 diffusion-length effects differ from those of the ten-finger arrays. The extraction does
 not carry them, so no run shows their size.
 
-`signoff run signoff/nakiva_buf.toml -j 2` ended SIGNOFF PASS in 1 min 32 s (wall): no DRC
-violation in the kit's KLayout deck, 70 devices and 7 ports matched in LVS, the LEF
-checked, and the row buf_idd_q met on the extraction at all three corners (146.82 uA at
-tt, 141.94 uA at ss_cold and 151.51 uA at ff_hot, against at most 160 uA). The extraction
-is capacitance only and gives nakiva_buf.wiring_fF = 1,496 fF. These are the nets that
-matter, summed per net from `build/extracted/nakiva_buf.spice` (`signoff extract
-signoff/nakiva_buf.toml nakiva_buf`):
+The mirror's units are single fingers 80 um tall, and the kit's latch-up rule LU.b wants
+every part of N+Activ outside an n-well within 20 um of a substrate tie. The columns bring
+the farthest part to 10.97 um from a tie (`make latchup`). They make the row 3.2 um longer
+and add about 11 fF of wiring, nearly all of it on the DC nodes replica_in, replica_gate
+and IB.
+
+`signoff run signoff/nakiva_buf.toml -j 2` ended SIGNOFF PASS: no DRC violation in the
+kit's KLayout deck, 70 devices and 7 ports matched in LVS, the LEF checked, and the row
+buf_idd_q met on the extraction at all three corners (146.82 uA at tt, 141.94 uA at
+ss_cold and 151.51 uA at ff_hot, against at most 160 uA). The extraction is capacitance
+only and gives nakiva_buf.wiring_fF = 1,507 fF. These are the nets that matter, summed per
+net from that run's extraction, `build/signoff/nakiva_buf/netlists/nakiva_buf.spice`:
 
 | net | wiring (fF) | what it does |
 |---|---|---|
-| INP, INN | 32.0, 30.8 | input capacitance; 13.7 and 12.6 fF of it to VSS, 2.0 fF between them, 10.0 and 9.6 fF to the side's gate node |
-| gate_p, gate_n | 65.1, 66.5 | reaches the input through the 6 pF coupling nearly whole; 42.9 and 48.7 fF to VSS, of which about 36 fF is the bottom plate (4,122 um2 of Metal5) |
+| INP, INN | 32.3, 30.9 | input capacitance; 13.3 and 12.7 fF of it to VSS, 2.0 fF between them, 10.0 and 9.6 fF to the side's gate node |
+| gate_p, gate_n | 65.2, 66.5 | reaches the input through the 6 pF coupling nearly whole; 43.0 and 48.7 fF to VSS, of which about 36 fF is the bottom plate (4,122 um2 of Metal5) |
 | OUTP, OUTN | 28.1, 31.9 | output pole, small against 2 pF |
-| replica_in, replica_gate | 53.4, 54.7 | DC nodes; 19.3 fF between them, two Metal2 tracks under the mirror |
-| IB | 759 | DC node; 711 fF of it is the mirror's 8,000 um2 of gate area counted once more as poly over the substrate |
+| replica_in, replica_gate | 56.9, 56.6 | DC nodes; 19.3 fF between them, two Metal2 tracks under the mirror |
+| IB | 763 | DC node; 711 fF of it is the mirror's 8,000 um2 of gate area counted once more as poly over the substrate |
 
 The kit's Magic extraction rules give every transistor gate its area again as poly to the
 substrate, at 87 aF/um2 (the type list allpoly in `defaultareacap` holds allfets). Only IB
@@ -335,8 +340,7 @@ carries much of it here, and IB is a DC node.
 The schematic and the extraction, simulated with the sign-off bench at tt, at ff_hot (the
 row's worst corner) and at ss_cold, give these figures. The schematic runs are `signoff sim
 signoff/nakiva_buf.toml buf --schematic -j 1 --out build/work/nakiva_buf/schematic`, the
-extracted ones the same without `--schematic` and with `--out
-build/work/nakiva_buf/extracted`.
+extracted ones are the sign-off run above (`build/signoff/nakiva_buf/spec/buf/CORNER`).
 
 | figure | tt, schematic | tt, extracted | ff_hot, schematic | ff_hot, extracted | ss_cold, schematic | ss_cold, extracted |
 |---|---|---|---|---|---|---|
@@ -344,9 +348,9 @@ build/work/nakiva_buf/extracted`.
 | idd_signal_ua | 148.09 | 148.06 | 152.68 | 152.65 | 143.37 | 143.33 |
 | gain_500k_db | -1.703 | -1.727 | -1.746 | -1.772 | -1.661 | -1.682 |
 | source_gain_500k_db | -1.903 | -1.927 | -2.020 | -2.046 | -1.812 | -1.835 |
-| f_high_mhz | 34.1 | 20.7 | 34.4 | 22.0 | 34.2 | 19.6 |
+| f_high_mhz | 34.1 | 20.7 | 34.4 | 22.0 | 34.2 | 19.5 |
 | gate_corner_khz | 11.58 | 11.53 | 19.57 | 19.47 | 7.25 | 7.22 |
-| cin_ff | 74.1 | 130.5 | 76.7 | 132.4 | 72.5 | 129.5 |
+| cin_ff | 74.1 | 130.9 | 76.7 | 132.7 | 72.5 | 129.9 |
 | out_cm_v | 1.524 | 1.524 | 1.925 | 1.925 | 1.132 | 1.132 |
 | replica_gate_v | 0.843 | 0.843 | 1.371 | 1.371 | 0.325 | 0.325 |
 | gate_low_v | 0.693 | 0.693 | 1.220 | 1.221 | 0.176 | 0.176 |
@@ -355,8 +359,8 @@ build/work/nakiva_buf/extracted`.
 
 The extraction carries capacitance only, so the quiescent current and every DC level agree
 within 0.01 uA and 1 mV, and the row keeps its margin (8.5 uA at ff_hot). The input
-capacitance nearly doubles, 56 fF over the schematic, and with the stand-in's 54.4 kOhm it
-sets the upper -3 dB frequency, which falls to 19.6 MHz at ss_cold (at least 10 MHz aimed
+capacitance nearly doubles, 57 fF over the schematic, and with the stand-in's 54.4 kOhm it
+sets the upper -3 dB frequency, which falls to 19.5 MHz at ss_cold (at least 10 MHz aimed
 at). The gain loses 0.02 to 0.03 dB. The schematic figures are lower in input capacitance
 and higher in f_high than those under Results, because the schematic no longer carries the
 25 fF of estimates on each input side.
@@ -415,7 +419,7 @@ sides' columns, the corridor's two pairs of lines are 2 um apart, the gate_n tra
 coupling's corner nearest the followers. The same run then gave 130.5 fF and 20.7 MHz
 (`--out build/work/nakiva_buf/ext2_tt`), with 2.0, 1.5 and 1.45 fF between the sides.
 
-**Input capacitance left above 100 fF.** The remaining 56 fF over the schematic is not
+**Input capacitance left above 100 fF.** The remaining 57 fF over the schematic is not
 mended. The largest part is each coupling's bottom plate, about 36 fF to the substrate by
 the kit's rules (7.1 aF/um2 over 4,122 um2 of Metal5 and its edge), where the schematic's
 estimate was 20 fF. The gate node follows the input within 0.2 dB, so this capacitance
@@ -428,6 +432,12 @@ extract no well junction, so the extraction would then read better than silicon.
 coupling asked for at 63 x 63 um came out 30 x 30 um with no message (a probe cell in Magic
 before the cell was drawn). The kit's deck allows a MIM of up to 5,625 um2 (MIM.g), so the
 script passes wmax and lmax of 63 um with w and l.
+
+**Mirror beyond a tie's reach.** The mirror row first had only the tap rail below it, so
+the upper parts of its 80 um units lay up to 75.02 um from a substrate tie (`make latchup`
+on that layout), against 20 um in the kit's LU.b. The sign-off's DRC stayed clean, because
+the kit's deck passes a whole active shape once any part of it lies within reach of a tie.
+The fix is a tap column beside every unit (Layout).
 
 ## Side runs
 
@@ -476,7 +486,7 @@ dip inside it).
 - Not run yet: noise, mismatch, power-up (the PMOS gates charge through 2.1 MOhm and 6 pF,
   about 12 us a time constant at tt), the response to a code-change glitch, and the chain
   benches with this schematic.
-- The drawn input capacitance is 130 fF at tt, against about 100 fF aimed at (Layout). Most
+- The drawn input capacitance is 131 fF at tt, against about 100 fF aimed at (Layout). Most
   of the rise is the couplings' bottom plates, 36 fF each to the substrate, which reach the
   input through 6 pF nearly whole.
 - The followers' n-wells on OUTP and OUTN (133 um2 each) add their junction capacitance to

@@ -169,7 +169,9 @@ bottom up the cell holds:
 
 - the NMOS array, 6 rows of 19 units of 3/11 um with a dummy at each row end, inside the
   substrate ring;
-- the core: the degeneration rows, MH, the cascodes, the interdigitated pair, MD and MC;
+- the core: the degeneration rows, MH, the cascodes, the interdigitated pair, MD and MC,
+  between the substrate rail under its tracks and a second rail over the pair, MD and MC
+  that joins the ring's left side;
 - the n-well with its ring: the steering switches MW and MX, the PMOS array (6 rows of 26
   units of 3/8 um with a dummy at each row end) and the segment switches;
 - the load row, 68 units and a dummy at each end;
@@ -210,8 +212,15 @@ reading; the centroids of the drawn GDS have not been computed.
 
 `signoff run signoff/nakiva_stage.toml` holds the drawn cell to zero DRC errors in the kit's
 KLayout deck and to an LVS match against `xschem/nakiva_stage.sch`, and it runs the stage
-bench on the extraction at tt, ss_cold and ff_hot. The extraction is capacitance only. These
-are the wiring capacitances that matter most, summed per net from
+bench on the extraction at tt, ss_cold and ff_hot. The extraction is capacitance only.
+
+The kit's latch-up rule LU.b wants every part of N+Activ outside an n-well within 20 um of
+a substrate tie. The pair's active is 30 um tall, so it needs the rail over it as well as
+the one under the core. `make latchup` puts the farthest part of the stage's N+Activ
+18.98 um from a tie, at the top of the cascode MC1, which only the rail under the core
+reaches. The middle of the pair lies 18.5 um from both rails.
+
+These are the wiring capacitances that matter most, summed per net from
 `build/extracted/nakiva_stage.spice` of commit 003c3e5:
 
 | net | wiring (fF) | what it does |
@@ -471,6 +480,11 @@ on 8/9 is the three groups and segments moving at once with S1's degeneration.
 - **Replica sink out of saturation.** With the dump devices 1 um long, VGX sat low enough
   at ss_cold to take MCB out of saturation. Fix: 0.5 um, which leaves MCB 0.669 V against a
   VDSsat of 0.258 V.
+- **Pair beyond a tie's reach.** With only the rail under the core, parts of the
+  pair and of MC lay up to 28.45 um from a substrate tie (`make latchup` on that layout),
+  against 20 um in the kit's LU.b. The sign-off's DRC stayed clean, because the kit's deck
+  passes a whole active shape once any part of it lies within reach of a tie. Fix: the
+  rail over the pair (Layout).
 - **Dummy on a strap.** The last RS_small dummy first reached VSS on Metal1 straight down,
   through the X2 strap, and LVS found X2 shorted to VSS. It now drops on Metal3.
 - **Junction areas through the generators' subcells.** The first joined netlist came from
