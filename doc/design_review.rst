@@ -307,3 +307,32 @@ as extracted layout.
      - The stage's note says what LVS checks, which unit orders were read in the script, and
        that the positions and the wiring's symmetry are not checked by any run.
      - Reading; the stage's note, Layout.
+
+Latch-up reach of the drawn cells
+=================================
+
+A run of the kit's latch-up rule LU.b that judges every part of an active shape, made on a
+clean checkout of commit 7fb9284, found N+Activ in two drawn cells more than 20 um from a
+substrate tie, though the sign-off's DRC passed them (the kit's deck passes a whole shape
+once any part of it reaches a tie).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R14
+     - The buffer's five 80/20 um mirror units had only a tap rail below them, and their
+       tops lay 75.02 um from a tie; the stage's pair and MC lay up to 28.45 um from one
+       (``make latchup`` on the drawn layouts of commit 7fb9284).
+     - moderate
+     - A tap column beside every mirror unit of the buffer, and a tap rail over the stage's
+       pair, MD and MC (each cell's note, Layout). ``layout/latchup.py`` measures every
+       part of N+Activ outside an n-well, and ``make test`` runs it on every drawn cell.
+     - ``make latchup`` in the CI run on a clean clone of commit 640cfab: 18.98 um at most
+       (nakiva_stage), 10.97 um in nakiva_buf. ``tests/test_latchup.py`` holds the measure
+       to known distances, among them a long active that reaches a tie at one end only.

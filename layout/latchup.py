@@ -30,14 +30,15 @@ def regions(path, top):
         layout.read(path)
     except RuntimeError as error:
         raise LatchupError(f"{path}: not readable as a layout: {error}") from None
-    cell = layout.cell(top) if layout.has_cell(top) else None
-    if cell is None:
+    if not layout.has_cell(top):
         raise LatchupError(f"{path}: no cell {top}")
+    cell = layout.cell(top)
 
     def layer(pair):
         return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
 
-    # as the kit's deck derives them: N+Activ is Activ without pSD, PWell is all but NWell
+    # as the kit's deck derives them: N+Activ is Activ outside pSD and the nSD block, PWell
+    # is all but NWell and the PWell block
     activ = layer(ACTIV)
     psd = layer(PSD)
     pwell = db.Region(cell.bbox()) - layer(PWELL_BLOCK) - layer(NWELL)

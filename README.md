@@ -108,14 +108,14 @@ abstract:
 The kit's latch-up rule LU.b wants every part of N+Activ outside an n-well within 20 um of
 a substrate tie. The kit's deck, as the sign-off runs it, passes a whole active shape once
 any part of it lies within that reach, so `make latchup` (`layout/latchup.py`) measures
-every part. Since the run above, the buffer has gained a tap column beside each mirror unit
-and the stage a tap rail over its pair, MD and MC. On the present layouts the farthest part
-lies 18.98 um from a tie in nakiva_stage, 17.93 um in nakiva_att, 10.97 um in nakiva_buf,
-6.58 um in nakiva_order, 4.78 um in nakiva_ls and 4.03 um in nakiva_bias. The two cells'
-own configurations, run again on them (`signoff run signoff/nakiva_buf.toml -j 2`, and the
-same for nakiva_stage), ended SIGNOFF PASS with the rows above unchanged at the printed
-digits, and with 1,507 fF of wiring in nakiva_buf and 3,535 fF in nakiva_stage. The chain's
-rows have not been run on these layouts outside CI.
+every part. The buffer has a tap column beside each mirror unit and the stage a tap rail over
+its pair, MD and MC, both drawn after the run above. On the drawn layouts of commit 640cfab
+(`make latchup` in the CI run on a clean clone of that commit) the farthest part lies
+18.98 um from a tie in nakiva_stage, 17.93 um in nakiva_att, 10.97 um in nakiva_buf,
+6.58 um in nakiva_order, 4.78 um in nakiva_ls and 4.03 um in nakiva_bias. In that CI run
+the two cells' own configurations ended SIGNOFF PASS with their rows unchanged at the
+printed digits (extracted cells), with 1,507 fF of extracted wiring in nakiva_buf and
+3,535 fF in nakiva_stage, and the chain's rows as above except step_out_cm, 20.85 mV.
 
 Against the previous CI run, with the stage alone drawn, the extraction of the other cells
 moved bw_high from 3.56 to 3.31 MHz at ss_hot, mostly through the buffer's input (130 fF a

@@ -525,10 +525,10 @@ wiring come from those configurations' runs beside the CI run on a clean clone o
 
 Every part of N+Activ outside an n-well lies within 20 um of a substrate tie, as the kit's
 latch-up rule LU.b asks. The farthest part, in the stage, lies 18.98 um from a tie (`make
-latchup` on the present layouts, which CI runs). The buffer's tap columns beside its mirror
-units and the stage's tap rail over its pair came after the run in the table, and bring the
-buffer's wiring to 1,507 fF and the stage's to 3,535 fF (each cell's own configuration run
-on them).
+latchup`, which CI runs, on the drawn layouts of commit 640cfab). The buffer's tap columns
+beside its mirror units and the stage's tap rail over its pair came after the run in the
+table, and bring the buffer's extracted wiring to 1,507 fF and the stage's to 3,535 fF (each
+cell's own configuration in the CI run on a clean clone of commit 640cfab).
 
 The shifter is placed twenty times and the order cell and the stage three times by the
 level above, the attenuator twice. No top-level layout joins the cells yet, so the chain

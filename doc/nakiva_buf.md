@@ -314,15 +314,16 @@ not carry them, so no run shows their size.
 
 The mirror's units are single fingers 80 um tall, and the kit's latch-up rule LU.b wants
 every part of N+Activ outside an n-well within 20 um of a substrate tie. The columns bring
-the farthest part to 10.97 um from a tie (`make latchup`). They make the row 3.2 um longer
-and add about 11 fF of wiring, nearly all of it on the DC nodes replica_in, replica_gate
-and IB.
+the farthest part to 10.97 um from a tie (`make latchup` on the drawn layout of commit
+640cfab). They make the row 3.2 um longer and add about 11 fF of extracted wiring against
+the CI run on commit eab3fc9, nearly all of it on the DC nodes replica_in, replica_gate and
+IB.
 
-`signoff run signoff/nakiva_buf.toml -j 2` ended SIGNOFF PASS: no DRC violation in the
-kit's KLayout deck, 70 devices and 7 ports matched in LVS, the LEF checked, and the row
-buf_idd_q met on the extraction at all three corners (146.82 uA at tt, 141.94 uA at
-ss_cold and 151.51 uA at ff_hot, against at most 160 uA). The extraction is capacitance
-only and gives nakiva_buf.wiring_fF = 1,507 fF. These are the nets that matter, summed per
+`signoff run signoff/nakiva_buf.toml -j 2` on the layout of commit 640cfab ended SIGNOFF
+PASS: no DRC violation in the kit's KLayout deck, 70 devices and 7 ports matched in LVS, the
+LEF checked, and the row buf_idd_q met on the extraction at all three corners (146.82 uA at
+tt, 141.94 uA at ss_cold and 151.51 uA at ff_hot, against at most 160 uA). The extraction
+is capacitance only and gives nakiva_buf.wiring_fF = 1,507 fF. These are the nets that matter, summed per
 net from that run's extraction, `build/signoff/nakiva_buf/netlists/nakiva_buf.spice`:
 
 | net | wiring (fF) | what it does |
@@ -435,7 +436,7 @@ script passes wmax and lmax of 63 um with w and l.
 
 **Mirror beyond a tie's reach.** The mirror row first had only the tap rail below it, so
 the upper parts of its 80 um units lay up to 75.02 um from a substrate tie (`make latchup`
-on that layout), against 20 um in the kit's LU.b. The sign-off's DRC stayed clean, because
+on the drawn layout of commit 7fb9284), against 20 um in the kit's LU.b. The sign-off's DRC stayed clean, because
 the kit's deck passes a whole active shape once any part of it lies within reach of a tie.
 The fix is a tap column beside every unit (Layout).
 

@@ -216,9 +216,10 @@ bench on the extraction at tt, ss_cold and ff_hot. The extraction is capacitance
 
 The kit's latch-up rule LU.b wants every part of N+Activ outside an n-well within 20 um of
 a substrate tie. The pair's active is 30 um tall, so it needs the rail over it as well as
-the one under the core. `make latchup` puts the farthest part of the stage's N+Activ
-18.98 um from a tie, at the top of the cascode MC1, which only the rail under the core
-reaches. The middle of the pair lies 18.5 um from both rails.
+the one under the core. `make latchup` on the drawn layout of commit 640cfab puts the
+farthest part of the stage's N+Activ 18.98 um from a tie, at the top of the cascode MC1,
+which only the rail under the core reaches. The middle of the pair lies 18.5 um from both
+rails, whose edges the script places at y = 58.6 and 95.6 um.
 
 These are the wiring capacitances that matter most, summed per net from
 `build/extracted/nakiva_stage.spice` of commit 003c3e5:
@@ -481,7 +482,8 @@ on 8/9 is the three groups and segments moving at once with S1's degeneration.
   at ss_cold to take MCB out of saturation. Fix: 0.5 um, which leaves MCB 0.669 V against a
   VDSsat of 0.258 V.
 - **Pair beyond a tie's reach.** With only the rail under the core, parts of the
-  pair and of MC lay up to 28.45 um from a substrate tie (`make latchup` on that layout),
+  pair and of MC lay up to 28.45 um from a substrate tie (`make latchup` on the drawn
+  layout of commit 7fb9284),
   against 20 um in the kit's LU.b. The sign-off's DRC stayed clean, because the kit's deck
   passes a whole active shape once any part of it lies within reach of a tie. Fix: the
   rail over the pair (Layout).
